@@ -152,7 +152,7 @@ vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # reshaper on: lock, spe, output figures, ratios, power
 "$meas" "$work/loop_on.raw" --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --out 'v(clk_out)' \
   --taps "$taps" --supply 'i(vip)' --vdd "$vdd" --tref $tref \
-  --segment "4:0:$t1" --segment "2:$t1:$t2" --segment "1:$t2:$t3" --segment "0.5:$t3:$t4" > "$work/meas_on.txt"
+  --settle-cycles 20 --segment "4:0:$t1" --segment "2:$t1:$t2" --segment "1:$t2:$t3" --segment "0.5:$t3:$t4" > "$work/meas_on.txt"
 cat "$work/meas_on.txt"
 
 # bypassed: static phase error only

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below has a failing case that was worked through the plan, the fix that the design carries, and the run that covers it. A run marked pending is listed in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At ss a trial band with a least delay of 1.1 periods let the PFD pair reference n+1 and n+2 around feedback n, so the search was steered towards a harmonic.
+     - high
+     - While ``startb`` is low the line input is held low and the PFD is reset. On release one counted reference edge enters the line and the PFD reference input opens from the next edge, so feedback n always meets reference n+1.
+     - ``startup`` bench (pairing and start of the line, tt ss ff). The release from preset in every band is pending.
+   * - DR-2
+     - A reference 10 % beyond the slowest band rails ``vctrl`` at the floor while the sampled code still reads 1100, so lock is declared with 625 ps of phase error.
+     - high
+     - ``vctrl_comp`` gives low and high thresholds at the window edges. Lock and calibration need ``vctrl`` inside them, and a window check while locked raises loss of lock.
+     - Pending: logic bench cases beyond each end of the band range, and a model run with shifted line tables.
+   * - DR-3
+     - At ff the loop gain reached 0.60 a cycle (25 MHz bandwidth), and at ss it fell to 0.02, too slow for the lock rows.
+     - high
+     - Delay slope 2.5 to 5.5 ns/V at the lock point, pump 25 to 40 uA, boost 1.5 to 2, capacitor corners in the budget, bandwidth taken from the sampled loop.
+     - ``line`` bench (slope at the lock point) and ``loop`` bench (lock at every corner). The bandwidth row is pending with the model.
+   * - DR-4
+     - With a masking window wider than the PFD reset overlap the late pulse passes whole near zero, so the reshaper changes nothing and no row notices.
+     - high
+     - The window and the reset delay are built from matched slow-slew stages with the window the narrower, and the ``reshaper_gain`` row needs at least 1.5 times the bypassed gain.
+     - ``pdcp`` bench, both modes, every corner.
+   * - DR-5
+     - Unequal tap loads (23 fF on ph8, 6 fF elsewhere) skewed ph7 to ph8 by about 50 ps, giving 79 to 108 ps of period jitter.
+     - high
+     - Every chain node drives the next stage and two matched tap buffers, with loads matched within 1 fF.
+     - ``loop`` bench prints every tap edge at the combiner, and duty and period jitter on both output edges.
+   * - DR-6
+     - Small starving and reader devices gave about 29 ps of stage sigma and 90 ps of worst spacing error.
+     - high
+     - Starving NMOS in strong inversion (about 4/2 um), reader at least 2/0.5 um N and 4/0.5 um P.
+     - Pending: ``spacing`` bench, ten mismatch samples at every corner.
+   * - DR-7
+     - One 640 MHz period in four carries the static phase error, which the jitter and duty budgets left out.
+     - medium
+     - The static phase error is carried in both budgets, with a 15 ps target and rise-fall differences under 8 ps.
+     - ``loop`` bench prints the four x4 periods by position beside ``spe_ps``.
+   * - DR-8
+     - Mismatch of detector and pump reached about 50 ps of static phase error in the worst of 30 samples.
+     - medium
+     - Pump mirrors for 2 % sigma, readers of slow nodes at least 1 um2 with L of 0.5 um or more, overlap 120 to 200 ps.
+     - ``pdcp`` bench with ten mismatch samples at tt, ss and ff (``spe_mismatch``).
+   * - DR-9
+     - A band step of 0.9 V, allowed by the overlap rule alone, can leave the chosen band's lock point below the pump's headroom.
+     - medium
+     - One band step is at most 0.35 V of ``vctrl`` at every corner, and ``line_vctrl`` is judged in the band that the search selects.
+     - ``line`` bench (band step printed). Model calibration across band edges is pending.
+   * - DR-10
+     - About 900 MOSFETs would take 40 to 80 minutes a corner for the transistor loop.
+     - medium
+     - Under 700 MOSFETs, both modes side by side in one bench, a 60-cycle bypassed run from the lock point, 10-cycle ratio segments.
+     - CPU time of each bench at tt, recorded with the loop results.
+   * - SR-1
+     - Start-up flip-flops clocked from ``ph0``, which the gated input stage holds low, never see an edge, so the line never starts. Clocked from the reference with ``ph0`` gone, the PFD compares ``ph8`` with the ungated reference and the loop locks short by the input stage delay.
+     - high
+     - ``startup`` takes the ungated reference for its flip-flops and keeps ``ph0`` for ``refg``.
+     - ``startup`` bench, released from preset at tt, ss and ff (``startup_release`` row).
+   * - SR-2
+     - Static phase error is a signed mean, so a loop settled 50 ps late prints -50 ps and passes a row of at most 40 ps. A signed detector offset has the same hole.
+     - medium
+     - ``spe_ps``, ``spe_bypass_ps`` and ``offset_ps`` are magnitudes taken after averaging. The signed values are printed beside them, and the measurement is tested with both signs.
+     - ``loopmeas`` unit tests with both signs, ``loop`` and ``pdcp`` benches.

@@ -1,0 +1,48 @@
+#pragma once
+
+#include "edges.h"
+
+#include <string>
+#include <vector>
+
+namespace meas {
+
+struct Segment {
+    double ratio;
+    double start;
+    double stop;
+};
+
+struct Figure {
+    std::string name;
+    double value;
+};
+
+struct PhasePair {
+    double referenceTime;
+    double error;
+};
+
+// each group throws MeasError when the edges it needs are missing
+
+// e = t(ph0) - t(ph8) with each ph8 edge paired to the nearest ph0 edge, so a
+// feedback edge that lands late gives a negative error
+std::vector<PhasePair> phaseErrorSeries(const Edges& reference, const Edges& feedback,
+                                        const Segment& window);
+std::vector<Figure> staticPhaseError(const std::vector<PhasePair>& series);
+Figure lockTime(const std::vector<PhasePair>& series);
+
+std::vector<Figure> tapFigures(const Edges& reference, const std::vector<Edges>& taps,
+                               const Segment& window, double referencePeriod);
+
+// lastCycles = 0 takes every whole reference cycle after the first two
+std::vector<Figure> outputFigures(const Edges& reference, const Edges& output,
+                                  const Segment& segment, int lastCycles);
+
+Figure ratioErrors(const Edges& reference, const Edges& output,
+                   const std::vector<Segment>& segments);
+
+Figure supplyPower(const std::vector<double>& time, const std::vector<double>& current,
+                   double vdd, const Edges& reference, const Segment& segment);
+
+}

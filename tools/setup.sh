@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# Installs the Debian packages that the build and the benches use. ngspice,
+# signoff and the SKY130 kit come with the machine and are checked, not installed.
+set -euo pipefail
+
+packages="cmake g++ make gawk patch"
+missing=""
+for package in $packages; do
+  dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
+fi
+
+for tool in ngspice signoff; do
+  command -v "$tool" > /dev/null || { echo "error: $tool is not on the PATH" >&2; exit 1; }
+done
+[ -f "${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice" ] \
+  || { echo "error: the SKY130 kit is not under $PDK_ROOT" >&2; exit 1; }
