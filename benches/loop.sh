@@ -9,7 +9,7 @@ meas=$root/build/meas/loopmeas
 [ -x "$meas" ] || { echo "error: $meas is missing, build it with make" >&2; exit 1; }
 
 tref=6.25e-9
-lock_segment=1.4e-6
+lock_segment=1.05e-6
 ratio_cycles=10
 bypass_cycles=60
 preset_error=300e-12
@@ -48,6 +48,7 @@ t1=$lock_segment
 t2=$(awk -v a="$t1" -v n=$ratio_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
 t3=$(awk -v a="$t2" -v n=$ratio_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
 t4=$(awk -v a="$t3" -v n=$ratio_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
+settled=$(awk -v a="$t1" -v t=$tref 'BEGIN { printf "%.6e", a - 20.5 * t }')
 tbypass=$(awk -v n=$bypass_cycles -v t=$tref 'BEGIN { printf "%.6e", n * t }')
 
 bit() { echo $(( ($band >> $1) & 1 )); }
@@ -117,7 +118,8 @@ write_deck() {
     echo ".control"
     echo "save v(xip.ph0) v(xip.ph8) v(clk_out) v(xip.vctrl) i(vip)"
     echo "+ v(xip.cph1) v(xip.cph2) v(xip.cph3) v(xip.cph4) v(xip.cph5) v(xip.cph6) v(xip.cph7) v(xip.cph8)"
-    echo "tran 5p $stop 0 8p"
+    # 16 ps steps: on the bypassed tt run the figures agreed with 8 ps steps within 0.5 ps at half the cpu
+    echo "tran 5p $stop 0 16p"
     echo "write loop_$mode.raw v(xip.ph0) v(xip.ph8) v(clk_out) v(xip.vctrl) i(vip)"
     echo "+ v(xip.cph1) v(xip.cph2) v(xip.cph3) v(xip.cph4) v(xip.cph5) v(xip.cph6) v(xip.cph7) v(xip.cph8)"
     echo ".endc"
@@ -150,10 +152,10 @@ vdd=$SIGNOFF_VDD
 vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
 # reshaper on: lock, spe, output figures, ratios, power
-"$meas" "$work/loop_on.raw" --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --out 'v(clk_out)' \
+"$meas" "$work/loop_on.raw" --series --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --out 'v(clk_out)' \
   --taps "$taps" --supply 'i(vip)' --vdd "$vdd" --tref $tref \
-  --settle-cycles 20 --segment "4:0:$t1" --segment "2:$t1:$t2" --segment "1:$t2:$t3" --segment "0.5:$t3:$t4" > "$work/meas_on.txt"
-cat "$work/meas_on.txt"
+  --settle-cycles 20 --ratio-from "$settled" --segment "4:0:$t1" --segment "2:$t1:$t2" --segment "1:$t2:$t3" --segment "0.5:$t3:$t4" > "$work/meas_on.txt"
+grep -v '^#' "$work/meas_on.txt"
 
 # bypassed: static phase error only
 "$meas" "$work/loop_bypass.raw" --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --out 'v(clk_out)' \
@@ -161,5 +163,5 @@ cat "$work/meas_on.txt"
   --segment "4:0:$tbypass" > "$work/meas_bypass.txt"
 awk '$1 == "spe_ps" { print "spe_bypass_ps = " $3 } $1 == "spe_signed_ps" { print "spe_bypass_signed_ps = " $3 }' "$work/meas_bypass.txt"
 
-echo "cpu_on_s = $(cat "$work/loop_on.seconds")"
-echo "cpu_bypass_s = $(cat "$work/loop_bypass.seconds")"
+echo "run_on_s = $(cat "$work/loop_on.seconds")"
+echo "run_bypass_s = $(cat "$work/loop_bypass.seconds")"

@@ -204,7 +204,8 @@ std::vector<Figure> outputFigures(const Edges& reference, const Edges& output,
     return figures;
 }
 
-Figure ratioErrors(const Edges& reference, const Edges& output, const std::vector<Segment>& segments)
+Figure ratioErrors(const Edges& reference, const Edges& output, const std::vector<Segment>& segments,
+                   double countFrom)
 {
     long total = 0;
     for (const Segment& segment : segments) {
@@ -215,6 +216,8 @@ Figure ratioErrors(const Edges& reference, const Edges& output, const std::vecto
 
         long expected = std::lround(2 * segment.ratio);
         for (size_t cycle = 1; cycle + 1 < starts.size(); ++cycle) {
+            if (starts[cycle] < countFrom)
+                continue;
             long count = countBetween(output.rising, starts[cycle], starts[cycle + 1]) +
                          countBetween(output.falling, starts[cycle], starts[cycle + 1]);
             total += std::labs(count - expected);

@@ -39,8 +39,9 @@ std::vector<Figure> tapFigures(const Edges& reference, const std::vector<Edges>&
 std::vector<Figure> outputFigures(const Edges& reference, const Edges& output,
                                   const Segment& segment, int lastCycles);
 
+// cycles that start before countFrom are left out of the count
 Figure ratioErrors(const Edges& reference, const Edges& output,
-                   const std::vector<Segment>& segments);
+                   const std::vector<Segment>& segments, double countFrom = 0);
 
 Figure supplyPower(const std::vector<double>& time, const std::vector<double>& current,
                    double vdd, const Edges& reference, const Segment& segment);

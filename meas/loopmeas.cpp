@@ -34,6 +34,8 @@ timing
   --tref SECONDS         reference period
   --segment R:T0:T1      ratio R (0.5, 1, 2 or 4) from T0 to T1 seconds; repeat for each
                          segment. The first one is the lock segment for phase and taps.
+  --ratio-from SECONDS   count ratio errors only in reference cycles that start
+                         at or after this time (default: every cycle)
   --settle-cycles N      output figures on the last N reference cycles of the x4
                          segment (default: every whole cycle after the first two)
 
@@ -59,6 +61,7 @@ struct Options {
     std::optional<double> referencePeriod;
     std::vector<Segment> segments;
     int lastCycles = 0;
+    double ratioFrom = 0;
     bool series = false;
     std::vector<std::string> listed;
 };
@@ -124,6 +127,8 @@ Options parseOptions(int argc, char** argv)
             options.segments.push_back(parseSegment(value()));
         else if (argument == "--settle-cycles")
             options.lastCycles = static_cast<int>(parseCount(value(), argument));
+        else if (argument == "--ratio-from")
+            options.ratioFrom = parseNumber(value(), argument);
         else if (argument == "--series")
             options.series = true;
         else if (argument == "--list-edges")
@@ -261,7 +266,7 @@ int main(int argc, char** argv)
                 print(figure);
         });
         attempt("ratio", [&] {
-            Figure figure = ratioErrors(reference, output, options.segments);
+            Figure figure = ratioErrors(reference, output, options.segments, options.ratioFrom);
             std::printf("%s = %ld\n", figure.name.c_str(), std::lround(figure.value));
         });
     }
