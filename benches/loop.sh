@@ -32,9 +32,11 @@ figure() {
   awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "" || value ~ /failed|nan/) exit 1; print value }' "$work/line.log" \
     || { echo "error: the line table printed no $1" >&2; exit 1; }
 }
-band=$(figure band_sel)
+band=$(awk -v b="$(figure band_sel)" 'BEGIN { printf "%d", b + 0.5 }')
 vlock=$(figure vctrl_v)
 slope=$(figure k_ns_per_v)
+awk -v b="$band" -v v="$vlock" -v k="$slope" -v vdd="$SIGNOFF_VDD" 'BEGIN { exit !(b >= 0 && b <= 7 && v > 0 && v < vdd && k > 0) }' \
+  || { echo "error: the line table gives no lock point (band $band, vctrl $vlock V, slope $slope ns/V)" >&2; exit 1; }
 echo "line_band = $band"
 echo "line_vctrl_v = $vlock"
 echo "line_k_ns_per_v = $slope"

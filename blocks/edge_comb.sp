@@ -17,13 +17,21 @@ xpump rup rupb rdn rdnb icp vctrl vrep vdd vss cp
 xcap vctrl vdd vss loop_cap
 
 * output path
-xcomb cph1 cph2 cph3 cph4 cph5 cph6 cph7 cph8 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph8 comb_out vdd vss edge_combiner
+xcomb cph1 cph2 cph3 cph4 cph5 cph6 cph7 cph8 sel1 sel2 sel3 sel4 sel5 sel6 sel7 retime comb_out vdd vss edge_combiner
 xout comb_out clk_out vdd vss out_buffer
 
 * monitors
 xcomp vrep clk_div4 comp_en vc_low vc_mid vc_high icomp vdd vss vctrl_comp
-xsample ph0 ph1 ph3 ph5 ph7 code0 code1 code2 code3 vdd vss lock_sampler
+xsample sample ph1 ph3 ph5 ph7 code0 code1 code2 code3 vdd vss lock_sampler
 xdiv ref_in clk_div4 vdd vss clock_div
+
+* clock taps
+* the sampler clock on ph0 and the retime clock on ph8 are each buffered, with a
+* dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the pfd
+xsample_buf ph0 vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
+xretime_buf ph8 vss vss vdd vdd retime sky130_fd_sc_hd__buf_2
+xsample_dummy ph8 vss vss vdd vdd sample_dummy sky130_fd_sc_hd__buf_2
+xretime_dummy ph0 vss vss vdd vdd retime_dummy sky130_fd_sc_hd__buf_2
 
 * service tap dummies
 * ph2, ph4 and ph6 get one gate each, like the sampler inputs on the odd taps
@@ -62,6 +70,8 @@ cw_icp icp vss 10f
 cw_ifloor ifloor vss 10f
 cw_icomp icomp vss 10f
 cw_comb_out comb_out vss 6f
+cw_sample sample vss 10f
+cw_retime retime vss 10f
 cw_clk_out clk_out vss 10f
 cw_clk_div4 clk_div4 vss 6f
 .ends

@@ -21,3 +21,27 @@ The TSPC toggle output rises two stages after its clock and falls one stage afte
 ## Select retime failure at ss and -40 C
 
 At the ss crossing (-40 C) the retimed select stopped at 0.9 V, so a select took effect one cycle late and the comb bench counted 10 glitches. The retime pulse was soft on a slow `rclk` edge and drove a weak latch PMOS. A longer resistor in the retime pulse and wider NAND, inverter and latch devices fix it (comb bench, ss at -40 C).
+
+## Current reference at twice its target
+
+The first `iref` used a 4/2 um PMOS mirror, which needed a 1.4 V gate drive because `pfet_01v8` has a threshold near 1 V at that length. The NMOS went into triode and the unit current was 22 uA. The mirror is now 24/1 um, the NMOS pair 4/2 and 16/2 um, and the resistor 18 um long, which gives 10.4 to 10.5 uA at tt, ss and ff (support bench).
+
+## Start-up flip-flops over budget
+
+The kit flip-flops cost 28 MOSFETs each, which put the start-up block over its budget. They were replaced by 6-MOSFET set cells with D tied high and reset by `startb`.
+
+## Start-up reference enable racing the input stage
+
+A reference enable clocked by the reference races the input stage delay (0.5 to 1.4 ns) against the flip-flop's clock-to-output time. On the falling reference edge it cut a runt pulse onto `refg`, and on the rising edge it could let edge n through. The enable is now clocked by the falling edge of `ph0`, so it always lands while `ph0` is low. The line enable stays clocked by the ungated reference, so the line cannot deadlock. A dummy of the same flip-flop sits on the feedback tap to keep the loads equal (start-up bench, tt ss ff).
+
+## Comparator thresholds moved by kickback
+
+The clocked comparators were off by up to 48 mV because latch kickback disturbed the divider taps, and the error depended on the source impedance of `vrep`. 200 fF on each divider tap and an RC filter of about the same capacitance on `vrep` bring the error under 9 mV for a 0.5 to 10 kOhm source (support bench, tt).
+
+## Lock sampler output dips
+
+A TSPC flip-flop holding 0 dipped its output as `ph0` rose, which the controller would read as a code glitch. A slow third stage (L = 0.3 um) and a low-threshold output inverter remove it (support bench, `code_ok`).
+
+## Delay line pulses dying at full vctrl
+
+An early line, seen from the start-up bench, shrank its pulses by about 0.24 ns a stage at `vctrl` = vdd, and the first edge died at stage 3. The start-up bench's pairing check caught it, and the line was changed before the figures above.
