@@ -45,3 +45,31 @@ A TSPC flip-flop holding 0 dipped its output as `ph0` rose, which the controller
 ## Delay line pulses dying at full vctrl
 
 An early line, seen from the start-up bench, shrank its pulses by about 0.24 ns a stage at `vctrl` = vdd, and the first edge died at stage 3. The start-up bench's pairing check caught it, and the line was changed before the figures above.
+
+## No headroom for the standard PMOS in the delay cell
+
+With `pfet_01v8` the reader threshold sat at 0.5 V and the PMOS starving bias at 0.29 V, so the cell had no headroom at 1.71 V. The starving, bias and reader PMOS devices are now `pfet_01v8_lvt` (line bench, ss).
+
+## Floating band capacitor plates
+
+With bottom-plate switches alone, a deselected capacitor's plate clamped below ground and the delay drifted by about 20 ps a cycle. A PMOS now shorts each deselected capacitor, with its gate on the band bit (line bench, tt).
+
+## Pulses dying along the line
+
+Unequal rise and fall delays in the starved stage shrank the pulses along the line, so the low pulse vanished (band 3, tt) and later the high pulse (band 7, ss). A PMOS to NMOS starving current ratio of about 1.3 and a capacitor on the NMOS internal node fix it (line bench).
+
+## Stage delay depending on input duty
+
+The starved node's start level depended on how long the input had been low, which spread the tap spacing by 80 to 100 ps. A two-PMOS restore now snaps the starved node to the rail once the reader has switched. To stay within 200 MOSFETs, the two tap buffers on each node share one input inverter that feeds separate service and combiner output inverters, so every chain node still carries one equal load.
+
+## Slow bias settling in the delay line
+
+With the bias diodes at 1/2.5 of a cell's current, the first edge after release read 150 to 380 ps short and the bias took 4 to 5 cycles to settle. The bias diodes now carry a full cell current, and the line bench times the second edge.
+
+## Band centring at ff
+
+The first line selected band 7 at 0.73 V at ff, with no band to spare. The floor mirror and the degeneration resistor were changed to slow the line by 17 %, which moves ff to band 7 at 0.94 V and tt to band 3 at 0.81 V (line bench).
+
+## Line bench run time
+
+A sweep of 112 transients took 3 to 6 minutes a corner, because `reset` parses the netlist again each time. The band bits are now set with `alter`, and a coarse grid is refined around each lock point. The bench still takes 380 s at ff, where ngspice needs about 11 Newton iterations a step at -40 C.
