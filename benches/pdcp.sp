@@ -1,0 +1,203 @@
+* pdcp: detector, reshaper and charge pump, net charge per cycle against phase error
+
+.param tref=6.25n tstep=5p tstart=1.5n
+.param phase0=-405p vc=0.9 bypassv=0
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* clocks, reset release and bypass through kit buffers
+* feedback runs one phase step a cycle slower than the reference, so a single
+* transient sweeps the phase error and every cycle gives one point of the curve
+Vref refsrc vss PULSE(0 {vdd} {tstart} 50p 50p {tref/2-50p} {tref})
+Vfb fbsrc vss PULSE(0 {vdd} {tstart+phase0} 50p 50p {(tref+tstep)/2-50p} {tref+tstep})
+Vrst rstsrc vss PWL(0 0 0.4n 0 0.45n {vdd})
+Vbyp bypsrc vss {bypassv*vdd}
+Xrefbuf refsrc vss vss vdd vdd refg sky130_fd_sc_hd__buf_2
+Xfbbuf fbsrc vss vss vdd vdd fbg sky130_fd_sc_hd__buf_2
+Xrstbuf rstsrc vss vss vdd vdd pfd_rstb sky130_fd_sc_hd__buf_1
+Xbypbuf bypsrc vss vss vdd vdd bypass sky130_fd_sc_hd__buf_1
+
+Xpfd refg fbg pfd_rstb up upb dn dnb vdd vss pfd
+Xresh up dn bypass rup rupb rdn rdnb vdd vss reshaper
+Xcp rup rupb rdn rdnb ibias vctrl vrep vdd vss cp
+Xcap vctrl vdd vss loop_cap
+
+* 10 uA in place of the iref output, which does not yet simulate at ss
+Ibias vdd ibias 10u
+
+* pump output held through the loop capacitor and a short rc
+Vvc vhold vss {vc}
+XRhold vhold vctrl vss sky130_fd_pr__res_high_po w=2 l=1
+
+* comparator input estimated
+Xcomp vrep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+.control
+set noaskquit
+setplot const
+let tref = 6.25e-9
+let tstart = 1.5e-9
+let sentinel = 1e30
+let nmain = 161
+let nnarrow = 41
+let q_on = vector(nmain)*0 + sentinel
+let q_off = vector(nmain)*0 + sentinel
+let q_on_lo = vector(nnarrow)*0 + sentinel
+let q_on_hi = vector(nnarrow)*0 + sentinel
+let overlap = sentinel
+let mask = sentinel
+
+* main sweep at mid-supply, -400 to 400 ps, one phase step a cycle
+foreach mode 0 1
+  alterparam phase0 = -405p
+  alterparam vc = 0.9
+  alterparam bypassv = $mode
+  reset
+  tran 2p 1.0175u 0 20p
+  let k = 0
+  while k lt const.nmain
+    let t1 = const.tstart + (k + 0.5) * const.tref
+    let t2 = t1 + const.tref
+    meas tran qq integ i(vvc) from=$&t1 to=$&t2
+    if $mode eq 0
+      let const.q_on[k] = qq * 1e15
+    else
+      let const.q_off[k] = qq * 1e15
+    end
+    unlet qq
+    let k = k + 1
+  end
+  if $mode eq 0
+    * cycle 81 carries zero phase
+    let tz = const.tstart + 80.5 * const.tref
+    meas tran tupr when v(up)=0.9 rise=1 td=$&tz
+    meas tran tupf when v(up)=0.9 fall=1 td=$&tz
+    meas tran tdnr when v(dn)=0.9 rise=1 td=$&tz
+    meas tran tdnf when v(dn)=0.9 fall=1 td=$&tz
+    meas tran tmask when v(xresh.dn_mask)=0.9 fall=1 td=$&tz
+    let const.overlap = (min(tupf, tdnf) - max(tupr, tdnr)) * 1e12
+    let const.mask = (tmask - tdnr) * 1e12
+  end
+end
+
+* offset sweeps at the ends of the control range, -100 to 100 ps
+foreach vpoint 0.4 1.4
+  alterparam phase0 = -105p
+  alterparam vc = $vpoint
+  alterparam bypassv = 0
+  reset
+  tran 2p 0.2675u 0 20p
+  let k = 0
+  while k lt const.nnarrow
+    let t1 = const.tstart + (k + 0.5) * const.tref
+    let t2 = t1 + const.tref
+    meas tran qq integ i(vvc) from=$&t1 to=$&t2
+    if $vpoint eq 0.4
+      let const.q_on_lo[k] = qq * 1e15
+    else
+      let const.q_on_hi[k] = qq * 1e15
+    end
+    unlet qq
+    let k = k + 1
+  end
+end
+
+setplot const
+let failed = 0
+foreach curve q_on q_off q_on_lo q_on_hi
+  let failed = failed + length($curve) * mean($curve gt 1e29)
+end
+let failed = failed + (overlap gt 1e29) + (mask gt 1e29)
+echo failed_points = $&failed
+
+if failed eq 0
+  * charge tables
+  let k = 0
+  while k lt nmain
+    let ph = -400 + 5 * k
+    let a = q_on[k]
+    let b = q_off[k]
+    if ph lt 0
+      let pm = -ph
+      echo q_on_m$&pm = $&a
+      echo q_off_m$&pm = $&b
+    else
+      echo q_on_p$&ph = $&a
+      echo q_off_p$&ph = $&b
+    end
+    let k = k + 1
+  end
+
+  * least-squares slopes within 100 ps of zero
+  let x = vector(41) * 5 - 100
+  let yon = vector(41)
+  let yoff = vector(41)
+  let k = 0
+  while k lt 41
+    let yon[k] = q_on[k + 60]
+    let yoff[k] = q_off[k + 60]
+    let k = k + 1
+  end
+  let sxx = mean(x * x)
+  let slope_on = mean(x * (yon - mean(yon))) / sxx
+  let slope_off = mean(x * (yoff - mean(yoff))) / sxx
+  let gain_ratio = slope_on / slope_off
+  echo slope_on_fc_per_ps = $&slope_on
+  echo slope_off_fc_per_ps = $&slope_off
+  echo gain_ratio = $&gain_ratio
+
+  * pump current from the bypassed ends
+  let iup = (q_off[160] - q_off[120]) / 200 * 1000
+  let idn = (q_off[40] - q_off[0]) / 200 * 1000
+  let icp = (iup + idn) / 2
+  echo icp_ua = $&icp
+  echo icp_up_ua = $&iup
+  echo icp_dn_ua = $&idn
+  echo overlap_ps = $&overlap
+  echo mask_ps = $&mask
+
+  * zero crossing nearest to zero phase, interpolated
+  let zc = vector(4) * 0 + 1e30
+  let j = 0
+  foreach curve q_on q_on_lo q_on_hi q_off
+    let y = $curve
+    let n = length(y)
+    let p0 = -5 * (n - 1) / 2
+    let k = 0
+    while k lt n - 1
+      if y[k] * y[k + 1] le 0
+        if y[k] ne y[k + 1]
+          let xc = p0 + 5 * k + 5 * y[k] / (y[k] - y[k + 1])
+          if abs(xc) lt abs(zc[j])
+            let zc[j] = xc
+          end
+        end
+      end
+      let k = k + 1
+    end
+    let z = zc[j]
+    echo zero_$curve = $&z
+    let j = j + 1
+  end
+  if vecmax(abs(zc)) lt 1e29
+    let worst_on = zc[0]
+    if abs(zc[1]) gt abs(worst_on)
+      let worst_on = zc[1]
+    end
+    if abs(zc[2]) gt abs(worst_on)
+      let worst_on = zc[2]
+    end
+    let offset = abs(worst_on)
+    let offset_bypass = abs(zc[3])
+    echo offset_ps = $&offset
+    echo offset_signed_ps = $&worst_on
+    echo offset_bypass_ps = $&offset_bypass
+  else
+    echo pdcp: a charge curve has no zero crossing, offsets not printed
+  end
+else
+  echo pdcp: failed measurements, figures not printed
+end
+.endc
+.end
