@@ -23,8 +23,10 @@ Xresh up dn bypass rup rupb rdn rdnb vdd vss reshaper
 Xcp rup rupb rdn rdnb ibias vctrl vrep vdd vss cp
 Xcap vctrl vdd vss loop_cap
 
-* 10 uA in place of the iref output, which does not yet simulate at ss
-Ibias vdd ibias 10u
+* pump bias from the reference, its other outputs on diode loads
+Xiref ibias icomp ifloor vdd vss iref
+Xcomp_load icomp icomp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfloor_load ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pump output held through the loop capacitor and a short rc
 Vvc vhold vss {vc}
