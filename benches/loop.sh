@@ -9,10 +9,10 @@ meas=$root/build/meas/loopmeas
 [ -x "$meas" ] || { echo "error: $meas is missing, build it with make" >&2; exit 1; }
 
 tref=6.25e-9
-lock_segment=1.05e-6
+lock_segment=0.7e-6
 ratio_cycles=10
 bypass_cycles=60
-preset_error=300e-12
+preset_error=100e-12
 
 # line table
 {
@@ -41,7 +41,8 @@ echo "line_band = $band"
 echo "line_vctrl_v = $vlock"
 echo "line_k_ns_per_v = $slope"
 
-# the preset shortens the line by about the preset error, so vctrl starts above its lock point
+# vctrl starts above its lock point, so the line starts short. The start-up preset adds about
+# 50 mV while startb is released, which brings the first phase error to about 300 ps.
 vpreset=$(awk -v v="$vlock" -v k="$slope" -v e="$preset_error" 'BEGIN { printf "%.4f", v + e * 1e9 / k }')
 echo "preset_vctrl_v = $vpreset"
 
@@ -158,6 +159,7 @@ vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
   --taps "$taps" --supply 'i(vip)' --vdd "$vdd" --tref $tref \
   --settle-cycles 20 --ratio-from "$settled" --segment "4:0:$t1" --segment "2:$t1:$t2" --segment "1:$t2:$t3" --segment "0.5:$t3:$t4" > "$work/meas_on.txt"
 grep -v '^#' "$work/meas_on.txt"
+awk '$1 == "#" && $2 == "pair" && $3 == 0 { print "first_error_ps = " $5 }' "$work/meas_on.txt"
 
 # bypassed: static phase error only
 "$meas" "$work/loop_bypass.raw" --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --out 'v(clk_out)' \
