@@ -73,3 +73,39 @@ The first line selected band 7 at 0.73 V at ff, with no band to spare. The floor
 ## Line bench run time
 
 A sweep of 112 transients took 3 to 6 minutes a corner, because `reset` parses the netlist again each time. The band bits are now set with `alter`, and a coarse grid is refined around each lock point. The bench still takes 380 s at ff, where ngspice needs about 11 Newton iterations a step at -40 C.
+
+## PFD latch never set
+
+The first PFD's set pulse was too short for the loaded `up` and `dn` nodes, which reached only 0.5 V. A reset-dominant latch with a separate output inverter and a long-channel edge inverter fix it (pdcp bench, tt).
+
+## Long-channel PMOS too weak
+
+`pfet_01v8` at L of 0.5 um or more needs about 1.0 V of gate drive at 1 uA/um, so the slow-node readers were slow and the pump source fell out of saturation. Every PMOS with L of 0.35 um or more is now `pfet_01v8_lvt` (pdcp bench).
+
+## Steering switches with no headroom near 0.4 V
+
+PMOS-only steering switches, as in the thesis's pump ("Charge Pump", section 3.4), cannot conduct with `vctrl` near 0.4 V. The pump steers through transmission gates (pdcp bench, ss).
+
+## Dead zone at zero phase with the reshaper on
+
+The reader's Miller coupling kicked the slow mask node to mid-rail, so neither reshaped pulse appeared near zero phase. A MIM capacitor on each slow node, a stronger short-channel slow NAND and the mask reader at the bottom of its stack remove the dead zone (pdcp bench, tt).
+
+## Charge imbalance at zero phase
+
+`rupb` came straight from the reader NAND as a slow ramp and left 3 fC of imbalance at zero phase. The complement is now made from `rup` by an inverter (pdcp bench, tt).
+
+## PFD reset overlap too long
+
+The first overlap was 250 to 440 ps. Doubling the drive of the PFD's slow gate brings it to 200 ps at tt and 144 ps at ff. It is still 269 ps at ss, against the 120 to 200 ps plan (pdcp bench).
+
+## Detector offset at ss
+
+The offset at ss and 1.4 V was 42 ps, mostly because the `vrep` buffer error charges the switch nodes. A 7 x 7 um MIM on the pump's sink node centres the offset between the ends of the `vctrl` range (-35 and +31 ps at ss). With the current reference as bias the worst of ten mismatch samples at ss is still 55.2 ps against 40 ps, so `spe_mismatch` stays open. A more accurate buffer is the fix still to be made (pdcp bench, ss, 10 samples).
+
+## Period jitter from uneven tap spacing
+
+The first closed loop prints every combiner tap's edge. At tt the spacings are about 785 to 797 ps except from tap 7 to tap 8 and from tap 8 to the next tap 1, which are 751 and 753 ps. The fourth x4 period is then about 1494 ps against about 1585 ps for the others, and the peak-to-peak period jitter is 98.6 ps against 60 ps. The short stages are the last, whose load is a half-stage dummy rather than a full cell, and the first, whose spacing also carries the static phase error. In an open line at band 0 the same stages differ by only 7 to 9 ps, so the spread grows with the band capacitance. The fix is still to be made and the row stays open (loop bench, tt and ss).
+
+## Transistor loop over its time budget
+
+With 8 ps steps the bypassed 60-cycle run took 847 s at tt, and the first reshaper-on run of 1.6 us would have taken about an hour. Steps of 16 ps gave the same figures within 0.5 ps at half the CPU time, while 32 ps and 50 ps moved the static phase error by 3.5 and 7 ps. The lock segment was cut from 1.4 to 0.7 us, because the loop settles in about 160 ns at tt and ss. A reshaper-on run at ff with the longer segment did not finish in 40 minutes.
