@@ -1,0 +1,73 @@
+# libedge-comb
+
+libedge-comb is a DLL-based clock multiplier for the PHY of a wide stacked-memory interface on SKY130 (1.8 V, -40 to 105 C). A delay-locked loop holds eight current-starved stages at one period of a 160 MHz reference. The edge combiner turns the rising edge of each selected tap into a short pulse and toggles a flip-flop on every pulse, so the output runs at 80, 160, 320 or 640 MHz with no oscillator to accumulate jitter. Feedback always comes from the last stage, so a ratio change never relocks the loop. A pulse reshaper between the phase-frequency detector and the charge pump raises the detector-pump gain near zero phase, which cuts the static phase error. A register bit bypasses it.
+
+```
+ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … cell8 ─ ph8 ─ dummy cell
+        │      ▲ vctrl  ▲ band[2:0]   two matched tap buffers on every node ph0..ph8
+        │      │                       ├─► edge_combiner (sel[7:1]) ─► out_buffer ─► clk_out
+        │   iref ─► cp ◄─ reshaper ◄─ pfd ◄─ startup ◄─ ph0 (ref), ph8 (fb)
+        │      │    ├─ loop_cap (MIM)   ├─► lock_sampler: ph1 ph3 ph5 ph7 on ph0
+        │      │    └─ vrep ─► vctrl_comp ─► vc_low vc_mid vc_high
+        ├─► startup flip-flop clock (ungated reference)
+        └─► clock_div ─► clk_div4
+```
+
+RESULTS_TABLE
+
+## Design
+
+| Block | Circuit | MOSFETs |
+|---|---|---|
+| `delay_line` | AND-gated input cell, eight current-starved cells with a 1, 2, 4 unit MIM band bank on the starved node, a half-stage dummy on ph8, a V-to-I bias with a floor current, and on every node one input inverter that feeds a service and a combiner output inverter | 200 |
+| `startup` | line enable set by the ungated reference's falling edge, reference enable set by the falling edge of ph0, matched NAND gates on ph0 and ph8, 8/0.5 um preset PMOS | 49 |
+| `pfd` | NAND-based three-state detector with a slow-slew reset path | 40 |
+| `reshaper` | slow-slew NAND mask and NAND on each path, the bypass input holding the mask high | 26 |
+| `cp` | current-steering pump with transmission-gate switches, about 29 uA at tt, and a unity-gain buffer for `vrep` | 23 |
+| `loop_cap` | one `cap_mim_m3_1`, 30 x 30 um | 0 |
+| `edge_combiner` | NAND pulse generators with a `res_high_po` RC delay, a NAND-NOR-NAND tree, a 9-MOSFET TSPC toggle, pulsed-latch select retiming | 149 |
+| `out_buffer` | four tapered inverters into 100 fF | 8 |
+| `iref` | beta multiplier on `res_high_po` with its own start-up, 10 uA outputs | 10 |
+| `vctrl_comp` | three clocked comparators on a `res_high_po` divider (about 0.45 V, vdd/2 and 1.29 V at tt) | 49 |
+| `lock_sampler` | four TSPC flip-flops on ph1, ph3, ph5 and ph7, clocked by ph0 | 44 |
+| `clock_div` | reference buffer and two TSPC toggle stages | 28 |
+
+The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks, and buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 656 MOSFETs (`tools/count_mosfets.py`).
+
+The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-up block lets one whole reference pulse into the line on the next falling reference edge, and opens the detector's reference input on the falling edge of the first ph0 pulse. The pairing is set by counting edges, so no band or corner can start the loop toward a harmonic.
+
+## Loop bench
+
+The `loop` bench (`benches/loop.sh`) measures the line at the corner through the cell netlist that signoff supplies, picks the band that the band search would select (the highest band whose lock point lies below vdd/2) and presets `vctrl` 100 ps of delay above that lock point. The start-up preset adds about 50 mV while `startb` is released, so the first phase error is about 300 to 650 ps. It then runs two transistor loops side by side, one thread each:
+
+| Run | Reshaper | Length | Ratios |
+|---|---|---|---|
+| lock | on | 0.7 us at x4, then 10 reference cycles each at x2, x1 and x0.5 | selects through kit buffers |
+| bypassed | off | 60 reference cycles from the lock point | x4 |
+
+`loopmeas` reads both raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the x4 segment (the signed mean is printed beside it), and `lock_ns` is the first time after which it stays within 10 ps of that mean. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 20 x4 cycles, and ratio errors count the output edges in every reference cycle from those 20 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed run at tt.
+
+## Use
+
+`signoff` is a tool that the project needs: it is installed on the machine and judges every row. Only a run that ends in SIGNOFF PASS is signed off. While rows stay open, `signoff run` ends in SIGNOFF OPEN and the open rows stand in `signoff/pending` with their reasons.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make loop` | installs the build tools, builds the measurement code and runs the closed transistor loop at the typical corner, printing its figures |
+| `make test` | installs the build tools, builds everything, runs the unit tests, runs `signoff run signoff/edge_comb.toml` whole and prints `signoff/pending` |
+
+`.ci/run` calls `make test`. ngspice, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch) are installed by `tools/setup.sh` where they are missing.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `blocks/` | one SPICE subcircuit a block, and the top level `edge_comb.sp` with estimated wire loads |
+| `benches/` | ngspice testbenches named as the rows use them, and the loop bench script |
+| `meas/` | C++ measurement code that reads ngspice binary raw files (`loopmeas`) |
+| `tests/` | unit test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `signoff/` | the configuration, its locked limits and the pending list |
+| `dev/` | a behavioural loop used while the loop was first closed. The product never includes it. |
+| `doc/` | design review, design failures and plots |
