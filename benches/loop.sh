@@ -12,7 +12,6 @@ tref=6.25e-9
 lock_segment=0.7e-6
 ratio_cycles=10
 bypass_cycles=60
-preset_error=100e-12
 
 # line table
 {
@@ -41,9 +40,9 @@ echo "line_band = $band"
 echo "line_vctrl_v = $vlock"
 echo "line_k_ns_per_v = $slope"
 
-# vctrl starts above its lock point, so the line starts short. The start-up preset adds about
-# 50 mV while startb is released, which brings the first phase error to about 300 ps.
-vpreset=$(awk -v v="$vlock" -v k="$slope" -v e="$preset_error" 'BEGIN { printf "%.4f", v + e * 1e9 / k }')
+# vctrl is preset at its lock point. The start-up preset pulls it up by about 50 mV while
+# startb is released, which gives the starting phase error (first_error_ps).
+vpreset=$vlock
 echo "preset_vctrl_v = $vpreset"
 
 # loop decks

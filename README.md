@@ -38,7 +38,7 @@ The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-u
 
 ## Loop bench
 
-The `loop` bench (`benches/loop.sh`) measures the line at the corner through the cell netlist that signoff supplies, picks the band that the band search would select (the highest band whose lock point lies below vdd/2) and presets `vctrl` 100 ps of delay above that lock point. The start-up preset adds about 50 mV while `startb` is released, so the first phase error is about 300 to 650 ps. It then runs two transistor loops side by side, one thread each:
+The `loop` bench (`benches/loop.sh`) measures the line at the corner through the cell netlist that signoff supplies, picks the band that the band search would select (the highest band whose lock point lies below vdd/2) and presets `vctrl` at that lock point. The start-up preset pulls `vctrl` up by about 50 mV while `startb` is released, and that sets the starting phase error (`first_error_ps`). It then runs two transistor loops side by side, one thread each:
 
 | Run | Reshaper | Length | Ratios |
 |---|---|---|---|
