@@ -9,7 +9,7 @@ meas=$root/build/meas/loopmeas
 [ -x "$meas" ] || { echo "error: $meas is missing, build it with make" >&2; exit 1; }
 
 tref=6.25e-9
-lock_segment=0.7e-6
+lock_segment=0.5e-6
 ratio_cycles=10
 bypass_cycles=60
 

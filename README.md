@@ -42,7 +42,7 @@ The `loop` bench (`benches/loop.sh`) measures the line at the corner through the
 
 | Run | Reshaper | Length | Ratios |
 |---|---|---|---|
-| lock | on | 0.7 us at x4, then 10 reference cycles each at x2, x1 and x0.5 | selects through kit buffers |
+| lock | on | 0.5 us at x4, then 10 reference cycles each at x2, x1 and x0.5 | selects through kit buffers |
 | bypassed | off | 60 reference cycles from the lock point | x4 |
 
 `loopmeas` reads both raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the x4 segment (the signed mean is printed beside it), and `lock_ns` is the first time after which it stays within 10 ps of that mean. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 20 x4 cycles, and ratio errors count the output edges in every reference cycle from those 20 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed run at tt.

@@ -108,4 +108,4 @@ The first closed loop prints every combiner tap's edge. At tt the spacings are a
 
 ## Transistor loop over its time budget
 
-With 8 ps steps the bypassed 60-cycle run took 847 s at tt, and the first reshaper-on run of 1.6 us would have taken about an hour. Steps of 16 ps gave the same figures within 0.5 ps at half the CPU time, while 32 ps and 50 ps moved the static phase error by 3.5 and 7 ps. The lock segment was cut from 1.4 to 0.7 us, because the loop settles in about 160 ns at tt and ss. A reshaper-on run at ff with the longer segment did not finish in 40 minutes.
+With 8 ps steps the bypassed 60-cycle run took 847 s at tt, and the first reshaper-on run of 1.6 us would have taken about an hour. Steps of 16 ps gave the same figures within 0.5 ps at half the CPU time, while 32 ps and 50 ps moved the static phase error by 3.5 and 7 ps. The lock segment was cut from 1.4 to 0.5 us, because the loop settles in 120 to 170 ns at tt, ss and ff, and the static phase error is taken over the last 20 cycles of the segment. A reshaper-on run at ff with a 1.05 us segment did not finish in 40 minutes, and one with 0.7 us took 26 minutes.
