@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Closed-loop transistor bench. Runs the line table at the corner, then the whole
-# loop with the reshaper on and bypassed side by side, and measures both raw files.
 set -euo pipefail
 
 root=$PWD

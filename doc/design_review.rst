@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - At ss a trial band with a least delay of 1.1 periods let the PFD pair reference n+1 and n+2 around feedback n, so the search was steered towards a harmonic.
      - high
      - While ``startb`` is low the line input is held low and the PFD is reset. On release one counted reference edge enters the line and the PFD reference input opens from the next edge, so feedback n always meets reference n+1.
-     - ``startup`` bench (pairing and start of the line, tt ss ff). The release from preset in every band is pending.
+     - ``startup`` bench (pairing and start of the line, band 0, tt ss ff). The release from preset in every band is pending.
    * - DR-2
      - A reference 10 % beyond the slowest band rails ``vctrl`` at the floor while the sampled code still reads 1100, so lock is declared with 625 ps of phase error.
      - high
@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
    * - SR-1
      - Start-up flip-flops clocked from ``ph0``, which the gated input stage holds low, never see an edge, so the line never starts. Clocked from the reference with ``ph0`` gone, the PFD compares ``ph8`` with the ungated reference and the loop locks short by the input stage delay.
      - high
-     - ``startup`` takes the ungated reference for its flip-flops and keeps ``ph0`` for ``refg``.
-     - ``startup`` bench, released from preset at tt, ss and ff (``startup_release`` row).
+     - ``startup`` takes the ungated reference, which clocks the line-enable flip-flop, and keeps ``ph0`` for ``refg``. The reference enable is clocked by the falling edge of the first ``ph0`` pulse, after the line has started.
+     - ``startup`` bench at tt, ss and ff (rows ``startup_preset``, ``startup_line_starts``, ``startup_pairing``, ``startup_whole_pulse``), and the ``loop`` bench, which releases ``startb`` from the preset at every corner.
    * - SR-2
      - Static phase error is a signed mean, so a loop settled 50 ps late prints -50 ps and passes a row of at most 40 ps. A signed detector offset has the same hole.
      - medium

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Generator of doc/tuning_tt.png and doc/lock_tt.png. It runs the line bench at tt,
-# and reads the loop bench's last tt run (make loop) for the lock transient.
+# Generator of doc/tuning_tt.png and doc/lock_tt.png. It runs the line bench at tt, and reads
+# the lock transient from a loop bench run at tt: the folder given, else the last 'make loop'.
 set -euo pipefail
 command -v gnuplot > /dev/null || { echo "error: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 1; }
 out=build/plots
@@ -24,12 +24,12 @@ plot for [band=0:7] "$out/tuning.dat" using (\$1 == band ? \$2 : 1/0):3 with lin
 PLOT
 
 # lock transient
-run=build/signoff/edge_comb.sim.loop/spec/loop/tt
+run=${1:-build/signoff/edge_comb.sim.loop/spec/loop/tt}
 [ -f "$run/loop_on.raw" ] && [ -f "$run/meas_on.txt" ] || { echo "error: no loop run at tt in $run (make loop)" >&2; exit 1; }
 cat > "$out/vctrl.sp" <<DECK
 * vctrl from the loop run
 .control
-load $PWD/$run/loop_on.raw
+load $(realpath "$run")/loop_on.raw
 wrdata $PWD/$out/vctrl.dat v(xip.vctrl)
 .endc
 .end

@@ -13,7 +13,28 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
         └─► clock_div ─► clk_div4
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), in the `signoff run` that `.ci/run` made on a clean clone on 20 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 95.4 ns | 89.3 ns | 120.3 ns | loop |
+| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.03 ps | 3.0 ps | 4.1 ps | loop |
+| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 11.2 ps | 27.1 ps | 16.8 ps | loop |
+| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.64 | 3.35 | 1.89 | pdcp |
+| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 35.1 ps | 55.2 ps, missed | 24.0 ps | pdcp |
+| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.6 % | 50.8 % | 49.2 % | loop |
+| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 98.6 ps, missed | 95.8 ps, missed | 96.4 ps, missed | loop |
+| Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop |
+| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.07 mW | | | loop |
+| Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.810 V (band 3) | 0.695 V (band 1) | 0.936 V (band 7) | line |
+| Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 87.6 % | 79.0 % | 91.7 % | line |
+| Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup |
+
+The loop bench also printed a delay slope of 4.42, 3.61 and 5.13 ns/V at the lock point, a largest band step of 0.12, 0.24 and 0.10 V, and starting phase errors of 366, 267 and 447 ps at tt, ss and ff. The detector offset without mismatch is -23.9, -34.0 and -17.1 ps (pdcp bench). The other rows of the specification (stage spacing under mismatch, random jitter, bandwidth, lock from start-up, ratio change in the model, model agreement, the controller's bench and its flow) have no bench yet.
+
+The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt, and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run above (`bash tools/plots.sh LOOP_RUN_FOLDER`; with no folder it reads the last `make loop`).
 
 ## Design
 
