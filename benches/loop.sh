@@ -11,6 +11,10 @@ lock_segment=0.5e-6
 ratio_cycles=10
 bypass_cycles=60
 
+clean_log() {
+  ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
+}
+
 # line table
 {
   echo "* line table at $SIGNOFF_CORNER"
@@ -20,16 +24,14 @@ bypass_cycles=60
   echo ".end"
 } > "$work/line.sp"
 (cd "$work" && ngspice -b line.sp > line.log 2>&1) || { echo "error: line table run failed, see $work/line.log" >&2; exit 1; }
-if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$work/line.log"; then
-  echo "error: ngspice reported an error in the line table, see $work/line.log" >&2
-  exit 1
-fi
+clean_log "$work/line.log" || { echo "error: ngspice reported an error in the line table, see $work/line.log" >&2; exit 1; }
 
 figure() {
   awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "" || value ~ /failed|nan/) exit 1; print value }' "$work/line.log" \
     || { echo "error: the line table printed no $1" >&2; exit 1; }
 }
-band=$(awk -v b="$(figure band_sel)" 'BEGIN { printf "%d", b + 0.5 }')
+band_printed=$(figure band_sel)
+band=$(awk -v b="$band_printed" 'BEGIN { printf "%d", b + 0.5 }')
 vlock=$(figure vctrl_v)
 slope=$(figure k_ns_per_v)
 awk -v b="$band" -v v="$vlock" -v k="$slope" -v vdd="$SIGNOFF_VDD" 'BEGIN { exit !(b >= 0 && b <= 7 && v > 0 && v < vdd && k > 0) }' \
@@ -135,9 +137,7 @@ run() {
   local mode=$1
   local start=$SECONDS
   (cd "$work" && ngspice -b "loop_$mode.sp" > "loop_$mode.log" 2>&1) || return 1
-  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$work/loop_$mode.log"; then
-    return 1
-  fi
+  clean_log "$work/loop_$mode.log" || return 1
   echo $((SECONDS - start)) > "$work/loop_$mode.seconds"
 }
 run on & on_job=$!
