@@ -7,7 +7,7 @@ meas=$root/build/meas/loopmeas
 [ -x "$meas" ] || { echo "error: $meas is missing, build it with make" >&2; exit 1; }
 
 tref=6.25e-9
-lock_segment=0.5e-6
+lock_segment=0.3e-6
 ratio_cycles=10
 bypass_cycles=60
 
@@ -15,32 +15,32 @@ clean_log() {
   ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
 }
 
-# line table
+# band and lock point: the line bench's circuit, timed only where the search needs it
 {
-  echo "* line table at $SIGNOFF_CORNER"
+  echo "* lock point at $SIGNOFF_CORNER"
   echo ".include \"$SIGNOFF_HEADER\""
   echo ".include \"$SIGNOFF_NETLIST\""
-  tail -n +2 benches/line.sp | grep -vi '^[[:space:]]*\.end[[:space:]]*$'
-  echo ".end"
+  awk 'NR > 1 && tolower($1) == ".control" { exit } NR > 1' benches/line.sp
+  cat benches/lock_point.control
 } > "$work/line.sp"
-(cd "$work" && ngspice -b line.sp > line.log 2>&1) || { echo "error: line table run failed, see $work/line.log" >&2; exit 1; }
-clean_log "$work/line.log" || { echo "error: ngspice reported an error in the line table, see $work/line.log" >&2; exit 1; }
+(cd "$work" && ngspice -b line.sp > line.log 2>&1) || { echo "error: the lock point run failed, see $work/line.log" >&2; exit 1; }
+clean_log "$work/line.log" || { echo "error: ngspice reported an error in the lock point run, see $work/line.log" >&2; exit 1; }
 
 figure() {
   awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "" || value ~ /failed|nan/) exit 1; print value }' "$work/line.log" \
-    || { echo "error: the line table printed no $1" >&2; exit 1; }
+    || { echo "error: the lock point run printed no $1" >&2; exit 1; }
 }
 band_printed=$(figure band_sel)
 band=$(awk -v b="$band_printed" 'BEGIN { printf "%d", b + 0.5 }')
 vlock=$(figure vctrl_v)
 slope=$(figure k_ns_per_v)
 awk -v b="$band" -v v="$vlock" -v k="$slope" -v vdd="$SIGNOFF_VDD" 'BEGIN { exit !(b >= 0 && b <= 7 && v > 0 && v < vdd && k > 0) }' \
-  || { echo "error: the line table gives no lock point (band $band, vctrl $vlock V, slope $slope ns/V)" >&2; exit 1; }
+  || { echo "error: the lock point run gives no lock point (band $band, vctrl $vlock V, slope $slope ns/V)" >&2; exit 1; }
 echo "line_band = $band"
 echo "line_vctrl_v = $vlock"
 echo "line_k_ns_per_v = $slope"
 
-# vctrl is preset at its lock point. The start-up preset pulls it up by about 50 mV while
+# vctrl is preset at its lock point. The start-up preset pulls it up by 70 to 90 mV while
 # startb is released, which gives the starting phase error (first_error_ps).
 vpreset=$vlock
 echo "preset_vctrl_v = $vpreset"

@@ -35,6 +35,10 @@ XRhold vhold vctrl vss sky130_fd_pr__res_high_po w=2 l=1
 * comparator input estimated
 Xcomp vrep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* mismatch sample flag, read by the control block
+Vmm mm_flag vss {mc_mm_switch}
+Rmm mm_flag vss 1k
+
 .control
 set noaskquit
 setplot const
@@ -49,9 +53,22 @@ let q_on_lo = vector(nnarrow)*0 + sentinel
 let q_on_hi = vector(nnarrow)*0 + sentinel
 let overlap = sentinel
 let mask = sentinel
+let q_on_mid = vector(nnarrow)*0 + sentinel
+
+* a mismatch sample runs only the offset sweeps that spe_mismatch reads
+let mismatch = @vmm[dc]
+if mismatch > 0.5
+  set modes = ( )
+  set vpoints = ( 0.4 0.9 1.4 )
+  set checked = ( q_on_mid q_on_lo q_on_hi )
+else
+  set modes = ( 0 1 )
+  set vpoints = ( 0.4 1.4 )
+  set checked = ( q_on q_off q_on_lo q_on_hi )
+end
 
 * main sweep at mid-supply, -400 to 400 ps, one phase step a cycle
-foreach mode 0 1
+foreach mode $modes
   alterparam phase0 = -405p
   alterparam vc = 0.9
   alterparam bypassv = $mode
@@ -83,8 +100,9 @@ foreach mode 0 1
   end
 end
 
-* offset sweeps at the ends of the control range, -100 to 100 ps
-foreach vpoint 0.4 1.4
+* offset sweeps at the ends of the control range, -100 to 100 ps, and at mid-supply
+* in a mismatch sample
+foreach vpoint $vpoints
   alterparam phase0 = -105p
   alterparam vc = $vpoint
   alterparam bypassv = 0
@@ -97,7 +115,11 @@ foreach vpoint 0.4 1.4
     meas tran qq integ i(vvc) from=$&t1 to=$&t2
     if $vpoint eq 0.4
       let const.q_on_lo[k] = qq * 1e15
-    else
+    end
+    if $vpoint eq 0.9
+      let const.q_on_mid[k] = qq * 1e15
+    end
+    if $vpoint eq 1.4
       let const.q_on_hi[k] = qq * 1e15
     end
     unlet qq
@@ -107,13 +129,15 @@ end
 
 setplot const
 let failed = 0
-foreach curve q_on q_off q_on_lo q_on_hi
+foreach curve $checked
   let failed = failed + length($curve) * mean($curve gt 1e29)
 end
-let failed = failed + (overlap gt 1e29) + (mask gt 1e29)
+if mismatch < 0.5
+  let failed = failed + (overlap gt 1e29) + (mask gt 1e29)
+end
 echo failed_points = $&failed
 
-if failed eq 0
+if (failed eq 0) & (mismatch < 0.5)
   * charge tables
   let k = 0
   while k lt nmain
@@ -158,11 +182,22 @@ if failed eq 0
   echo icp_dn_ua = $&idn
   echo overlap_ps = $&overlap
   echo mask_ps = $&mask
+end
 
-  * zero crossing nearest to zero phase, interpolated
+* zero crossing nearest to zero phase, interpolated; the first three curves are
+* reshaper on at mid-supply and at both ends of the control range
+if mismatch > 0.5
+  set zeroed = ( q_on_mid q_on_lo q_on_hi )
+else
+  set zeroed = ( q_on q_on_lo q_on_hi q_off )
+end
+if failed eq 0
   let zc = vector(4) * 0 + 1e30
+  if mismatch > 0.5
+    let zc[3] = 0
+  end
   let j = 0
-  foreach curve q_on q_on_lo q_on_hi q_off
+  foreach curve $zeroed
     let y = $curve
     let n = length(y)
     let p0 = -5 * (n - 1) / 2
@@ -191,10 +226,12 @@ if failed eq 0
       let worst_on = zc[2]
     end
     let offset = abs(worst_on)
-    let offset_bypass = abs(zc[3])
     echo offset_ps = $&offset
     echo offset_signed_ps = $&worst_on
-    echo offset_bypass_ps = $&offset_bypass
+    if mismatch < 0.5
+      let offset_bypass = abs(zc[3])
+      echo offset_bypass_ps = $&offset_bypass
+    end
   else
     echo pdcp: a charge curve has no zero crossing, offsets not printed
   end

@@ -90,6 +90,13 @@ Figure lockTime(const std::vector<PhasePair>& series)
                         std::to_string(series.back().error * 1e12) + " ps) is more than 10 ps from the mean of the last " +
                         std::to_string(averagedPairs) + " (" + std::to_string(mean * 1e12) + " ps)");
 
+    // a loop still settling inside the averaged pairs biases the static phase error
+    long firstAveraged = static_cast<long>(series.size()) - averagedPairs;
+    if (lastOutside >= firstAveraged)
+        throw MeasError("lock settles inside the last " + std::to_string(averagedPairs) +
+                        " pairs (pair " + std::to_string(lastOutside + 1) + " of " + std::to_string(series.size()) +
+                        " is more than 10 ps from their mean), so the segment is too short");
+
     double time = lastOutside < 0 ? 0.0 : series[lastOutside + 1].referenceTime;
     return {"lock_ns", time * 1e9};
 }

@@ -59,14 +59,18 @@ The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-u
 
 ## Loop bench
 
-The `loop` bench (`benches/loop.sh`) measures the line at the corner through the cell netlist that signoff supplies, picks the band that the band search would select (the highest band whose lock point lies below vdd/2) and presets `vctrl` at that lock point. The start-up preset pulls `vctrl` up by about 50 mV while `startb` is released, and that sets the starting phase error (`first_error_ps`). It then runs two transistor loops side by side, one thread each:
+The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. The start-up preset pulls `vctrl` up while `startb` is released, and that sets the starting phase error (`first_error_ps`). The bench then runs two transistor loops side by side, one thread each:
 
 | Run | Reshaper | Length | Ratios |
 |---|---|---|---|
-| lock | on | 0.5 us at x4, then 10 reference cycles each at x2, x1 and x0.5 | selects through kit buffers |
+| lock | on | 0.3 us at x4, then 10 reference cycles each at x2, x1 and x0.5 | selects through kit buffers |
 | bypassed | off | 60 reference cycles from the lock point | x4 |
 
-`loopmeas` reads both raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the x4 segment (the signed mean is printed beside it), and `lock_ns` is the first time after which it stays within 10 ps of that mean. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 20 x4 cycles, and ratio errors count the output edges in every reference cycle from those 20 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed run at tt.
+`loopmeas` reads both raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the x4 segment (the signed mean is printed beside it), and `lock_ns` is the first time after which it stays within 10 ps of that mean. A loop that settles only inside those 20 cycles gives no figure and fails the bench, so the 0.3 us segment is checked at every corner. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 20 x4 cycles, and ratio errors count the output edges in every reference cycle from those 20 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed run at tt.
+
+## Detector bench
+
+The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edges, with `vctrl` held through a small `res_high_po` from a source, and moves the feedback one 5 ps step a cycle, so one transient gives the net charge of every cycle against phase error. The nominal run sweeps -400 to 400 ps at vdd/2 in both modes, and -100 to 100 ps at 0.4 and 1.4 V with the reshaper on. `offset_ps` is the worst zero crossing of the three reshaper-on curves. A mismatch sample runs only the three narrow reshaper-on sweeps (at 0.4 V, vdd/2 and 1.4 V), because `spe_mismatch` reads nothing else, and costs about a quarter of the nominal run. On the nominal circuit at tt the narrow sweep at vdd/2 put the zero crossing at -12.090 ps against -12.088 ps from the full sweep (hand runs of the bench deck with the tt header). Time steps are at most 20 ps. On tt mismatch sample 1, 15 ps steps moved the three zero crossings by at most 1.3 ps and 50 ps steps by up to 9 ps, and 10 ps steps stopped with a time step too small in the pump at 151 ns, so 20 ps stays.
 
 ## Use
 

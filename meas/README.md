@@ -45,7 +45,7 @@ A whole reference cycle runs from one rising edge of the reference to the next, 
 |---|---|---|
 | `spe_signed_ps` | ps | mean of e over the last 20 pairs of the lock segment |
 | `spe_ps` | ps | magnitude of `spe_signed_ps`, taken after averaging |
-| `lock_ns` | ns | time of the reference edge of the first pair from which every e stays within 10 ps of `spe_signed_ps`, 0 when every pair does |
+| `lock_ns` | ns | time of the reference edge of the first pair from which every e stays within 10 ps of `spe_signed_ps`, 0 when every pair does; a loop that settles only inside the last 20 pairs is an error, since their mean is then no static phase error |
 | `tapK_ps` | ps | tap K rising edge less the reference edge, for the last whole cycle of the lock segment |
 | `tap_spacing_err_ps` | ps | worst deviation from tref/N of the spacing between neighbouring taps, including tap N against tap 1 of the next reference edge |
 | `pp_jitter_ps` | ps | the larger of (longest less shortest period) for rising and for falling output edges |
@@ -91,6 +91,7 @@ A figure that cannot be made is never printed as zero.
 | `phase_decay` | an error decaying from 230 ps to 30 ps locks at 38.5 ns |
 | `phase_alternating` | errors of +20 and -40 ps give -10 ps signed and 10 ps magnitude, and no lock |
 | `phase_unsettled` | a late jump in the last pair never settles, and 15 pairs are too few |
+| `phase_late_settle` | an error that settles inside the 20 averaged pairs gives no lock time |
 | `taps`, `taps_swapped`, `taps_wrap`, `taps_order` | tap times and spacing error, two swapped taps, an error only in tap 8 to the next tap 1, and unequal errors in both orders |
 | `output_clean`, `output_positions` | periods and duty of a clean output, and a late second edge in every cycle, which shows only in positions 1 and 2 |
 | `output_duty` | 30 % duty, and 70 % with the edges swapped |
