@@ -40,7 +40,7 @@ echo "line_band = $band"
 echo "line_vctrl_v = $vlock"
 echo "line_k_ns_per_v = $slope"
 
-# vctrl is preset at its lock point. The start-up preset pulls it up by 70 to 90 mV while
+# vctrl is preset at its lock point. The start-up preset pulls it up by about 50 mV while
 # startb is released, which gives the starting phase error (first_error_ps).
 vpreset=$vlock
 echo "preset_vctrl_v = $vpreset"

@@ -15,26 +15,41 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the `signoff run` that `.ci/run` made on a clean clone on 20 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no layout is drawn yet), in the `signoff run` that `.ci/run` made on a clean clone of commit 89ab92b on 20 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 95.4 ns | 89.3 ns | 120.3 ns | loop |
-| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.03 ps | 3.0 ps | 4.1 ps | loop |
-| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 11.2 ps | 27.1 ps | 16.8 ps | loop |
+| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 95.4 ns | 89.3 ns | 114.1 ns | loop |
+| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.06 ps | 2.9 ps | 4.1 ps | loop |
+| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 11.4 ps | 27.1 ps, still settling | 16.6 ps | loop |
 | Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.64 | 3.35 | 1.89 | pdcp |
 | Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 35.1 ps | 55.2 ps, missed | 24.0 ps | pdcp |
 | Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.6 % | 50.8 % | 49.2 % | loop |
-| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 98.6 ps, missed | 95.8 ps, missed | 96.4 ps, missed | loop |
+| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 98.7 ps, missed | 95.9 ps, missed | 96.4 ps, missed | loop |
 | Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop |
-| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.07 mW | | | loop |
+| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.06 mW | | | loop |
 | Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.810 V (band 3) | 0.695 V (band 1) | 0.936 V (band 7) | line |
 | Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 87.6 % | 79.0 % | 91.7 % | line |
 | Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup |
 
-The loop bench also printed a delay slope of 4.42, 3.61 and 5.13 ns/V at the lock point, a largest band step of 0.12, 0.24 and 0.10 V, and starting phase errors of 366, 267 and 447 ps at tt, ss and ff. The detector offset without mismatch is -23.9, -34.0 and -17.1 ps (pdcp bench). The other rows of the specification (stage spacing under mismatch, random jitter, bandwidth, lock from start-up, ratio change in the model, model agreement, the controller's bench and its flow) have no bench yet.
+The line bench printed a largest band step of 0.12, 0.24 and 0.10 V at tt, ss and ff. The loop bench's own lock point search chose the same bands, put the lock point within 4 mV of the line bench's (0.812, 0.695 and 0.932 V), and printed a delay slope of 4.87, 3.62 and 4.80 ns/V there. The line bench's slopes (4.42, 3.61 and 5.13 ns/V) are chords around its coarser estimate. The starting phase errors were 372, 268 and 430 ps. The detector offset without mismatch is -23.9, -34.0 and -17.1 ps (pdcp bench).
+
+The bypassed loop at ss has not settled in its 60 cycles. Its phase error still falls from about 30 to 18 ps over the last 20 cycles, so 27.1 ps is the mean of a loop that is still moving. The error of the locked loop also repeats a four-cycle pattern, 10.7 ps peak to peak at ss and 1.1 ps at ff, whose cause has not been found yet.
+
+The other rows of the specification (stage spacing under mismatch, random jitter, bandwidth, lock from start-up, ratio change in the model, model agreement, the controller's bench and its flow) have no bench yet.
 
 The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt, and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run above (`bash tools/plots.sh LOOP_RUN_FOLDER`; with no folder it reads the last `make loop`).
+
+### CI time
+
+The `.ci/run` above took 974 s and 90 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). In `signoff run` the rows took 741 s and the band capacitor fault 226 s. The transistor loops took 630, 620 and 712 s with the reshaper on and 577, 520 and 589 s bypassed at tt, ss and ff, so the loop bench ran about 12 minutes a corner. The user CPU time of each bench, from `signoff sim` of one corner with at most one other bench running beside it, is:
+
+| Bench | tt | ff |
+|---|---|---|
+| `line` | 73 s | 227 s |
+| `startup` | 48 s | 38 s |
+| `pdcp`, nominal and 10 samples | 602 s | 670 s |
+| `loop` | 836 s | 992 s |
 
 ## Design
 
@@ -59,7 +74,7 @@ The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-u
 
 ## Loop bench
 
-The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. The start-up preset pulls `vctrl` up while `startb` is released, and that sets the starting phase error (`first_error_ps`). The bench then runs two transistor loops side by side, one thread each:
+The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. The start-up preset pulls `vctrl` up by about 50 mV while `startb` is released (`doc/lock_tt.png`), and that sets the starting phase error (`first_error_ps`). The bench then runs two transistor loops side by side, one thread each:
 
 | Run | Reshaper | Length | Ratios |
 |---|---|---|---|
