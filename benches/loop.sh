@@ -9,7 +9,7 @@ meas=$root/build/meas/loopmeas
 tref=6.25e-9
 lock_segment=0.3e-6
 ratio_cycles=10
-bypass_cycles=60
+bypass_cycles=100
 
 clean_log() {
   ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
@@ -158,11 +158,19 @@ vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 grep -v '^#' "$work/meas_on.txt"
 awk '$1 == "#" && $2 == "pair" && $3 == 0 { print "first_error_ps = " $5 }' "$work/meas_on.txt"
 
-# bypassed: static phase error only
-"$meas" "$work/loop_bypass.raw" --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --out 'v(clk_out)' \
-  --taps "$taps" --supply 'i(vip)' --vdd "$vdd" --tref $tref \
-  --segment "4:0:$tbypass" > "$work/meas_bypass.txt"
-awk '$1 == "spe_ps" { print "spe_bypass_ps = " $3 } $1 == "spe_signed_ps" { print "spe_bypass_signed_ps = " $3 }' "$work/meas_bypass.txt"
+# bypassed: static phase error only. A run that has not settled gives no spe_bypass, and
+# since that row is a stretch row it does not void the figures above.
+bypass_status=0
+"$meas" "$work/loop_bypass.raw" --series --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --tref $tref \
+  --segment "4:0:$tbypass" > "$work/meas_bypass.txt" 2> "$work/meas_bypass.err" || bypass_status=$?
+if [ $bypass_status -eq 0 ]; then
+  awk '$1 == "spe_ps" { print "spe_bypass_ps = " $3 } $1 == "spe_signed_ps" { print "spe_bypass_signed_ps = " $3 }' "$work/meas_bypass.txt"
+elif [ $bypass_status -eq 1 ]; then
+  echo "error: no spe_bypass_ps, the bypassed run gave: $(cat "$work/meas_bypass.err")" >&2
+else
+  echo "error: loopmeas could not read the bypassed run: $(cat "$work/meas_bypass.err")" >&2
+  exit 1
+fi
 
 echo "run_on_s = $(cat "$work/loop_on.seconds")"
 echo "run_bypass_s = $(cat "$work/loop_bypass.seconds")"

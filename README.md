@@ -21,7 +21,7 @@ Every figure below comes from the schematic (no layout is drawn yet), in the `si
 |---|---|---|---|---|---|
 | Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 95.4 ns | 89.3 ns | 114.1 ns | loop |
 | Static phase error, reshaper on (`spe`) | at most 40 ps | 0.06 ps | 2.9 ps | 4.1 ps | loop |
-| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 11.4 ps | 27.1 ps, still settling | 16.6 ps | loop |
+| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 8.7 ps | 21.2 ps | 15.2 ps | loop |
 | Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.64 | 3.35 | 1.89 | pdcp |
 | Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 35.1 ps | 55.2 ps, missed | 24.0 ps | pdcp |
 | Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.6 % | 50.8 % | 49.2 % | loop |
@@ -34,7 +34,7 @@ Every figure below comes from the schematic (no layout is drawn yet), in the `si
 
 The line bench printed a largest band step of 0.12, 0.24 and 0.10 V at tt, ss and ff. The loop bench's own lock point search chose the same bands, put the lock point within 4 mV of the line bench's (0.812, 0.695 and 0.932 V), and printed a delay slope of 4.87, 3.62 and 4.80 ns/V there. The line bench's slopes (4.42, 3.61 and 5.13 ns/V) are chords around its coarser estimate. The starting phase errors were 372, 268 and 430 ps. The detector offset without mismatch is -23.9, -34.0 and -17.1 ps (pdcp bench).
 
-The bypassed loop at ss has not settled in its 60 cycles. Its phase error still falls from about 30 to 18 ps over the last 20 cycles, so 27.1 ps is the mean of a loop that is still moving. The error of the locked loop also repeats a four-cycle pattern, 10.7 ps peak to peak at ss and 1.1 ps at ff, whose cause has not been found yet.
+Bypassed, the loop settles slowly near zero phase, most of all at ss, where below 50 ps the error shrinks by only about a fifth every four cycles. The bypassed run is therefore 100 cycles long. Over its last 20 cycles the four-cycle mean moved by 0.7 ps at ss and by 0.1 ps or less at tt and ff. The error of the locked loop repeats a four-cycle pattern, 10.7 ps peak to peak at ss and 1.1 ps at ff, whose cause has not been found yet.
 
 The other rows of the specification (stage spacing under mismatch, random jitter, bandwidth, lock from start-up, ratio change in the model, model agreement, the controller's bench and its flow) have no bench yet.
 
@@ -79,7 +79,7 @@ The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on 
 | Run | Reshaper | Length | Ratios |
 |---|---|---|---|
 | lock | on | 0.3 us at x4, then 10 reference cycles each at x2, x1 and x0.5 | selects through kit buffers |
-| bypassed | off | 60 reference cycles from the lock point | x4 |
+| bypassed | off | 100 reference cycles from the lock point | x4 |
 
 `loopmeas` reads both raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the x4 segment (the signed mean is printed beside it), and `lock_ns` is the first time after which it stays within 10 ps of that mean. A loop that settles only inside those 20 cycles gives no figure and fails the bench, so the 0.3 us segment is checked at every corner. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 20 x4 cycles, and ratio errors count the output edges in every reference cycle from those 20 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed run at tt.
 
