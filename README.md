@@ -15,7 +15,7 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the `signoff run` that `.ci/run` made on a clean clone of commit 89ab92b on 20 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no layout is drawn yet), in the `signoff run` that `.ci/run` made on a clean clone of commit d0e0e20 on 20 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -42,14 +42,14 @@ The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctr
 
 ### CI time
 
-The `.ci/run` above took 974 s and 90 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). In `signoff run` the rows took 741 s and the band capacitor fault 226 s. The transistor loops took 630, 620 and 712 s with the reshaper on and 577, 520 and 589 s bypassed at tt, ss and ff, so the loop bench ran about 12 minutes a corner. The user CPU time of each bench, from `signoff sim` of one corner with at most one other bench running beside it, is:
+The `.ci/run` above took 1070 s and 101 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). In `signoff run` the rows took 847 s and the band capacitor fault 216 s. The transistor loops took 633, 612 and 695 s with the reshaper on and 739, 812 and 823 s bypassed at tt, ss and ff, so the loop bench ran about 14 minutes a corner. The user CPU time of each bench, from `signoff sim` of one corner with at most one other bench running beside it, is given below. Most of the CI time goes to the loop bench, about 16 CPU-minutes a corner, and to the `pdcp` mismatch samples, which take about 45 s each.
 
 | Bench | tt | ff |
 |---|---|---|
 | `line` | 73 s | 227 s |
 | `startup` | 48 s | 38 s |
 | `pdcp`, nominal and 10 samples | 602 s | 670 s |
-| `loop` | 836 s | 992 s |
+| `loop` | 934 s | 1015 s |
 
 ## Design
 

@@ -112,7 +112,7 @@ With 8 ps steps the bypassed 60-cycle run took 847 s at tt, and the first reshap
 
 ## Loop bench and CI over their time budgets
 
-In CI the loop bench took 28.7, 28.0 and 34.3 minutes at tt, ss and ff, and the whole CI 39 to 46 minutes and 291 CPU-minutes against 200. Three things cost most. The loop bench ran the line bench's whole table (49 transients, 7.1 minutes at ff) to find one band and one lock point. The x4 segment was 0.5 us for a loop that settles in about 0.1 us. Every `pdcp` mismatch sample ran the full two-mode sweep, 136 CPU-minutes in all, although `spe_mismatch` reads only the reshaper-on zero crossings. The loop bench now finds its lock point in 8 or fewer transients, the x4 segment is 0.3 us (settling at 89 to 114 ns plus about 30 cycles, and the measurement fails a loop that settles inside its last 20), and a mismatch sample runs only the three narrow reshaper-on sweeps. A clean-clone CI then took 974 s and 90 CPU-minutes, with the loop bench at about 12 minutes a corner (CI of commit 89ab92b). The lock time at ff moved by 6.2 ns, because the new search puts the preset 3.8 mV lower there, and the other loop figures by at most 0.2 ps, 0.01 % or 0.01 mW.
+In CI the loop bench took 28.7, 28.0 and 34.3 minutes at tt, ss and ff, and the whole CI 39 to 46 minutes and 291 CPU-minutes against 200. Three things cost most. The loop bench ran the line bench's whole table (49 transients, 7.1 minutes at ff) to find one band and one lock point. The x4 segment was 0.5 us for a loop that settles in about 0.1 us. Every `pdcp` mismatch sample ran the full two-mode sweep, 136 CPU-minutes in all, although `spe_mismatch` reads only the reshaper-on zero crossings. The loop bench now finds its lock point in 8 or fewer transients, the x4 segment is 0.3 us (settling at 89 to 114 ns plus about 30 cycles, and the measurement fails a loop that settles inside its last 20), and a mismatch sample runs only the three narrow reshaper-on sweeps. A clean-clone CI then took 974 s and 90 CPU-minutes, with the loop bench at about 12 minutes a corner (CI of commit 89ab92b). The lock time at ff moved by 6.2 ns, because the new search puts the preset 3.8 mV lower there, and the other loop figures by at most 0.2 ps, 0.01 % or 0.01 mW. With the bypassed run lengthened to 100 cycles (below), CI took 1070 s and 101 CPU-minutes (commit d0e0e20).
 
 ## Bypassed loop still settling at ss
 
