@@ -193,6 +193,7 @@ else
 end
 if failed eq 0
   let zc = vector(4) * 0 + 1e30
+  * a sample has no bypassed curve, so its slot is filled to pass the check below
   if mismatch > 0.5
     let zc[3] = 0
   end
