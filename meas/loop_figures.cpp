@@ -101,6 +101,38 @@ Figure lockTime(const std::vector<PhasePair>& series)
     return {"lock_ns", time * 1e9};
 }
 
+Figure settleTime(const std::vector<PhasePair>& series)
+{
+    double mean = settledMean(series);
+    double band = 0.1 * std::fabs(series.front().error - mean);
+    if (!(band > 0))
+        throw MeasError("settling time needs a first phase error that differs from the settled mean");
+
+    long lastOutside = -1;
+    for (size_t index = 0; index < series.size(); ++index)
+        if (std::fabs(series[index].error - mean) > band)
+            lastOutside = static_cast<long>(index);
+    if (lastOutside >= static_cast<long>(series.size()) - averagedPairs)
+        throw MeasError("the phase error is not within 10 % of its first deviation before the last " +
+                        std::to_string(averagedPairs) + " pairs, so the segment is too short");
+
+    // the model times a cycle by its ph8 edge
+    const PhasePair& first = series[lastOutside + 1];
+    return {"settle_ns", (first.referenceTime - first.error) * 1e9};
+}
+
+std::vector<Figure> flagFigures(const Edges& flag)
+{
+    if (flag.rising.empty())
+        throw MeasError("the flag never rises");
+    double rise = flag.rising.front();
+    double falls = 0;
+    for (double edge : flag.falling)
+        if (edge > rise)
+            ++falls;
+    return {{"flag_rise_ns", rise * 1e9}, {"flag_falls", falls}};
+}
+
 std::vector<Figure> tapFigures(const Edges& reference, const std::vector<Edges>& taps,
                                const Segment& window, double referencePeriod)
 {

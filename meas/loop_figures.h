@@ -32,6 +32,12 @@ std::vector<PhasePair> phaseErrorSeries(const Edges& reference, const Edges& fee
 std::vector<Figure> staticPhaseError(const std::vector<PhasePair>& series);
 Figure lockTime(const std::vector<PhasePair>& series);
 
+// time from which e stays within 10 % of its first deviation from the settled mean
+Figure settleTime(const std::vector<PhasePair>& series);
+
+// first rise of a flag and the falls after it
+std::vector<Figure> flagFigures(const Edges& flag);
+
 std::vector<Figure> tapFigures(const Edges& reference, const std::vector<Edges>& taps,
                                const Segment& window, double referencePeriod);
 

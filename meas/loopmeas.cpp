@@ -25,10 +25,13 @@ signals and thresholds
   --hysteresis VOLTS     width of the band around --vth that an edge must cross (default 0)
   --ref NAME             reference tap (ph0)
   --fb NAME              feedback tap (ph8): spe_signed_ps, spe_ps, lock_ns
+  --settle               with --fb: settle_ns, the time from which the phase error stays
+                         within 10 % of its first deviation from the settled mean
   --taps NAME,NAME,...   combiner taps 1..N: tapK_ps, tap_spacing_err_ps
   --out NAME             clock output: pp_jitter_ps, period_rK_ps, period_fK_ps,
                          duty_pct (x4 segment), ratio_errors (every segment)
   --supply NAME          supply current, with --vdd VOLTS: power_mw (x4 segment)
+  --flag NAME            a logic flag such as lock: flag_rise_ns, flag_falls
 
 timing
   --tref SECONDS         reference period
@@ -56,6 +59,7 @@ struct Options {
     std::string feedback;
     std::string output;
     std::string supply;
+    std::string flag;
     std::vector<std::string> taps;
     std::optional<double> vdd;
     std::optional<double> referencePeriod;
@@ -63,6 +67,7 @@ struct Options {
     int lastCycles = 0;
     double ratioFrom = 0;
     bool series = false;
+    bool settle = false;
     std::vector<std::string> listed;
 };
 
@@ -117,6 +122,8 @@ Options parseOptions(int argc, char** argv)
             options.output = value();
         else if (argument == "--supply")
             options.supply = value();
+        else if (argument == "--flag")
+            options.flag = value();
         else if (argument == "--taps")
             options.taps = split(value(), ',');
         else if (argument == "--vdd")
@@ -129,6 +136,8 @@ Options parseOptions(int argc, char** argv)
             options.lastCycles = static_cast<int>(parseCount(value(), argument));
         else if (argument == "--ratio-from")
             options.ratioFrom = parseNumber(value(), argument);
+        else if (argument == "--settle")
+            options.settle = true;
         else if (argument == "--series")
             options.series = true;
         else if (argument == "--list-edges")
@@ -156,10 +165,12 @@ Options parseOptions(int argc, char** argv)
                         !options.supply.empty() || !options.taps.empty();
     if (wantsFigures && (options.reference.empty() || !options.referencePeriod || options.segments.empty()))
         throw MeasError("figures need --ref, --tref and at least one --segment");
-    if (!wantsFigures && options.listed.empty())
-        throw MeasError("nothing to measure: give --fb, --taps, --out or --supply (see --help)");
+    if (!wantsFigures && options.listed.empty() && options.flag.empty())
+        throw MeasError("nothing to measure: give --fb, --taps, --out, --supply or --flag (see --help)");
     if (options.referencePeriod && !(*options.referencePeriod > 0))
         throw MeasError("--tref must be positive");
+    if (options.settle && options.feedback.empty())
+        throw MeasError("--settle needs --fb");
     if (!options.supply.empty() && !options.vdd)
         throw MeasError("--supply needs --vdd");
     return options;
@@ -190,7 +201,7 @@ int main(int argc, char** argv)
 
         // every named signal must exist before any figure is printed
         std::vector<std::string> needed = options.taps;
-        for (const std::string& name : {options.reference, options.feedback, options.output, options.supply})
+        for (const std::string& name : {options.reference, options.feedback, options.output, options.supply, options.flag})
             if (!name.empty())
                 needed.push_back(name);
         needed.insert(needed.end(), options.listed.begin(), options.listed.end());
@@ -247,6 +258,10 @@ int main(int argc, char** argv)
                 print(figure);
             print(lockTime(series));
         });
+    if (options.settle)
+        attempt("settling", [&] {
+            print(settleTime(phaseErrorSeries(reference, edgesOf(options.feedback), options.segments.front())));
+        });
 
     if (!options.taps.empty())
         attempt("taps", [&] {
@@ -276,6 +291,12 @@ int main(int argc, char** argv)
             if (!fourTimes)
                 throw MeasError("no x4 segment given");
             print(supplyPower(time, plot.signal(options.supply), *options.vdd, reference, *fourTimes));
+        });
+
+    if (!options.flag.empty())
+        attempt("flag", [&] {
+            for (const Figure& figure : flagFigures(edgesOf(options.flag)))
+                print(figure);
         });
 
     return failures == 0 ? 0 : 1;

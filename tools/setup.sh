@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Installs the Debian packages that the build and the benches use. ngspice,
+# Installs the Debian packages that the build and the benches use. ngspice, Verilator, Icarus,
 # signoff and the SKY130 kit come with the machine and are checked, not installed.
 set -euo pipefail
 
@@ -13,7 +13,7 @@ if [ -n "$missing" ]; then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
 fi
 
-for tool in ngspice signoff; do
+for tool in ngspice signoff verilator iverilog vvp; do
   command -v "$tool" > /dev/null || { echo "error: $tool is not on the PATH" >&2; exit 1; }
 done
 [ -f "${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice" ] \

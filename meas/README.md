@@ -29,6 +29,8 @@ loopmeas FILE.raw --vth 0.9 --ref v(ph0) --fb v(ph8) --out v(clk_out) \
 | `--taps A,B,...` | combiner taps 1 to N in order |
 | `--out NAME` | clock output |
 | `--supply NAME` | supply source current, with `--vdd V` |
+| `--flag NAME` | a logic flag brought out as a voltage, such as the controller's `lock` |
+| `--settle` | with `--fb`, also the settling time `settle_ns` |
 | `--tref S` | nominal reference period |
 | `--segment R:T0:T1` | a run at ratio R (0.5, 1, 2 or 4) from T0 to T1 in seconds, given once for each segment. The first segment is the lock segment. |
 | `--settle-cycles N` | the x4 output figures use the last N whole reference cycles of the x4 segment instead of every whole cycle after the first two |
@@ -46,6 +48,9 @@ A whole reference cycle runs from one rising edge of the reference to the next, 
 | `spe_signed_ps` | ps | mean of e over the last 20 pairs of the lock segment |
 | `spe_ps` | ps | magnitude of `spe_signed_ps`, taken after averaging |
 | `lock_ns` | ns | time of the reference edge of the first pair from which every e stays within 10 ps of `spe_signed_ps`, 0 when every pair does; a loop that settles only inside the last 20 pairs is an error, since their mean is then no static phase error |
+| `settle_ns` | ns | time of the feedback edge of the first pair from which every e stays within 10 % of the first pair's distance from `spe_signed_ps`; the same definition as the loop model's `model_settle_ns` |
+| `flag_rise_ns` | ns | first rising edge of the flag |
+| `flag_falls` | count | falling edges of the flag after its first rise |
 | `tapK_ps` | ps | tap K rising edge less the reference edge, for the last whole cycle of the lock segment |
 | `tap_spacing_err_ps` | ps | worst deviation from tref/N of the spacing between neighbouring taps, including tap N against tap 1 of the next reference edge |
 | `pp_jitter_ps` | ps | the larger of (longest less shortest period) for rising and for falling output edges |
