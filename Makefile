@@ -8,7 +8,7 @@ all: meas
 setup:
 	bash tools/setup.sh
 
-build/meas/loopmeas: $(wildcard meas/*.cpp meas/*.h meas/CMakeLists.txt tests/*.cpp tests/CMakeLists.txt tests/cases/*) CMakeLists.txt
+build/meas/loopmeas: $(wildcard meas/*.cpp meas/*.h meas/CMakeLists.txt model/*.cpp model/*.h model/CMakeLists.txt rtl/*.sv tests/*.cpp tests/CMakeLists.txt tests/cases/*) CMakeLists.txt
 	cmake -S . -B build -DCMAKE_BUILD_TYPE=Release
 	cmake --build build -j $(JOBS)
 

@@ -1,0 +1,241 @@
+#include "loop_figures.h"
+#include "loop_model.h"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <optional>
+#include <string>
+
+using namespace loop_model;
+
+namespace {
+
+const char* help_text = R"(usage: loopmodel --tables DIR [--corner NAME] [--preset-band B --preset-vctrl V [--preset-only]]
+
+Runs the loop model with the Verilated controller on the block tables in DIR
+(line.tbl, charge_on.tbl, charge_bypass.tbl, comparator.tbl, loop.tbl) and
+prints "name = number" lines.
+
+  --tables DIR        folder of the tables
+  --corner NAME       corner name, for messages only
+  --preset-band B     preset run in band B from vctrl V plus the table's pull-up:
+  --preset-vctrl V    model_settle_ns, model_first_error_ps
+  --preset-only       only the preset run; needs band B in line.tbl, charge_on.tbl
+                      and loop.tbl
+  --preset-us T       length of the preset run (default 2)
+  --phases N          controller clock phases for the ratio changes (default 16)
+  --help
+
+Exit status: 0 when every figure was made, 1 when a table is missing, garbled or
+too short for the run, or a figure could not be made (its line is left out),
+2 for a bad command line.
+)";
+
+struct Options {
+    std::string tables;
+    std::string corner;
+    std::optional<int> preset_band;
+    std::optional<double> preset_vctrl;
+    bool preset_only = false;
+    double preset_us = 2;
+    int phases = 16;
+};
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+double parse_number(const std::string& text, const std::string& what)
+{
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value))
+        throw UsageError("bad " + what + " '" + text + "'");
+    return value;
+}
+
+Options parse_options(int argc, char** argv)
+{
+    Options options;
+    for (int index = 1; index < argc; ++index) {
+        std::string argument = argv[index];
+        auto value = [&]() -> std::string {
+            if (index + 1 >= argc)
+                throw UsageError(argument + " needs a value");
+            return argv[++index];
+        };
+        if (argument == "--tables")
+            options.tables = value();
+        else if (argument == "--corner")
+            options.corner = value();
+        else if (argument == "--preset-band") {
+            double band = parse_number(value(), "band");
+            if (band != std::floor(band))
+                throw UsageError("--preset-band must be an integer");
+            options.preset_band = static_cast<int>(band);
+        } else if (argument == "--preset-vctrl")
+            options.preset_vctrl = parse_number(value(), "vctrl");
+        else if (argument == "--preset-only")
+            options.preset_only = true;
+        else if (argument == "--preset-us") {
+            options.preset_us = parse_number(value(), "run length");
+            if (options.preset_us <= 0)
+                throw UsageError("--preset-us must be positive");
+        } else if (argument == "--phases") {
+            double phases = parse_number(value(), "phase count");
+            if (phases < 8 || phases != std::floor(phases))
+                throw UsageError("--phases must be a whole number of at least 8");
+            options.phases = static_cast<int>(phases);
+        } else
+            throw UsageError("unknown argument '" + argument + "'");
+    }
+    if (options.tables.empty())
+        throw UsageError("--tables is required");
+    if (options.preset_band.has_value() != options.preset_vctrl.has_value())
+        throw UsageError("--preset-band and --preset-vctrl go together");
+    if (options.preset_only && !options.preset_band)
+        throw UsageError("--preset-only needs --preset-band and --preset-vctrl");
+    return options;
+}
+
+void check_band(const Tables& tables, int band)
+{
+    if (!tables.line.has_band(band))
+        throw TableError("line.tbl has no band " + std::to_string(band));
+    const double margin = 0.005;
+    double vdd = tables.loop.vdd_v;
+    if (tables.line.lowest_vctrl(band) > 0.35 + margin || tables.line.highest_vctrl(band) < vdd - 0.1 - margin) {
+        char message[200];
+        std::snprintf(message, sizeof message, "line.tbl band %d covers %.3f to %.3f V, short of 0.35 to %.3f V", band,
+                      tables.line.lowest_vctrl(band), tables.line.highest_vctrl(band), vdd - 0.1);
+        throw TableError(message);
+    }
+}
+
+void check_charge(const ChargeTable& table, const char* name)
+{
+    for (double row : table.rows()) {
+        auto [low, high] = table.phase_range(row);
+        if (low > -200 || high < 200) {
+            char message[200];
+            std::snprintf(message, sizeof message, "%s row at %.3f V covers %.0f to %.0f ps, short of -200 to 200 ps",
+                          name, row, low, high);
+            throw TableError(message);
+        }
+    }
+}
+
+void print(const char* name, double value, int decimals)
+{
+    double rounded = std::round(value * std::pow(10, decimals)) / std::pow(10, decimals);
+    std::printf("%s = %.*f\n", name, decimals, rounded == 0 ? 0.0 : rounded);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    for (int index = 1; index < argc; ++index)
+        if (std::string(argv[index]) == "--help" || std::string(argv[index]) == "-h") {
+            std::fputs(help_text, stdout);
+            return 0;
+        }
+
+    Options options;
+    try {
+        options = parse_options(argc, argv);
+    } catch (const UsageError& error) {
+        std::cerr << "loopmodel: " << error.what() << "\n";
+        return 2;
+    }
+    std::string where = options.corner.empty() ? "" : " (" + options.corner + ")";
+
+    Tables tables;
+    LoopOptions loop_options;
+    int band = -1;
+    try {
+        tables = read_tables(options.tables, options.preset_only);
+        check_charge(tables.charge_on, "charge_on.tbl");
+        if (options.preset_band) {
+            check_band(tables, *options.preset_band);
+            double vctrl = *options.preset_vctrl;
+            if (vctrl < tables.line.lowest_vctrl(*options.preset_band) ||
+                vctrl > tables.line.highest_vctrl(*options.preset_band))
+                throw TableError("--preset-vctrl " + std::to_string(vctrl) + " V lies outside band " +
+                                 std::to_string(*options.preset_band) + " of line.tbl");
+        }
+        if (!options.preset_only) {
+            for (int each = 0; each < 8; ++each)
+                check_band(tables, each);
+            check_charge(*tables.charge_bypass, "charge_bypass.tbl");
+            band = table_band(tables, loop_options.period_ns);
+            if (band < 0)
+                throw TableError("no band of line.tbl holds the period with vctrl below vdd/2");
+        }
+    } catch (const TableError& error) {
+        std::cerr << "loopmodel" << where << ": " << error.what() << "\n";
+        return 1;
+    }
+
+    int failures = 0;
+    auto attempt = [&](const char* group, const std::function<void()>& body) {
+        try {
+            body();
+        } catch (const std::exception& error) {
+            std::cerr << "loopmodel" << where << ": " << group << ": " << error.what() << "\n";
+            ++failures;
+        }
+    };
+
+    if (!options.preset_only) {
+        attempt("bandwidth", [&] {
+            Bandwidth on = loop_bandwidth(tables, band, false);
+            Bandwidth bypassed = loop_bandwidth(tables, band, true);
+            for (const auto& [mode, figure] : {std::pair{"on", on}, std::pair{"bypass", bypassed}})
+                std::printf("# bandwidth %s: r %.5f over %d cycles after a %.1f ps step, settled error %.2f ps\n", mode,
+                            figure.decay, figure.fitted_cycles, figure.step_ps, figure.settled_error_ps);
+            print("bandwidth_on_mhz", on.mhz, 3);
+            print("bandwidth_bypass_mhz", bypassed.mhz, 3);
+            print("bandwidth_mhz", std::max(on.mhz, bypassed.mhz), 3);
+        });
+        print("band_table", band, 0);
+
+        attempt("lock", [&] {
+            Loop loop(tables, loop_options);
+            ColdStart start = cold_start(loop, 60);
+            print("lock_reached", start.locked, 0);
+            if (start.locked)
+                print("lock_us", start.lock_us, 3);
+            print("band_model", start.band, 0);
+            print("cal_fail", start.cal_fail, 0);
+        });
+
+        attempt("ratio", [&] {
+            RatioChanges changes = ratio_changes(tables, options.phases, 60, loop_options);
+            if (changes.unlocked_phases > 0)
+                std::printf("# ratio changes: %d of %d clock phases ran without lock\n", changes.unlocked_phases,
+                            options.phases);
+            print("ratio_glitches", changes.glitches, 0);
+            print("ratio_changes", changes.changes, 0);
+        });
+    }
+
+    if (options.preset_band)
+        attempt("preset", [&] {
+            double start = *options.preset_vctrl + tables.loop.pullup_mv * 1e-3;
+            if (!tables.comparators) {
+                // no comparator.tbl in a preset-only run: the readings only steer the lock flag, not printed here
+                double mid = 0.5 * tables.loop.vdd_v;
+                tables.comparators = ComparatorTable{{0, 1}, {mid, 1}, {tables.loop.vdd_v, 1}};
+            }
+            Settling settling = preset_settling(tables, *options.preset_band, start, options.preset_us, loop_options);
+            print("model_settle_ns", settling.settle_ns, 3);
+            print("model_first_error_ps", settling.first_error_ps, 2);
+        });
+
+    return failures == 0 ? 0 : 1;
+}

@@ -1,0 +1,102 @@
+# Loop model
+
+The loop model steps the delay-locked loop one reference cycle at a time around the Verilated controller `edge_comb_ctrl`. Every analog block enters through a table that the `model` bench measures on transistors at the corner, so the model holds no circuit constants of its own. The core is the library `loop_model` (`loop_model.h`, `loop_figures.h`), which the `loopmodel` program and the Verilator logic testbench link. CMake builds both from `model/` and from the RTL in `rtl/` (the cache variable `EDGE_COMB_RTL_DIR` points elsewhere), as `build/model/loopmodel`.
+
+## Tables
+
+The model reads five plain-text tables from one folder. Lines that start with `#` are comments, and every other line holds whitespace-separated numbers in the units of the column names.
+
+| File | Columns | Content |
+|---|---|---|
+| `line.tbl` | `band vctrl_v delay_ns` | delay from the ph0 to the ph8 rising edge, sorted by band and then by rising `vctrl` |
+| `charge_on.tbl` | `vctrl_v phase_ps charge_fc` | charge per reference cycle into the loop capacitor, reshaper on, one row of lines for each `vctrl` with rising phase |
+| `charge_bypass.tbl` | `vctrl_v phase_ps charge_fc` | the same with the reshaper bypassed |
+| `comparator.tbl` | `name threshold_v sense` | rows `low`, `mid` and `high`. Sense +1 means the output reads 1 above the threshold |
+| `loop.tbl` | `key value` | `cap_pf`, `vdd_v`, `preset_v`, `preset_tau_ns` and `pullup_mv` |
+
+The phase error is e = t(ph0 edge n+1) - t(ph8 edge n), so a positive error means a short line, and positive charge raises `vctrl`. A table is refused, with the file and line in the message, when it cannot be opened, when a number does not parse as a whole, when a line has the wrong number of columns, when rows are out of order or split, when a key or comparator is missing, unknown or repeated, and when a band or a `vctrl` row has a single point. `loopmodel` also refuses a line table in which a band is missing or does not cover 0.35 V to `vdd` - 0.1 V, and a charge row that does not span -200 to 200 ps.
+
+## Loop
+
+The reference rises at 0.5 ns and every 6.25 ns after that. An edge admitted into the line appears at ph0 with the reference edge, and tap k rises k D / 8 later, where D is the line delay of the band in use at the `vctrl` of the moment the edge enters. D is interpolated linearly in `vctrl` and extended with the end slope of the band outside its grid. Every tap stays high for half a period.
+
+The detector pairs edges by count. When ph0 of edge n+1 arrives, the error of pair n sets the charge Q(e, `vctrl`), which is bilinear in the table of the mode that the controller's `bypass` selects. Outside the outer `vctrl` rows the nearest row is used. Beyond the phase range of a row the charge follows the end slope, because the pump then integrates its current over a pulse as long as the error, and the error is limited to one period. `vctrl` steps by Q / C and is held between 0 and `vdd`. Edge n+1 is launched with the new `vctrl`, so the loop gain per cycle is the charge slope times the line slope over C.
+
+While `startb` is low, the detector is reset, no edge enters the line and `vctrl` relaxes toward `preset_v` with `preset_tau_ns`. After `startb` rises, the first falling reference edge sets the line enable, and the next rising edge (edge n) is the first to enter. The falling edge of its ph0 pulse opens the detector's reference input, so the first pair compares ph8 of edge n with ph0 of edge n+1.
+
+The lock sampler takes code[3:0] = ph7, ph5, ph3, ph1 at every ph0 rising edge. The comparators read `vctrl` against the table's threshold with the table's sense on every falling edge of the controller clock, and hold their last result while `comp_en` is low. A comparator swapped on transistors therefore shows up as sense -1 and misleads the band search.
+
+The controller clock rises on every fourth reference edge plus `clock_offset_ns` (0.5 ns by default) and falls two reference edges later. At each rising edge the controller sees the latched comparator outputs and the code as they stand, and its own synchronisers add their two cycles.
+
+The combiner captures `sel` on every ph8 rising edge and applies it `select_delay_ns` (0.4 ns) later. Tap 8 is always enabled, and every enabled tap toggles the output. Output edges are counted per launched edge over its taps 1 to 8. A select change that is still on its way when a ph1 edge rises is flagged as late.
+
+## Library
+
+| Call | Use |
+|---|---|
+| `read_tables(folder, preset_only)` | reads the tables, or only `line.tbl`, `charge_on.tbl` and `loop.tbl` |
+| `Loop(tables, options)` | a loop at time 0 with `vctrl` at 0 and every controller flop at 0 |
+| `set_reset(asserted)` | drives `rst_n` low or high at once |
+| `preset_start(band, vctrl, release_ns)` | the loop bench's preset, below; must be the first call |
+| `step()` | one reference cycle, returns its `Cycle` record |
+| `run(cycles)`, `run_until(done, max_cycles)` | several cycles |
+| `write(address, data)`, `read(address)` | the controller's register port. A write steps the loop to the clock edge that takes it |
+| `lock()`, `cal_fail()`, `startb()`, `band()`, `sel()`, `bypass()`, `comp_en()` | controller outputs. `sel()` holds tap k in bit k |
+| `vctrl()`, `code()`, `time_ns()`, `clock_ns()`, `last()` | loop state |
+| `set_line_scale`, `set_charge_scale`, `stick_pump`, `jump_reference`, `force_comparators`, `set_vctrl` | disturbances for the logic testbench |
+| `on_clock(observer)`, `on_step(observer)` | called after every controller clock edge and every cycle |
+| `controller()` | the Verilated model itself |
+
+`Cycle` holds the cycle's reference edge, the pair compared in it (ph8 time and error), the output edges of each launched edge whose tap 8 fired in it (usually one), the late-select flag, and `vctrl` and the code at its end. `stick_pump(q, n)` replaces the detector's charge by q fC in each of the next n reference cycles. `jump_reference(ps)` delays the reference edge that ends the next cycle, and that edge alone, which also moves a controller clock edge that falls on it. `force_comparators(low, mid, high)` takes 0 or 1 for each comparator, and -1 returns it to the table.
+
+### Preset start
+
+`preset_start` loads the controller's flops before the first evaluation, the way the loop bench's wrapper does: manual band, x4, reshaper on, the sequencer acquiring with `startb` high, the lock counter 4 clean codes short of 64, and the synchronisers holding an in-window reading and code 1100. The lock sampler starts at 1100, and the comparator latches at their reading of the starting `vctrl`. `startb` counts as released at 0.15 ns, so the first falling reference edge (3.625 ns) admits the edge at 6.75 ns. The loaded signals are named by their RTL hierarchy (`edge_comb_ctrl.sequencer.state` and so on), and a name that the RTL no longer has stops the run with an error rather than a silent miss.
+
+## loopmodel
+
+```
+loopmodel --tables DIR [--corner NAME] [--preset-band B --preset-vctrl V [--preset-only]]
+          [--preset-us T] [--phases N]
+```
+
+| Option | Meaning |
+|---|---|
+| `--tables DIR` | folder of the tables |
+| `--corner NAME` | corner name, used in messages only |
+| `--preset-band B`, `--preset-vctrl V` | add the preset run in band B from V plus `pullup_mv` |
+| `--preset-only` | the preset run alone, which needs band B in `line.tbl`, `charge_on.tbl` and `loop.tbl` |
+| `--preset-us T` | length of the preset run, 2 us by default |
+| `--phases N` | controller clock phases for the ratio changes, at least 8, 16 by default |
+
+Figures are printed as `name = number`, with `#` lines for the bandwidth fits. The exit status is 1 when a table is missing, garbled or too short, or when a figure cannot be made (its lines are then left out), and 2 for a bad command line.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `bandwidth_on_mhz`, `bandwidth_bypass_mhz` | MHz | -ln(r) 160 MHz / 2 pi, with r the decay per cycle of the phase error after a step |
+| `bandwidth_mhz` | MHz | the higher of the two |
+| `band_table` | | highest band whose lock point in `line.tbl` lies below `vdd`/2 |
+| `lock_reached` | flag | 1 when the cold start locked within 60 us |
+| `lock_us` | us | from the release of reset to the controller clock edge that raises `lock`, left out when lock never rises |
+| `band_model` | | band in use when the cold start ends |
+| `cal_fail` | flag | the controller's `cal_fail` when the cold start ends |
+| `ratio_glitches` | edges | output edges missing or extra over every ratio change |
+| `ratio_changes` | | ratio changes run |
+| `model_settle_ns` | ns | preset run, settling time as defined below |
+| `model_first_error_ps` | ps | preset run, error of the first compared pair |
+
+Bandwidth. In each mode the loop starts from `preset_start` at the lock point of `band_table` and runs until the error changes by less than 1e-6 ps for 20 cycles. That settled error is where the table's charge is zero. A `vctrl` step then moves the error by 15 ps, or by half the distance to the nearer edge of the boosted region if that is less. The boosted region is where the reshaper-on charge slope, taken over 20 ps, stays within 80 % of its steepest. The decay r is a least-squares fit of ln |e(n) - e_s| over the cycles until the deviation falls below 1 % of the step. A deviation that changes sign, a fit over fewer than two cycles, or r of 1 or more is an error.
+
+Cold start. Reset is held for 8 reference cycles, then released, and the loop runs until `lock` or `cal_fail` rises, or 60 us pass.
+
+Ratio changes. For each of N controller clock offsets spread evenly over one reference period, the loop makes its own cold start and then writes CTRL through the 12 ordered pairs of the four ratios in one sequence (x4, x0.5, x1, x2, x4, x1, x4, x2, x0.5, x2, x1, x0.5, x4). Each write keeps the other CTRL bits and clears `recal`. For 12 cycles after a write, a launched edge may give the old or the new count, and for the 12 cycles that follow only the new count. Each edge away from the nearer allowed count is a glitch, and a cycle with a late select counts at least one. A phase that does not lock still runs its changes and is reported in a `#` line.
+
+Settling. The preset run starts in band B from V plus `pullup_mv` and lasts `--preset-us`. The settled error e_s is the mean over its last 20 pairs, and e(0) is the first compared pair. The settling time is the ph8 edge time of the first pair from which |e(n) - e_s| stays within 10 % of |e(0) - e_s|. A run that is still outside that band within its last 20 pairs is an error. Without `comparator.tbl` (`--preset-only`) the comparators read `vctrl` against 0 V, `vdd`/2 and `vdd`, which touches only the lock flag.
+
+## Limits
+
+Taps are spaced evenly, with no stage mismatch, and `vrep` equals `vctrl`. The retime latches have no aperture, so the sweep of the controller clock phase cannot find a metastable select capture. Charge reaches the loop capacitor at the reference edge of its pair, and the capacitor does not leak.
+
+## Tests
+
+`ctest` runs the model on `tests/cases/model_tt` and on copies of it with a missing file, a garbled number, a short row, an unsorted line table, a narrow charge row, a missing band, a missing key and a preset `vctrl` outside its band. Every broken copy must exit 1 with the file named. A preset-only copy must print exactly the two preset figures.
