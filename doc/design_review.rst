@@ -72,3 +72,28 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - medium
      - ``spe_ps``, ``spe_bypass_ps`` and ``offset_ps`` are magnitudes taken after averaging. The signed values are printed beside them, and the measurement is tested with both signs.
      - ``loopmeas`` unit tests with both signs, ``loop`` and ``pdcp`` benches.
+   * - DR-11
+     - With the controller driving ``startb`` through ``d_cosim``, ``startb`` stays low for about 225 ns after reset, so the preset takes ``vctrl`` to the rail, the ``.ic`` is lost and the first error leaves the model's charge table.
+     - high
+     - In the transistor run a bench wrapper (``benches/ctrl_preset.sv``) starts the controller from preset codes with ``rst_n`` high from time zero: manual band, x4 and the sequencer released, so ``startb`` is high from the start. The reset sequence is covered by the Icarus reset test and the model's cold start.
+     - ``loop`` bench (reshaper-on run with the controller in ``d_cosim``), ``logic`` bench (``reset_unknowns``), ``model`` bench (``lock_us``).
+   * - DR-12
+     - Lock needs code 1100 for 64 controller cycles (1.6 us), and the reshaper-on transistor run lasts about 0.4 us, so the lock flag could never rise inside it.
+     - medium
+     - The cold-start lock time comes from the model. The wrapper also presets the lock counter a few counts short of its threshold, so the flag rises after a few clean codes from the transistor sampler and comparators and must stay high through every ratio change.
+     - ``loop`` bench prints the flag's rise, its falls and the wrong codes counted; ``model`` bench (``lock_us``).
+   * - DR-13
+     - The code reads 1100 for a line delay between 0.8 and 1.14 periods, and a 15 % shift of the tt line moves the lock point to 1.02 or 0.60 V, inside the window, so a correct detector keeps lock and the planned loss-of-lock cases could not trip it.
+     - medium
+     - Loss-of-lock stimuli are sized from the window: a line shift that leaves it (at tt at least 33 % slower or 23 % faster) and a stuck pump that holds a wrong code for at least 16 reference cycles. A reference phase jump stays as a case in which lock must hold.
+     - ``logic`` bench cases for both shifts, the stuck pump and the phase jump.
+   * - DR-14
+     - A low reading ends a trial at once, so an early sample changes the outcome only where it reads high before ``vctrl`` crosses mid. At tt ``vctrl`` crosses mid within the first 7 of 40 settle cycles, so a search that samples early picks the same bands and the fault escapes.
+     - medium
+     - A logic-bench case scales the pump table so that ``vctrl`` crosses mid at about 80 % of the settle count with the lock point 20 to 40 mV below the threshold, checks the exact band, and asserts that no trial bit is cleared before its settle count ends.
+     - ``logic`` bench, and the fault ``early_band_sample``, which must fail it.
+   * - DR-15
+     - A model line table that interpolates within 5 ps needs about 144 line transients against the line bench's 48, so the loop bench would take 45 to 50 minutes at ff.
+     - medium
+     - The line table is taken on a ``vctrl`` staircase, one transient a band, with its interpolation error checked. The x4 segment is settling plus about 30 cycles. In the loop bench only the tables of the preset run are made, side by side with the transistor loops. Every bench is budgeted from its ff time.
+     - ``model`` bench (``line_interp_error_ps``), CPU time of each bench at tt and ff and of the whole CI in the README.

@@ -43,6 +43,8 @@ Loop::Loop(const Tables& tables, const LoopOptions& options)
 
 Loop::~Loop()
 {
+    // the Verilated destructor hangs when another loop's context is the thread's current one
+    Verilated::threadContextp(context_.get());
     if (controller_)
         controller_->final();
 }
