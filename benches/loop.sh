@@ -46,91 +46,117 @@ vpreset=$vlock
 echo "preset_vctrl_v = $vpreset"
 
 # loop decks
+# the ratio writes go in four reference cycles before each nominal segment end, so the
+# selects move at a controller edge inside that window; the segments are then taken
+# from the select edges themselves
 t1=$lock_segment
 t2=$(awk -v a="$t1" -v n=$ratio_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
 t3=$(awk -v a="$t2" -v n=$ratio_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
 t4=$(awk -v a="$t3" -v n=$ratio_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
-settled=$(awk -v a="$t1" -v t=$tref 'BEGIN { printf "%.6e", a - 20.5 * t }')
+write_ns() { awk -v a="$1" -v t=$tref 'BEGIN { printf "%.4f", (a - 4 * t) * 1e9 }'; }
 tbypass=$(awk -v n=$bypass_cycles -v t=$tref 'BEGIN { printf "%.6e", n * t }')
 
 bit() { echo $(( ($band >> $1) & 1 )); }
+vhalf=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-# select that falls from 1 to 0 at a given time, mid-cycle so the retime flop sees a settled level
-select_source() {
-  local name=$1 until=$2
-  if [ "$until" = "never" ]; then
-    echo "v$name ${name}_src 0 {vdd}"
-  else
-    echo "v$name ${name}_src 0 pwl(0 {vdd} $until {vdd} {$until+100p} 0)"
-  fi
-  echo "x${name}_buf ${name}_src 0 0 vbench vbench $name sky130_fd_sc_hd__buf_2"
+# the controller starts from preset codes (manual band, x4, sequencer released, lock
+# counter four short), and its lock count is held for the first 100 ns, because the
+# sampler's first codes come from a line that holds no pulse yet
+lock_hold_ns=100
+iverilog -g2012 -DPRESET_BAND=$band -DLOCK_SHORT=4 -DLOCK_HOLD_NS=$lock_hold_ns \
+  -DRATIO2_NS=$(write_ns "$t1") -DRATIO1_NS=$(write_ns "$t2") -DRATIO0_NS=$(write_ns "$t3") \
+  -o "$work/ctrl_preset.vvp" rtl/*.sv benches/ctrl_preset.sv > "$work/iverilog.log" 2>&1 \
+  || { echo "error: the controller did not compile, see $work/iverilog.log" >&2; exit 1; }
+echo "controller_start = preset codes: manual band $band, x4, released, lock count 4 short and held to $lock_hold_ns ns"
+
+header() {
+  echo "* loop, reshaper $1, at $SIGNOFF_CORNER"
+  echo ".include \"$SIGNOFF_HEADER\""
+  echo ".include \"$SIGNOFF_NETLIST\""
+  echo ".include \"$root/blocks/edge_comb.sp\""
+  echo
+  echo "* supplies: the IP alone is measured on vip"
+  echo "vip vip 0 {vdd}"
+  echo "vbench vbench 0 {vdd}"
+  echo
+  echo "* reference through a kit buffer"
+  echo "vref ref_src 0 pulse(0 {vdd} 0.5n 60p 60p {$tref/2-60p} $tref)"
+  echo "xref_buf ref_src 0 0 vbench vbench ref_in sky130_fd_sc_hd__buf_4"
+  echo
 }
 
-write_deck() {
-  local mode=$1 bypass=$2 vstart=$3 stop=$4 ratio_changes=$5
-  local sel_odd=never sel_26=never sel_4=never
-  if [ "$ratio_changes" = yes ]; then
-    sel_odd=$(awk -v a="$t1" -v t=$tref 'BEGIN { printf "%.6e", a - t / 2 }')
-    sel_26=$(awk -v a="$t2" -v t=$tref 'BEGIN { printf "%.6e", a - t / 2 }')
-    sel_4=$(awk -v a="$t3" -v t=$tref 'BEGIN { printf "%.6e", a - t / 2 }')
-  fi
+ip_and_save() {
+  local mode=$1 vstart=$2 stop=$3 extra=$4
+  echo "xip ref_in startb band0 band1 band2 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bypass comp_en"
+  echo "+ clk_out clk_div4 vc_low vc_mid vc_high code0 code1 code2 code3 vip 0 edge_comb"
+  echo "cload clk_out 0 100f"
+  echo "cdiv_load clk_div4 0 5f"
+  echo
+  echo "* preset loop voltage"
+  echo ".ic v(xip.vctrl)=$vstart"
+  echo
+  echo ".control"
+  # ngspice lowers trtol from 7 to 1 when a circuit holds xspice devices, which slows the
+  # reshaper-on run with the controller; both runs keep the default
+  echo "set xtrtol=7"
+  # 16 ps steps: on the bypassed tt run the figures agreed with 8 ps steps within 0.5 ps at half the cpu
+  echo "tran 5p $stop 0 16p"
+  echo "write loop_$mode.raw v(xip.ph0) v(xip.ph8) v(clk_out) v(xip.vctrl) i(vip)"
+  echo "+ v(xip.cph1) v(xip.cph2) v(xip.cph3) v(xip.cph4) v(xip.cph5) v(xip.cph6) v(xip.cph7) v(xip.cph8)$extra"
+  echo ".endc"
+  echo ".end"
+}
+
+# reshaper on: the controller drives startb, band, sel, bypass and comp_en through kit
+# buffers and reads the comparators, the sampler code and clk_div4
+write_on_deck() {
+  local vstart=$1 stop=$2
   {
-    echo "* loop, reshaper $mode, at $SIGNOFF_CORNER"
-    echo ".include \"$SIGNOFF_HEADER\""
-    echo ".include \"$SIGNOFF_NETLIST\""
-    echo ".include \"$root/blocks/edge_comb.sp\""
+    header on
+    echo "* controller through d_cosim (icarus)"
+    echo "ain [clk_div4 vc_low vc_mid vc_high code3 code2 code1 code0] [dclk dlow dmid dhigh dc3 dc2 dc1 dc0] to_digital"
+    echo ".model to_digital adc_bridge in_low=$vhalf in_high=$vhalf rise_delay=10p fall_delay=10p"
+    echo "actrl [dclk dlow dmid dhigh dc3 dc2 dc1 dc0]"
+    echo "+ [dstartb db2 db1 db0 ds7 ds6 ds5 ds4 ds3 ds2 ds1 dbypass dcomp dlock dfail dw3 dw2 dw1 dw0] ctrl"
+    echo ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"ctrl_preset.vvp\"] delay=10p"
+    echo "aout [dstartb db2 db1 db0 ds7 ds6 ds5 ds4 ds3 ds2 ds1 dbypass dcomp dlock dfail dw3 dw2 dw1 dw0]"
+    echo "+ [startb_src band2_src band1_src band0_src sel7_src sel6_src sel5_src sel4_src sel3_src sel2_src sel1_src"
+    echo "+ bypass_src comp_en_src lock cal_fail wrong3 wrong2 wrong1 wrong0] to_analog"
+    echo ".model to_analog dac_bridge out_low=0 out_high=$SIGNOFF_VDD t_rise=50p t_fall=50p"
+    for name in startb band0 band1 band2 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bypass comp_en; do
+      echo "x${name}_buf ${name}_src 0 0 vbench vbench $name sky130_fd_sc_hd__buf_2"
+    done
     echo
-    echo "* supplies: the IP alone is measured on vip"
-    echo "vip vip 0 {vdd}"
-    echo "vbench vbench 0 {vdd}"
-    echo
-    echo "* reference and start-up through kit buffers"
-    echo "vref ref_src 0 pulse(0 {vdd} 0.5n 60p 60p {$tref/2-60p} $tref)"
-    echo "xref_buf ref_src 0 0 vbench vbench ref_in sky130_fd_sc_hd__buf_4"
+    ip_and_save on "$vstart" "$stop" " v(sel1) v(sel2) v(sel4) v(lock) v(cal_fail) v(wrong3) v(wrong2) v(wrong1) v(wrong0)"
+  } > "$work/loop_on.sp"
+}
+
+# bypassed: fixed levels through kit buffers, x4 throughout
+write_bypass_deck() {
+  local vstart=$1 stop=$2
+  {
+    header bypass
     echo "vstart startb_src 0 pwl(0 0 0.1n 0 0.15n {vdd})"
     echo "xstart_buf startb_src 0 0 vbench vbench startb sky130_fd_sc_hd__buf_2"
-    echo
-    echo "* band, bypass and comparator enable"
     for index in 0 1 2; do
       echo "vband$index band${index}_src 0 {vdd*$(bit $index)}"
       echo "xband${index}_buf band${index}_src 0 0 vbench vbench band$index sky130_fd_sc_hd__buf_2"
     done
-    echo "vbypass bypass_src 0 {vdd*$bypass}"
+    echo "vbypass bypass_src 0 {vdd}"
     echo "xbypass_buf bypass_src 0 0 vbench vbench bypass sky130_fd_sc_hd__buf_2"
     echo "vcomp_en comp_en_src 0 {vdd}"
     echo "xcomp_en_buf comp_en_src 0 0 vbench vbench comp_en sky130_fd_sc_hd__buf_2"
+    for index in 1 2 3 4 5 6 7; do
+      echo "vsel$index sel${index}_src 0 {vdd}"
+      echo "xsel${index}_buf sel${index}_src 0 0 vbench vbench sel$index sky130_fd_sc_hd__buf_2"
+    done
     echo
-    echo "* ratio selects: x4, then x2, x1 and x0.5"
-    select_source sel1 "$sel_odd"
-    select_source sel3 "$sel_odd"
-    select_source sel5 "$sel_odd"
-    select_source sel7 "$sel_odd"
-    select_source sel2 "$sel_26"
-    select_source sel6 "$sel_26"
-    select_source sel4 "$sel_4"
-    echo
-    echo "xip ref_in startb band0 band1 band2 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bypass comp_en"
-    echo "+ clk_out clk_div4 vc_low vc_mid vc_high code0 code1 code2 code3 vip 0 edge_comb"
-    echo "cload clk_out 0 100f"
-    echo "cdiv_load clk_div4 0 5f"
-    echo
-    echo "* preset loop voltage"
-    echo ".ic v(xip.vctrl)=$vstart"
-    echo
-    echo ".control"
-    echo "save v(xip.ph0) v(xip.ph8) v(clk_out) v(xip.vctrl) i(vip)"
-    echo "+ v(xip.cph1) v(xip.cph2) v(xip.cph3) v(xip.cph4) v(xip.cph5) v(xip.cph6) v(xip.cph7) v(xip.cph8)"
-    # 16 ps steps: on the bypassed tt run the figures agreed with 8 ps steps within 0.5 ps at half the cpu
-    echo "tran 5p $stop 0 16p"
-    echo "write loop_$mode.raw v(xip.ph0) v(xip.ph8) v(clk_out) v(xip.vctrl) i(vip)"
-    echo "+ v(xip.cph1) v(xip.cph2) v(xip.cph3) v(xip.cph4) v(xip.cph5) v(xip.cph6) v(xip.cph7) v(xip.cph8)"
-    echo ".endc"
-    echo ".end"
-  } > "$work/loop_$mode.sp"
+    ip_and_save bypass "$vstart" "$stop" ""
+  } > "$work/loop_bypass.sp"
 }
 
-write_deck on 0 "$vpreset" "$t4" yes
-write_deck bypass 1 "$vlock" "$tbypass" no
+write_on_deck "$vpreset" "$t4"
+write_bypass_deck "$vlock" "$tbypass"
 
 # both modes side by side, one thread each
 run() {
@@ -142,21 +168,52 @@ run() {
 }
 run on & on_job=$!
 run bypass & bypass_job=$!
+
+# the model's tables for the same preset, beside the transistor loops
+bash benches/model.sh --preset-tables "$band" "$vlock" > "$work/model_tables.log" 2>&1 & tables_job=$!
+
 status=0
 wait $on_job || { echo "error: the loop run with the reshaper on failed, see $work/loop_on.log" >&2; status=1; }
 wait $bypass_job || { echo "error: the bypassed loop run failed, see $work/loop_bypass.log" >&2; status=1; }
+wait $tables_job || { echo "error: the model's tables failed, see $work/model_tables.log" >&2; status=1; }
 [ $status -eq 0 ] || exit 1
 
 taps=v\(xip.cph1\),v\(xip.cph2\),v\(xip.cph3\),v\(xip.cph4\),v\(xip.cph5\),v\(xip.cph6\),v\(xip.cph7\),v\(xip.cph8\)
 vdd=$SIGNOFF_VDD
-vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+vth=$vhalf
 
-# reshaper on: lock, spe, output figures, ratios, power
-"$meas" "$work/loop_on.raw" --series --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --out 'v(clk_out)' \
+# segments from the select edges that the controller made
+"$meas" "$work/loop_on.raw" --vth "$vth" --list-edges 'v(sel1)' --list-edges 'v(sel2)' --list-edges 'v(sel4)' > "$work/selects.txt" \
+  || { echo "error: loopmeas could not read the selects of the reshaper-on run" >&2; exit 1; }
+select_fall() {
+  awk -v name="$1" '$2 == "edge" && tolower($3) == name && $4 == "fall" { print $5; exit }' "$work/selects.txt" | grep . \
+    || { echo "error: $1 never fell in the reshaper-on run, so a ratio write was lost" >&2; exit 1; }
+}
+s1=$(select_fall 'v(sel1)')
+s2=$(select_fall 'v(sel2)')
+s3=$(select_fall 'v(sel4)')
+awk -v a="$s1" -v b="$s2" -v c="$s3" -v d="$t4" -v t=$tref 'BEGIN { exit !(a < b && b < c && c < d - 4 * t) }' \
+  || { echo "error: the select edges ($s1, $s2, $s3 s) are out of order or too late" >&2; exit 1; }
+settled=$(awk -v a="$s1" -v t=$tref 'BEGIN { printf "%.6e", a - 20.5 * t }')
+awk -v a="$s1" -v b="$s2" -v c="$s3" 'BEGIN { printf "select_x2_ns = %.3f\nselect_x1_ns = %.3f\nselect_x05_ns = %.3f\n", a * 1e9, b * 1e9, c * 1e9 }'
+
+# reshaper on: lock, spe, settling, output figures, ratios, power, the controller's flag
+"$meas" "$work/loop_on.raw" --series --settle --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --out 'v(clk_out)' \
   --taps "$taps" --supply 'i(vip)' --vdd "$vdd" --tref $tref \
-  --settle-cycles 20 --ratio-from "$settled" --segment "4:0:$t1" --segment "2:$t1:$t2" --segment "1:$t2:$t3" --segment "0.5:$t3:$t4" > "$work/meas_on.txt"
+  --settle-cycles 20 --ratio-from "$settled" --segment "4:0:$s1" --segment "2:$s1:$s2" --segment "1:$s2:$s3" --segment "0.5:$s3:$t4" > "$work/meas_on.txt"
 grep -v '^#' "$work/meas_on.txt"
 awk '$1 == "#" && $2 == "pair" && $3 == 0 { print "first_error_ps = " $5 }' "$work/meas_on.txt"
+
+# the controller's lock flag, and the wrong codes its detector counted (four bits)
+status=0
+"$meas" "$work/loop_on.raw" --vth "$vth" --flag 'v(lock)' > "$work/lock_flag.txt" 2> "$work/lock_flag.err" \
+  || { echo "error: the controller's lock flag: $(cat "$work/lock_flag.err")" >&2; status=1; }
+sed 's/^flag_rise_ns/lock_flag_ns/; s/^flag_falls/lock_flag_falls/' "$work/lock_flag.txt"
+"$meas" "$work/loop_on.raw" --vth "$vth" --list-edges 'v(wrong3)' --list-edges 'v(wrong2)' --list-edges 'v(wrong1)' --list-edges 'v(wrong0)' \
+  --list-edges 'v(cal_fail)' > "$work/flags.txt" || { echo "error: loopmeas could not read the controller's flags" >&2; exit 1; }
+awk '$2 == "edge" { bit = tolower($3); if ($5 + 0 >= last[bit]) { last[bit] = $5 + 0; level[bit] = ($4 == "rise") } } END {
+  printf "lock_wrong_codes = %d\n", 8 * level["v(wrong3)"] + 4 * level["v(wrong2)"] + 2 * level["v(wrong1)"] + level["v(wrong0)"]
+  printf "cal_fail = %d\n", level["v(cal_fail)"] }' "$work/flags.txt"
 
 # bypassed: static phase error only. A run that has not settled gives no spe_bypass, and
 # since that row is a stretch row it does not void the figures above.
@@ -172,5 +229,21 @@ else
   exit 1
 fi
 
+# the model from the same preset, and its settling against the transistors'
+"$root/build/model/loopmodel" --tables "$work/tables" --preset-band "$band" --preset-vctrl "$vlock" --preset-only \
+  --check-line "$work/tables/line_check.txt" > "$work/model.txt" \
+  || { echo "error: the loop model failed on the preset tables" >&2; exit 1; }
+cat "$work/model.txt"
+awk '$1 == "settle_ns" { t = $3 } END { if (t == "") exit 1 }' "$work/meas_on.txt" \
+  || { echo "error: the transistor loop gave no settling time" >&2; exit 1; }
+awk '$1 == "settle_ns" && FILENAME ~ /meas_on/ { t = $3 } $1 == "model_settle_ns" && FILENAME ~ /model/ { m = $3 }
+  END { if (t == "" || m == "" || t <= 0) exit 1; d = m - t; if (d < 0) d = -d; printf "model_error_pct = %.2f\n", 100 * d / t }' \
+  "$work/meas_on.txt" "$work/model.txt" || { echo "error: the model printed no settling time" >&2; exit 1; }
+
 echo "run_on_s = $(cat "$work/loop_on.seconds")"
 echo "run_bypass_s = $(cat "$work/loop_bypass.seconds")"
+
+# the flag must rise after a few clean codes and stay high through every ratio change
+awk '$1 == "flag_falls" && $3 == 0 { ok = 1 } END { exit !ok }' "$work/lock_flag.txt" \
+  || { echo "error: the controller's lock flag did not rise and stay high" >&2; status=1; }
+exit $status

@@ -44,18 +44,20 @@ double settled_mean(const std::vector<double>& errors)
     return sum / averaged_pairs;
 }
 
-// distance from centre to the nearer end of the region where the on-mode charge slope, taken
-// over 20 ps to ride over table noise, stays within 80 % of its steepest
-double boosted_reach(const ChargeTable& table, double vctrl, double centre_ps)
+// distance from centre to the nearer end of the boosted region, where the on-mode charge
+// slope, taken over 20 ps to ride over table noise, is at least 1.5 times the bypassed one
+double boosted_reach(const ChargeTable& on, const ChargeTable& bypassed, double vctrl, double centre_ps)
 {
-    auto [low, high] = table.phase_range(vctrl);
-    auto slope = [&](double phase) { return -(table.charge_fc(vctrl, phase + 10) - table.charge_fc(vctrl, phase - 10)) / 20; };
-    double steepest = 0;
-    for (double phase = low + 10; phase <= high - 10; phase += 1)
-        steepest = std::max(steepest, slope(phase));
+    auto [low_on, high_on] = on.phase_range(vctrl);
+    auto [low_off, high_off] = bypassed.phase_range(vctrl);
+    double low = std::max(low_on, low_off) + 10;
+    double high = std::min(high_on, high_off) - 10;
+    auto slope = [&](const ChargeTable& table, double phase) {
+        return -(table.charge_fc(vctrl, phase + 10) - table.charge_fc(vctrl, phase - 10)) / 20;
+    };
+    auto boosted = [&](double phase) { return slope(on, phase) >= 1.5 * slope(bypassed, phase) && slope(on, phase) > 0; };
     double reach = 0;
-    while (centre_ps - reach > low + 10 && centre_ps + reach < high - 10 && slope(centre_ps - reach) >= 0.8 * steepest &&
-           slope(centre_ps + reach) >= 0.8 * steepest)
+    while (centre_ps - reach > low && centre_ps + reach < high && boosted(centre_ps - reach) && boosted(centre_ps + reach))
         reach += 1;
     return reach;
 }
@@ -106,7 +108,7 @@ Bandwidth loop_bandwidth(const Tables& tables, int band, bool bypass, double ste
 
     Bandwidth result;
     result.settled_error_ps = previous;
-    result.step_ps = std::min(step_ps, 0.5 * boosted_reach(tables.charge_on, loop.vctrl(), previous));
+    result.step_ps = std::min(step_ps, 0.5 * boosted_reach(tables.charge_on, *tables.charge_bypass, loop.vctrl(), previous));
     if (result.step_ps < 2)
         throw FigureError("the reshaper's boosted region around " + number(previous) + " ps is under 4 ps wide");
     step_ps = result.step_ps;

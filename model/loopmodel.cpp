@@ -1,6 +1,7 @@
 #include "loop_figures.h"
 #include "loop_model.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -27,6 +28,8 @@ prints "name = number" lines.
                       and loop.tbl
   --preset-us T       length of the preset run (default 2)
   --phases N          controller clock phases for the ratio changes (default 16)
+  --check-line FILE   line delays measured between the table's points ("band vctrl_v
+                      delay_ns" lines): line_interp_error_ps, the worst interpolation error
   --help
 
 Exit status: 0 when every figure was made, 1 when a table is missing, garbled or
@@ -42,6 +45,7 @@ struct Options {
     bool preset_only = false;
     double preset_us = 2;
     int phases = 16;
+    std::string check_line;
 };
 
 class UsageError : public std::runtime_error {
@@ -90,7 +94,9 @@ Options parse_options(int argc, char** argv)
             if (phases < 8 || phases != std::floor(phases))
                 throw UsageError("--phases must be a whole number of at least 8");
             options.phases = static_cast<int>(phases);
-        } else
+        } else if (argument == "--check-line")
+            options.check_line = value();
+        else
             throw UsageError("unknown argument '" + argument + "'");
     }
     if (options.tables.empty())
@@ -102,18 +108,49 @@ Options parse_options(int argc, char** argv)
     return options;
 }
 
+// a slow band may end where the line drops pulses, but must reach below mid-supply,
+// where the band search reads it
 void check_band(const Tables& tables, int band)
 {
     if (!tables.line.has_band(band))
         throw TableError("line.tbl has no band " + std::to_string(band));
     const double margin = 0.005;
     double vdd = tables.loop.vdd_v;
-    if (tables.line.lowest_vctrl(band) > 0.35 + margin || tables.line.highest_vctrl(band) < vdd - 0.1 - margin) {
+    if (tables.line.lowest_vctrl(band) > vdd / 2 + margin || tables.line.highest_vctrl(band) < vdd - 0.2 - margin) {
         char message[200];
-        std::snprintf(message, sizeof message, "line.tbl band %d covers %.3f to %.3f V, short of 0.35 to %.3f V", band,
-                      tables.line.lowest_vctrl(band), tables.line.highest_vctrl(band), vdd - 0.1);
+        std::snprintf(message, sizeof message, "line.tbl band %d covers %.3f to %.3f V, short of %.3f to %.3f V", band,
+                      tables.line.lowest_vctrl(band), tables.line.highest_vctrl(band), vdd / 2, vdd - 0.2);
         throw TableError(message);
     }
+}
+
+double line_interp_error_ps(const LineTable& line, const std::string& path)
+{
+    FILE* file = std::fopen(path.c_str(), "r");
+    if (!file)
+        throw TableError(path + ": cannot open");
+    double worst = -1;
+    char text[256];
+    int number = 0;
+    while (std::fgets(text, sizeof text, file)) {
+        ++number;
+        std::string content(text);
+        if (content.find_first_not_of(" \t\r\n") == std::string::npos || content[content.find_first_not_of(" \t")] == '#')
+            continue;
+        int band = -1;
+        double vctrl = 0, delay = 0;
+        char extra = 0;
+        if (std::sscanf(text, "%d %lf %lf %c", &band, &vctrl, &delay, &extra) != 3 || !line.has_band(band) ||
+            vctrl < line.lowest_vctrl(band) || vctrl > line.highest_vctrl(band)) {
+            std::fclose(file);
+            throw TableError(path + ":" + std::to_string(number) + ": not a check point inside line.tbl");
+        }
+        worst = std::max(worst, std::fabs(line.delay_ns(band, vctrl) - delay) * 1e3);
+    }
+    std::fclose(file);
+    if (worst < 0)
+        throw TableError(path + ": no check point");
+    return worst;
 }
 
 void check_charge(const ChargeTable& table, const char* name)
@@ -161,12 +198,16 @@ int main(int argc, char** argv)
         tables = read_tables(options.tables, options.preset_only);
         check_charge(tables.charge_on, "charge_on.tbl");
         if (options.preset_band) {
-            check_band(tables, *options.preset_band);
+            // the preset run moves vctrl from the pulled-up start down to the lock point
+            int preset_band = *options.preset_band;
+            if (!tables.line.has_band(preset_band))
+                throw TableError("line.tbl has no band " + std::to_string(preset_band));
             double vctrl = *options.preset_vctrl;
-            if (vctrl < tables.line.lowest_vctrl(*options.preset_band) ||
-                vctrl > tables.line.highest_vctrl(*options.preset_band))
-                throw TableError("--preset-vctrl " + std::to_string(vctrl) + " V lies outside band " +
-                                 std::to_string(*options.preset_band) + " of line.tbl");
+            double top = vctrl + tables.loop.pullup_mv * 1e-3;
+            if (vctrl - 0.1 < tables.line.lowest_vctrl(preset_band) - 1e-6 ||
+                top > tables.line.highest_vctrl(preset_band) + 1e-6)
+                throw TableError("band " + std::to_string(preset_band) + " of line.tbl does not cover the preset run from " +
+                                 std::to_string(top) + " V down to " + std::to_string(vctrl - 0.1) + " V");
         }
         if (!options.preset_only) {
             for (int each = 0; each < 8; ++each)
@@ -190,6 +231,9 @@ int main(int argc, char** argv)
             ++failures;
         }
     };
+
+    if (!options.check_line.empty())
+        attempt("line check", [&] { print("line_interp_error_ps", line_interp_error_ps(tables.line, options.check_line), 2); });
 
     if (!options.preset_only) {
         attempt("bandwidth", [&] {

@@ -95,6 +95,37 @@ double gradient(const std::vector<Point>& curve, double x)
     return (b.y - a.y) / (b.x - a.x);
 }
 
+// cubic hermite with the chord slopes of the neighbours, linear past the ends; the
+// line's curve bends too much near the floor current for straight segments 50 mV apart
+double node_slope(const std::vector<Point>& curve, size_t index)
+{
+    size_t last = curve.size() - 1;
+    size_t before = index == 0 ? 0 : index - 1;
+    size_t after = index == last ? last : index + 1;
+    return (curve[after].y - curve[before].y) / (curve[after].x - curve[before].x);
+}
+
+double smooth(const std::vector<Point>& curve, double x, bool derivative)
+{
+    if (curve.size() < 3 || x <= curve.front().x || x >= curve.back().x)
+        return derivative ? gradient(curve, x) : interpolate(curve, x);
+
+    size_t upper = 1;
+    while (curve[upper].x < x)
+        ++upper;
+    const Point& a = curve[upper - 1];
+    const Point& b = curve[upper];
+    double width = b.x - a.x;
+    double t = (x - a.x) / width;
+    double slope_a = node_slope(curve, upper - 1) * width;
+    double slope_b = node_slope(curve, upper) * width;
+    if (derivative)
+        return ((6 * t * t - 6 * t) * a.y + (3 * t * t - 4 * t + 1) * slope_a + (-6 * t * t + 6 * t) * b.y +
+                (3 * t * t - 2 * t) * slope_b) / width;
+    return (2 * t * t * t - 3 * t * t + 1) * a.y + (t * t * t - 2 * t * t + t) * slope_a +
+           (-2 * t * t * t + 3 * t * t) * b.y + (t * t * t - t * t) * slope_b;
+}
+
 }
 
 LineTable LineTable::read(const std::string& path)
@@ -144,9 +175,9 @@ double LineTable::lowest_vctrl(int band) const { return curve(band).front().x; }
 
 double LineTable::highest_vctrl(int band) const { return curve(band).back().x; }
 
-double LineTable::delay_ns(int band, double vctrl) const { return interpolate(curve(band), vctrl); }
+double LineTable::delay_ns(int band, double vctrl) const { return smooth(curve(band), vctrl, false); }
 
-double LineTable::slope_ns_per_v(int band, double vctrl) const { return gradient(curve(band), vctrl); }
+double LineTable::slope_ns_per_v(int band, double vctrl) const { return smooth(curve(band), vctrl, true); }
 
 std::optional<double> LineTable::lock_vctrl(int band, double period_ns) const
 {
@@ -154,8 +185,19 @@ std::optional<double> LineTable::lock_vctrl(int band, double period_ns) const
     for (size_t index = 1; index < points.size(); ++index) {
         const Point& a = points[index - 1];
         const Point& b = points[index];
-        if ((a.y - period_ns) * (b.y - period_ns) <= 0 && a.y != b.y)
-            return a.x + (b.x - a.x) * (period_ns - a.y) / (b.y - a.y);
+        if ((a.y - period_ns) * (b.y - period_ns) > 0 || a.y == b.y)
+            continue;
+
+        // bisection on the interpolated curve
+        double low = a.x, high = b.x;
+        for (int step = 0; step < 60; ++step) {
+            double middle = (low + high) / 2;
+            if ((delay_ns(band, middle) - period_ns) * (a.y - period_ns) > 0)
+                low = middle;
+            else
+                high = middle;
+        }
+        return (low + high) / 2;
     }
     return std::nullopt;
 }

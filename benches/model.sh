@@ -1,0 +1,385 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$PWD
+work=${SIGNOFF_DIR:?run under signoff}
+tables=$work/tables
+model=$root/build/model/loopmodel
+corner=$SIGNOFF_CORNER
+vdd=$SIGNOFF_VDD
+jobs=3
+
+# line table
+# single-level runs, as the line bench times the line: the bias starts settled from the
+# operating point and the third edge is timed, since the second still carries the start.
+# The coarse points take 100 ps steps, which leave about 25 ps of noise on a point, and
+# the fine points 20 ps steps, because the interpolation is checked on them.
+# Every band on a 150 mV grid through vdd/2 for the band search, and the selected band
+# on 25 mV around its lock point; the points between the 50 mV ones check the interpolation.
+coarse_step=0.15
+coarse_low=0.4
+fine_step=0.025
+fine_half_range=0.15
+# a point is dropped where the line passes no third pulse or D passes 1.5 periods
+delay_limit_ns=9.375
+interp_limit_ps=5
+
+# charge sweeps: phase step and span in ps
+charge_step=10
+charge_span_lock=400
+charge_span_end=200
+charge_low_v=0.4
+charge_high_v=1.4
+
+usage() { echo "usage: bash benches/model.sh [--preset-tables BAND VLOCK]" >&2; exit 2; }
+preset=no
+if [ $# -gt 0 ]; then
+  [ $# -eq 3 ] && [ "$1" = "--preset-tables" ] || usage
+  preset=yes
+  preset_band=$2
+  preset_vlock=$3
+  [[ $preset_band =~ ^[0-7]$ ]] || { echo "error: band $preset_band is not 0 to 7" >&2; exit 2; }
+  awk -v v="$preset_vlock" -v vdd="$vdd" 'BEGIN { exit !(v + 0 == v && v > 0.2 && v < vdd) }' \
+    || { echo "error: vctrl $preset_vlock V is not inside the supply" >&2; exit 2; }
+fi
+
+rm -rf "$tables"
+mkdir -p "$tables"
+
+clean_log() {
+  ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
+}
+
+# circuit part of a deck: everything between the title line and .control
+circuit() {
+  awk 'NR > 1 && tolower($1) == ".control" { exit } NR > 1' "$1"
+}
+
+deck_head() {
+  echo "* $1 at $corner"
+  echo ".include \"$SIGNOFF_HEADER\""
+  echo ".include \"$SIGNOFF_NETLIST\""
+}
+
+# decks side by side, at most $jobs at once; a deck passes when ngspice exits 0 with a clean log
+run_deck() {
+  local name=$1
+  rm -f "$work/$name.ok"
+  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) && clean_log "$work/$name.log" && touch "$work/$name.ok"
+}
+run_decks() {
+  local name running=0 failed=0
+  for name in "$@"; do
+    if [ $running -ge $jobs ]; then
+      wait -n || true
+      running=$((running - 1))
+    fi
+    run_deck "$name" &
+    running=$((running + 1))
+  done
+  while [ $running -gt 0 ]; do
+    wait -n || true
+    running=$((running - 1))
+  done
+  for name in "$@"; do
+    [ -f "$work/$name.ok" ] || { echo "error: the $name run failed, see $work/$name.log" >&2; failed=1; }
+  done
+  return $failed
+}
+
+# line deck for a list of "band:vctrl" points, one short transient each
+line_deck() {
+  local name=$1 step=$2 point band value
+  shift 2
+  {
+    deck_head "line delay, points $*"
+    circuit "$root/benches/line.sp"
+    echo ".control"
+    echo "op"
+    echo "let half_now = v(vdd)/2"
+    echo "set vhalf = \"\$&half_now\""
+    echo "setplot const"
+    echo "destroy all"
+    echo "let tstop = 24e-9"
+    for point in "$@"; do
+      band=${point%%:*}
+      value=${point#*:}
+      echo "alter vb0 dc = $(awk -v v="$vdd" -v b=$(( band & 1 )) 'BEGIN { print v * b }')"
+      echo "alter vb1 dc = $(awk -v v="$vdd" -v b=$(( (band >> 1) & 1 )) 'BEGIN { print v * b }')"
+      echo "alter vb2 dc = $(awk -v v="$vdd" -v b=$(( (band >> 2) & 1 )) 'BEGIN { print v * b }')"
+      echo "alter vvc dc = $value"
+      echo "tran 5p \$&tstop 0 $step"
+      echo "let dl = -1"
+      echo "let npts = length(time)"
+      echo "let high = v(ph8) gt \$vhalf"
+      echo "let rises = mean(high[1,npts-1]*(1 - high[0,npts-2]))*(npts - 1)"
+      echo "if rises > 2.5"
+      echo "  meas tran dl trig v(ph0) val=\$vhalf rise=3 targ v(ph8) val=\$vhalf rise=3"
+      echo "end"
+      echo "set dval = \"\$&dl\""
+      echo "setplot const"
+      echo "destroy all"
+      echo "let dnow = \$dval*1e9"
+      echo "echo line_point $band $value \$&dnow"
+      # the next run stops 2 ns after this edge would, as vctrl falls a point at a time
+      echo "let tstop = 24e-9"
+      echo "if dnow > 0"
+      echo "  let tstop = 13.7e-9 + 1.3*\$dval + 2e-9"
+      echo "end"
+    done
+    echo ".endc"
+    echo ".end"
+  } > "$work/$name.sp"
+}
+
+# points of a run that the line passed, as "band vctrl delay_ns"
+line_rows() {
+  awk -v limit=$delay_limit_ns '$1 == "line_point" && $4 > 0 && $4 < limit { printf "%d %.4f %.5f\n", $2, $3, $4 }' "$work/$1.log"
+}
+
+# "band:vctrl" points from high to low in a band
+grid_points() {
+  local band=$1 top=$2 bottom=$3 step=$4 anchor=$5
+  awk -v b="$band" -v top="$top" -v bottom="$bottom" -v step="$step" -v anchor="$anchor" 'BEGIN {
+    for (k = int((top - anchor) / step + 1e-6); anchor + k * step >= bottom - 1e-6; k--) printf "%d:%.4f ", b, anchor + k * step }'
+}
+
+# comparator thresholds: vrep at the output changes in each ramp; near its threshold a
+# comparator can toggle a few times, so each direction takes the middle of its first and last change
+comparator_rows() {
+  awk -v vth="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
+    BEGIN { split("low mid high", name, " "); for (i = 0; i < 3; i++) { base = 1900 * i; up0[i] = base + 150; up1[i] = base + 955; dn0[i] = base + 1000; dn1[i] = base + 1805 } }
+    {
+      t = $1 * 1e9; v = $2; out[0] = $4; out[1] = $6; out[2] = $8
+      if (started) for (i = 0; i < 3; i++) {
+        crossed = (prev[i] - vth) * (out[i] - vth) < 0
+        at = pv + (v - pv) * (vth - prev[i]) / (out[i] - prev[i])
+        if (crossed && t > up0[i] && t <= up1[i]) { if (!nu[i]++) ufirst[i] = at; ulast[i] = at }
+        if (crossed && t > dn0[i] && t <= dn1[i]) { if (!nd[i]++) dfirst[i] = at; dlast[i] = at }
+      }
+      for (i = 0; i < 3; i++) { if (t <= up1[i]) top[i] = out[i]; if (t <= dn1[i]) bottom[i] = out[i]; prev[i] = out[i] }
+      started = 1; pv = v
+    }
+    END {
+      bad = 0
+      for (i = 0; i < 3; i++) {
+        if (!nu[i] || !nd[i] || (top[i] - vth) * (bottom[i] - vth) >= 0) {
+          printf "error: comparator %s changed %d times rising and %d times falling\n", name[i + 1], nu[i], nd[i] > "/dev/stderr"; bad = 1; continue
+        }
+        up = (ufirst[i] + ulast[i]) / 2; down = (dfirst[i] + dlast[i]) / 2
+        printf "%s %.5f %d %.2f %d %d\n", name[i + 1], (up + down) / 2, (top[i] > vth ? 1 : -1), (up - down) * 1000, nu[i], nd[i]
+      }
+      exit bad
+    }' "$work/comp.dat"
+}
+
+# charge sweep deck
+charge_deck() {
+  local name=$1 mode=$2 vc=$3 span=$4
+  {
+    deck_head "detector, reshaper and pump, bypass $mode, vctrl $vc V"
+    # the reset and bypass drivers become buf_2, the smallest buffer in this bench's cell list
+    circuit "$root/benches/pdcp.sp" | sed 's/sky130_fd_sc_hd__buf_1\b/sky130_fd_sc_hd__buf_2/'
+    echo ".control"
+    echo "set mode = $mode"
+    echo "set vc = $vc"
+    echo "set span = $span"
+    echo "set pstep = $charge_step"
+    cat "$root/benches/model_charge.control"
+    echo ".endc"
+    echo ".end"
+  } > "$work/$name.sp"
+}
+
+charge_rows() {
+  awk '$1 == "charge_row" { print $2, $3, $4 }' "$work/$1.log"
+}
+
+# a swept curve must give UP at the negative end and DN at the positive end
+charge_check() {
+  local name=$1 span=$2
+  charge_rows "$name" | awk -v name="$name" -v want=$((2 * span / charge_step + 1)) '
+    { n++; q[$2] = $3; if (n == 1 || $2 < lo) lo = $2; if (n == 1 || $2 > hi) hi = $2 }
+    END {
+      if (n != want) { printf "error: %s gave %d of %d charge points\n", name, n, want > "/dev/stderr"; exit 1 }
+      if (!(q[lo] > 0 && q[hi] < 0)) { printf "error: %s charge has the wrong sign (%g fC at %g ps, %g fC at %g ps)\n", name, q[lo], lo, q[hi], hi > "/dev/stderr"; exit 1 }
+    }'
+}
+
+start_deck() {
+  local vlock=$1
+  {
+    deck_head "loop capacitor node, preset and release"
+    awk 'NR > 1 { print } tolower($1) == ".control" { print "set vlock = '"$vlock"'"; print "set supply_v = '"$vdd"'" }' "$root/benches/model_start.sp"
+  } > "$work/start.sp"
+}
+
+start_figure() {
+  awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "" || value ~ /failed|nan|inf/) exit 1; print value }' "$work/start.log" \
+    || { echo "error: the start run printed no $1" >&2; exit 1; }
+}
+
+write_loop_table() {
+  local vlock=$1 cap preset_v tau drift pullup pullup_drift
+  cap=$(start_figure loop_cap_pf)
+  preset_v=$(start_figure preset_v)
+  tau=$(start_figure preset_tau_ns)
+  drift=$(start_figure preset_drift_mv)
+  pullup=$(start_figure pullup_mv)
+  pullup_drift=$(start_figure pullup_drift_mv)
+  awk -v c="$cap" -v p="$preset_v" -v t="$tau" -v d="$drift" -v u="$pullup" -v e="$pullup_drift" -v vdd="$vdd" \
+    'BEGIN { exit !(c > 1 && c < 3 && p > vdd - 0.1 && p <= vdd && t > 0 && d < 1 && u >= 0 && e < 0.05) }' \
+    || { echo "error: the start run gave cap $cap pF, preset $preset_v V (moved $drift mV), tau $tau ns, pull-up $pullup mV (moved $pullup_drift mV)" >&2; exit 1; }
+  {
+    echo "# loop.tbl from start.sp (benches/model_start.sp) at $corner"
+    echo "# cap_pf: admittance of the vctrl node at 1 MHz with vctrl at $vlock V and startb high, with the loop capacitor,"
+    echo "# pump, start-up, line input, comparator buffer load and the 20 fF wire on it"
+    echo "# preset_v: vctrl after 400 ns of preset from 0.4 V; preset_tau_ns: time to 63% of the way there"
+    echo "# pullup_mv: rise from $vlock V when startb rises from 10 to 60 ps, read at 40 ns"
+    echo "cap_pf $cap"
+    echo "vdd_v $vdd"
+    echo "preset_v $preset_v"
+    echo "preset_tau_ns $tau"
+    echo "pullup_mv $pullup"
+  } > "$tables/loop.tbl"
+}
+
+write_line_table() {
+  local rows=$1 bands=$2
+  {
+    echo "# line.tbl from line_*.sp (benches/line.sp circuit, one transient a point, bands $bands) at $corner"
+    echo "# delay_ns: ph0 to ph8, third rising edge at vdd/2 from a settled operating point; bands on a"
+    echo "# $coarse_step V grid through vdd/2, the selected band on $(awk -v s=$fine_step 'BEGIN { print 2 * s }') V within $fine_half_range V of its lock point"
+    echo "# band vctrl_v delay_ns"
+    sort -k1,1n -k2,2g "$rows"
+  } > "$tables/line.tbl"
+}
+
+# the selected band's fine points: every other one goes into the table, the rest check it
+fine_split() {
+  local rows=$1 band=$2
+  awk -v b="$band" '$1 == b { n++; if (n % 2) print > "/dev/stdout"; else print > "/dev/stderr" }' "$rows"
+}
+
+write_charge_table() {
+  local mode=$1 file=$2
+  shift 2
+  {
+    echo "# $file from $(printf '%s.sp ' "$@")(benches/pdcp.sp circuit) at $corner"
+    echo "# phase_ps = t(ph0 edge n+1) - t(ph8 edge n); charge into vctrl per reference cycle, positive raises vctrl"
+    echo "# vctrl_v phase_ps charge_fc"
+    for name in "$@"; do charge_rows "$name"; done | sort -k1,1g -k2,2g
+  } > "$tables/$file"
+}
+
+status=0
+
+# fine points of the selected band: table rows and check rows
+fine_points() {
+  local band=$1 vlock=$2
+  awk -v b="$band" -v v="$vlock" -v h=$fine_half_range -v s=$fine_step -v vdd="$vdd" 'BEGIN {
+    for (k = int(h / s + 1e-6); k >= -int(h / s + 1e-6); k--) { x = v + k * s; if (x <= vdd - 0.05 && x >= 0.3) printf "%d:%.4f ", b, x } }'
+}
+fine_tables() {
+  local band=$1
+  line_rows line_fine > "$work/line_fine.rows"
+  [ "$(wc -l < "$work/line_fine.rows")" -ge 7 ] || { echo "error: band $band kept $(wc -l < "$work/line_fine.rows") fine points" >&2; exit 1; }
+  fine_split "$work/line_fine.rows" "$band" > "$work/line_fine_table.rows" 2> "$work/line_fine_check.rows"
+  {
+    echo "# line_check.txt from line_fine.sp: points halfway between the fine rows of line.tbl"
+    echo "# band vctrl_v delay_ns"
+    cat "$work/line_fine_check.rows"
+  } > "$tables/line_check.txt"
+}
+
+if [ $preset = yes ]; then
+  line_deck line_fine 20p $(fine_points "$preset_band" "$preset_vlock")
+  charge_deck charge_on_lock 0 "$preset_vlock" $charge_span_lock
+  start_deck "$preset_vlock"
+  run_decks line_fine charge_on_lock start
+
+  fine_tables "$preset_band"
+  write_line_table "$work/line_fine_table.rows" "$preset_band"
+  charge_check charge_on_lock $charge_span_lock
+  write_charge_table 0 charge_on.tbl charge_on_lock
+  write_loop_table "$preset_vlock"
+  exit 0
+fi
+
+# coarse line grid of every band, and the comparators
+vtop=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd - 0.1 }')
+vmid=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd / 2 }')
+line_deck line_coarse_a 100p $(for band in 7 6 5; do grid_points $band "$vtop" $coarse_low $coarse_step "$vmid"; done)
+line_deck line_coarse_b 100p $(for band in 4 3 2; do grid_points $band "$vtop" $coarse_low $coarse_step "$vmid"; done)
+line_deck line_coarse_c 100p $(for band in 1 0; do grid_points $band "$vtop" $coarse_low $coarse_step "$vmid"; done)
+{
+  deck_head "vctrl comparators"
+  awk 'NR > 1' "$root/benches/model_comp.sp"
+} > "$work/comp.sp"
+run_decks line_coarse_a line_coarse_b line_coarse_c comp
+for name in line_coarse_a line_coarse_b line_coarse_c; do line_rows $name; done | sort -k1,1n -k2,2g > "$work/line_coarse.rows"
+for band in 0 1 2 3 4 5 6 7; do
+  awk -v b=$band '$1 == b { n++ } END { exit !(n >= 3) }' "$work/line_coarse.rows" \
+    || { echo "error: band $band kept fewer than three coarse points" >&2; exit 1; }
+done
+
+# selected band and its lock point, as the band search finds them
+lock=$(awk -v vdd="$vdd" '
+  function at(b, x,   i) { for (i = 1; i < n[b]; i++) if (x >= v[b, i] && x <= v[b, i + 1]) return d[b, i] + (d[b, i + 1] - d[b, i]) * (x - v[b, i]) / (v[b, i + 1] - v[b, i]); return -1 }
+  { b = $1; n[b]++; v[b, n[b]] = $2; d[b, n[b]] = $3 }
+  END {
+    sel = 0
+    for (b = 0; b < 8; b++) { dm = at(b, vdd / 2); if (dm > 0 && dm < 6.25) sel = b }
+    for (i = 1; i < n[sel]; i++)
+      if (d[sel, i] >= 6.25 && d[sel, i + 1] <= 6.25) { printf "%d %.5f\n", sel, v[sel, i] + (v[sel, i + 1] - v[sel, i]) * (d[sel, i] - 6.25) / (d[sel, i] - d[sel, i + 1]); exit }
+    printf "%d -1\n", sel
+  }' "$work/line_coarse.rows")
+band=${lock% *}
+vlock=${lock#* }
+awk -v v="$vlock" 'BEGIN { exit !(v > 0) }' || { echo "error: band $band of the coarse line grid holds no 6.25 ns point" >&2; exit 1; }
+echo "band_coarse = $band"
+echo "vctrl_coarse_v = $vlock"
+
+comparator_rows > "$work/comp.rows"
+{
+  echo "# comparator.tbl from comp.sp (benches/model_comp.sp) at $corner"
+  echo "# threshold_v: mean of the rising and falling crossings of vrep, 2.5 mV a 40 MHz clock; sense +1 reads 1 above it"
+  echo "# rising minus falling (mV) and changes rising/falling: $(awk '{ printf "%s %s %s/%s  ", $1, $4, $5, $6 }' "$work/comp.rows")"
+  echo "# name threshold_v sense"
+  awk '{ print $1, $2, $3 }' "$work/comp.rows"
+} > "$tables/comparator.tbl"
+
+# the selected band near its lock point, charge curves and the loop capacitor node; the
+# detector curves are taken at the coarse grid's lock point, within about 20 mV of the fine one
+line_deck line_fine 20p $(fine_points "$band" "$vlock")
+charge_deck charge_on_lock 0 "$vlock" $charge_span_lock
+charge_deck charge_bypass_lock 1 "$vlock" $charge_span_lock
+charge_deck charge_on_low 0 $charge_low_v $charge_span_end
+charge_deck charge_on_high 0 $charge_high_v $charge_span_end
+charge_deck charge_bypass_low 1 $charge_low_v $charge_span_end
+charge_deck charge_bypass_high 1 $charge_high_v $charge_span_end
+start_deck "$vlock"
+run_decks line_fine charge_on_lock charge_bypass_lock start charge_on_low charge_on_high charge_bypass_low charge_bypass_high
+
+fine_tables "$band"
+awk -v b="$band" -v v="$vlock" -v h=$fine_half_range '!($1 == b && $2 > v - h - 0.01 && $2 < v + h + 0.01)' "$work/line_coarse.rows" > "$work/line.rows"
+cat "$work/line_fine_table.rows" >> "$work/line.rows"
+write_line_table "$work/line.rows" "0 to 7"
+
+for name in charge_on_lock charge_bypass_lock; do charge_check $name $charge_span_lock; done
+for name in charge_on_low charge_on_high charge_bypass_low charge_bypass_high; do charge_check $name $charge_span_end; done
+write_charge_table 0 charge_on.tbl charge_on_low charge_on_lock charge_on_high
+write_charge_table 1 charge_bypass.tbl charge_bypass_low charge_bypass_lock charge_bypass_high
+write_loop_table "$vlock"
+
+# cpu of every ngspice run so far, read in this shell because a subshell has no children
+times > "$work/times.txt"
+echo "tables_cpu_s = $(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt")"
+
+[ -x "$model" ] || { echo "error: $model is missing, build it with make" >&2; exit 1; }
+"$model" --tables "$tables" --corner "$corner" --check-line "$tables/line_check.txt" > "$work/model.txt" 2> "$work/model.err" \
+  || { echo "error: loopmodel failed: $(cat "$work/model.err")" >&2; exit 1; }
+cat "$work/model.txt"
+awk -v l=$interp_limit_ps '$1 == "line_interp_error_ps" { seen = 1; if ($3 > l) exit 1 } END { exit !seen }' "$work/model.txt" \
+  || { echo "error: the line table's interpolation error is over $interp_limit_ps ps or was not measured" >&2; status=1; }
+exit $status

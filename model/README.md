@@ -14,11 +14,11 @@ The model reads five plain-text tables from one folder. Lines that start with `#
 | `comparator.tbl` | `name threshold_v sense` | rows `low`, `mid` and `high`. Sense +1 means the output reads 1 above the threshold |
 | `loop.tbl` | `key value` | `cap_pf`, `vdd_v`, `preset_v`, `preset_tau_ns` and `pullup_mv` |
 
-The phase error is e = t(ph0 edge n+1) - t(ph8 edge n), so a positive error means a short line, and positive charge raises `vctrl`. A table is refused, with the file and line in the message, when it cannot be opened, when a number does not parse as a whole, when a line has the wrong number of columns, when rows are out of order or split, when a key or comparator is missing, unknown or repeated, and when a band or a `vctrl` row has a single point. `loopmodel` also refuses a line table in which a band is missing or does not cover 0.35 V to `vdd` - 0.1 V, and a charge row that does not span -200 to 200 ps.
+The phase error is e = t(ph0 edge n+1) - t(ph8 edge n), so a positive error means a short line, and positive charge raises `vctrl`. A table is refused, with the file and line in the message, when it cannot be opened, when a number does not parse as a whole, when a line has the wrong number of columns, when rows are out of order or split, when a key or comparator is missing, unknown or repeated, and when a band or a `vctrl` row has a single point. `loopmodel` also refuses a line table in which a band is missing or does not reach from `vdd`/2 up to `vdd` - 0.2 V (a slow band may end where the line drops pulses), a preset band that does not cover the preset run, and a charge row that does not span -200 to 200 ps.
 
 ## Loop
 
-The reference rises at 0.5 ns and every 6.25 ns after that. An edge admitted into the line appears at ph0 with the reference edge, and tap k rises k D / 8 later, where D is the line delay of the band in use at the `vctrl` of the moment the edge enters. D is interpolated linearly in `vctrl` and extended with the end slope of the band outside its grid. Every tap stays high for half a period.
+The reference rises at 0.5 ns and every 6.25 ns after that. An edge admitted into the line appears at ph0 with the reference edge, and tap k rises k D / 8 later, where D is the line delay of the band in use at the `vctrl` of the moment the edge enters. D is interpolated in `vctrl` by a cubic Hermite curve whose node slopes are the chords between the neighbouring points, and extended with the end slope of the band outside its grid. Straight segments 50 mV apart miss the bend of the curve near the floor current by up to 11 ps. Every tap stays high for half a period.
 
 The detector pairs edges by count. When ph0 of edge n+1 arrives, the error of pair n sets the charge Q(e, `vctrl`), which is bilinear in the table of the mode that the controller's `bypass` selects. Outside the outer `vctrl` rows the nearest row is used. Beyond the phase range of a row the charge follows the end slope, because the pump then integrates its current over a pulse as long as the error, and the error is limited to one period. `vctrl` steps by Q / C and is held between 0 and `vdd`. Edge n+1 is launched with the new `vctrl`, so the loop gain per cycle is the charge slope times the line slope over C.
 
@@ -68,6 +68,7 @@ loopmodel --tables DIR [--corner NAME] [--preset-band B --preset-vctrl V [--pres
 | `--preset-only` | the preset run alone, which needs band B in `line.tbl`, `charge_on.tbl` and `loop.tbl` |
 | `--preset-us T` | length of the preset run, 2 us by default |
 | `--phases N` | controller clock phases for the ratio changes, at least 8, 16 by default |
+| `--check-line FILE` | line delays measured between the table's points, as `band vctrl_v delay_ns` lines; prints `line_interp_error_ps`, the worst difference from the interpolated table |
 
 Figures are printed as `name = number`, with `#` lines for the bandwidth fits. The exit status is 1 when a table is missing, garbled or too short, or when a figure cannot be made (its lines are then left out), and 2 for a bad command line.
 
@@ -84,6 +85,7 @@ Figures are printed as `name = number`, with `#` lines for the bandwidth fits. T
 | `ratio_changes` | | ratio changes run |
 | `model_settle_ns` | ns | preset run, settling time as defined below |
 | `model_first_error_ps` | ps | preset run, error of the first compared pair |
+| `line_interp_error_ps` | ps | with `--check-line`, the worst difference between a check point and the interpolated table |
 
 Bandwidth. In each mode the loop starts from `preset_start` at the lock point of `band_table` and runs until the error changes by less than 1e-6 ps for 20 cycles. That settled error is where the table's charge is zero. A `vctrl` step then moves the error by 15 ps, or by half the distance to the nearer edge of the boosted region if that is less. The boosted region is where the reshaper-on charge slope, taken over 20 ps, stays within 80 % of its steepest. The decay r is a least-squares fit of ln |e(n) - e_s| over the cycles until the deviation falls below 1 % of the step. A deviation that changes sign, a fit over fewer than two cycles, or r of 1 or more is an error.
 
