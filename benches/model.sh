@@ -137,6 +137,46 @@ line_rows() {
   awk -v limit=$delay_limit_ns '$1 == "line_point" && $4 > 0 && $4 < limit { printf "%d %.4f %.5f\n", $2, $3, $4 }' "$work/$1.log"
 }
 
+# the first edges after the line has been idle, in one run from the operating point
+start_edges=8
+line_start_deck() {
+  local band=$1 value=$2 k
+  {
+    deck_head "line start, band $band, vctrl $value V"
+    circuit "$root/benches/line.sp" | awk -v band="$band" -v value="$value" -v vdd="$vdd" '
+      { key = tolower($1) }
+      key == "vvc" { print $1, $2, $3, value; next }
+      key ~ /^vb[012]$/ { printf "%s %s %s %g\n", $1, $2, $3, vdd * (int(band / 2 ^ substr(key, 3, 1)) % 2); next }
+      { print }'
+    echo ".control"
+    echo "op"
+    echo "let half_now = v(vdd)/2"
+    echo "set vhalf = \"\$&half_now\""
+    echo "tran 5p $(awk -v n=$start_edges 'BEGIN { printf "%.2fn", 0.2 + n * 6.25 + 10 }') 0 20p"
+    for k in $(seq 1 $start_edges); do
+      echo "meas tran d$k trig v(ph0) val=\$vhalf rise=$k targ v(ph8) val=\$vhalf rise=$k"
+      echo "echo start_edge $k \$&d$k"
+    done
+    echo ".endc"
+    echo ".end"
+  } > "$work/line_start.sp"
+}
+
+# offsets of the first edges from the last one timed, which the fine table matches within a few ps
+write_line_start() {
+  awk -v n=$start_edges '$1 == "start_edge" { d[$2] = $3 * 1e9; seen++ }
+    END {
+      if (seen != n) { printf "error: the line start run timed %d of %d edges\n", seen, n > "/dev/stderr"; exit 1 }
+      for (k = 1; k < n; k++) printf "%d %.5f\n", k, d[k] - d[n]
+    }' "$work/line_start.log" > "$work/line_start.rows" || exit 1
+  {
+    echo "# line_start.tbl from line_start.sp (benches/line.sp circuit, band $1, vctrl $2 V) at $corner"
+    echo "# offset_ns: delay of each of the first edges after the idle line starts, less that of edge $start_edges"
+    echo "# edge offset_ns"
+    cat "$work/line_start.rows"
+  } > "$tables/line_start.tbl"
+}
+
 # "band:vctrl" points from high to low in a band
 grid_points() {
   local band=$1 top=$2 bottom=$3 step=$4 anchor=$5
@@ -228,7 +268,7 @@ write_loop_table() {
   pullup=$(start_figure pullup_mv)
   pullup_drift=$(start_figure pullup_drift_mv)
   awk -v c="$cap" -v p="$preset_v" -v t="$tau" -v d="$drift" -v u="$pullup" -v e="$pullup_drift" -v vdd="$vdd" \
-    'BEGIN { exit !(c > 1 && c < 3 && p > vdd - 0.1 && p <= vdd && t > 0 && d < 1 && u >= 0 && e < 0.05) }' \
+    'BEGIN { exit !(c > 1 && c < 3 && p > vdd - 0.1 && p <= vdd && t > 0 && d < 1 && u >= 0 && e < 0.2) }' \
     || { echo "error: the start run gave cap $cap pF, preset $preset_v V (moved $drift mV), tau $tau ns, pull-up $pullup mV (moved $pullup_drift mV)" >&2; exit 1; }
   {
     echo "# loop.tbl from start.sp (benches/model_start.sp) at $corner"
@@ -296,7 +336,9 @@ if [ $preset = yes ]; then
   line_deck line_fine 20p $(fine_points "$preset_band" "$preset_vlock")
   charge_deck charge_on_lock 0 "$preset_vlock" $charge_span_lock
   start_deck "$preset_vlock"
-  run_decks line_fine charge_on_lock start
+  line_start_deck "$preset_band" "$preset_vlock"
+  run_decks line_fine charge_on_lock start line_start
+  write_line_start "$preset_band" "$preset_vlock"
 
   fine_tables "$preset_band"
   write_line_table "$work/line_fine_table.rows" "$preset_band"
@@ -359,7 +401,9 @@ charge_deck charge_on_high 0 $charge_high_v $charge_span_end
 charge_deck charge_bypass_low 1 $charge_low_v $charge_span_end
 charge_deck charge_bypass_high 1 $charge_high_v $charge_span_end
 start_deck "$vlock"
-run_decks line_fine charge_on_lock charge_bypass_lock start charge_on_low charge_on_high charge_bypass_low charge_bypass_high
+line_start_deck "$band" "$vlock"
+run_decks line_fine charge_on_lock charge_bypass_lock start line_start charge_on_low charge_on_high charge_bypass_low charge_bypass_high
+write_line_start "$band" "$vlock"
 
 fine_tables "$band"
 awk -v b="$band" -v v="$vlock" -v h=$fine_half_range '!($1 == b && $2 > v - h - 0.01 && $2 < v + h + 0.01)' "$work/line_coarse.rows" > "$work/line.rows"

@@ -217,6 +217,9 @@ void Loop::reference_rise(long index)
     if (first_edge_ < 0)
         first_edge_ = index;
     double delay = line_scale_ * tables_.line.delay_ns(band_, vctrl_);
+    size_t ordinal = static_cast<size_t>(index - first_edge_);
+    if (ordinal < tables_.line_start.offset_ns.size())
+        delay += tables_.line_start.offset_ns[ordinal];
     // linear extension far below the grid can reach zero, which no line does
     delay = std::max(delay, 0.1);
     edges_.push_back({index, time, delay});

@@ -90,12 +90,21 @@ struct LoopConstants {
     static LoopConstants read(const std::string& path);
 };
 
+// line_start.tbl: how much longer than the settled delay each of the first edges after
+// release takes, since a line that has been idle runs its first edges fast
+struct LineStart {
+    std::vector<double> offset_ns;
+
+    static LineStart read(const std::string& path);
+};
+
 struct Tables {
     LineTable line;
     ChargeTable charge_on;
     std::optional<ChargeTable> charge_bypass;
     std::optional<ComparatorTable> comparators;
     LoopConstants loop;
+    LineStart line_start;
 };
 
 // output edges a reference cycle at a ratio code (0: x0.5 ... 3: x4)

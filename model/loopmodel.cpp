@@ -196,6 +196,8 @@ int main(int argc, char** argv)
     int band = -1;
     try {
         tables = read_tables(options.tables, options.preset_only);
+        if (tables.line_start.offset_ns.empty())
+            throw TableError(options.tables + "/line_start.tbl: missing");
         check_charge(tables.charge_on, "charge_on.tbl");
         if (options.preset_band) {
             // the preset run moves vctrl from the pulled-up start down to the lock point

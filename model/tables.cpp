@@ -326,11 +326,30 @@ LoopConstants LoopConstants::read(const std::string& path)
     return constants;
 }
 
+LineStart LineStart::read(const std::string& path)
+{
+    TableFile file(path);
+    LineStart start;
+    for (const Line& line : file.lines()) {
+        file.expect_columns(line, 2);
+        double edge = file.number(line, 0, "edge");
+        if (edge != static_cast<double>(start.offset_ns.size() + 1))
+            file.fail(line, "edges must count up from 1");
+        start.offset_ns.push_back(file.number(line, 1, "offset_ns"));
+    }
+    if (start.offset_ns.empty())
+        throw TableError(path + ": no edge");
+    return start;
+}
+
 Tables read_tables(const std::string& folder, bool preset_only)
 {
     auto in = [&](const char* name) { return folder + "/" + name; };
     Tables tables{LineTable::read(in("line.tbl")), ChargeTable::read(in("charge_on.tbl")), std::nullopt,
-                  std::nullopt, LoopConstants::read(in("loop.tbl"))};
+                  std::nullopt, LoopConstants::read(in("loop.tbl")), {}};
+    // the logic bench's table sets stand for a settled line and carry no start table
+    if (std::ifstream(in("line_start.tbl")).good())
+        tables.line_start = LineStart::read(in("line_start.tbl"));
     if (!preset_only) {
         tables.charge_bypass = ChargeTable::read(in("charge_bypass.tbl"));
         tables.comparators = ComparatorTable::read(in("comparator.tbl"));

@@ -135,6 +135,12 @@ def write_shape(name, shape, folder):
         out.write(f"preset_tau_ns {PRESET_TAU_NS}\n")
         out.write(f"pullup_mv {pullup_mv:.1f}\n")
 
+    with open(os.path.join(folder, "line_start.tbl"), "w") as out:
+        out.write(origin + "\n")
+        out.write("# a settled line: the first edges after release take the table's delay\n")
+        out.write("# edge offset_ns\n")
+        out.write("1 0\n")
+
 
 def main():
     here = os.path.dirname(os.path.abspath(__file__))

@@ -7,10 +7,11 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
         │      ▲ vctrl  ▲ band[2:0]   two matched tap buffers on every node ph0..ph8
         │      │                       ├─► edge_combiner (sel[7:1]) ─► out_buffer ─► clk_out
         │   iref ─► cp ◄─ reshaper ◄─ pfd ◄─ startup ◄─ ph0 (ref), ph8 (fb)
-        │      │    ├─ loop_cap (MIM)   ├─► lock_sampler: ph1 ph3 ph5 ph7 on ph0
+        │      │    ├─ loop_cap (MIM)   ├─► lock_sampler: ph1 ph3 ph5 ph7 on ph0 ─► code[3:0]
         │      │    └─ vrep ─► vctrl_comp ─► vc_low vc_mid vc_high
         ├─► startup flip-flop clock (ungated reference)
-        └─► clock_div ─► clk_div4
+        └─► clock_div ─► clk_div4 ─► edge_comb_ctrl (rtl/) ─► startb band[2:0] sel[7:1] bypass comp_en
+                                        ▲ vc_low vc_mid vc_high code[3:0], registers, lock, cal_fail
 ```
 
 ## Results
@@ -71,6 +72,38 @@ The `.ci/run` above took 1070 s and 101 CPU-minutes on 8 cores (user and system 
 The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks, and buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 656 MOSFETs (`tools/count_mosfets.py`).
 
 The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-up block lets one whole reference pulse into the line on the next falling reference edge, and opens the detector's reference input on the falling edge of the first ph0 pulse. The pairing is set by counting edges, so no band or corner can start the loop toward a harmonic.
+
+## Controller
+
+`edge_comb_ctrl` (SystemVerilog in `rtl/`, one module a file) runs on `clk_div4`, the reference divided by four (40 MHz). After reset it holds `startb` low, which presets the loop, and finds the band by a binary search from the most significant bit. Each trial presets the loop for 4 cycles, releases it and reads `vc_mid` after the settle count. A low reading keeps the bit at once, because `vctrl` only falls after a preset, and a high reading clears it only when the count has ended. After the last bit the loop is preset and released once more in the chosen band. Lock is declared after 64 consecutive cycles of code 1100 with `vctrl` inside the comparator window. Four consecutive wrong codes, or a window miss at the check every 256 cycles, clear lock and set the sticky loss-of-lock flag. Calibration fails when `vctrl` is outside the window after the final settle, or when lock is not reached within 256 cycles. The comparator outputs and the code pass through two-flop synchronisers, and the reset is asserted asynchronously and released through a synchroniser. `rtl/README.md` gives the ports, the sequence and every reset value.
+
+| Register | Address | Fields | Reset |
+|---|---|---|---|
+| CTRL | 0 | ratio[1:0] (0: x0.5, 1: x1, 2: x2, 3: x4), bypass[2], band_manual[3], recal[4] (clears itself) | x4, reshaper on, search |
+| BAND | 1 | manual band[2:0] | 0 |
+| SETTLE | 2 | settle count per trial in units of 4 cycles | 10 (1 us) |
+| STATUS | 3 | lock[0], cal_done[1], cal_fail[2], loss_of_lock[3] (write 1 to clear), band in use[6:4] | 0x40 |
+
+The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8 for x2, and every tap for x4. They are flops loaded by the CTRL write, and the combiner retimes them on ph8, so a ratio change never relocks the loop. Writes in the first two controller cycles after reset are lost in the reset synchroniser.
+
+## Loop model
+
+`model/` holds an event-driven C++ model of the loop around the Verilated controller (`build/model/loopmodel`, `model/README.md`). It steps one reference cycle at a time: the ph8 edge is the ph0 edge plus the line delay D(band, `vctrl`), and `vctrl` steps by Q(e, `vctrl`)/C each cycle, where e is the phase error at the detector. It models the start-up pairing by count, the lock sampler's code, the clocked comparators and the select retiming on ph8, so it counts output edges through a ratio change. Every analog quantity comes from tables that the `model` bench measures on the transistor blocks at the corner, in its own run folder:
+
+| Table | Measured by |
+|---|---|
+| line delay for every band against `vctrl` | one short transient a point on the line bench's circuit: every band on a 150 mV grid through vdd/2, and the selected band every 50 mV within 0.15 V of its lock point, checked at the points halfway between (`line_interp_error_ps`, at most 5 ps) |
+| charge per cycle against phase error, both reshaper modes | the `pdcp` circuit at 0.4 V, at the lock point and at 1.4 V, 10 ps a cycle |
+| comparator thresholds and sense | `vctrl_comp` clocked at 40 MHz on slow `vrep` ramps both ways |
+| loop capacitance, preset level and time constant, pull-up at release | the loop capacitor node with every block that hangs on it |
+
+The bench prints `bandwidth_mhz` (the higher of the two modes, from the decay of a 15 ps phase step inside the reshaper's boosted region), `lock_us` (cold start from reset, band search included), `ratio_glitches` (every change between the four ratios at 16 phases of the controller clock against ph8) and the band that the search chose beside the one that the table puts the lock point in. The `loop` bench runs the same script in a reduced form (the preset band's fine points, the reshaper-on charge at the lock point and the start-up node) beside its transistor loops, runs the model from the same preset, and prints `model_error_pct`, the difference of the two settling times (to within 10 % of the starting error) over the transistors'.
+
+The line table is not taken on one `vctrl` staircase a band, as first planned. After a step the line needs several reference cycles before its delay settles (in a hand run of a 50 mV staircase in band 3 at tt, the second edge after a step was 14 ps short at mid-range and up to 84 ps short near 0.4 V), so a staircase that holds 5 ps needs about four cycles a level, and one with 25 mV levels took 36 CPU-minutes at tt (a `signoff sim` of that first form of the bench). Single-level runs start from a settled operating point and cost about 2 s a point at tt.
+
+## Logic bench
+
+The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from `rtl/` and `model/` inside its own run folder, so a patched copy of the RTL is what it tests, and closes the controller's loops around the model on the table sets in `tests/cases/model_tt`, `model_ss` and `model_ff`. Those tables are generated by `tests/cases/make_model_tables.py` from the line and detector figures that the schematic benches gave, and say so. Its cases cover lock at each shape, a reference beyond the slowest and the fastest band (calibration fails, `cal_fail` set, lock never declared), lock points at mid-supply and at every band edge, reset in a search, recalibration, manual band, loss of lock from line shifts that leave the window and from a stuck pump, a reference phase jump through which lock holds, the late crossing of DR-14 (the exact band, and no trial bit cleared before its count ends), and all 12 ratio changes at 8 clock phases. It prints `failures` (failed checks) and `cases`, then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which asserts reset at seven points of a calibration and prints `reset_unknowns`.
 
 ## Loop bench
 

@@ -96,11 +96,31 @@ The reader's Miller coupling kicked the slow mask node to mid-rail, so neither r
 
 ## PFD reset overlap too long
 
-The first overlap was 250 to 440 ps. Doubling the drive of the PFD's slow gate brings it to 200 ps at tt and 144 ps at ff. It is still 269 ps at ss, against the 120 to 200 ps plan (pdcp bench).
+The first overlap was 250 to 440 ps. Doubling the drive of the PFD's slow gate brought it to 200 ps at tt and 144 ps at ff, and it was still 269 ps at ss, against the 120 to 200 ps plan (pdcp bench). The fix is under "Overlap over corners" below.
 
 ## Detector offset at ss
 
-The offset at ss and 1.4 V was 42 ps, mostly because the `vrep` buffer error charges the switch nodes. A 7 x 7 um MIM on the pump's sink node centres the offset between the ends of the `vctrl` range (-35 and +31 ps at ss). With the current reference as bias the worst of ten mismatch samples at ss is still 55.2 ps against 40 ps, so `spe_mismatch` stays open. A more accurate buffer is the fix still to be made (pdcp bench, ss, 10 samples).
+The offset at ss and 1.4 V was 42 ps, mostly because the `vrep` buffer error charges the switch nodes. A 7 x 7 um MIM on the pump's sink node centres the offset between the ends of the `vctrl` range (-35 and +31 ps at ss). With the current reference as bias the worst of ten mismatch samples at ss was still 55.2 ps against 40 ps (pdcp bench, ss, 10 samples). The buffer and overlap repairs below bring the worst sample to 21.1, 26.1 and 19.2 ps at tt, ss and ff (`signoff sim` of the pdcp bench at the three corners on the blocks of commit 4ea3f9a).
+
+## Replica buffer error at the ends of the control range
+
+The diode-loaded `vrep` buffer sat 18 mV above `vctrl` at 0.4 V and 17 mV below it at 1.4 V at ss (DC sweep of the pump at 1.71 V). About half of the error was its own low gain. The other half was the difference of 1.5 uA between the idle source and sink currents, which a follower can only return through its transconductance. Every millivolt moved the net charge at zero phase by about 0.2 fC, or 1.6 ps at ss, so the error alone gave about +24 and -21 ps at the two ends (fixed-phase runs of the pdcp circuit with an ideal and with the real buffer, ss). A single folded-cascode stage did no better at the ends (22 and -20 mV at ss), for the same reason. The buffer is now a folded-cascode stage with complementary inputs followed by an NMOS common-source stage. It follows `vctrl` within 0.4 mV from 0.3 to 1.5 V at 1.71 V at ss, tt and ff (DC sweeps with the corner headers).
+
+## Replica buffer ringing
+
+The first two-stage buffer had a 16 x 16 um Miller capacitor and a 20 uA output stage. The 450 fF on `vrep` put its second pole near the unity-gain frequency. A 50 mV step on `vctrl` overshot by 80 mV at ff, and in the pdcp bench at ff the bypassed curve fell apart (`icp_ua` 95, with -146 and 337 uA for UP and DN). The output stage now runs at 60 uA, the Miller capacitor is the largest MIM (30 x 30 um), and a `res_high_po` of about 1.9 kOhm in series with it cancels the right-half-plane zero. The same step now overshoots by 5 mV at ff and not at all at ss, and settles to 90 % in 12 and 20 ns (hand runs with the corner headers).
+
+## Switch charge near mid-supply
+
+With an ideal `vrep` the net charge at zero phase at ss was -0.4 fC at 0.4 and 1.4 V, but 2.4 fC at vdd/2, which alone gave about -20 ps there. Near mid-supply the UP gate conducts mainly through its PMOS and the DN gate mainly through its NMOS, each with a drop of about 140 mV, and the switch nodes, with about 1 ns of RC, do not settle within a pulse. Balancing the rise and fall of the complement inverters, or doubling the reshaper output inverters, did not help. LVT NMOS switches halve the charge to 1.1 fC (fixed-phase runs, ss).
+
+## Reshaper gain at ff with a faster mask
+
+The overlap at ss was first shortened with the reshaper's mask NAND widened from 2/0.15 to 3/0.15 um along with the detector changes below. The gain ratio at ff fell to 1.47, against 1.5, because the band of doubled gain around zero phase shrank (pdcp bench at ff, hand run). The mask NAND stays at 2/0.15 um, which gives 1.80 at ff.
+
+## Overlap over corners
+
+The overlap is set mostly by the latch's reset pull-up and the output inverter, and only in small part by the slow NAND. At ss, counted from the later rising edge, the NAND output fell through 0.9 V after 79 ps, `upb` rose through it after 208 ps and `up` fell after 269 ps (fixed-phase run, ss). A reset pull-up of 8/0.5 um, output inverters twice as wide and the reset NAND at 6/0.15 um give 69, 156 and 197 ps for the same points. The overlap is then 147, 196 and 103 ps at tt, ss and ff. The ratio of ss to ff stays near 1.9 with these stages, so the overlap cannot be held within 120 to 200 ps at both ends, and ff is left at 103 ps. The reshaper-on curve at ff shows no flat step near zero phase beyond the cycle-to-cycle noise that the earlier design also had (pdcp bench, ff).
 
 ## Period jitter from uneven tap spacing
 
