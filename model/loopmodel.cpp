@@ -109,16 +109,18 @@ Options parse_options(int argc, char** argv)
 }
 
 // a slow band may end where the line drops pulses, but must reach below mid-supply,
-// where the band search reads it
+// where the band search reads it, or past its own lock point
 void check_band(const Tables& tables, int band)
 {
     if (!tables.line.has_band(band))
         throw TableError("line.tbl has no band " + std::to_string(band));
     const double margin = 0.005;
     double vdd = tables.loop.vdd_v;
-    if (tables.line.lowest_vctrl(band) > vdd / 2 + margin || tables.line.highest_vctrl(band) < vdd - 0.2 - margin) {
+    double lowest = tables.line.lowest_vctrl(band);
+    bool reaches_mid = lowest <= vdd / 2 + margin || tables.line.delay_ns(band, lowest) >= LoopOptions{}.period_ns;
+    if (!reaches_mid || tables.line.highest_vctrl(band) < vdd - 0.2 - margin) {
         char message[200];
-        std::snprintf(message, sizeof message, "line.tbl band %d covers %.3f to %.3f V, short of %.3f to %.3f V", band,
+        std::snprintf(message, sizeof message, "line.tbl band %d covers %.3f to %.3f V, short of %.3f (or its lock point) to %.3f V", band,
                       tables.line.lowest_vctrl(band), tables.line.highest_vctrl(band), vdd / 2, vdd - 0.2);
         throw TableError(message);
     }
@@ -165,6 +167,8 @@ void check_charge(const ChargeTable& table, const char* name)
         }
     }
 }
+
+const int cold_start_us = 60;
 
 void print(const char* name, double value, int decimals)
 {
@@ -252,10 +256,15 @@ int main(int argc, char** argv)
 
         attempt("lock", [&] {
             Loop loop(tables, loop_options);
-            ColdStart start = cold_start(loop, 60);
+            ColdStart start = cold_start(loop, cold_start_us);
             print("lock_reached", start.locked, 0);
+            // a cold start that never locks reports the run length, a lower bound that fails the row
             if (start.locked)
                 print("lock_us", start.lock_us, 3);
+            else {
+                std::printf("# lock_us: no lock within the %d us run, printed as the run length\n", cold_start_us);
+                print("lock_us", cold_start_us, 3);
+            }
             print("band_model", start.band, 0);
             print("cal_fail", start.cal_fail, 0);
         });

@@ -78,7 +78,7 @@ Figures are printed as `name = number`, with `#` lines for the bandwidth fits. T
 | `bandwidth_mhz` | MHz | the higher of the two |
 | `band_table` | | highest band whose lock point in `line.tbl` lies below `vdd`/2 |
 | `lock_reached` | flag | 1 when the cold start locked within 60 us |
-| `lock_us` | us | from the release of reset to the controller clock edge that raises `lock`, left out when lock never rises |
+| `lock_us` | us | from the release of reset to the controller clock edge that raises `lock`; when lock never rises, the run length (60 us) with a `#` line saying so, so the figure is a lower bound that fails the row |
 | `band_model` | | band in use when the cold start ends |
 | `cal_fail` | flag | the controller's `cal_fail` when the cold start ends |
 | `ratio_glitches` | edges | output edges missing or extra over every ratio change |
