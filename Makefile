@@ -1,7 +1,7 @@
 CONFIG := signoff/edge_comb.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup meas unit loop signoff test plots clean
+.PHONY: all setup meas unit loop model logic signoff test plots clean
 
 all: meas
 
@@ -20,6 +20,14 @@ unit: meas
 # typical-corner loop on transistors, with its figures
 loop: setup meas
 	signoff sim $(CONFIG) loop --corner tt
+
+# loop model on the block tables of the typical corner
+model: setup meas
+	signoff sim $(CONFIG) model --corner tt
+
+# controller's own benches: the Verilator testbench around the model and the Icarus reset test
+logic: setup
+	signoff sim $(CONFIG) logic
 
 signoff: meas
 	signoff run $(CONFIG)

@@ -261,6 +261,40 @@ while b < 7
 end
 
 print band_sel vctrl_v k_ns_per_v overlap_pct band_step_v band0_full_ns dropped
+
+* stage delays at the lock point of the selected band
+* timed on the chain nodes, since ph0 and ph8 carry heavier service loads than the
+* other taps; the third edge is used because the bias means still move on the second
+if vctrl_v > 0
+  let bit0 = $supply*(band_sel - 2*floor(band_sel/2))
+  let bit1 = $supply*(floor(band_sel/2) - 2*floor(band_sel/4))
+  let bit2 = $supply*floor(band_sel/4)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  alter vvc dc = $&vctrl_v
+  tran 5p 23n 0 10p
+  meas tran c0 when v(xline.tap0)=$vhalf rise=3
+  meas tran c1 when v(xline.tap1)=$vhalf rise=3
+  meas tran c2 when v(xline.tap2)=$vhalf rise=3
+  meas tran c3 when v(xline.tap3)=$vhalf rise=3
+  meas tran c4 when v(xline.tap4)=$vhalf rise=3
+  meas tran c5 when v(xline.tap5)=$vhalf rise=3
+  meas tran c6 when v(xline.tap6)=$vhalf rise=3
+  meas tran c7 when v(xline.tap7)=$vhalf rise=3
+  meas tran c8 when v(xline.tap8)=$vhalf rise=3
+  meas tran c9 when v(xline.tap1)=$vhalf rise=4
+  let stage1_ps = (c1 - c0)*1e12
+  let stage2_ps = (c2 - c1)*1e12
+  let stage3_ps = (c3 - c2)*1e12
+  let stage4_ps = (c4 - c3)*1e12
+  let stage5_ps = (c5 - c4)*1e12
+  let stage6_ps = (c6 - c5)*1e12
+  let stage7_ps = (c7 - c6)*1e12
+  let stage8_ps = (c8 - c7)*1e12
+  let wrap_ps = (c9 - c8)*1e12
+  print stage1_ps stage2_ps stage3_ps stage4_ps stage5_ps stage6_ps stage7_ps stage8_ps wrap_ps
+end
 .endc
 
 .end

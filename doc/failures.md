@@ -124,7 +124,21 @@ The overlap is set mostly by the latch's reset pull-up and the output inverter, 
 
 ## Period jitter from uneven tap spacing
 
-The first closed loop prints every combiner tap's edge. At tt the spacings are about 785 to 797 ps except from tap 7 to tap 8 and from tap 8 to the next tap 1, which are 751 and 753 ps. The fourth x4 period is then about 1494 ps against about 1585 ps for the others, and the peak-to-peak period jitter is 98.6 ps against 60 ps. The short stages are the last, whose load is a half-stage dummy rather than a full cell, and the first, whose spacing also carries the static phase error. In an open line at band 0 the same stages differ by only 7 to 9 ps, so the spread grows with the band capacitance. The fix is still to be made and the row stays open (loop bench, tt and ss).
+The first closed loop prints every combiner tap's edge. At tt the spacings are about 785 to 797 ps except from tap 7 to tap 8 and from tap 8 to the next tap 1, which are 751 and 753 ps. The fourth x4 period is then about 1494 ps against about 1585 ps for the others, and the peak-to-peak period jitter is 98.6 ps against 60 ps. The short stages are the last, whose load is a half-stage dummy rather than a full cell, and the first, whose spacing also carries the static phase error. In an open line at band 0 the same stages differ by only 7 to 9 ps, so the spread grows with the band capacitance. The fix is in the two entries that follow (loop bench, tt and ss).
+
+## Short stages 1 and 8 in the delay line
+
+The 640 MHz period jitter was 98.7, 95.9 and 96.4 ps at tt, ss and ff (loop bench), because stages 1 and 8 were about 40 ps shorter than the others. An open line at the tt lock point (band 3, 0.81 V, line bench loads, 10 ps steps, timed on the chain nodes) gave 749, 786, 800, 800, 797, 795, 795 and 758 ps for stages 1 to 8, with 37 mV peak to peak on `vbn` and 29 mV on `vbp`. The line holds ten switching cells in eight slots, so the input stage switches in the slot of stage 8 and the dummy in the slot of stage 1. Their kicks on the shared bias lines sped up those two stages. The half-stage dummy on tap8 also lacked a restore gate and the band bank, which lightened the load on tap8.
+
+A full `delay_cell` as the dummy, still on the shared bias, did not cure it (same run). Stage 8 rose to 773 ps, but the dummy's larger kick shortened stage 2 to 768 ps, and stage 1 stayed at 750 ps.
+
+The input stage and the dummy now run from their own copy of the bias, mirrored from the same V-to-I stage, and the dummy is a full cell with a tap buffer input on its output. Every cell on the shared lines then sees one rising and one falling transition in each slot. The same run gave 785 to 788 ps for all eight stages at tt, 784 to 788 ps at ss (band 1, 0.695 V) and 785 to 786 ps at ff (band 7, 0.936 V). The bias still settles as before after a 0.1 V `vctrl` step (the error of the line delay falls to 12 % of the step on the first edge that starts after it, and to 2 % on the next). The line has 217 MOSFETs, 17 more than before. In the loop bench at tt, `pp_jitter` fell to 5.3 ps and the largest tap spacing error at the combiner to 2.3 ps.
+
+## Tap buffer mismatch in the combiner taps
+
+With the stages evened out, the first spacing bench runs (ten mismatch samples a corner) gave a worst combiner tap spacing error of 35.1 ps at tt, 53.6 ps at ss and 27.2 ps at ff, against 40 ps. The chain nodes alone gave at most 19.8 ps. The tap buffer's input inverter (0.5/0.15 um NMOS, 1/0.15 um PMOS) drove both output inverters, so its large threshold and current mismatch acted over a long delay. Over the ss samples the buffers added a spread of 14.1 ps (sigma of the difference between each combiner slot and its chain stage) to the 8.6 ps of the stages.
+
+The input inverter is now 1.5/3 um. Over the ten tt samples the buffers' spread fell to 3.1 ps and the worst error to 19.4 ps. The heavier chain nodes slow the line, which moves the lock point from 0.81 to 0.88 V at tt (band 3) and from 0.71 to 0.81 V at ss (band 1), and takes ff from band 7 to band 6 at 0.92 V (line bench). With the earlier pump and detector the detector's own offset was larger at these lock points, and the loop bench's static phase error rose from 0.1 to 11.2 ps at tt and from 2.7 to 19.6 ps at ss with the reshaper on, and from 7.8 to 63.0 ps and from 21.7 to 98.7 ps bypassed. With the repaired pump and detector (below) a tt loop run on the new line gave 0.07 ps with the reshaper on and 1.1 ps bypassed (`signoff sim` of the loop bench at tt).
 
 ## Transistor loop over its time budget
 
