@@ -1,7 +1,7 @@
 CONFIG := signoff/edge_comb.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup meas unit loop model logic signoff test plots clean
+.PHONY: all setup meas unit loop model logic startup-bands crossings signoff test plots clean
 
 all: meas
 
@@ -28,6 +28,18 @@ model: setup meas
 # controller's own benches: the Verilator testbench around the model and the Icarus reset test
 logic: setup
 	signoff sim $(CONFIG) logic
+
+# start-up release in every band at tt, ss and ff, outside CI (about 20 CPU-minutes)
+startup-bands: setup
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) startup_bands --corner $$corner --out build/signoff/startup_bands-$$corner || exit 1; \
+	  awk '$$2 == "=" && $$1 ~ /^(line_started|pairing_ok|direction_ok|truncated)$$/ { seen++; if ($$3 != ($$1 == "truncated" ? 0 : 1)) bad = 1 } END { exit (bad || seen != 4) }' \
+	    build/signoff/startup_bands-$$corner/spec/startup_bands/$$corner/run.log || { echo "startup_bands failed at $$corner" >&2; exit 1; }; \
+	done
+
+# the block benches at ss, -40 C and at ff, 105 C, 1.71 V, outside CI (about 15 CPU-minutes)
+crossings: setup
+	bash tools/crossings.sh
 
 signoff: meas
 	signoff run $(CONFIG)

@@ -144,9 +144,10 @@ xpt2c t2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xnt2 t2 t1 t2x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnt2c t2x clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * out rises two stages after clk and falls one stage after it, so the falling stack is weak and the pull-up wide
-xpt3 out t2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnt3 out t2 t3x vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xnt3c t3x clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
+* the pull-up is lvt because a standard pmos slowed the rise at low temperature and left 10.6 ps of skew at ss and -40 C
+xpt3 out t2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnt3 out t2 t3x vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9
+xnt3c t3x clk vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9
 
 * select retime pulse
 * a longer resistor than at the taps, so the latches still settle at slow and cold

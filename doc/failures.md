@@ -151,3 +151,15 @@ In CI the loop bench took 28.7, 28.0 and 34.3 minutes at tt, ss and ff, and the 
 ## Bypassed loop still settling at ss
 
 With 60 bypassed cycles from the preset, the phase error at ss still fell from about 30 to 18 ps over the 20 cycles that `spe_bypass` averages, and the bench printed 27.1 ps. Near zero phase the bypassed detector and pump give the loop little gain at ss, so each four cycles take away only about a fifth of the remaining error. The bypassed run is now 100 cycles, and its figures are 8.7, 21.2 and 15.2 ps at tt, ss and ff, settled within 0.7 ps (loop bench, `signoff sim` at tt, ss and ff).
+
+## Toggle skew at ss and -40 C
+
+At the slow crossing (ss, 1.71 V, -40 C) the toggle's rising output came 10.6 ps after its falling output, against the 8 ps budget. The rising edge passes through the precharged node and then the 4/0.15 um `pfet_01v8` pull-up, whose gate drive is small at 1.71 V when cold, so the rise slows at low temperature and speeds up when hot. The skew spread from -4.5 ps (ss) to +10.6 ps (ss at -40 C) over the five corners. A `pfet_01v8_lvt` pull-up (4/0.35 um) takes most of the temperature dependence out of the rising path, and a falling stack of 0.66 um in place of 0.75 um centres the skew. The toggle skew is now 3.4, -5.7, 6.2, 5.1 and 3.5 ps at tt, ss, ff, ss at -40 C and ff at 105 C (comb bench, the first figure signed as rise minus fall). The buffer skew stays under 4.2 ps, the clock-to-toggle delay grows by 8 to 21 ps, and the pulse widths do not change.
+
+## Current reference at the crossings
+
+The `iref` unit current is 7.29 uA at ss and -40 C and 15.15 uA at ff, 105 C and 1.71 V, against 10 uA within 30 % (support bench). The beta multiplier's current rises with temperature by about 2600 ppm/K (8.54 uA at -40 C and 12.43 uA at 105 C at tt), and falls by about 19 % from the low to the high resistor corner. At the signoff corners the two effects cancel (10.5 uA at ss and at ff), while at the crossings they add. A reference with the same resistor dependence and a flat temperature coefficient would lie between about 8.8 uA (ss) and 12.8 uA (ff) at every corner, for example the present output summed with a Vgs/R branch that falls with temperature. That change would lower the pump current at ss by about 15 % and raise it at ff by about 20 %, and the line, pdcp and loop figures at those corners would all move, so it has not been made. The temperature points come from the `iref` output into the pump's bias diode, swept from -40 to 105 C at each corner's process, supply and resistor corner (a probe deck outside the project). At both crossings the comparators, the sampler, the divider, the start-up block and the combiner still work with this reference, but the pump current (22.4 and 42.8 uA, pdcp bench) leaves its 25 to 40 uA budget.
+
+## Railed bands settle below the supply
+
+A band whose least delay exceeds a period gets only UP pulses after release, so `vctrl` was expected to stay at the supply. At ss it falls and settles a little below it instead, because every UP pulse connects the pump source node, which the idle branch holds at `vrep`, to `vctrl`. Near the supply `vrep` trails `vctrl`, so each UP pulse first takes charge from the loop capacitor, until the source PMOS has the headroom to return it. With the first replica buffer, bands 6 and 7 settled 111 and 108 mV below the supply. With the folded-cascode buffer now in the pump, bands 5 to 7 settle 33 to 35 mV below it, at under 0.02 mV a cycle after 320 ns, and 454 mV above the high comparator threshold (start-up bands bench, ss). The band search reads either value as high and clears the trial bit, as it must, so nothing needs mending. The start-up bands bench therefore checks that `vctrl` settles above the high threshold rather than at the supply.
