@@ -56,11 +56,11 @@ The `.ci/run` above took 1070 s and 101 CPU-minutes on 8 cores (user and system 
 
 | Block | Circuit | MOSFETs |
 |---|---|---|
-| `delay_line` | AND-gated input cell, eight current-starved cells with a 1, 2, 4 unit MIM band bank on the starved node, a half-stage dummy on ph8, a V-to-I bias with a floor current, and on every node one input inverter that feeds a service and a combiner output inverter | 200 |
+| `delay_line` | AND-gated input cell, eight current-starved cells with a 1, 2, 4 unit MIM band bank on the starved node, a full dummy cell with a tap buffer input on ph8, a V-to-I bias with a floor current and a separate bias copy for the input cell and the dummy, and on every node one 1.5/3 um input inverter that feeds a service and a combiner output inverter | 217 |
 | `startup` | line enable set by the ungated reference's falling edge, reference enable set by the falling edge of ph0, matched NAND gates on ph0 and ph8, 8/0.5 um preset PMOS | 49 |
-| `pfd` | NAND-based three-state detector with a slow-slew reset path | 40 |
+| `pfd` | NAND-based three-state detector with a slow-slew reset path, overlap 147, 196 and 103 ps at tt, ss and ff | 40 |
 | `reshaper` | slow-slew NAND mask and NAND on each path, the bypass input holding the mask high | 26 |
-| `cp` | current-steering pump with transmission-gate switches, about 29 uA at tt, and a unity-gain buffer for `vrep` | 23 |
+| `cp` | current-steering pump with transmission-gate switches (LVT NMOS), about 30 uA at tt, and a two-stage `vrep` buffer (complementary folded cascode and an NMOS output stage, Miller compensated) that follows `vctrl` within 0.4 mV from 0.3 to 1.5 V | 33 |
 | `loop_cap` | one `cap_mim_m3_1`, 30 x 30 um | 0 |
 | `edge_combiner` | NAND pulse generators with a `res_high_po` RC delay, a NAND-NOR-NAND tree, a 9-MOSFET TSPC toggle, pulsed-latch select retiming | 149 |
 | `out_buffer` | four tapered inverters into 100 fF | 8 |
@@ -69,7 +69,7 @@ The `.ci/run` above took 1070 s and 101 CPU-minutes on 8 cores (user and system 
 | `lock_sampler` | four TSPC flip-flops on ph1, ph3, ph5 and ph7, clocked by ph0 | 44 |
 | `clock_div` | reference buffer and two TSPC toggle stages | 28 |
 
-The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks, and buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 656 MOSFETs (`tools/count_mosfets.py`).
+The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks, and buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 683 MOSFETs (`python3 tools/count_mosfets.py edge_comb blocks/*.sp`).
 
 The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-up block lets one whole reference pulse into the line on the next falling reference edge, and opens the detector's reference input on the falling edge of the first ph0 pulse. The pairing is set by counting edges, so no band or corner can start the loop toward a harmonic.
 
@@ -96,6 +96,7 @@ The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8
 | charge per cycle against phase error, both reshaper modes | the `pdcp` circuit at 0.4 V, at the lock point and at 1.4 V, 10 ps a cycle |
 | comparator thresholds and sense | `vctrl_comp` clocked at 40 MHz on slow `vrep` ramps both ways |
 | loop capacitance, preset level and time constant, pull-up at release | the loop capacitor node with every block that hangs on it |
+| the first edges after an idle line starts, against the settled delay | one run of eight edges at the lock point |
 
 The bench prints `bandwidth_mhz` (the higher of the two modes, from the decay of a 15 ps phase step inside the reshaper's boosted region), `lock_us` (cold start from reset, band search included), `ratio_glitches` (every change between the four ratios at 16 phases of the controller clock against ph8) and the band that the search chose beside the one that the table puts the lock point in. The `loop` bench runs the same script in a reduced form (the preset band's fine points, the reshaper-on charge at the lock point and the start-up node) beside its transistor loops, runs the model from the same preset, and prints `model_error_pct`, the difference of the two settling times (to within 10 % of the starting error) over the transistors'.
 
@@ -107,12 +108,15 @@ The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from
 
 ## Loop bench
 
-The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. The start-up preset pulls `vctrl` up by about 50 mV while `startb` is released (`doc/lock_tt.png`), and that sets the starting phase error (`first_error_ps`). The bench then runs two transistor loops side by side, one thread each:
+The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. In the reshaper-on run the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises (`doc/lock_tt.png`). The ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The bench prints when the controller's lock flag rises (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0 through every ratio change, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so the deck sets `xtrtol=7` to keep the same time step control as the bypassed run. The bench runs three jobs side by side, one thread each:
 
 | Run | Reshaper | Length | Ratios |
 |---|---|---|---|
-| lock | on | 0.3 us at x4, then 10 reference cycles each at x2, x1 and x0.5 | selects through kit buffers |
-| bypassed | off | 100 reference cycles from the lock point | x4 |
+| lock | on, controller in `d_cosim` | 0.3 us at x4, then about 10 reference cycles each at x2, x1 and x0.5 | CTRL writes |
+| bypassed | off | 100 reference cycles from the lock point | x4, selects through kit buffers |
+| model tables | | the preset band every 50 mV within 0.15 V of the lock point with check points between, the reshaper-on charge at the lock point, the start-up node and the line's first edges | |
+
+The model then runs from the same preset and `model_error_pct` compares its settling time with the transistors' (`settle_ns`, the time from which the phase error stays within 10 % of its first distance from the settled mean). An idle line runs its first edges fast (the first edge about 200 ps short at tt), which sets most of the starting error, so the model takes those offsets from its line start table.
 
 `loopmeas` reads both raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the x4 segment (the signed mean is printed beside it), and `lock_ns` is the first time after which it stays within 10 ps of that mean. A loop that settles only inside those 20 cycles gives no figure and fails the bench, so the 0.3 us segment is checked at every corner. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 20 x4 cycles, and ratio errors count the output edges in every reference cycle from those 20 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed run at tt.
 
