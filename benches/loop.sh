@@ -126,6 +126,16 @@ write_on_deck() {
     for name in startb band0 band1 band2 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bypass comp_en; do
       echo "x${name}_buf ${name}_src 0 0 vbench vbench $name sky130_fd_sc_hd__buf_2"
     done
+    # the bridges hold 0 in the operating point, so the band, selects and enable are set
+    # there to the levels that the wrapper loads; with band 0 in the operating point the
+    # band capacitors would switch in at time zero and slow the first edges for several
+    # cycles. startb stays low there, as the preset does.
+    for index in 0 1 2; do
+      echo ".ic v(band$index)=$(awk -v v="$SIGNOFF_VDD" -v b=$(bit $index) 'BEGIN { print v * b }')"
+    done
+    for name in sel1 sel2 sel3 sel4 sel5 sel6 sel7 comp_en; do
+      echo ".ic v($name)=$SIGNOFF_VDD"
+    done
     echo
     ip_and_save on "$vstart" "$stop" " v(sel1) v(sel2) v(sel4) v(lock) v(cal_fail) v(wrong3) v(wrong2) v(wrong1) v(wrong0)"
   } > "$work/loop_on.sp"

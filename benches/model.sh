@@ -152,26 +152,30 @@ line_start_deck() {
     echo "op"
     echo "let half_now = v(vdd)/2"
     echo "set vhalf = \"\$&half_now\""
-    echo "tran 5p $(awk -v n=$start_edges 'BEGIN { printf "%.2fn", 0.2 + n * 6.25 + 10 }') 0 20p"
+    echo "tran 5p $(awk -v n=$start_edges 'BEGIN { printf "%.2fn", 0.2 + (n + 1) * 6.25 + 4 }') 0 20p"
+    # the error that the detector sees: ph0 of edge k+1 less ph8 of edge k, so the input
+    # stage's own first edge counts too
     for k in $(seq 1 $start_edges); do
-      echo "meas tran d$k trig v(ph0) val=\$vhalf rise=$k targ v(ph8) val=\$vhalf rise=$k"
-      echo "echo start_edge $k \$&d$k"
+      echo "meas tran e$k trig v(ph8) val=\$vhalf rise=$k targ v(ph0) val=\$vhalf rise=$((k + 1))"
+      echo "echo start_error $k \$&e$k"
     done
     echo ".endc"
     echo ".end"
   } > "$work/line_start.sp"
 }
 
-# offsets of the first edges from the last one timed, which the fine table matches within a few ps
+# effective delay of each of the first edges against the last one timed, which the fine
+# table matches within a few ps: the error of edge k less that of the last, negated
 write_line_start() {
-  awk -v n=$start_edges '$1 == "start_edge" { d[$2] = $3 * 1e9; seen++ }
+  awk -v n=$start_edges '$1 == "start_error" && $3 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ { e[$2] = $3 * 1e9; seen++ }
     END {
       if (seen != n) { printf "error: the line start run timed %d of %d edges\n", seen, n > "/dev/stderr"; exit 1 }
-      for (k = 1; k < n; k++) printf "%d %.5f\n", k, d[k] - d[n]
+      for (k = 1; k < n; k++) printf "%d %.5f\n", k, e[n] - e[k]
     }' "$work/line_start.log" > "$work/line_start.rows" || exit 1
   {
     echo "# line_start.tbl from line_start.sp (benches/line.sp circuit, band $1, vctrl $2 V) at $corner"
-    echo "# offset_ns: delay of each of the first edges after the idle line starts, less that of edge $start_edges"
+    echo "# offset_ns: the error ph0(k+1) - ph8(k) of edge $start_edges less that of edge k after the idle line starts,"
+    echo "# the change in effective delay that the detector sees, input stage included"
     echo "# edge offset_ns"
     cat "$work/line_start.rows"
   } > "$tables/line_start.tbl"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below has a failing case that was worked through the plan, the fix that the design carries, and the run that covers it. A run marked pending is listed in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed. Each finding below has a failing case that was worked through the plan, the fix that the design carries, and the run that covers it. A run that does not exist yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - At ss a trial band with a least delay of 1.1 periods let the PFD pair reference n+1 and n+2 around feedback n, so the search was steered towards a harmonic.
      - high
      - While ``startb`` is low the line input is held low and the PFD is reset. On release one counted reference edge enters the line and the PFD reference input opens from the next edge, so feedback n always meets reference n+1.
-     - ``startup`` bench (pairing and start of the line, band 0, tt ss ff). The release from preset in every band is pending.
+     - ``startup`` bench (pairing and start of the line, band 0, tt ss ff), and ``startup_bands`` (every band at tt, ss, ff and both crossings, ``make startup-bands``, outside CI, results in ``doc/crossings.md``).
    * - DR-2
      - A reference 10 % beyond the slowest band rails ``vctrl`` at the floor while the sampled code still reads 1100, so lock is declared with 625 ps of phase error.
      - high
      - ``vctrl_comp`` gives low and high thresholds at the window edges. Lock and calibration need ``vctrl`` inside them, and a window check while locked raises loss of lock.
-     - Pending: logic bench cases beyond each end of the band range, and a model run with shifted line tables.
+     - ``logic`` bench: references 5 and 10 % beyond the slowest and the fastest band, where calibration fails, ``cal_fail`` is set and lock is never declared.
    * - DR-3
      - At ff the loop gain reached 0.60 a cycle (25 MHz bandwidth), and at ss it fell to 0.02, too slow for the lock rows.
      - high
      - Delay slope 2.5 to 5.5 ns/V at the lock point, pump 25 to 40 uA, boost 1.5 to 2, capacitor corners in the budget, bandwidth taken from the sampled loop.
-     - ``line`` bench (slope at the lock point) and ``loop`` bench (lock at every corner). The bandwidth row is pending with the model.
+     - ``line`` bench (slope at the lock point), ``loop`` bench (lock at every corner) and ``model`` bench (``bandwidth`` at every corner).
    * - DR-4
      - With a masking window wider than the PFD reset overlap the late pulse passes whole near zero, so the reshaper changes nothing and no row notices.
      - high
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - Unequal tap loads (23 fF on ph8, 6 fF elsewhere) skewed ph7 to ph8 by about 50 ps, giving 79 to 108 ps of period jitter.
      - high
      - Every chain node drives the next stage and two matched tap buffers, with loads matched within 1 fF.
-     - ``loop`` bench prints every tap edge at the combiner, and duty and period jitter on both output edges.
+     - ``loop`` bench prints every tap edge at the combiner, and duty and period jitter on both output edges. The half-stage dummy on ph8 and the shared bias lines still shortened two slots by about 35 ps, which failed ``pp_jitter``; the full dummy cell and a separate bias copy for the input cell and the dummy repair it (``doc/failures.md``).
    * - DR-6
      - Small starving and reader devices gave about 29 ps of stage sigma and 90 ps of worst spacing error.
      - high
      - Starving NMOS in strong inversion (about 4/2 um), reader at least 2/0.5 um N and 4/0.5 um P.
-     - Pending: ``spacing`` bench, ten mismatch samples at every corner.
+     - ``spacing`` bench, ten mismatch samples at every corner.
    * - DR-7
      - One 640 MHz period in four carries the static phase error, which the jitter and duty budgets left out.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - A band step of 0.9 V, allowed by the overlap rule alone, can leave the chosen band's lock point below the pump's headroom.
      - medium
      - One band step is at most 0.35 V of ``vctrl`` at every corner, and ``line_vctrl`` is judged in the band that the search selects.
-     - ``line`` bench (band step printed). Model calibration across band edges is pending.
+     - ``line`` bench (band step printed) and ``logic`` bench (lock points at mid-supply and 10 mV either side of every band edge, at each line shape).
    * - DR-10
      - About 900 MOSFETs would take 40 to 80 minutes a corner for the transistor loop.
      - medium

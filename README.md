@@ -128,14 +128,18 @@ The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edg
 
 `signoff` is a tool that the project needs: it is installed on the machine and judges every row. Only a run that ends in SIGNOFF PASS is signed off. While rows stay open, `signoff run` ends in SIGNOFF OPEN and the open rows stand in `signoff/pending` with their reasons.
 
-Two commands do all the set-up on a fresh machine:
+Every command below does its own set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the build tools, builds the measurement code and runs the closed transistor loop at the typical corner, printing its figures |
-| `make test` | installs the build tools, builds everything, runs the unit tests, runs `signoff run signoff/edge_comb.toml` whole and prints `signoff/pending` |
+| `make loop` | builds the measurement code and the model, and runs the closed transistor loop at the typical corner, printing its figures |
+| `make model` | the model bench at the typical corner: block tables, then the loop model |
+| `make logic` | the controller's Verilator testbench around the model and the Icarus reset test |
+| `make test` | builds everything, runs the unit tests, runs `signoff run signoff/edge_comb.toml` whole and prints `signoff/pending` |
+| `make startup-bands` | the start-up release in every band at tt, ss and ff (outside CI, about 20 CPU-minutes) |
+| `make crossings` | the block benches at ss, -40 C and at ff, 105 C, 1.71 V (outside CI, about 15 CPU-minutes) |
 
-`.ci/run` calls `make test`. ngspice, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch) are installed by `tools/setup.sh` where they are missing.
+`.ci/run` calls `make test`. ngspice, Verilator, Icarus, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch) are installed by `tools/setup.sh` where they are missing.
 
 ## Layout
 
@@ -143,8 +147,10 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, and the top level `edge_comb.sp` with estimated wire loads |
 | `benches/` | ngspice testbenches named as the rows use them, and the loop bench script |
+| `rtl/` | the controller `edge_comb_ctrl`, one SystemVerilog module a file, and its reference |
+| `model/` | the C++ loop model around the Verilated controller (`loopmodel`) |
 | `meas/` | C++ measurement code that reads ngspice binary raw files (`loopmeas`) |
-| `tests/` | unit test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | unit test inputs and the model's case tables (`tests/cases/`), the logic testbench and reset test (`tests/logic/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the configuration, its locked limits and the pending list |
-| `dev/` | a behavioural loop used while the loop was first closed. The product never includes it. |
-| `doc/` | design review, design failures and plots |
+| `dev/` | a behavioural loop used while the loop was first closed, and the configuration of the crossing corners. The product never includes them. |
+| `doc/` | design review, design failures, the start-up and crossing runs, and plots |

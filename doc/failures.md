@@ -163,3 +163,7 @@ The `iref` unit current is 7.29 uA at ss and -40 C and 15.15 uA at ff, 105 C and
 ## Railed bands settle below the supply
 
 A band whose least delay exceeds a period gets only UP pulses after release, so `vctrl` was expected to stay at the supply. At ss it falls and settles a little below it instead, because every UP pulse connects the pump source node, which the idle branch holds at `vrep`, to `vctrl`. Near the supply `vrep` trails `vctrl`, so each UP pulse first takes charge from the loop capacitor, until the source PMOS has the headroom to return it. With the first replica buffer, bands 6 and 7 settled 111 and 108 mV below the supply. With the folded-cascode buffer now in the pump, bands 5 to 7 settle 33 to 35 mV below it, at under 0.02 mV a cycle after 320 ns, and 454 mV above the high comparator threshold (start-up bands bench, ss). The band search reads either value as high and clears the trial bit, as it must, so nothing needs mending. The start-up bands bench therefore checks that `vctrl` settles above the high threshold rather than at the supply.
+
+## Model and transistor settling apart at ff
+
+The first runs of the model from the loop bench's preset settled 11, 11 and 25 % away from the transistor loop at tt, ss and ff (CI run of commit 362466d), against 20 %. The transistors' first phase error was 522, 414 and 563 ps and the model's 345, 273 and 380 ps. With `vctrl` held at the pulled-up level in the reshaper-on deck, the first edge ran 405 ps short of the settled delay at tt and took six edges to settle, against 200 ps and two edges in the line bench's circuit. The controller's bridges hold 0 in the operating point, so the band bits came up from band 0 at time zero and the band capacitors switched in as the first edges ran. The deck now sets the band, the selects and the comparator enable to the wrapper's levels in the operating point with `.ic`, and the same held-`vctrl` run then gave a first edge 190 ps short that settles in two edges, as the model's line start table has it (hand runs of the reshaper-on deck at tt).
