@@ -195,13 +195,15 @@ vth=$vhalf
 # segments from the select edges that the controller made
 "$meas" "$work/loop_on.raw" --vth "$vth" --list-edges 'v(sel1)' --list-edges 'v(sel2)' --list-edges 'v(sel4)' > "$work/selects.txt" \
   || { echo "error: loopmeas could not read the selects of the reshaper-on run" >&2; exit 1; }
+# the first fall after the write, since the selects dip for a few ps at time zero, where
+# their operating point levels give way to the bridges
 select_fall() {
-  awk -v name="$1" '$2 == "edge" && tolower($3) == name && $4 == "fall" { print $5; exit }' "$work/selects.txt" | grep . \
-    || { echo "error: $1 never fell in the reshaper-on run, so a ratio write was lost" >&2; exit 1; }
+  awk -v name="$1" -v after="$2" '$2 == "edge" && tolower($3) == name && $4 == "fall" && $5 * 1e9 > after { print $5; exit }' "$work/selects.txt" | grep . \
+    || { echo "error: $1 never fell after the write at $2 ns in the reshaper-on run, so a ratio write was lost" >&2; exit 1; }
 }
-s1=$(select_fall 'v(sel1)')
-s2=$(select_fall 'v(sel2)')
-s3=$(select_fall 'v(sel4)')
+s1=$(select_fall 'v(sel1)' "$(write_ns "$t1")")
+s2=$(select_fall 'v(sel2)' "$(write_ns "$t2")")
+s3=$(select_fall 'v(sel4)' "$(write_ns "$t3")")
 awk -v a="$s1" -v b="$s2" -v c="$s3" -v d="$t4" -v t=$tref 'BEGIN { exit !(a < b && b < c && c < d - 4 * t) }' \
   || { echo "error: the select edges ($s1, $s2, $s3 s) are out of order or too late" >&2; exit 1; }
 settled=$(awk -v a="$s1" -v t=$tref 'BEGIN { printf "%.6e", a - 20.5 * t }')

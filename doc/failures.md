@@ -164,6 +164,10 @@ The `iref` unit current is 7.29 uA at ss and -40 C and 15.15 uA at ff, 105 C and
 
 A band whose least delay exceeds a period gets only UP pulses after release, so `vctrl` was expected to stay at the supply. At ss it falls and settles a little below it instead, because every UP pulse connects the pump source node, which the idle branch holds at `vrep`, to `vctrl`. Near the supply `vrep` trails `vctrl`, so each UP pulse first takes charge from the loop capacitor, until the source PMOS has the headroom to return it. With the first replica buffer, bands 6 and 7 settled 111 and 108 mV below the supply. With the folded-cascode buffer now in the pump, bands 5 to 7 settle 33 to 35 mV below it, at under 0.02 mV a cycle after 320 ns, and 454 mV above the high comparator threshold (start-up bands bench, ss). The band search reads either value as high and clears the trial bit, as it must, so nothing needs mending. The start-up bands bench therefore checks that `vctrl` settles above the high threshold rather than at the supply.
 
-## Model and transistor settling apart at ff
+## Model and transistor settling apart
 
-The first runs of the model from the loop bench's preset settled 11, 11 and 25 % away from the transistor loop at tt, ss and ff (CI run of commit 362466d), against 20 %. The transistors' first phase error was 522, 414 and 563 ps and the model's 345, 273 and 380 ps. With `vctrl` held at the pulled-up level in the reshaper-on deck, the first edge ran 405 ps short of the settled delay at tt and took six edges to settle, against 200 ps and two edges in the line bench's circuit. The controller's bridges hold 0 in the operating point, so the band bits came up from band 0 at time zero and the band capacitors switched in as the first edges ran. The deck now sets the band, the selects and the comparator enable to the wrapper's levels in the operating point with `.ic`, and the same held-`vctrl` run then gave a first edge 190 ps short that settles in two edges, as the model's line start table has it (hand runs of the reshaper-on deck at tt).
+The model's settling from the loop bench's preset is held within 20 % of the transistor loop's (`model_agreement`). Three attempts are recorded here, and the row is still missed at ss.
+
+1. The first model started from the preset with the settled line delay. At tt it settled in 75.5 ns against 51.5 ns, 46.5 % apart, because the transistors' first phase error was 522 ps and the model's 146 ps (hand run of the loop bench at tt). An idle line runs its first edges fast, so the model bench now measures the first eight edges of the line from its operating point and the model adds their offsets to the first edges after release (`line_start.tbl`).
+2. With that table the model settled 10.1, 11.3 and 25.5 % apart at tt, ss and ff (a `.ci/run` of commit 9be5e46 on a clean clone). The transistors' first errors were still 522, 414 and 563 ps against the model's 345, 273 and 380 ps. With `vctrl` held at the pulled-up level in the reshaper-on deck, the first edge ran 405 ps short of the settled delay at tt and took six edges to settle, against 200 ps and two edges in the line bench's circuit. The controller's bridges hold 0 in the operating point, so the band bits came up from band 0 at time zero and the band capacitors switched in as the first edges ran. The deck now sets the band, the selects and the comparator enable to the wrapper's levels in the operating point with `.ic`, and the same held-`vctrl` run then gave a first edge 190 ps short that settles in two edges (hand runs of the reshaper-on deck at tt). The line start table now takes the error that the detector sees, ph0 of edge k+1 less ph8 of edge k, so the input stage's own first edge counts too.
+3. The model then settled 11.4, 21.3 and 19.2 % apart at tt, ss and ff, with first errors of 316, 235 and 338 ps on transistors against 346, 275 and 379 ps in the model (the raw files of a `.ci/run` of commit 6f5a5c0, measured again by the loop bench's script with the select edges read after each write). At ss the transistor error falls from 95 to 28 ps more slowly than the detector table gives (41 to 37 ps in one cycle), and it carries the four-cycle ripple of about 10 ps that the locked loop shows there, so it leaves the 10 % band two cycles after the model (64.1 against 50.5 ns). The model has neither the ripple nor the lag of the line's bias after a `vctrl` step (12 % of a step on the first edge after it, at tt), and the row stays open at ss.
