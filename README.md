@@ -16,41 +16,54 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the `signoff run` that `.ci/run` made on a clean clone of commit d0e0e20 on 20 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no layout is drawn yet) or from the loop model on tables that the schematic benches measured at the same corner, in the `signoff run` that `.ci/run` made on a clean clone of commit 9f18d39 on 21 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 95.4 ns | 89.3 ns | 114.1 ns | loop |
-| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.06 ps | 2.9 ps | 4.1 ps | loop |
-| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 8.7 ps | 21.2 ps | 15.2 ps | loop |
-| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.64 | 3.35 | 1.89 | pdcp |
-| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 35.1 ps | 55.2 ps, missed | 24.0 ps | pdcp |
-| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.6 % | 50.8 % | 49.2 % | loop |
-| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 98.7 ps, missed | 95.9 ps, missed | 96.4 ps, missed | loop |
-| Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop |
-| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.06 mW | | | loop |
-| Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.810 V (band 3) | 0.695 V (band 1) | 0.936 V (band 7) | line |
-| Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 87.6 % | 79.0 % | 91.7 % | line |
-| Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup |
+| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 82.8 ns | 64.2 ns | 89.0 ns | loop, schematic |
+| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.09 ps | 2.6 ps | 1.3 ps | loop, schematic |
+| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 1.1 ps | 14.8 ps | 5.5 ps | loop, schematic |
+| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.24 | 3.10 | 1.80 | pdcp, schematic |
+| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 21.1 ps | 26.1 ps | 19.2 ps | pdcp, schematic |
+| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.8 % | 50.4 % | 49.1 % | loop, schematic |
+| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 4.0 ps | 13.4 ps | 10.5 ps | loop, schematic |
+| Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop, schematic |
+| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.47 mW | | | loop, schematic |
+| Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.882 V (band 3) | 0.810 V (band 1) | 0.918 V (band 6) | line, schematic |
+| Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 87.3 % | 77.6 % | 92.9 % | line, schematic |
+| Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 19.4 ps | 25.4 ps | 19.1 ps | spacing, schematic |
+| Loop bandwidth, higher mode (`bandwidth`) | at most 16 MHz | 7.90 MHz | 4.82 MHz | 15.87 MHz | model |
+| Lock from reset, band search included (`lock_time`) | at most 10 us | | 5.55 us | | model |
+| Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model |
+| Settling, model against transistors (`model_agreement`) | at most 20 % | 11.4 % | 21.3 %, missed | 19.2 % | loop, model and schematic |
+| Logic testbench failed checks (`logic_bench`), 35 cases | 0 | 0 | | | logic, RTL and model |
+| Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
+| Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup, schematic |
 
-The line bench printed a largest band step of 0.12, 0.24 and 0.10 V at tt, ss and ff. The loop bench's own lock point search chose the same bands, put the lock point within 4 mV of the line bench's (0.812, 0.695 and 0.932 V), and printed a delay slope of 4.87, 3.62 and 4.80 ns/V there. The line bench's slopes (4.42, 3.61 and 5.13 ns/V) are chords around its coarser estimate. The starting phase errors were 372, 268 and 430 ps. The detector offset without mismatch is -23.9, -34.0 and -17.1 ps (pdcp bench).
+The faults `band_cap_unswitched` (line bench), `comparator_swap` (model bench at ss, whose comparator table then reads the mid comparator's sense as -1, so calibration fails and `lock_us` prints the 60 us run length) and `early_band_sample` (logic bench) were each caught.
 
-Bypassed, the loop settles slowly near zero phase, most of all at ss, where below 50 ps the error shrinks by only about a fifth every four cycles. The bypassed run is therefore 100 cycles long. Over its last 20 cycles the four-cycle mean moved by 0.7 ps at ss and by 0.1 ps or less at tt and ff. The error of the locked loop repeats a four-cycle pattern, 10.7 ps peak to peak at ss and 1.1 ps at ff, whose cause has not been found yet.
+The loop bench printed a delay slope of 4.66, 3.47 and 5.57 ns/V at its lock point, starting phase errors of 316, 235 and 338 ps, and settling times (to within 10 % of the starting error) of 64.0, 64.1 and 70.2 ns against the model's 56.7, 50.5 and 56.7 ns. The controller's lock flag rose at 188.5, 188.6 and 188.4 ns, after its hold and two clean codes, stayed high through every ratio change, and its detector counted no wrong code. The selects moved at 288.6, 338.6 and 413.6 ns (tt). The line bench's stage delays at the lock point lie within 780.9 to 782.6 ps at tt, 778.4 to 780.7 ps at ss and 782.6 to 783.2 ps at ff, and its largest band step is 0.15, 0.25 and 0.13 V. In the model bench the line table's interpolation error was 3.5, 2.3 and 2.7 ps, the search chose the band that the table puts the lock point in (3, 1 and 6), and the cold start locked in 4.78, 5.55 and 4.65 us. The bypassed bandwidth is 2.48, 1.86 and 2.72 MHz.
 
-The other rows of the specification (stage spacing under mismatch, random jitter, bandwidth, lock from start-up, ratio change in the model, model agreement, the controller's bench and its flow) have no bench yet.
+The bandwidth at ff, 15.87 MHz, lies within 1 % of the 16 MHz limit. The delay slope at the ff lock point (5.57 ns/V in the loop bench, 5.73 ns/V in the line bench) exceeds the plan's 2.5 to 5.5 ns/V, and the reshaper's gain near zero brings the loop gain per cycle to about 0.46 there, against the plan's 0.27 at most. The transistor loop at ff agrees: near lock its error fell from 16.4 to 8.9 to 3.6 ps in successive cycles.
 
-The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt, and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run above (`bash tools/plots.sh LOOP_RUN_FOLDER`; with no folder it reads the last `make loop`).
+The error of the locked loop repeats a four-cycle pattern of about 10 ps peak to peak at ss, whose cause has not been found. It is one reason for the model's miss at ss (`doc/failures.md`).
+
+The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt on commit 9f18d39, and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run above (`bash tools/plots.sh LOOP_RUN_FOLDER`; with no folder it reads the last `make loop`). The start-up release in every band and the runs at the crossing corners are in `doc/crossings.md`.
 
 ### CI time
 
-The `.ci/run` above took 1070 s and 101 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). In `signoff run` the rows took 847 s and the band capacitor fault 216 s. The transistor loops took 633, 612 and 695 s with the reshaper on and 739, 812 and 823 s bypassed at tt, ss and ff, so the loop bench ran about 14 minutes a corner. The user CPU time of each bench, from `signoff sim` of one corner with at most one other bench running beside it, is given below. Most of the CI time goes to the loop bench, about 16 CPU-minutes a corner, and to the `pdcp` mismatch samples, which take about 45 s each.
+The `.ci/run` above took 1701 s and 178 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). In `signoff run` the rows took 1331 s and the three faults 346 s. The transistor loops took 770, 770 and 850 s with the reshaper on and 839, 803 and 873 s bypassed at tt, ss and ff, and the model bench's tables 444, 421 and 843 s of CPU. The CPU time of each bench at tt and ff is given below, with the run that measured it. Runs beside a loaded machine (8 cores, 8 to 10 jobs) read up to about 1.4 times the CPU time of a quiet one.
 
-| Bench | tt | ff |
-|---|---|---|
-| `line` | 73 s | 227 s |
-| `startup` | 48 s | 38 s |
-| `pdcp`, nominal and 10 samples | 602 s | 670 s |
-| `loop` | 934 s | 1015 s |
+| Bench | tt | ff | Run |
+|---|---|---|---|
+| `line` | 69 s | 283 s | `signoff sim`, one corner |
+| `startup` | 48 s | 38 s | `signoff sim`, commit d0e0e20 |
+| `pdcp`, nominal and 10 samples | 750 s | 650 s | `signoff sim`, one corner, commit 4ea3f9a |
+| `spacing`, nominal and 10 samples | 316 s | about 700 s | `signoff sim`, one corner |
+| `model` | 444 s | 843 s | tables, in the CI run above |
+| `loop`, both transistor runs | 1609 s | 1723 s | ngspice seconds, in the CI run above |
+| `loop`, its model tables | about 200 s | not timed | hand run of `benches/model.sh --preset-tables` at tt |
+| `logic` | 35 s | | `signoff sim` (no corners) |
 
 ## Design
 
@@ -123,6 +136,8 @@ The model then runs from the same preset and `model_error_pct` compares its sett
 ## Detector bench
 
 The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edges, with `vctrl` held through a small `res_high_po` from a source, and moves the feedback one 5 ps step a cycle, so one transient gives the net charge of every cycle against phase error. The nominal run sweeps -400 to 400 ps at vdd/2 in both modes, and -100 to 100 ps at 0.4 and 1.4 V with the reshaper on. `offset_ps` is the worst zero crossing of the three reshaper-on curves. A mismatch sample runs only the three narrow reshaper-on sweeps (at 0.4 V, vdd/2 and 1.4 V), because `spe_mismatch` reads nothing else, and costs about a quarter of the nominal run. On the nominal circuit at tt the narrow sweep at vdd/2 put the zero crossing at -12.090 ps against -12.088 ps from the full sweep (hand runs of the bench deck with the tt header). Time steps are at most 20 ps. On tt mismatch sample 1, 15 ps steps moved the three zero crossings by at most 1.3 ps and 50 ps steps by up to 9 ps, and 10 ps steps stopped with a time step too small in the pump at 151 ns, so 20 ps stays.
+
+The PFD's reset overlap is 147, 196 and 103 ps at tt, ss and ff, and the reshaper's mask window about 0.7 of it at every corner (pdcp bench runs of the three corners on commit 4ea3f9a). The overlap at ff lies below the plan's 120 to 200 ps, because the reset path's ss to ff ratio stays near 1.9 with these stages, and ss was brought inside 200 ps first. The reshaper-on curve at ff shows no dead zone beyond the cycle-to-cycle noise of the sweep.
 
 ## Use
 
