@@ -222,8 +222,7 @@ charge_deck() {
   local name=$1 mode=$2 vc=$3 span=$4
   {
     deck_head "detector, reshaper and pump, bypass $mode, vctrl $vc V"
-    # the reset and bypass drivers become buf_2, the smallest buffer in this bench's cell list
-    circuit "$root/benches/pdcp.sp" | sed 's/sky130_fd_sc_hd__buf_1\b/sky130_fd_sc_hd__buf_2/'
+    circuit "$root/benches/pdcp.sp"
     echo ".control"
     echo "set mode = $mode"
     echo "set vc = $vc"
