@@ -152,6 +152,12 @@ void Loop::jump_reference(double ps)
 
 void Loop::force_comparators(int low, int mid, int high) { comparator_force_ = {low, mid, high}; }
 
+void Loop::force_code(int code, long clock_edges)
+{
+    code_force_ = code;
+    code_force_edges_ = clock_edges;
+}
+
 bool Loop::tap_high(int tap, double time_ns) const
 {
     for (const Edge& edge : edges_) {
@@ -244,7 +250,12 @@ void Loop::clock_rise()
     controller_->vc_low = comparator_out_[0];
     controller_->vc_mid = comparator_out_[1];
     controller_->vc_high = comparator_out_[2];
-    controller_->code = code_;
+    clock_code_ = code_;
+    if (code_force_edges_ > 0) {
+        clock_code_ = code_force_;
+        --code_force_edges_;
+    }
+    controller_->code = clock_code_;
     if (write_pending_) {
         controller_->reg_wr = 1;
         controller_->reg_addr = write_address_;

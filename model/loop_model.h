@@ -180,6 +180,8 @@ public:
     double vctrl() const { return vctrl_; }
     double line_delay_ns() const;
     int code() const { return code_; }
+    // the code that the controller read at its last clock edge
+    int clock_code() const { return clock_code_; }
     const Cycle& last() const { return last_; }
 
     // disturbances for the logic testbench
@@ -191,6 +193,8 @@ public:
     void jump_reference(double ps);
     // forced comparator readings; -1 leaves that comparator to the table
     void force_comparators(int low, int mid, int high);
+    // the controller reads this code in place of the sampler's for the next clock edges
+    void force_code(int code, long clock_edges);
     void set_vctrl(double vctrl);
 
     // called after every controller clock edge, and at the end of every step()
@@ -261,6 +265,9 @@ private:
     std::array<int, 3> comparator_out_{};
     std::array<int, 3> comparator_force_{-1, -1, -1};
     int code_ = 0;
+    int clock_code_ = 0;
+    int code_force_ = 0;
+    long code_force_edges_ = 0;
 
     int captured_select_ = 0;
     int active_select_ = 0;

@@ -164,7 +164,7 @@ private:
                                           edge - release_edge_));
 
         // lock needs 64 clean codes in a row, seen through the two synchroniser flops
-        clean_run_ = loop.code() == LOCK_CODE ? clean_run_ + 1 : 0;
+        clean_run_ = loop.clock_code() == LOCK_CODE ? clean_run_ + 1 : 0;
         recent_runs_.push_back(clean_run_);
         if (recent_runs_.size() > 4)
             recent_runs_.erase(recent_runs_.begin());
@@ -176,7 +176,7 @@ private:
         }
         if (!loop.lock() && last_lock_)
             ++lock_falls;
-        if (loop.lock() && last_lock_ && loop.code() != LOCK_CODE)
+        if (loop.lock() && last_lock_ && loop.clock_code() != LOCK_CODE)
             ++wrong_codes_in_lock;
         last_band_ = loop.band();
         last_startb_ = loop.startb();
@@ -537,6 +537,7 @@ void case_loss_shift(Bench& bench, const Shape& shape, bool slower)
 
         ramp_line(run, scale, 1, 1500);
         check_sticky(test, run);
+        check_watch(test, *run.watch);
     });
 }
 
@@ -561,6 +562,27 @@ void case_loss_pump(Bench& bench, const Shape& shape, double charge_fc)
         run.loop->run(40);
         test.check(run.watch->lock_falls >= 1, "lock held through the stuck pump");
         check_sticky(test, run);
+        check_watch(test, *run.watch);
+    });
+}
+
+// four wrong codes drop lock; when the code turns clean right after them, lock must
+// still wait for 64 clean codes
+void case_loss_brief(Bench& bench, const Shape& shape)
+{
+    bench.run("loss_brief_relock", [&](Case& test) {
+        Run run(shape);
+        if (!test.check(run.wait_lock(), "no first lock"))
+            return;
+        run.loop->run(400);
+        run.loop->force_code(0b1110, 4);
+        run.loop->run(4 * 20);
+        test.check(run.watch->lock_falls == 1, format("%ld losses of lock after four wrong codes", run.watch->lock_falls));
+        test.check(!run.loop->lock(), "lock back within 20 controller cycles of the loss");
+        test.check(run.status() & STATUS_LOST, "loss_of_lock not set");
+        bool relocked = run.wait_lock();
+        test.check(relocked, "no relock after the wrong codes");
+        check_watch(test, *run.watch);
     });
 }
 
@@ -748,6 +770,7 @@ int main(int argc, char** argv)
     case_loss_shift(bench, tt, false);
     case_loss_pump(bench, tt, 15);
     case_loss_pump(bench, tt, -15);
+    case_loss_brief(bench, tt);
     case_phase_jump(bench, tt);
 
     case_late_crossing(bench, tt);

@@ -43,7 +43,7 @@ The combiner captures `sel` on every ph8 rising edge and applies it `select_dela
 | `write(address, data)`, `read(address)` | the controller's register port. A write steps the loop to the clock edge that takes it |
 | `lock()`, `cal_fail()`, `startb()`, `band()`, `sel()`, `bypass()`, `comp_en()` | controller outputs. `sel()` holds tap k in bit k |
 | `vctrl()`, `code()`, `time_ns()`, `clock_ns()`, `last()` | loop state |
-| `set_line_scale`, `set_charge_scale`, `stick_pump`, `jump_reference`, `force_comparators`, `set_vctrl` | disturbances for the logic testbench |
+| `set_line_scale`, `set_charge_scale`, `stick_pump`, `jump_reference`, `force_comparators`, `force_code`, `set_vctrl` | disturbances for the logic testbench; `force_code(code, n)` hands the controller that code for its next n clock edges, and `clock_code()` is the code it read last |
 | `on_clock(observer)`, `on_step(observer)` | called after every controller clock edge and every cycle |
 | `controller()` | the Verilated model itself |
 
