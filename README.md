@@ -16,7 +16,7 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) or from the loop model on tables that the schematic benches measured at the same corner, in the `signoff run` that `.ci/run` made on a clean clone of commit 9f18d39 on 21 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no layout is drawn yet) or from the loop model on tables that the schematic benches measured at the same corner, in the `signoff run` that `.ci/run` made on a clean clone of commit f597cdb on 21 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -32,27 +32,27 @@ Every figure below comes from the schematic (no layout is drawn yet) or from the
 | Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.882 V (band 3) | 0.810 V (band 1) | 0.918 V (band 6) | line, schematic |
 | Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 87.3 % | 77.6 % | 92.9 % | line, schematic |
 | Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 19.4 ps | 25.4 ps | 19.1 ps | spacing, schematic |
-| Loop bandwidth, higher mode (`bandwidth`) | at most 16 MHz | 7.90 MHz | 4.82 MHz | 15.87 MHz | model |
+| Loop bandwidth, higher mode (`bandwidth`) | at most 16 MHz | 7.52 MHz | 4.74 MHz | 15.25 MHz | model |
 | Lock from reset, band search included (`lock_time`) | at most 10 us | | 5.55 us | | model |
 | Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model |
 | Settling, model against transistors (`model_agreement`) | at most 20 % | 11.4 % | 21.3 %, missed | 19.2 % | loop, model and schematic |
-| Logic testbench failed checks (`logic_bench`), 35 cases | 0 | 0 | | | logic, RTL and model |
+| Logic testbench failed checks (`logic_bench`), 36 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
 | Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup, schematic |
 
 The faults `band_cap_unswitched` (line bench), `comparator_swap` (model bench at ss, whose comparator table then reads the mid comparator's sense as -1, so calibration fails and `lock_us` prints the 60 us run length) and `early_band_sample` (logic bench) were each caught.
 
-The loop bench printed a delay slope of 4.66, 3.47 and 5.57 ns/V at its lock point, starting phase errors of 316, 235 and 338 ps, and settling times (to within 10 % of the starting error) of 64.0, 64.1 and 70.2 ns against the model's 56.7, 50.5 and 56.7 ns. The controller's lock flag rose at 188.5, 188.6 and 188.4 ns, after its hold and two clean codes, stayed high through every ratio change, and its detector counted no wrong code. The selects moved at 288.6, 338.6 and 413.6 ns (tt). The line bench's stage delays at the lock point lie within 780.9 to 782.6 ps at tt, 778.4 to 780.7 ps at ss and 782.6 to 783.2 ps at ff, and its largest band step is 0.15, 0.25 and 0.13 V. In the model bench the line table's interpolation error was 3.5, 2.3 and 2.7 ps, the search chose the band that the table puts the lock point in (3, 1 and 6), and the cold start locked in 4.78, 5.55 and 4.65 us. The bypassed bandwidth is 2.48, 1.86 and 2.72 MHz.
+The loop bench printed a delay slope of 4.66, 3.47 and 5.57 ns/V at its lock point, starting phase errors of 316, 235 and 338 ps, and settling times (to within 10 % of the starting error) of 64.0, 64.1 and 70.2 ns against the model's 56.7, 50.5 and 56.7 ns. The controller's lock flag rose at 188.5, 188.6 and 188.4 ns, after its hold and two clean codes, stayed high through every ratio change, and its detector counted no wrong code. The selects moved at 288.6, 338.6 and 413.6 ns (tt). The line bench's stage delays at the lock point lie within 780.9 to 782.6 ps at tt, 778.4 to 780.7 ps at ss and 782.6 to 783.2 ps at ff, and its largest band step is 0.15, 0.25 and 0.13 V. In the model bench the line table's interpolation error was 3.5, 2.3 and 2.7 ps, the search chose the band that the table puts the lock point in (3, 1 and 6), and the cold start locked in 4.78, 5.55 and 4.65 us. The bypassed bandwidth is 2.50, 1.84 and 4.22 MHz.
 
-The bandwidth at ff, 15.87 MHz, lies within 1 % of the 16 MHz limit. The delay slope at the ff lock point (5.57 ns/V in the loop bench, 5.73 ns/V in the line bench) exceeds the plan's 2.5 to 5.5 ns/V, and the reshaper's gain near zero brings the loop gain per cycle to about 0.46 there, against the plan's 0.27 at most. The transistor loop at ff agrees: near lock its error fell from 16.4 to 8.9 to 3.6 ps in successive cycles.
+The bandwidth at ff, 15.25 MHz, lies within 5 % of the 16 MHz limit. The delay slope at the ff lock point (5.57 ns/V in the loop bench, 5.73 ns/V in the line bench) exceeds the plan's 2.5 to 5.5 ns/V, and the reshaper's gain near zero brings the loop gain per cycle to about 0.45 there, against the plan's 0.27 at most. The transistor loop at ff agrees: near lock its error fell from 16.4 to 8.9 to 3.6 ps in successive cycles.
 
 The error of the locked loop repeats a four-cycle pattern of about 10 ps peak to peak at ss, whose cause has not been found. It is one reason for the model's miss at ss (`doc/failures.md`).
 
-The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt on commit 9f18d39, and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run above (`bash tools/plots.sh LOOP_RUN_FOLDER`; with no folder it reads the last `make loop`). The start-up release in every band and the runs at the crossing corners are in `doc/crossings.md`.
+The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt on commit 9f18d39 (the line has not changed since), and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run above (`bash tools/plots.sh LOOP_RUN_FOLDER`; with no folder it reads the last `make loop`). The start-up release in every band and the runs at the crossing corners are in `doc/crossings.md`.
 
 ### CI time
 
-The `.ci/run` above took 1701 s and 178 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). In `signoff run` the rows took 1331 s and the three faults 346 s. The transistor loops took 770, 770 and 850 s with the reshaper on and 839, 803 and 873 s bypassed at tt, ss and ff, and the model bench's tables 444, 421 and 843 s of CPU. The CPU time of each bench at tt and ff is given below, with the run that measured it. Runs beside a loaded machine (8 cores, 8 to 10 jobs) read up to about 1.4 times the CPU time of a quiet one.
+The `.ci/run` above took 1940 s and 198 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). In `signoff run` the rows took 1517 s and the three faults 403 s. The transistor loops took 860, 833 and 899 s with the reshaper on and 954, 892 and 1155 s bypassed at tt, ss and ff, and the model bench's tables 474, 455 and 999 s of CPU. The CPU time of each bench at tt and ff is given below, with the run that measured it. Runs beside a loaded machine (8 cores, 8 to 10 jobs) read up to about 1.4 times the CPU time of a quiet one. At 198 CPU-minutes the CI stands at its 200-minute budget, and the next benches must be paid for by cuts here: the model bench at ff (999 s) and the bypassed loop runs (892 to 1155 s) cost most.
 
 | Bench | tt | ff | Run |
 |---|---|---|---|
@@ -60,8 +60,8 @@ The `.ci/run` above took 1701 s and 178 CPU-minutes on 8 cores (user and system 
 | `startup` | 48 s | 38 s | `signoff sim`, commit d0e0e20 |
 | `pdcp`, nominal and 10 samples | 750 s | 650 s | `signoff sim`, one corner, commit 4ea3f9a |
 | `spacing`, nominal and 10 samples | 316 s | about 700 s | `signoff sim`, one corner |
-| `model` | 444 s | 843 s | tables, in the CI run above |
-| `loop`, both transistor runs | 1609 s | 1723 s | ngspice seconds, in the CI run above |
+| `model` | 474 s | 999 s | tables, in the CI run above |
+| `loop`, both transistor runs | 1814 s | 2054 s | ngspice seconds, in the CI run above |
 | `loop`, its model tables | about 200 s | not timed | hand run of `benches/model.sh --preset-tables` at tt |
 | `logic` | 35 s | | `signoff sim` (no corners) |
 
