@@ -9,7 +9,7 @@ meas=$root/build/meas/loopmeas
 tref=6.25e-9
 lock_segment=0.3e-6
 ratio_cycles=10
-bypass_cycles=100
+bypass_cycles=60
 
 clean_log() {
   ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
@@ -166,9 +166,8 @@ write_bypass_deck() {
 }
 
 write_on_deck "$vpreset" "$t4"
-write_bypass_deck "$vlock" "$tbypass"
 
-# both modes side by side, one thread each
+# one thread a run: the reshaper-on loop beside the model's tables, then the bypassed loop
 run() {
   local mode=$1
   local start=$SECONDS
@@ -177,15 +176,29 @@ run() {
   echo $((SECONDS - start)) > "$work/loop_$mode.seconds"
 }
 run on & on_job=$!
-run bypass & bypass_job=$!
 
-# the model's tables for the same preset, beside the transistor loops
 bash benches/model.sh --preset-tables "$band" "$vlock" > "$work/model_tables.log" 2>&1 & tables_job=$!
 
 status=0
-wait $on_job || { echo "error: the loop run with the reshaper on failed, see $work/loop_on.log" >&2; status=1; }
-wait $bypass_job || { echo "error: the bypassed loop run failed, see $work/loop_bypass.log" >&2; status=1; }
 wait $tables_job || { echo "error: the model's tables failed, see $work/model_tables.log" >&2; status=1; }
+
+# The bypassed loop starts at its own lock point: the release pull-up is taken off the
+# preset, and vctrl is moved by the bypassed detector's zero crossing over the slope.
+# Near zero phase the bypassed gain at ss takes about 5 % of the error a cycle, so from
+# the on lock point 100 cycles were needed to settle.
+if [ $status -eq 0 ]; then
+  pullup_mv=$(awk '$1 == "pullup_mv" { print $2 }' "$work/tables/loop.tbl")
+  bypass_zero_ps=$(awk '$1 == "charge_row" { if (n++ && (q <= 0) != ($4 <= 0)) { x = ph + (ph - $3) * q / ($4 - q); if (!found || (x < 0 ? -x : x) < (best < 0 ? -best : best)) best = x; found = 1 } ph = $3; q = $4 }
+    END { if (found) printf "%.2f", best; else exit 1 }' "$work/charge_bypass_lock.log") \
+    || { echo "error: the bypassed charge curve at the lock point has no zero crossing" >&2; exit 1; }
+  vbypass=$(awk -v v="$vlock" -v u="$pullup_mv" -v z="$bypass_zero_ps" -v k="$slope" 'BEGIN { printf "%.5f", v - u / 1000 + z / 1000 / k }')
+  echo "bypass_zero_ps = $bypass_zero_ps"
+  echo "bypass_preset_vctrl_v = $vbypass"
+  write_bypass_deck "$vbypass" "$tbypass"
+  run bypass & bypass_job=$!
+  wait $bypass_job || { echo "error: the bypassed loop run failed, see $work/loop_bypass.log" >&2; status=1; }
+fi
+wait $on_job || { echo "error: the loop run with the reshaper on failed, see $work/loop_on.log" >&2; status=1; }
 [ $status -eq 0 ] || exit 1
 
 taps=v\(xip.cph1\),v\(xip.cph2\),v\(xip.cph3\),v\(xip.cph4\),v\(xip.cph5\),v\(xip.cph6\),v\(xip.cph7\),v\(xip.cph8\)

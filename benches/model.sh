@@ -28,6 +28,7 @@ interp_limit_ps=5
 charge_step=10
 charge_span_lock=400
 charge_span_end=200
+charge_span_bypass_preset=100
 charge_low_v=0.4
 charge_high_v=1.4
 
@@ -340,13 +341,17 @@ if [ $preset = yes ]; then
   charge_deck charge_on_lock 0 "$preset_vlock" $charge_span_lock
   start_deck "$preset_vlock"
   line_start_deck "$preset_band" "$preset_vlock"
-  run_decks line_fine charge_on_lock start line_start
+  # the loop bench presets its bypassed run from this curve's zero crossing
+  charge_deck charge_bypass_lock 1 "$preset_vlock" $charge_span_bypass_preset
+  run_decks line_fine charge_on_lock start line_start charge_bypass_lock
   write_line_start "$preset_band" "$preset_vlock"
 
   fine_tables "$preset_band"
   write_line_table "$work/line_fine_table.rows" "$preset_band"
   charge_check charge_on_lock $charge_span_lock
+  charge_check charge_bypass_lock $charge_span_bypass_preset
   write_charge_table 0 charge_on.tbl charge_on_lock
+  write_charge_table 1 charge_bypass.tbl charge_bypass_lock
   write_loop_table "$preset_vlock"
   exit 0
 fi

@@ -46,7 +46,7 @@ let tref = 6.25e-9
 let tstart = 1.5e-9
 let sentinel = 1e30
 let nmain = 161
-let nnarrow = 41
+let nnarrow = 25
 let q_on = vector(nmain)*0 + sentinel
 let q_off = vector(nmain)*0 + sentinel
 let q_on_lo = vector(nnarrow)*0 + sentinel
@@ -100,14 +100,15 @@ foreach mode $modes
   end
 end
 
-* offset sweeps at the ends of the control range, -100 to 100 ps, and at mid-supply
-* in a mismatch sample
+* offset sweeps at the ends of the control range, -60 to 60 ps, and at mid-supply
+* in a mismatch sample. An offset beyond the span leaves its curve with no zero
+* crossing, so the run prints no offset and the row fails.
 foreach vpoint $vpoints
-  alterparam phase0 = -105p
+  alterparam phase0 = -65p
   alterparam vc = $vpoint
   alterparam bypassv = 0
   reset
-  tran 2p 0.2675u 0 20p
+  tran 2p 0.1675u 0 20p
   let k = 0
   while k lt const.nnarrow
     let t1 = const.tstart + (k + 0.5) * const.tref
