@@ -1,7 +1,7 @@
 CONFIG := signoff/edge_comb.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup meas unit loop model logic startup-bands crossings signoff test plots clean
+.PHONY: all setup meas layout unit loop model logic startup-bands crossings signoff test plots clean
 
 all: meas
 
@@ -13,6 +13,17 @@ build/meas/loopmeas: $(wildcard meas/*.cpp meas/*.h meas/CMakeLists.txt model/*.
 	cmake --build build -j $(JOBS)
 
 meas: build/meas/loopmeas
+
+# the drawn delay line, from its script (the GDS is never committed)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/delay_line.gds: layout/delay_line.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/delay_line.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -40 magic.log; exit 1; }
+	test -s $@
+
+layout: build/layout/delay_line.gds
 
 unit: meas
 	ctest --test-dir build --output-on-failure
@@ -41,8 +52,14 @@ startup-bands: setup
 crossings: setup
 	bash tools/crossings.sh
 
-signoff: meas
-	signoff run $(CONFIG)
+# both configurations side by side; the drawn line's report is printed after the loop's
+signoff: meas layout
+	mkdir -p build
+	signoff run signoff/delay_line.toml > build/delay_line_signoff.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); loop=$$?; \
+	wait $$drawn; drawn=$$?; \
+	cat build/delay_line_signoff.log; \
+	test $$loop -eq 0 && test $$drawn -eq 0
 
 # everything that CI runs
 test: setup unit signoff
