@@ -20,7 +20,7 @@ clean_log() {
   echo "* lock point at $SIGNOFF_CORNER"
   echo ".include \"$SIGNOFF_HEADER\""
   echo ".include \"$SIGNOFF_NETLIST\""
-  awk 'NR > 1 && tolower($1) == ".control" { exit } NR > 1' benches/line.sp
+  awk 'NR > 1 && (tolower($1) == ".control" || $2 ~ /line\.control/) { exit } NR > 1' benches/line.sp
   cat benches/lock_point.control
 } > "$work/line.sp"
 (cd "$work" && ngspice -b line.sp > line.log 2>&1) || { echo "error: the lock point run failed, see $work/line.log" >&2; exit 1; }

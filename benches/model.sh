@@ -53,7 +53,7 @@ clean_log() {
 
 # circuit part of a deck: everything between the title line and .control
 circuit() {
-  awk 'NR > 1 && tolower($1) == ".control" { exit } NR > 1' "$1"
+  awk 'NR > 1 && (tolower($1) == ".control" || $2 ~ /line\.control/) { exit } NR > 1' "$1"
 }
 
 deck_head() {

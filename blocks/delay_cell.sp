@@ -4,10 +4,12 @@
 * starved inverter
 * long starving nmos for matching, since it alone times the rising taps
 * low-vt pmos because the standard one has no headroom at 1.71 v
-xsp sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpi mid in sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xni mid in sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the starving pair and switches carry twice the bias diodes' current, because the
+* drawn cell's wiring doubles the load on mid and the bot nodes
+xsp sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpi mid in sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xni mid in sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches the charge that sp hands to mid, so rising and falling delays track at low current
 xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 

@@ -237,16 +237,16 @@ proc tracks {channel ends width} {
 load delay_cell
 set cell_width 20.0
 set lane 19.65
-set cell [dict create width $cell_width ptop 17.97 nbottom 3.4 \
+set cell [dict create width $cell_width ptop 22.97 nbottom 3.4 \
     panchor {xsp 0.4} nanchor {xrn xrp} \
-    channel {vdd 13.06 sp 12.46 tr 12.46 mid 11.86 bot2 11.26 out 10.66 in 10.06
-        sn 9.46 bot1 8.86 bot0 8.26 vss 7.66} \
-    outer_p {turn 18.42 band0 18.57 band1 19.17 band2 19.77 vbp 20.37 vbp_end 20.97} \
+    channel {vdd 15.06 sp 14.46 tr 14.46 mid 13.86 bot2 13.26 out 12.66 in 12.06
+        sn 11.46 bot1 10.86 bot0 10.26 vss 9.66} \
+    outer_p {turn 23.42 band0 23.57 band1 24.17 band2 24.77 vbp 25.37 vbp_end 25.97} \
     outer_n {turn 2.95 band0 2.8 band1 2.2 band2 1.6 vbn 1.0 vbn_end 0.4} \
     feed_p {in xtr1 out xtr2 mid xrp} feed_n {in xsn mid xrn} \
     pmos {
-        {xsp pfet_01v8_lvt 3 1 2 vbp {vdd sp vdd}}
-        {xpi pfet_01v8 2 0.15 1 in {sp mid}}
+        {xsp pfet_01v8_lvt 6 1 2 vbp {vdd sp vdd}}
+        {xpi pfet_01v8 4 0.15 1 in {sp mid}}
         {xtr1 pfet_01v8 1 0.15 1 in {vdd tr}}
         {xtr2 pfet_01v8 1 0.15 1 out {tr mid}}
         {xrp pfet_01v8_lvt 2 0.5 2 mid {vdd out vdd}}
@@ -255,8 +255,8 @@ set cell [dict create width $cell_width ptop 17.97 nbottom 3.4 \
         {xs2 pfet_01v8 2 0.15 1 band2 {mid bot2}}
     } \
     nmos {
-        {xsn nfet_01v8 2 2 2 vbn {vss sn vss}}
-        {xni nfet_01v8 1 0.15 1 in {mid sn}}
+        {xsn nfet_01v8 4 2 2 vbn {vss sn vss}}
+        {xni nfet_01v8 2 0.15 1 in {sn mid}}
         {xrn nfet_01v8 1 0.5 2 mid {vss out vss}}
         {xw0 nfet_01v8 0.6 0.15 1 band0 {vss bot0}}
         {xw1 nfet_01v8 1.2 0.15 1 band1 {vss bot1}}
@@ -273,7 +273,7 @@ set units {
     xc2a 0 bot2 xc2b 1 bot2 xc2c 2 bot2 xc2d 3 bot2
     xc1a 0 bot1 xc1b 1 bot1 xc0 2 bot0 xcf 3 vss
 }
-set plate_rows {bot2 11.26 bot1 8.26 bot0 8.26 vss 8.26}
+set plate_rows {bot2 13.26 bot1 10.26 bot0 10.26 vss 10.26}
 set drops {bot2 3 bot1 1 bot0 2 vss 3}
 set first 3.0
 foreach {name column net} $units {
@@ -282,8 +282,8 @@ foreach {name column net} $units {
     device $name cap_mim_m3_1 [expr {$x - 0.925}] [expr {$y - 0.925}] w 1.45 l 1.45 wmin 1 lmin 1
 }
 # shared bottom plates, then each plate down to its track
-rect metal3 [expr {$first + 2}] 10.335 [expr {$first + 13.35}] 12.185
-rect metal3 [expr {$first + 2}] 7.335 [expr {$first + 4.45}] 9.185
+rect metal3 [expr {$first + 2}] 12.335 [expr {$first + 13.35}] 14.185
+rect metal3 [expr {$first + 2}] 9.335 [expr {$first + 4.45}] 11.185
 dict for {net column} $drops {
     set x [expr {$first + 4.45 * $column + 1.07}]
     via2 $x [dict get $channel $net]
@@ -293,11 +293,11 @@ dict for {net column} $drops {
 set mid_x [lindex [dict get $prow xs0 strips] 0]
 foreach column {0 1 2 3} {
     set x [expr {$first + 4.45 * $column}]
-    rect metal4 [expr {$x - 0.35}] 7.8 [expr {$x + 0.35}] 13.9
+    rect metal4 [expr {$x - 0.35}] 9.8 [expr {$x + 0.35}] 15.9
 }
-rect metal4 [expr {$first - 0.35}] 13.4 [expr {$first + 13.7}] 13.9
-via3 $mid_x 13.65
-stack $mid_x 13.65
+rect metal4 [expr {$first - 0.35}] 15.4 [expr {$first + 13.7}] 15.9
+via3 $mid_x 15.65
+stack $mid_x 15.65
 
 # sn capacitor over the nmos row, plate on a vss strip and top on an sn strip
 set vss_x [lindex [dict get $nrow xrn strips] 0]
@@ -442,7 +442,10 @@ place sky130_fd_sc_hd__tapvpwrvgnd_1 xgate_tap $gate_x $gate_y
 place sky130_fd_sc_hd__and2_1 xgate [expr {$gate_x + 0.46}] $gate_y
 
 # bias buses, every stage but the input stage and the dummy on the shared pair
-set bus {vbn_end 13.6 vbn 14.2 vbp 33.57 vbp_end 34.17}
+set bus {}
+foreach {net side} {vbn_end outer_n vbn outer_n vbp outer_p vbp_end outer_p} {
+    dict set bus $net [expr {$cell_y + [dict get $cell $side $net]}]
+}
 foreach stage $stages x $columns {
     set end [expr {$stage in {xcell0 xdummy} ? "_end" : ""}]
     via1 [expr {$x + $vbp_x}] [dict get $bus vbp$end]
