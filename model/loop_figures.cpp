@@ -74,6 +74,9 @@ int table_band(const Tables& tables, double period_ns)
         if (lock && *lock < mid)
             return band;
     }
+    // with every lock point above mid-supply the search clears every bit
+    if (tables.line.has_band(0) && tables.line.lock_vctrl(0, period_ns))
+        return 0;
     return -1;
 }
 

@@ -9,7 +9,8 @@ public:
     using std::runtime_error::runtime_error;
 };
 
-// highest band whose lock point lies below vdd/2, as the line bench chooses; -1 if none
+// highest band whose lock point lies below vdd/2, as the line bench chooses; band 0 if none
+// does but band 0 holds the period; -1 if not even band 0 does
 int table_band(const Tables& tables, double period_ns);
 
 struct Bandwidth {

@@ -221,7 +221,7 @@ int main(int argc, char** argv)
             check_charge(*tables.charge_bypass, "charge_bypass.tbl");
             band = table_band(tables, loop_options.period_ns);
             if (band < 0)
-                throw TableError("no band of line.tbl holds the period with vctrl below vdd/2");
+                throw TableError("no band of line.tbl holds the period");
         }
     } catch (const TableError& error) {
         std::cerr << "loopmodel" << where << ": " << error.what() << "\n";

@@ -2,7 +2,7 @@
 
 The block `delay_line` (schematic `blocks/delay_line.sp`) is drawn by the Magic script `delay_line.tcl`. `make layout` runs it in `build/layout/` and writes `build/layout/delay_line.gds` with the top cell `delay_line`. The PDK's Magic generators draw every transistor, MIM capacitor and the degeneration resistor, each in its own guard ring. The gated input stage is the PDK's `sky130_fd_sc_hd__and2_1` with a `sky130_fd_sc_hd__tapvpwrvgnd_1` beside it for its wells. Every wire is a straight segment placed by the script. The GDS is built and never committed.
 
-The block measures 247.4 by 34.3 um. `signoff run signoff/delay_line.toml --only drc,lvs,pex` checks it against the PDK's KLayout deck and Magic's full rules, matches it to the schematic and extracts it.
+The block measures 247.4 by 39.3 um (9730 um2). `signoff run signoff/delay_line.toml --only drc,lvs,pex` checks it against the PDK's KLayout deck and Magic's full rules, matches it to the schematic and extracts it.
 
 ![Layout of the delay line](../doc/delay_line_layout.png)
 
@@ -19,7 +19,7 @@ Inside `delay_cell` the PMOS row lies over the NMOS row, with a channel of horiz
 ## Matching
 
 - The ten stages are one subcell placed in one orientation at a 20 um pitch.
-- Every tap runs the same way. The cell output drops at x = 19.65 um in its column on a metal1 wire to its own `tap_input`, and a metal2 jumper at the same point feeds the next cell's input track.
+- Every tap runs the same way. The cell output drops at x = 19.65 um in its column on a metal1 wire to its own `tap_input`, and a metal2 jumper at the same point feeds the next cell's input track. The chain nodes carry the labels `tap0` to `tap8` in the top cell, where the line and spacing benches probe them.
 - The eight 1.45 um unit capacitors of each band bank stand in one array of four columns and two rows, at 4.45 um by 3.0 um. The upper row holds the four band 2 units on one bottom plate. The lower row holds the two band 1 units, the band 0 unit and the fixed unit on vss. The top plates are joined on metal4 and brought to mid at one point above the array. The 4.45 um pitch keeps every plate 1.34 um from the capacitor of another plate.
 - The sn capacitor lies over the NMOS row, outside the array.
 - In `bias` the mirror devices of each branch (`xpf`, `xpfm`, `xpfm_end` and `xpv`, `xpvm`, `xpvm_end`) stand side by side with the same finger size and share guard rings.
@@ -42,9 +42,9 @@ The ports are labelled in the top cell in the subcircuit's order.
 
 | Port | Layer | Place |
 |---|---|---|
-| ref, line_en | metal2 | left edge, y = 22.92 and 23.63 um |
+| ref, line_en | metal2 | left edge, y = 24.92 and 25.63 um |
 | vctrl, ifloor | metal2 | left edge, y = 13.96 and 14.56 um |
-| band0, band1, band2 | metal2 | left edge, y = 31.77, 32.37 and 32.97 um |
+| band0, band1, band2 | metal2 | left edge, y = 36.77, 37.37 and 37.97 um |
 | ph0 to ph8 | metal3 | bottom edge, x = 61.66 um + 20 um per stage |
 | cph1 to cph8 | metal3 | bottom edge, x = 82.8 um + 20 um per stage |
 | vdd | metal1 | strap at x = 44.6 um |
