@@ -63,8 +63,9 @@ meas tran vctrl_end find v(vctrl) at=149.9n
 let half = vdd_end/2
 let period = 6.25n
 
-* preset
-let preset_mv = (vdd_end - vctrl_end)*1000
+* preset, as a distance from the supply, because coupling in the drawn line leaves
+* vctrl some microvolts either side of it
+let preset_mv = abs(vdd_end - vctrl_end)*1000
 print preset_mv
 
 * edge counts, so that no meas below can miss.
