@@ -40,8 +40,8 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
    * - DR-6
      - Small starving and reader devices gave about 29 ps of stage sigma and 90 ps of worst spacing error.
      - high
-     - Starving NMOS in strong inversion (about 4/2 um), reader at least 2/0.5 um N and 4/0.5 um P.
-     - ``spacing`` bench, ten mismatch samples at every corner.
+     - Starving NMOS in strong inversion (about 4/2 um, now 8/2 um for the drawn cell's wiring), reader at least 2/0.5 um N and 4/0.5 um P.
+     - ``spacing`` bench on the extracted line, ten mismatch samples at every corner.
    * - DR-7
      - One 640 MHz period in four carries the static phase error, which the jitter and duty budgets left out.
      - medium
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
    * - DR-10
      - About 900 MOSFETs would take 40 to 80 minutes a corner for the transistor loop.
      - medium
-     - Under 700 MOSFETs, both modes side by side in one bench, a bypassed run from the lock point (100 cycles, since 60 left it still settling at ss), 10-cycle ratio segments. The loop bench finds its lock point with 8 or fewer line transients instead of the whole line table, the x4 segment is 0.3 us (settling plus about 30 cycles, checked at every corner by the measurement), and ``pdcp`` mismatch samples run only the offset sweeps.
+     - Under 700 MOSFETs, the reshaper-on run beside the model tables in one bench, a bypassed run of 60 cycles from its own lock point (from the reshaper-on lock point 60 cycles left it still settling at ss, and 100 were needed), 10-cycle ratio segments. The loop bench finds its lock point with 8 or fewer line transients instead of the whole line table, the x4 segment is 0.3 us (settling plus about 30 cycles, checked at every corner by the measurement), and ``pdcp`` mismatch samples run only the offset sweeps, 60 ps either side of zero.
      - CPU time of each bench at tt and ff, and the whole CI on a clean clone, in the README.
    * - SR-1
      - Start-up flip-flops clocked from ``ph0``, which the gated input stage holds low, never see an edge, so the line never starts. Clocked from the reference with ``ph0`` gone, the PFD compares ``ph8`` with the ungated reference and the loop locks short by the input stage delay.

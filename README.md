@@ -69,7 +69,7 @@ The `.ci/run` above took 1940 s and 198 CPU-minutes on 8 cores (user and system 
 
 | Block | Circuit | MOSFETs |
 |---|---|---|
-| `delay_line` | AND-gated input cell, eight current-starved cells with a 1, 2, 4 unit MIM band bank on the starved node, a full dummy cell with a tap buffer input on ph8, a V-to-I bias with a floor current and a separate bias copy for the input cell and the dummy, and on every node one 1.5/3 um input inverter that feeds a service and a combiner output inverter | 217 |
+| `delay_line` | AND-gated input cell, eight current-starved cells (starving pair 12/1 um P and 8/2 um N, sized for the drawn cell's wiring) with a 1, 2, 4 unit MIM band bank on the starved node, a full dummy cell with a tap buffer input on ph8, a V-to-I bias with a floor current and a separate bias copy for the input cell and the dummy, and on every node one 1.5/3 um input inverter that feeds a service and a combiner output inverter. The only block that is drawn (`layout/`) | 217 |
 | `startup` | line enable set by the ungated reference's falling edge, reference enable set by the falling edge of ph0, matched NAND gates on ph0 and ph8, 8/0.5 um preset PMOS | 49 |
 | `pfd` | NAND-based three-state detector with a slow-slew reset path, overlap 147, 196 and 103 ps at tt, ss and ff | 40 |
 | `reshaper` | slow-slew NAND mask and NAND on each path, the bypass input holding the mask high | 26 |
@@ -82,7 +82,7 @@ The `.ci/run` above took 1940 s and 198 CPU-minutes on 8 cores (user and system 
 | `lock_sampler` | four TSPC flip-flops on ph1, ph3, ph5 and ph7, clocked by ph0 | 44 |
 | `clock_div` | reference buffer and two TSPC toggle stages | 28 |
 
-The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks, and buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 683 MOSFETs (`python3 tools/count_mosfets.py edge_comb blocks/*.sp`).
+The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks. The delay line's own wiring comes from its extraction. No top-level load stood for wiring inside the line, so the estimates from the line's ports to the other blocks all stay. The top level also buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 683 MOSFETs (`python3 tools/count_mosfets.py edge_comb blocks/*.sp`).
 
 The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-up block lets one whole reference pulse into the line on the next falling reference edge, and opens the detector's reference input on the falling edge of the first ph0 pulse. The pairing is set by counting edges, so no band or corner can start the loop toward a harmonic.
 
@@ -121,13 +121,13 @@ The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from
 
 ## Loop bench
 
-The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. In the reshaper-on run the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises (`doc/lock_tt.png`). The ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The bench prints when the controller's lock flag rises (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0 through every ratio change, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so the deck sets `xtrtol=7` to keep the same time step control as the bypassed run. The bench runs three jobs side by side, one thread each:
+The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. In the reshaper-on run the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises (`doc/lock_tt.png`). The ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The bench prints when the controller's lock flag rises (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0 through every ratio change, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so the deck sets `xtrtol=7` to keep the same time step control as the bypassed run. The reshaper-on run and the model tables run side by side, one thread a run, and the bypassed run follows the tables:
 
 | Run | Reshaper | Length | Ratios |
 |---|---|---|---|
 | lock | on, controller in `d_cosim` | 0.3 us at x4, then about 10 reference cycles each at x2, x1 and x0.5 | CTRL writes |
-| bypassed | off | 100 reference cycles from the lock point | x4, selects through kit buffers |
-| model tables | | the preset band every 50 mV within 0.15 V of the lock point with check points between, the reshaper-on charge at the lock point, the start-up node and the line's first edges | |
+| bypassed | off | 60 reference cycles from its own lock point: the lock point less the release pull-up of the tables' start-up run, moved by the bypassed detector's zero crossing at the lock point over the delay slope | x4, selects through kit buffers |
+| model tables | | the preset band every 50 mV within 0.15 V of the lock point with check points between, the reshaper-on charge at the lock point, the bypassed charge within 100 ps of zero there, the start-up node and the line's first edges | |
 
 The model then runs from the same preset and `model_error_pct` compares its settling time with the transistors' (`settle_ns`, the time from which the phase error stays within 10 % of its first distance from the settled mean). An idle line runs its first edges fast (the first edge about 200 ps short at tt), which sets most of the starting error, so the model takes those offsets from its line start table.
 
@@ -135,7 +135,7 @@ The model then runs from the same preset and `model_error_pct` compares its sett
 
 ## Detector bench
 
-The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edges, with `vctrl` held through a small `res_high_po` from a source, and moves the feedback one 5 ps step a cycle, so one transient gives the net charge of every cycle against phase error. The nominal run sweeps -400 to 400 ps at vdd/2 in both modes, and -100 to 100 ps at 0.4 and 1.4 V with the reshaper on. `offset_ps` is the worst zero crossing of the three reshaper-on curves. A mismatch sample runs only the three narrow reshaper-on sweeps (at 0.4 V, vdd/2 and 1.4 V), because `spe_mismatch` reads nothing else, and costs about a quarter of the nominal run. On the nominal circuit at tt the narrow sweep at vdd/2 put the zero crossing at -12.090 ps against -12.088 ps from the full sweep (hand runs of the bench deck with the tt header). Time steps are at most 20 ps. On tt mismatch sample 1, 15 ps steps moved the three zero crossings by at most 1.3 ps and 50 ps steps by up to 9 ps, and 10 ps steps stopped with a time step too small in the pump at 151 ns, so 20 ps stays.
+The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edges, with `vctrl` held through a small `res_high_po` from a source, and moves the feedback one 5 ps step a cycle, so one transient gives the net charge of every cycle against phase error. The nominal run sweeps -400 to 400 ps at vdd/2 in both modes, and -60 to 60 ps at 0.4 and 1.4 V with the reshaper on. `offset_ps` is the worst zero crossing of the three reshaper-on curves. A mismatch sample runs only the three narrow reshaper-on sweeps (at 0.4 V, vdd/2 and 1.4 V), because `spe_mismatch` reads nothing else. An offset beyond 60 ps leaves a curve with no zero crossing, so the run prints no offset and the row fails. With sweeps of -100 to 100 ps the narrow sweep at vdd/2 put the zero crossing at -12.090 ps against -12.088 ps from the full sweep (hand runs of the bench deck with the tt header), and the narrower sweeps gave the same worst ss sample, 26.104 ps against 26.107 ps (`signoff sim` of the pdcp bench at ss). Time steps are at most 20 ps. On tt mismatch sample 1, 15 ps steps moved the three zero crossings by at most 1.3 ps and 50 ps steps by up to 9 ps, and 10 ps steps stopped with a time step too small in the pump at 151 ns, so 20 ps stays.
 
 The PFD's reset overlap is 147, 196 and 103 ps at tt, ss and ff, and the reshaper's mask window about 0.7 of it at every corner (pdcp bench runs of the three corners on commit 4ea3f9a). The overlap at ff lies below the plan's 120 to 200 ps, because the reset path's ss to ff ratio stays near 1.9 with these stages, and ss was brought inside 200 ps first. The reshaper-on curve at ff shows no dead zone beyond the cycle-to-cycle noise of the sweep.
 
@@ -150,11 +150,12 @@ Every command below does its own set-up on a fresh machine:
 | `make loop` | builds the measurement code and the model, and runs the closed transistor loop at the typical corner, printing its figures |
 | `make model` | the model bench at the typical corner: block tables, then the loop model |
 | `make logic` | the controller's Verilator testbench around the model and the Icarus reset test |
-| `make test` | builds everything, runs the unit tests, runs `signoff run signoff/edge_comb.toml` whole and prints `signoff/pending` |
+| `make layout` | draws the delay line with Magic (`layout/delay_line.tcl`) into `build/layout/delay_line.gds` |
+| `make test` | builds everything, draws the line, runs the unit tests, runs `signoff run` on `signoff/delay_line.toml` and `signoff/edge_comb.toml` whole, side by side, and prints `signoff/pending` |
 | `make startup-bands` | the start-up release in every band at tt, ss and ff (outside CI, about 20 CPU-minutes) |
 | `make crossings` | the block benches at ss, -40 C and at ff, 105 C, 1.71 V (outside CI, about 15 CPU-minutes) |
 
-`.ci/run` calls `make test`. ngspice, Verilator, Icarus, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch) are installed by `tools/setup.sh` where they are missing.
+`.ci/run` calls `make test`. ngspice, Magic, Verilator, Icarus, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch) are installed by `tools/setup.sh` where they are missing.
 
 ## Layout
 

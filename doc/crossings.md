@@ -180,6 +180,22 @@ The pump current follows `iref` out of its 25 to 40 uA budget at both crossings.
 
 `blocks/edge_combiner.sp`, TSPC toggle output stage: the pull-up `xpt3` changed from `pfet_01v8` 4/0.15 um to `pfet_01v8_lvt` 4/0.35 um, and the falling stack `xnt3`, `xnt3c` from 0.75/0.15 um to 0.66/0.15 um (junction areas scaled). The MOSFET count does not change. Five variants were tried on a copy of the block across the five corners before this one (the falling stack at 0.65 um alone, the lvt pull-up at 4 and 7 um, the lvt pull-up with the stack that discharges the precharged node at 2 um, and the lvt pull-up with a 0.65 um falling stack). The loop bench, which reads duty and period jitter through this block, was not run.
 
+## Drawn line at the crossings
+
+After the line was drawn and its cell resized, `dev/crossings.toml` takes the line's layout key, and `bash tools/crossings.sh line startup` was run again on the extracted line. The start-up bands, `pdcp`, `comb` and `support` runs above were not repeated.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| Selected band | 0 | 7 |
+| Lock point | 1.120 V | 0.465 V |
+| Delay slope at the lock point | 3.86 ns/V | 2.58 ns/V |
+| Band 0 at full `vctrl` | 4.93 ns | 3.80 ns |
+| Least band overlap | 90.3 % | 89.3 % |
+| Largest band step | 0.131 V | 0.036 V |
+| Start-up flags (line starts, pairing, truncated) | 1, 1, 0 | 1, 1, 0 |
+
+Both lock points lie inside 0.4 to 1.4 V, but the drawn line leaves the crossings near the ends of the band range. At ff_hot band 7 locks 65 mV above 0.4 V and about 37 mV above the low comparator threshold (a quarter of the 1.71 V supply), and bands 0 to 4 are faster than a period even at 0.4 V. At ss_cold band 0 locks at 1.12 V, about 0.10 V under the high comparator threshold (20/28 of the supply). The wiring that the extraction adds to the starved node is not switched by any band, which narrows the range that the bands span (`doc/failures.md`).
+
 ## Not mended
 
 `blocks/iref.sp` misses its 30 % budget at both crossings (7.29 uA and 15.15 uA per unit). The cause and a possible fix are in the design failures (`doc/failures.md`). The current reference's output is what moves the pump current out of its budget at both crossings.
