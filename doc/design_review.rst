@@ -25,7 +25,7 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
    * - DR-3
      - At ff the loop gain reached 0.60 a cycle (25 MHz bandwidth), and at ss it fell to 0.02, too slow for the lock rows.
      - high
-     - Delay slope 2.5 to 5.5 ns/V at the lock point, pump 25 to 40 uA, boost 1.5 to 2, capacitor corners in the budget, bandwidth taken from the sampled loop.
+     - Delay slope 2.5 to 5.5 ns/V at the lock point, pump 25 to 40 uA, boost 1.5 to 2, capacitor corners in the budget, bandwidth taken from the sampled loop. On the extracted line the slope at the lock point is 3.61, 2.34 and 4.79 ns/V at tt, ss and ff (line bench), so ss lies just under 2.5 ns/V. There the bandwidth is 3.83 MHz and the lock rows and ``lock_time`` (6.13 us) still hold.
      - ``line`` bench (slope at the lock point), ``loop`` bench (lock at every corner) and ``model`` bench (``bandwidth`` at every corner).
    * - DR-4
      - With a masking window wider than the PFD reset overlap the late pulse passes whole near zero, so the reshaper changes nothing and no row notices.

@@ -16,54 +16,56 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) or from the loop model on tables that the schematic benches measured at the same corner, in the `signoff run` that `.ci/run` made on a clean clone of commit f597cdb on 21 December 2026 (verdict SIGNOFF OPEN). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 5d0e9ef on 21 December 2026 (`signoff/delay_line.toml` SIGNOFF PASS, `signoff/edge_comb.toml` SIGNOFF OPEN). Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 82.8 ns | 64.2 ns | 89.0 ns | loop, schematic |
-| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.09 ps | 2.6 ps | 1.3 ps | loop, schematic |
-| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 1.1 ps | 14.8 ps | 5.5 ps | loop, schematic |
-| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.24 | 3.10 | 1.80 | pdcp, schematic |
-| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 21.1 ps | 26.1 ps | 19.2 ps | pdcp, schematic |
-| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.8 % | 50.4 % | 49.1 % | loop, schematic |
-| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 4.0 ps | 13.4 ps | 10.5 ps | loop, schematic |
-| Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop, schematic |
-| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.47 mW | | | loop, schematic |
-| Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.882 V (band 3) | 0.810 V (band 1) | 0.918 V (band 6) | line, schematic |
-| Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 87.3 % | 77.6 % | 92.9 % | line, schematic |
-| Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 19.4 ps | 25.4 ps | 19.1 ps | spacing, schematic |
-| Loop bandwidth, higher mode (`bandwidth`) | at most 16 MHz | 7.52 MHz | 4.74 MHz | 15.25 MHz | model |
-| Lock from reset, band search included (`lock_time`) | at most 10 us | | 5.55 us | | model |
-| Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model |
-| Settling, model against transistors (`model_agreement`) | at most 20 % | 11.4 % | 21.3 %, missed | 19.2 % | loop, model and schematic |
+| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 58.0 ns | 45.7 ns | 64.2 ns | loop, extracted line |
+| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.11 ps | 12.2 ps | 2.0 ps | loop, extracted line |
+| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 0.17 ps | 51.0 ps, missed | 13.2 ps | loop, extracted line |
+| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.24 | 3.10 | 1.80 | pdcp, schematic (no line) |
+| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 21.1 ps | 26.1 ps | 19.2 ps | pdcp, schematic (no line) |
+| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.8 % | 50.3 % | 49.1 % | loop, extracted line |
+| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 11.7 ps | 17.2 ps | 14.5 ps | loop, extracted line |
+| Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop, extracted line |
+| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.80 mW | | | loop, extracted line |
+| Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.865 V (band 3) | 0.883 V (band 0) | 0.823 V (band 7) | line, extracted line |
+| Lock point of the drawn line alone (`line_vctrl_drawn`) | 0.4 to 1.4 V | 0.889 V (band 3) | 0.916 V (band 0) | 0.849 V (band 7) | line on `benches/line_alone.sp`, extracted line |
+| Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 93.1 % | 87.4 % | 94.9 % | line, extracted line |
+| Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 18.5 ps | 22.2 ps | 15.3 ps | spacing, extracted line |
+| Loop bandwidth, higher mode (`bandwidth`) | at most 16 MHz | 6.60 MHz | 3.83 MHz | 13.79 MHz | model, extracted line tables |
+| Lock from reset, band search included (`lock_time`) | at most 10 us | | 6.13 us | | model, extracted line tables |
+| Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model, extracted line tables |
+| Settling, model against transistors (`model_agreement`) | at most 20 % | 14.5 % | 12.3 % | 14.4 % | loop, model and extracted line |
 | Logic testbench failed checks (`logic_bench`), 36 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
-| Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup, schematic |
+| Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup, extracted line |
 
-The faults `band_cap_unswitched` (line bench), `comparator_swap` (model bench at ss, whose comparator table then reads the mid comparator's sense as -1, so calibration fails and `lock_us` prints the 60 us run length) and `early_band_sample` (logic bench) were each caught.
+The drawn line measures 247.4 by 39.3 um (9730 um2) and carries 1371 fF of extracted wiring capacitance (`delay_line.area_um2` and `delay_line.wiring_fF`, same run). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its 308 devices and 26 ports match the schematic in netgen.
 
-The loop bench printed a delay slope of 4.66, 3.47 and 5.57 ns/V at its lock point, starting phase errors of 316, 235 and 338 ps, and settling times (to within 10 % of the starting error) of 64.0, 64.1 and 70.2 ns against the model's 56.7, 50.5 and 56.7 ns. The controller's lock flag rose at 188.5, 188.6 and 188.4 ns, after its hold and two clean codes, stayed high through every ratio change, and its detector counted no wrong code. The selects moved at 288.6, 338.6 and 413.6 ns (tt). The line bench's stage delays at the lock point lie within 780.9 to 782.6 ps at tt, 778.4 to 780.7 ps at ss and 782.6 to 783.2 ps at ff, and its largest band step is 0.15, 0.25 and 0.13 V. In the model bench the line table's interpolation error was 3.5, 2.3 and 2.7 ps, the search chose the band that the table puts the lock point in (3, 1 and 6), and the cold start locked in 4.78, 5.55 and 4.65 us. The bypassed bandwidth is 2.50, 1.84 and 4.22 MHz.
+The faults were each caught: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `band_overlap` (0 % at every corner, because bands 0 to 3 then run slower than bands 4 to 7), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length) and `early_band_sample` by the logic bench (50 failed checks).
 
-The bandwidth at ff, 15.25 MHz, lies within 5 % of the 16 MHz limit. The delay slope at the ff lock point (5.57 ns/V in the loop bench, 5.73 ns/V in the line bench) exceeds the plan's 2.5 to 5.5 ns/V, and the reshaper's gain near zero brings the loop gain per cycle to about 0.45 there, against the plan's 0.27 at most. The transistor loop at ff agrees: near lock its error fell from 16.4 to 8.9 to 3.6 ps in successive cycles.
+The two `line` figures differ by up to 33 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
 
-The error of the locked loop repeats a four-cycle pattern of about 10 ps peak to peak at ss, whose cause has not been found. It is one reason for the model's miss at ss (`doc/failures.md`).
+The loop bench printed delay slopes of 3.76, 2.52 and 5.16 ns/V at its lock point, starting phase errors of 260, 150 and 324 ps, and settling times of 51.7, 39.4 and 51.6 ns against the model's 44.2 ns at each corner. The controller's lock flag rose at 188.5, 188.7 and 188.4 ns, stayed high through every ratio change, and its detector counted no wrong code. The bypassed run started from its own lock point, where the bypassed detector's charge crosses zero at -3.6, 30.9 and -14.1 ps. The line bench's slope at its lock point is 3.61, 2.34 and 4.79 ns/V and its largest band step 0.092, 0.164 and 0.062 V. In the model bench the line table's interpolation error was 2.3, 2.7 and 2.0 ps, the search chose the band that the table puts the lock point in (3, 0 and 7), and the cold start locked in 4.83, 6.13 and 3.88 us. The bypassed bandwidth is 2.22, 1.14 and 4.97 MHz.
 
-The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt on commit 9f18d39 (the line has not changed since), and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run above (`bash tools/plots.sh LOOP_RUN_FOLDER`; with no folder it reads the last `make loop`). The start-up release in every band and the runs at the crossing corners are in `doc/crossings.md`.
+The drawn line's wiring roughly doubled the load on each cell's starved node, so the starving pair and the input switches were doubled (`doc/failures.md`). The wiring is a load that no band switches, so the bands now span a narrower range: ss locks in band 0 and ff in band 7, and at ss the lock point lies above mid-supply, where the search ends in band 0 by clearing every bit. The delay slope at the ss lock point (2.34 ns/V in the line bench, 2.52 ns/V in the loop bench) lies at or below the plan's 2.5 ns/V. The bandwidth at ff now has 14 % margin. `spe_bypass`, a reported row, is missed at ss, where the bypassed detector's own zero lies at 30.9 ps and the loop settles at 51.0 ps, while the reshaper holds 12.2 ps.
+
+The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt on commit 9f18d39, and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run of commit f597cdb. Both show the schematic line and were not redrawn for the extracted one. `doc/delay_line_layout.png` is drawn by `tools/layout_png.py` from the GDS of `make layout`. The start-up release in every band and the runs at the crossing corners are in `doc/crossings.md`. At the crossings only the line and start-up benches were run again on the extracted line, and both lock points lie near the ends of the band range.
 
 ### CI time
 
-The `.ci/run` above took 1940 s and 198 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). In `signoff run` the rows took 1517 s and the three faults 403 s. The transistor loops took 860, 833 and 899 s with the reshaper on and 954, 892 and 1155 s bypassed at tt, ss and ff, and the model bench's tables 474, 455 and 999 s of CPU. The CPU time of each bench at tt and ff is given below, with the run that measured it. Runs beside a loaded machine (8 cores, 8 to 10 jobs) read up to about 1.4 times the CPU time of a quiet one. At 198 CPU-minutes the CI stands at its 200-minute budget, and the next benches must be paid for by cuts here: the model bench at ff (999 s) and the bypassed loop runs (892 to 1155 s) cost most.
+The `.ci/run` above took 1659 s and 172 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). The two configurations run side by side. In the loop's configuration the three faults took 340 s. In the delay line's configuration the line bench at three corners took 431 s, DRC, LVS and extraction 16 s, and the `tap_cut` fault 11 s. The transistor loops took 849, 800 and 846 s with the reshaper on and 567, 552 and 602 s bypassed at tt, ss and ff, and the model bench's tables 464, 455 and 848 s of CPU. Runs beside a loaded machine (8 cores, 8 to 10 jobs) read up to about 1.4 times the CPU time of a quiet one.
 
-| Bench | tt | ff | Run |
-|---|---|---|---|
-| `line` | 69 s | 283 s | `signoff sim`, one corner |
-| `startup` | 48 s | 38 s | `signoff sim`, commit d0e0e20 |
-| `pdcp`, nominal and 10 samples | 750 s | 650 s | `signoff sim`, one corner, commit 4ea3f9a |
-| `spacing`, nominal and 10 samples | 316 s | about 700 s | `signoff sim`, one corner |
-| `model` | 474 s | 999 s | tables, in the CI run above |
-| `loop`, both transistor runs | 1814 s | 2054 s | ngspice seconds, in the CI run above |
-| `loop`, its model tables | about 200 s | not timed | hand run of `benches/model.sh --preset-tables` at tt |
-| `logic` | 35 s | | `signoff sim` (no corners) |
+| Bench | CPU seconds | Run |
+|---|---|---|
+| `line`, extracted | 70 (tt), 105 (ss), 297 (ff) | `signoff sim`, one corner, commit 6c81d47 |
+| `startup`, extracted | 50 (ss), 53 (ff) | `signoff sim`, commit 47dec6b |
+| `pdcp`, nominal and 10 samples | 451 (ss) | `signoff sim`, commit 54e6cff |
+| `spacing`, extracted, nominal and 10 samples | 530 (ss) | `signoff sim`, beside two other benches, commit 47dec6b |
+| `model`, extracted | 475 (ss), 921 (ff) | `signoff sim`, beside other benches, commits 47dec6b and 6c81d47 |
+| `loop`, extracted, whole bench | 1259 (tt), 900 (ss), 1027 (ff) | `signoff sim`, beside other benches, commits 6c81d47 (tt) and 47dec6b (ss, ff) |
+| `logic` | 35 | `signoff sim` (no corners) |
 
 ## Design
 
@@ -85,6 +87,14 @@ The `.ci/run` above took 1940 s and 198 CPU-minutes on 8 cores (user and system 
 The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks. The delay line's own wiring comes from its extraction. No top-level load stood for wiring inside the line, so the estimates from the line's ports to the other blocks all stay. The top level also buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 683 MOSFETs (`python3 tools/count_mosfets.py edge_comb blocks/*.sp`).
 
 The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-up block lets one whole reference pulse into the line on the next falling reference edge, and opens the detector's reference input on the falling edge of the first ph0 pulse. The pairing is set by counting edges, so no band or corner can start the loop toward a harmonic.
+
+## Drawn delay line
+
+The delay line with its band bank is the only block that is drawn. `layout/delay_line.tcl` places the kit's Magic device generators and the kit's `and2_1` and writes every wire as a straight segment, and `make layout` runs it into `build/layout/delay_line.gds`, which is never committed. `layout/README.md` gives the floorplan, the matching, what each metal layer carries and where each port lies.
+
+`signoff/delay_line.toml` (kind analog) checks the layout in the kit's KLayout deck and Magic's full rules, matches it to `blocks/delay_line.sp` in netgen, extracts its capacitance and runs the line bench on the extracted line at tt, ss and ff for `line_vctrl_drawn`. That bench is `benches/line_alone.sp`, the line bench's circuit with the floor current from a 10 uA bench source, because a row of the analog configuration is judged only when every block in its bench is drawn. Both line benches share `benches/line.control`. The fault `tap_cut` (`tests/faults/tap_cut.patch`) stops the wire from cell 1 to its tap buffer at the next cell's input in the layout script, and LVS must fail.
+
+In `signoff/edge_comb.toml` the line takes the same layout key, so the `line`, `spacing`, `startup`, `model` and `loop` benches simulate the extracted netlist. The chain nodes `tap0` to `tap8` are labelled in the layout's top cell, so the line and spacing benches can still probe them under a layout fault. The fault `band_cap_unswitched` patches the layout script as well as the schematic, and rebuilds the GDS before the line bench runs.
 
 ## Controller
 
@@ -121,7 +131,7 @@ The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from
 
 ## Loop bench
 
-The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. In the reshaper-on run the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises (`doc/lock_tt.png`). The ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The bench prints when the controller's lock flag rises (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0 through every ratio change, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so the deck sets `xtrtol=7` to keep the same time step control as the bypassed run. The reshaper-on run and the model tables run side by side, one thread a run, and the bypassed run follows the tables:
+The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2, or band 0 when no band is, as at ss on the extracted line). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. In the reshaper-on run the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises (`doc/lock_tt.png`). The ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The bench prints when the controller's lock flag rises (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0 through every ratio change, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so the deck sets `xtrtol=7` to keep the same time step control as the bypassed run. The reshaper-on run and the model tables run side by side, one thread a run, and the bypassed run follows the tables:
 
 | Run | Reshaper | Length | Ratios |
 |---|---|---|---|
@@ -157,16 +167,18 @@ Every command below does its own set-up on a fresh machine:
 
 `.ci/run` calls `make test`. ngspice, Magic, Verilator, Icarus, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch) are installed by `tools/setup.sh` where they are missing.
 
-## Layout
+## Repository
 
 | Path | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, and the top level `edge_comb.sp` with estimated wire loads |
+| `layout/` | the Magic script that draws the delay line, and its notes |
 | `benches/` | ngspice testbenches named as the rows use them, and the loop bench script |
 | `rtl/` | the controller `edge_comb_ctrl`, one SystemVerilog module a file, and its reference |
 | `model/` | the C++ loop model around the Verilated controller (`loopmodel`) |
 | `meas/` | C++ measurement code that reads ngspice binary raw files (`loopmeas`) |
 | `tests/` | unit test inputs and the model's case tables (`tests/cases/`), the logic testbench and reset test (`tests/logic/`) and planted faults (`tests/faults/`) |
-| `signoff/` | the configuration, its locked limits and the pending list |
+| `signoff/` | the two configurations, their locked limits and the pending list |
+| `tools/` | machine set-up, the plots, the crossing runs, the layout picture and the MOSFET count |
 | `dev/` | a behavioural loop used while the loop was first closed, and the configuration of the crossing corners. The product never includes them. |
 | `doc/` | design review, design failures, the start-up and crossing runs, and plots |

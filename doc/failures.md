@@ -172,8 +172,14 @@ The model's settling from the loop bench's preset is held within 20 % of the tra
 2. With that table the model settled 10.1, 11.3 and 25.5 % apart at tt, ss and ff (a `.ci/run` of commit 9be5e46 on a clean clone). The transistors' first errors were still 522, 414 and 563 ps against the model's 345, 273 and 380 ps. With `vctrl` held at the pulled-up level in the reshaper-on deck, the first edge ran 405 ps short of the settled delay at tt and took six edges to settle, against 200 ps and two edges in the line bench's circuit. The controller's bridges hold 0 in the operating point, so the band bits came up from band 0 at time zero and the band capacitors switched in as the first edges ran. The deck now sets the band, the selects and the comparator enable to the wrapper's levels in the operating point with `.ic`, and the same held-`vctrl` run then gave a first edge 190 ps short that settles in two edges (hand runs of the reshaper-on deck at tt). The line start table now takes the error that the detector sees, ph0 of edge k+1 less ph8 of edge k, so the input stage's own first edge counts too.
 3. The model then settled 11.4, 21.3 and 19.2 % apart at tt, ss and ff, with first errors of 316, 235 and 338 ps on transistors against 346, 275 and 379 ps in the model (the raw files of a `.ci/run` of commit 6f5a5c0, measured again by the loop bench's script with the select edges read after each write). At ss the transistor error falls from 95 to 28 ps more slowly than the detector table gives (41 to 37 ps in one cycle), and it carries the four-cycle ripple of about 10 ps that the locked loop shows there, so it leaves the 10 % band two cycles after the model (64.1 against 50.5 ns). The model has neither the ripple nor the lag of the line's bias after a `vctrl` step (12 % of a step on the first edge after it, at tt), and the row stays open at ss.
 
+On the extracted line, with the resized cell, the row is met at every corner: 14.5, 12.3 and 14.4 % at tt, ss and ff (`signoff sim` of the loop bench at each corner). At ss the loop now locks in band 0 at 0.88 V from a first error of 150 ps (235 ps before), and the transistors settle in 39.4 ns against the model's 44.2 ns. The cause of the earlier miss was not found, so the row's margin at ss rests on these runs alone.
+
 ## Drawn line twice as slow as its schematic
 
 The first extraction of the drawn line added 1211 fF of wiring capacitance. At tt in band 0 the stage delay went from 0.44 to 0.89 ns at 1.4 V and from 0.81 to 1.76 ns at 0.4 V, so no band reached 6.25 ns even at full `vctrl` (band 0 gave 7.2 ns in the line bench at tt on the extracted line). About 13 fF of wiring sits on `mid` itself (its metal2 track, the reader gate feeds and the metal4 plate joins), and each deselected band's bottom plate adds another 3 to 6 fF through the switch that shorts it to `mid`. Together that is about 27 fF, against about 30 fF of devices on `mid` in the schematic. Halving the bias diodes, so that the starving pair ran at twice the bias current, gave only 0.64 ns at 1.4 V, because the starving devices then left saturation. Doubling the starving pair (`xsp` 12/1, `xsn` 8/2) and the input switches (`xpi` 4/0.15, `xni` 2/0.15) gave 0.50 and 0.85 ns (ngspice runs of the extracted netlist with those sizes edited in). The cell now has these sizes and is 5 um taller.
 
 On the extracted line the line bench then selected band 3 at 0.874 V (tt), band 0 at 0.899 V (ss) and band 7 at 0.828 V (ff), with slopes of 3.52, 2.36 and 4.82 ns/V (`signoff sim` of the line bench at each corner). The wiring adds a load that no band switches, so the band steps are smaller than on the schematic. The lock points of bands 0 to 7 span 0.68 to 1.14 V at tt, against 0.48 to 1.36 V before, and ss and ff now lock in the end bands. The slope at ss lies below the plan's 2.5 ns/V.
+
+## CI at its time budget before the drawn line
+
+The CI run of commit f597cdb used 198 of its 200 CPU-minutes, and the drawn line was still to add its own configuration, its line bench at three corners, its fault and a slower netlist in every line bench. Two costs were cut without changing what any row reads. The `pdcp` offset sweeps now span 60 ps either side of zero instead of 100 ps, which takes about 40 % off each mismatch sample (451 CPU-seconds for the ss bench against about 700 before), and an offset beyond 60 ps still fails the row because the curve then has no zero crossing. The worst ss sample stayed at 26.104 ps. The bypassed loop run starts at its own lock point: the loop bench takes the release pull-up from its model tables' start-up run and the bypassed detector's zero crossing at the lock point, presets `vctrl` there and runs 60 cycles instead of 100. At ss the run took 325 s against 892 s, and `spe_bypass` came out at 14.61 ps against 14.77 ps, settled within about 0.1 ps over the last 20 cycles (`signoff sim` of the loop bench at ss on the schematic line).
