@@ -20,7 +20,7 @@ clean_log() {
   echo "* lock point at $SIGNOFF_CORNER"
   echo ".include \"$SIGNOFF_HEADER\""
   echo ".include \"$SIGNOFF_NETLIST\""
-  awk 'NR > 1 && (tolower($1) == ".control" || $2 ~ /line\.control/) { exit } NR > 1' benches/line.sp
+  awk -v root="$root" -f benches/circuit.awk benches/line.sp
   cat benches/lock_point.control
 } > "$work/line.sp"
 (cd "$work" && ngspice -b line.sp > line.log 2>&1) || { echo "error: the lock point run failed, see $work/line.log" >&2; exit 1; }
@@ -188,15 +188,14 @@ wait $tables_job || { echo "error: the model's tables failed, see $work/model_ta
 # the on lock point 100 cycles were needed to settle.
 if [ $status -eq 0 ]; then
   pullup_mv=$(awk '$1 == "pullup_mv" { print $2 }' "$work/tables/loop.tbl")
-  bypass_zero_ps=$(awk '$1 == "charge_row" { if (n++ && (q <= 0) != ($4 <= 0)) { x = ph + (ph - $3) * q / ($4 - q); if (!found || (x < 0 ? -x : x) < (best < 0 ? -best : best)) best = x; found = 1 } ph = $3; q = $4 }
-    END { if (found) printf "%.2f", best; else exit 1 }' "$work/charge_bypass_lock.log") \
+  bypass_zero_ps=$(awk '$1 !~ /^#/ { if (n++ && (q <= 0) != ($3 <= 0)) { x = ph + ($2 - ph) * q / (q - $3); if (!found || (x < 0 ? -x : x) < (best < 0 ? -best : best)) best = x; found = 1 } ph = $2; q = $3 }
+    END { if (found) printf "%.2f", best; else exit 1 }' "$work/tables/charge_bypass.tbl") \
     || { echo "error: the bypassed charge curve at the lock point has no zero crossing" >&2; exit 1; }
   vbypass=$(awk -v v="$vlock" -v u="$pullup_mv" -v z="$bypass_zero_ps" -v k="$slope" 'BEGIN { printf "%.5f", v - u / 1000 + z / 1000 / k }')
   echo "bypass_zero_ps = $bypass_zero_ps"
   echo "bypass_preset_vctrl_v = $vbypass"
   write_bypass_deck "$vbypass" "$tbypass"
-  run bypass & bypass_job=$!
-  wait $bypass_job || { echo "error: the bypassed loop run failed, see $work/loop_bypass.log" >&2; status=1; }
+  run bypass || { echo "error: the bypassed loop run failed, see $work/loop_bypass.log" >&2; status=1; }
 fi
 wait $on_job || { echo "error: the loop run with the reshaper on failed, see $work/loop_on.log" >&2; status=1; }
 [ $status -eq 0 ] || exit 1

@@ -51,9 +51,8 @@ clean_log() {
   ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
 }
 
-# circuit part of a deck: everything between the title line and .control
 circuit() {
-  awk 'NR > 1 && (tolower($1) == ".control" || $2 ~ /line\.control/) { exit } NR > 1' "$1"
+  awk -v root="$root" -f "$root/benches/circuit.awk" "$1"
 }
 
 deck_head() {
