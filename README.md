@@ -16,7 +16,7 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 5d0e9ef on 21 December 2026 (`signoff/delay_line.toml` SIGNOFF PASS, `signoff/edge_comb.toml` SIGNOFF OPEN). Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 5d0e9ef on 21 December 2026, and a second `.ci/run` of commit 5f3a41b (the line benches' circuit moved into an include) gave every figure again unchanged (`signoff/delay_line.toml` SIGNOFF PASS, `signoff/edge_comb.toml` SIGNOFF OPEN). Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -55,16 +55,16 @@ The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctr
 
 ### CI time
 
-The `.ci/run` above took 1659 s and 172 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`). The two configurations run side by side. In the loop's configuration the three faults took 340 s. In the delay line's configuration the line bench at three corners took 431 s, DRC, LVS and extraction 16 s, and the `tap_cut` fault 11 s. The transistor loops took 849, 800 and 846 s with the reshaper on and 567, 552 and 602 s bypassed at tt, ss and ff, and the model bench's tables 464, 455 and 848 s of CPU. Runs beside a loaded machine (8 cores, 8 to 10 jobs) read up to about 1.4 times the CPU time of a quiet one.
+The `.ci/run` of commit 5f3a41b took 1724 s and 182 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`), and that of 5d0e9ef 1659 s and 172. The two configurations run side by side. In the loop's configuration the rows took 1368 s and the three faults 336 s. In the delay line's configuration the line bench at three corners took 516 s, DRC, LVS and extraction 15 s, and the `tap_cut` fault 7 s. The transistor loops took 934, 904 and 952 s with the reshaper on and 665, 633 and 685 s bypassed at tt, ss and ff, and the model bench's tables 386, 381 and 772 s of CPU. Runs beside a loaded machine (8 cores, 8 to 10 jobs) read up to about 1.4 times the CPU time of a quiet one.
 
-| Bench | CPU seconds | Run |
+| Bench at tt | CPU seconds | Run |
 |---|---|---|
-| `line`, extracted | 70 (tt), 105 (ss), 297 (ff) | `signoff sim`, one corner, commit 6c81d47 |
-| `startup`, extracted | 50 (ss), 53 (ff) | `signoff sim`, commit 47dec6b |
-| `pdcp`, nominal and 10 samples | 451 (ss) | `signoff sim`, commit 54e6cff |
-| `spacing`, extracted, nominal and 10 samples | 530 (ss) | `signoff sim`, beside two other benches, commit 47dec6b |
-| `model`, extracted | 475 (ss), 921 (ff) | `signoff sim`, beside other benches, commits 47dec6b and 6c81d47 |
-| `loop`, extracted, whole bench | 1259 (tt), 900 (ss), 1027 (ff) | `signoff sim`, beside other benches, commits 6c81d47 (tt) and 47dec6b (ss, ff) |
+| `line`, extracted | 70 | `signoff sim`, commit 6c81d47 |
+| `startup`, extracted | 72 | `signoff sim`, commit 5f3a41b |
+| `pdcp`, nominal and 10 samples | 496 | `signoff sim`, commit 5f3a41b |
+| `spacing`, extracted, nominal and 10 samples | 643 | `signoff sim`, beside the two above, commit 5f3a41b |
+| `model`, extracted, its tables | 386 | `tables_cpu_s` of the `.ci/run` of 5f3a41b. The whole bench was not timed at tt; at ff it took 921 s (`signoff sim`, commit 6c81d47) |
+| `loop`, extracted, whole bench | 1259 | `signoff sim`, beside other benches, commit 6c81d47 |
 | `logic` | 35 | `signoff sim` (no corners) |
 
 ## Design
