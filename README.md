@@ -109,6 +109,10 @@ In `signoff/edge_comb.toml` the line takes the same layout key, so the `line`, `
 
 The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8 for x2, and every tap for x4. They are flops loaded by the CTRL write, and the combiner retimes them on ph8, so a ratio change never relocks the loop. Writes in the first two controller cycles after reset are lost in the reset synchroniser.
 
+## Controller flow
+
+`flow/run.sh` takes `edge_comb_ctrl` through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd, with the RTL read by Yosys's `read_slang`, and is the `flow` bench of `signoff/edge_comb.toml` (no corners, since it times the kit's slow and fast Liberty corners itself). The clock is `clk_div4` at 25 ns with a 5 % derate, the register bus has 30 % of the period on each side, the outputs to the analog blocks must settle within half a period, and the comparator, code and reset inputs are bounded to 2 ns up to their first synchroniser stage. The flow repairs both corners at once, and sign-off timing then loads one corner's Liberty at a time with the flow's extracted parasitics. `flow/README.md` gives the settings, the traps met and the figures of its last run.
+
 ## Loop model
 
 `model/` holds an event-driven C++ model of the loop around the Verilated controller (`build/model/loopmodel`, `model/README.md`). It steps one reference cycle at a time: the ph8 edge is the ph0 edge plus the line delay D(band, `vctrl`), and `vctrl` steps by Q(e, `vctrl`)/C each cycle, where e is the phase error at the detector. It models the start-up pairing by count, the lock sampler's code, the clocked comparators and the select retiming on ph8, so it counts output edges through a ratio change. Every analog quantity comes from tables that the `model` bench measures on the transistor blocks at the corner, in its own run folder:
@@ -161,7 +165,8 @@ Every command below does its own set-up on a fresh machine:
 | `make model` | the model bench at the typical corner: block tables, then the loop model |
 | `make logic` | the controller's Verilator testbench around the model and the Icarus reset test |
 | `make layout` | draws the delay line with Magic (`layout/delay_line.tcl`) into `build/layout/delay_line.gds` |
-| `make test` | builds everything, draws the line, runs the unit tests, runs `signoff run` on `signoff/delay_line.toml` and `signoff/edge_comb.toml` whole, side by side, and prints `signoff/pending` |
+| `make datasheet` | writes `doc/datasheet.md` with `tools/datasheet.py` from the reports, tables and values that `make test` leaves in `build/signoff/`; the file must not be edited by hand |
+| `make test` | builds everything, draws the line, runs the unit tests, runs `signoff run` on `signoff/delay_line.toml` and `signoff/edge_comb.toml` whole, side by side, makes the datasheet again from that run into `build/datasheet.md`, says whether the committed one holds the same figures, and prints `signoff/pending` |
 | `make startup-bands` | the start-up release in every band at tt, ss and ff (outside CI, about 20 CPU-minutes) |
 | `make crossings` | the block benches at ss, -40 C and at ff, 105 C, 1.71 V (outside CI, about 15 CPU-minutes) |
 
@@ -175,6 +180,7 @@ Every command below does its own set-up on a fresh machine:
 | `layout/` | the Magic script that draws the delay line, and its notes |
 | `benches/` | ngspice testbenches named as the rows use them, and the loop bench script |
 | `rtl/` | the controller `edge_comb_ctrl`, one SystemVerilog module a file, and its reference |
+| `flow/` | the controller's OpenROAD flow script, its configuration, constraints and sign-off timing |
 | `model/` | the C++ loop model around the Verilated controller (`loopmodel`) |
 | `meas/` | C++ measurement code that reads ngspice binary raw files (`loopmeas`) |
 | `tests/` | unit test inputs and the model's case tables (`tests/cases/`), the logic testbench and reset test (`tests/logic/`) and planted faults (`tests/faults/`) |

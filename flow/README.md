@@ -8,6 +8,14 @@ Yosys reads the RTL through `read_slang` (`SYNTH_HDL_FRONTEND = slang`). The flo
 
 `timing.tcl` does the sign-off timing in one OpenROAD session for each corner. A session loads one Liberty file (`ss_100C_1v60` or `ff_n40C_1v95`), `6_final.odb` and the OpenRCX SPEF of the flow's final report, reads `constraint.sdc`, and prints the worst setup and hold slack over every path group, recovery and removal included. Its path reports are left in `timing/` in the run folder. `route_violations` is the detailed router's count, which must equal the entries of `5_route_drc.rpt`.
 
+## Traps
+
+- With the stock 1 um core margin the last met4 stripe's via stack sat against the met3 pins on the right edge (VSS against `startb` and `band[0]`), and the detailed router spent 30 iterations on one or two violations (868 s of wall time). A 4 um margin routes clean by the fourth pass.
+- The flow finds ABC's period by searching the SDC for a literal period, and `-period $period` gives it the text `$period`, so `ABC_CLOCK_PERIOD_IN_PS` is set in `config.mk`.
+- The final report's extraction writes `edge_comb_ctrl.totCap` into the working directory, so `run.sh` calls the flow's Makefile from the run folder rather than with `make -C $FLOW_HOME`.
+- The final report's images and KLayout keep state under `XDG_RUNTIME_DIR` and the home folder, so both are pointed into the run folder.
+- `set_max_delay -from` an input port with no input delay is timed, but `check_setup` then reports the port as unconstrained. A zero input delay gives the bound its start.
+
 ## Results
 
 The figures below come from the last `signoff sim signoff/edge_comb.toml flow` run of these files, on the extracted layout of the routed block. The run took 322 s of CPU (user and system time from `/usr/bin/time`) and 243 s of wall time, with the flow on two threads. About half of the CPU time goes to the router's pin access, which runs once in global and once in detailed routing.
