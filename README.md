@@ -27,6 +27,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 21.1 ps | 26.1 ps | 19.2 ps | pdcp, schematic (no line) |
 | Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.8 % | 50.3 % | 49.1 % | loop, extracted line |
 | Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 11.7 ps | 17.2 ps | 14.5 ps | loop, extracted line |
+| Random jitter at 640 MHz, 10 kHz to 80 MHz, estimate (`random_jitter`) | at most 10 ps | | 9.33 ps | | noise, schematic line |
 | Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop, extracted line |
 | Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.80 mW | | | loop, extracted line |
 | Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.865 V (band 3) | 0.883 V (band 0) | 0.823 V (band 7) | line, extracted line |
@@ -153,6 +154,31 @@ The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edg
 
 The PFD's reset overlap is 147, 196 and 103 ps at tt, ss and ff, and the reshaper's mask window about 0.7 of it at every corner (pdcp bench runs of the three corners on commit 4ea3f9a). The overlap at ff lies below the plan's 120 to 200 ps, because the reset path's ss to ff ratio stays near 1.9 with these stages, and ss was brought inside 200 ps first. The reshaper-on curve at ff shows no dead zone beyond the cycle-to-cycle noise of the sweep.
 
+## Noise bench
+
+The `noise` bench (`benches/noise.sh`) estimates the random jitter of the 640 MHz output at ss from simulated impulse sensitivities and `.noise` device noise on the schematic. ngspice has no periodic noise analysis and its devices are silent in a transient, so `rj_ps` is an estimate of this kind, never the jitter of a noiseless transient. The line is the schematic (`blocks/delay_line.sp`, included by the script, which is why `delay_line` is left out of the bench's cell list), as the row reads, and every other block comes from signoff's netlist.
+
+The bench finds the band and the lock point of the corner with the loop bench's short search, holds `vctrl` there by a source, takes the line's floor current from `iref`, runs the combiner at x4 with the output buffer into 100 fF and loads the taps as the top level does (`benches/noise_path.sp`). An unkicked run times every node of the two latest output edges: tap 8, which passes the input gate, the input cell and eight cells and gives the falling output edge, and tap 7, which gives the rising one. Cell 4 stands for every cell up to the tap, because every chain node carries the same gates, band bank and load. In one transient every kicked node takes 20 small charge kicks, one a reference edge, spread over its own transition, and its sensitivity is the change of its stage delay over the kick's charge. Each kick is sized to move its stage by about 1 ps. A half-size kick moved its stage by 0.48 to 0.55 of the full kick's shift on the line and 0.43 to 0.53 on most combiner and output nodes. Four toggle and output-buffer nodes, whose shifts lie closest to the floor of 0.06 ps, gave 0.21 to 0.62.
+
+Device noise comes from `.noise` (Sparse solver, since KLU breaks `.noise`) at three bias points across each node's transition, with the node held by a source at its value in the unkicked run, from 10 kHz to 1 GHz. The value at 1 GHz is taken as white and the rest as flicker. White noise enters as (S/2) times the integral of the squared sensitivity, spread evenly from 0 to 80 MHz, and flicker as the square of the integral of the sensitivity times the root of S. The pump's noise with both switches on (for the 259 ps that both are on at zero phase), its share from `iref`, and the comparators' noise through `vrep` reach `vctrl` as charge each cycle and pass the loop's transfer, e[n+1] = (1 - beta) e[n] + K q[n] / C, with beta = K G / C from the line's slope K, the detector-pump gain G on the pdcp circuit at the lock point and the loop capacitance C. The noise of the line's bias lines moves every stage together and is counted through the line's slope over the gain from `vctrl` to the bias line, with no credit for the loop. Sources add as powers, and `rj_ps` is the worse of the two edges. `meas/noisemeas.md` gives the arithmetic.
+
+The estimate leaves out the reference's own jitter, supply and substrate noise, the timing noise of the detector and the reshaper, the start-up block, the sampler and the clock divider, mismatch, the extracted line's wiring and every corner but ss. It takes the bias noise as fully correlated between the cells and reads the white level at 1 GHz, where the spectra are flat or rising, so both lean high.
+
+| Source | ss |
+|---|---|
+| `rj_ps`, worst edge (tap 8, falling) | 9.33 ps |
+| line: input gate and cells | 2.69 ps |
+| tap buffer and combiner | 0.39 ps |
+| output buffer | 0.16 ps |
+| line bias (V-to-I stage, floor current from `iref`) | 8.92 ps |
+| line bias after the loop's correction (not counted in `rj_ps`) | 7.81 ps |
+| `vctrl`: pump | 0.36 ps |
+| `vctrl`: reference through the pump | 0.06 ps |
+| `vctrl`: comparators | 0.03 ps |
+| tap 7 edge (rising), whole | 8.45 ps |
+
+These figures come from a `signoff sim` of the noise bench at ss on commit 1746ec5 with the noise bench's files added, on the schematic line. The lock point was 0.563 V in band 7 with K = 3.31 ns/V, G = 0.110 fC/ps, C = 2.22 pF and beta = 0.164. The line's bias dominates and leaves the row 7 % of margin: `vbn` carries 153 nV/sqrt(Hz) at 1 MHz and 99 nV/sqrt(Hz) at 10 MHz, falling beyond 20 MHz, and moves all nine stages together at about 14 ns/V, and most of that noise lies above the loop's bandwidth. Filtering the bias lines, or larger bias devices, is the lever for more margin; the line, the combiner and `vctrl` lie inside the plan's budget. `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the run folder) shows the phase noise at 640 MHz by source. The bench took 481 s of CPU at ss on this machine, of which the kicked transient took 404 s. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which would double that.
+
 ## Use
 
 `signoff` is a tool that the project needs: it is installed on the machine and judges every row. Only a run that ends in SIGNOFF PASS is signed off. While rows stay open, `signoff run` ends in SIGNOFF OPEN and the open rows stand in `signoff/pending` with their reasons.
@@ -182,7 +208,7 @@ Every command below does its own set-up on a fresh machine:
 | `rtl/` | the controller `edge_comb_ctrl`, one SystemVerilog module a file, and its reference |
 | `flow/` | the controller's OpenROAD flow script, its configuration, constraints and sign-off timing |
 | `model/` | the C++ loop model around the Verilated controller (`loopmodel`) |
-| `meas/` | C++ measurement code that reads ngspice binary raw files (`loopmeas`) |
+| `meas/` | C++ measurement code that reads ngspice binary raw files (`loopmeas`), and the noise estimate's arithmetic (`noisemeas`) |
 | `tests/` | unit test inputs and the model's case tables (`tests/cases/`), the logic testbench and reset test (`tests/logic/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the two configurations, their locked limits and the pending list |
 | `tools/` | machine set-up, the plots, the crossing runs, the layout picture and the MOSFET count |

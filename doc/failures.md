@@ -183,3 +183,7 @@ On the extracted line the line bench then selected band 3 at 0.874 V (tt), band 
 ## CI at its time budget before the drawn line
 
 The CI run of commit f597cdb used 198 of its 200 CPU-minutes, and the drawn line was still to add its own configuration, its line bench at three corners, its fault and a slower netlist in every line bench. Two costs were cut without changing what any row reads. The `pdcp` offset sweeps now span 60 ps either side of zero instead of 100 ps, which takes about 40 % off each mismatch sample (451 CPU-seconds for the ss bench against about 700 before), and an offset beyond 60 ps still fails the row because the curve then has no zero crossing. The worst ss sample stayed at 26.104 ps. The bypassed loop run starts at its own lock point: the loop bench takes the release pull-up from its model tables' start-up run and the bypassed detector's zero crossing at the lock point, presets `vctrl` there and runs 60 cycles instead of 100. At ss the run took 325 s against 892 s, and `spe_bypass` came out at 14.61 ps against 14.77 ps, settled within about 0.1 ps over the last 20 cycles (`signoff sim` of the loop bench at ss on the schematic line).
+
+## Controller route stuck at the core edge
+
+The first route of `edge_comb_ctrl` with the stock 1 um core margin left one or two violations through 30 detailed-route iterations and took 868 s of wall time, because the via stack of the last met4 power stripe sat against the met3 pins on the right edge (VSS against `startb` and `band[0]`). A 4 um core margin gives the pins room, and the route is clean after its fourth pass (`signoff sim` of the flow bench).

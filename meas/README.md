@@ -105,3 +105,7 @@ A figure that cannot be made is never printed as zero.
 | `power` | 1 mA at 1.8 V gives 1.8 mW, the wrong sign fails, and a ramp is averaged over the whole cycles only |
 | `missing_file`, `garbled_points`, `no_binary`, `truncated`, `complex`, `bad_arguments`, `no_edges` | inputs that must fail, each with its message |
 | `ngspice_rc` | a raw file written by ngspice with three plots, its pulse edges and supply power |
+
+## noisemeas
+
+`noisemeas` (`noisemeas.cpp`, built as `build/meas/noisemeas`) is the arithmetic of the noise bench: it plans the charge kicks from an unkicked run, turns the kicked run's stage delays into impulse sensitivities, and combines them with the `.noise` spectra and the loop's transfer into the random jitter estimate. `noisemeas.md` gives its commands, formulas and test cases.
