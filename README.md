@@ -16,7 +16,7 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 5d0e9ef on 21 December 2026, and a second `.ci/run` of commit 5f3a41b (the line benches' circuit moved into an include) gave every figure again unchanged (`signoff/delay_line.toml` SIGNOFF PASS, `signoff/edge_comb.toml` SIGNOFF OPEN). Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 161267f on 21 December 2026, in which `signoff/delay_line.toml` and `signoff/edge_comb.toml` both ended in SIGNOFF PASS. The rows that were there before gave the same figures as the CI runs of commits 5d0e9ef and 5f3a41b. `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 21.1 ps | 26.1 ps | 19.2 ps | pdcp, schematic (no line) |
 | Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.8 % | 50.3 % | 49.1 % | loop, extracted line |
 | Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 11.7 ps | 17.2 ps | 14.5 ps | loop, extracted line |
-| Random jitter at 640 MHz, 10 kHz to 80 MHz, estimate (`random_jitter`) | at most 10 ps | | 9.33 ps | | noise, schematic line |
+| Random jitter at 640 MHz, 10 kHz to 80 MHz (`random_jitter`) | at most 10 ps | | 9.33 ps | | noise, estimate on the schematic line |
 | Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop, extracted line |
 | Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.80 mW | | | loop, extracted line |
 | Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.865 V (band 3) | 0.883 V (band 0) | 0.823 V (band 7) | line, extracted line |
@@ -40,6 +40,9 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | Settling, model against transistors (`model_agreement`) | at most 20 % | 14.5 % | 12.3 % | 14.4 % | loop, model and extracted line |
 | Logic testbench failed checks (`logic_bench`), 36 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
+| Controller routed with no violation (`route`) | 0 | 0 | | | flow, routed netlist |
+| Setup and hold slack at the kit's slow corner, 5 % derate (`setup_slow`, `hold_slow`) | at least 0 ns | 1.367 and 0.455 ns | | | flow, routed netlist |
+| Setup and hold slack at the kit's fast corner, 5 % derate (`setup_fast`, `hold_fast`) | at least 0 ns | 1.801 and 0.097 ns | | | flow, routed netlist |
 | Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup, extracted line |
 
 The drawn line measures 247.4 by 39.3 um (9730 um2) and carries 1371 fF of extracted wiring capacitance (`delay_line.area_um2` and `delay_line.wiring_fF`, same run). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its 308 devices and 26 ports match the schematic in netgen.
@@ -56,17 +59,23 @@ The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctr
 
 ### CI time
 
-The `.ci/run` of commit 5f3a41b took 1724 s and 182 CPU-minutes on 8 cores (user and system time of every process, from `/usr/bin/time`), and that of 5d0e9ef 1659 s and 172. The two configurations run side by side. In the loop's configuration the rows took 1368 s and the three faults 336 s. In the delay line's configuration the line bench at three corners took 516 s, DRC, LVS and extraction 15 s, and the `tap_cut` fault 7 s. The transistor loops took 934, 904 and 952 s with the reshaper on and 665, 633 and 685 s bypassed at tt, ss and ff, and the model bench's tables 386, 381 and 772 s of CPU. Runs beside a loaded machine (8 cores, 8 to 10 jobs) read up to about 1.4 times the CPU time of a quiet one.
+The `.ci/run` of commit 161267f took 3837 s and 405 CPU-minutes on 8 cores (24146 s user and 163 s system time of every process, from `/usr/bin/time`). This machine runs the same benches two to three times slower than the one on which the CI runs of 5f3a41b and 5d0e9ef took 1724 and 1659 s and 182 and 172 CPU-minutes: the `line` bench at tt took 212 s of CPU here against 70 s there, the transistor loops 1933, 1858 and 2167 s with the reshaper on at tt, ss and ff against 934, 904 and 952 s, and the whole drawn-line configuration 1129 s against 516 s. CI therefore stands over its 200 CPU-minute budget on this machine, and the new `noise` and `flow` benches add about 14 of the 405 CPU-minutes. In the loop's configuration the rows took 3033 s of wall time and the three faults 772 s, and in the delay line's configuration the rows took 1188 s. The model bench's tables took 936, 924 and 1802 s of CPU at tt, ss and ff, and the bypassed loops 1364, 1323 and 1404 s.
 
-| Bench at tt | CPU seconds | Run |
-|---|---|---|
-| `line`, extracted | 70 | `signoff sim`, commit 6c81d47 |
-| `startup`, extracted | 72 | `signoff sim`, commit 5f3a41b |
-| `pdcp`, nominal and 10 samples | 496 | `signoff sim`, commit 5f3a41b |
-| `spacing`, extracted, nominal and 10 samples | 643 | `signoff sim`, beside the two above, commit 5f3a41b |
-| `model`, extracted, its tables | 386 | `tables_cpu_s` of the `.ci/run` of 5f3a41b. The whole bench was not timed at tt; at ff it took 921 s (`signoff sim`, commit 6c81d47) |
-| `loop`, extracted, whole bench | 1259 | `signoff sim`, beside other benches, commit 6c81d47 |
-| `logic` | 35 | `signoff sim` (no corners) |
+Every bench has a `minutes` of at least four times its CPU time at ff on this machine, since the time-outs are wall-clock and a loaded or 2-core machine shares each core among several jobs:
+
+| Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
+|---|---|---|---|
+| `line`, extracted | 647 | `signoff sim`, commit 8c3bbbc | 45 |
+| `startup`, extracted | 132 | `signoff sim`, commit 8c3bbbc | 10 |
+| `comb` | 108 | `signoff sim`, commit 8c3bbbc | 10 |
+| `support` | 130 | `signoff sim`, commit 8c3bbbc | 10 |
+| `pdcp`, one run | not timed here; about 650 s for the nominal run and 10 samples on the faster machine | | 45 |
+| `spacing`, one sample | not timed here; about 65 s a sample on the faster machine | | 50 |
+| `model`, extracted | tables 1802 in the CI run of 161267f, the whole bench not timed | | 160 |
+| `loop`, extracted | reshaper-on run 2167 and bypassed run 1404 (wall seconds of one-thread runs) in the CI run of 161267f | | 320 |
+| `noise`, schematic line, at ss | 515 in the CI run of 161267f (481 in a `signoff sim` beforehand) | | 65 |
+| `flow` | 322 with the flow on two threads, `signoff sim` of the flow bench | | 65 |
+| `logic` | 61 | `signoff sim` | 15 |
 
 ## Design
 
@@ -177,7 +186,7 @@ The estimate leaves out the reference's own jitter, supply and substrate noise, 
 | `vctrl`: comparators | 0.03 ps |
 | tap 7 edge (rising), whole | 8.45 ps |
 
-These figures come from a `signoff sim` of the noise bench at ss on commit 1746ec5 with the noise bench's files added, on the schematic line. The lock point was 0.563 V in band 7 with K = 3.31 ns/V, G = 0.110 fC/ps, C = 2.22 pF and beta = 0.164. The line's bias dominates and leaves the row 7 % of margin: `vbn` carries 153 nV/sqrt(Hz) at 1 MHz and 99 nV/sqrt(Hz) at 10 MHz, falling beyond 20 MHz, and moves all nine stages together at about 14 ns/V, and most of that noise lies above the loop's bandwidth. Filtering the bias lines, or larger bias devices, is the lever for more margin; the line, the combiner and `vctrl` lie inside the plan's budget. `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the run folder) shows the phase noise at 640 MHz by source. The bench took 481 s of CPU at ss on this machine, of which the kicked transient took 404 s. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which would double that.
+These figures come from the noise bench at ss in the CI run of commit 161267f, on the schematic line, and a `signoff sim` of the same files beforehand gave the same. The lock point was 0.563 V in band 7 with K = 3.31 ns/V, G = 0.110 fC/ps, C = 2.22 pF and beta = 0.164. The line's bias dominates and leaves the row 7 % of margin: `vbn` carries 153 nV/sqrt(Hz) at 1 MHz and 99 nV/sqrt(Hz) at 10 MHz, falling beyond 20 MHz, and moves all nine stages together at about 14 ns/V, and most of that noise lies above the loop's bandwidth. Filtering the bias lines, or larger bias devices, is the lever for more margin; the line, the combiner and `vctrl` lie inside the plan's budget. `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the run folder) shows the phase noise at 640 MHz by source. The bench took 515 s of CPU in that run (481 s in the `signoff sim`, of which the kicked transient took 404 s). A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which would double that.
 
 ## Use
 
