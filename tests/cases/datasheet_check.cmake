@@ -3,14 +3,9 @@ get_filename_component(cases ${CASE} DIRECTORY)
 get_filename_component(case_name ${CASE} NAME)
 set(sheet ${WORK}/${case_name}.md)
 file(REMOVE ${sheet})
-set(options)
-if(draft)
-  set(options --draft)
-endif()
-
 execute_process(
   COMMAND python3 ${GENERATOR} --root ${cases}/datasheet_project
-          --models ${cases}/${models} --analog ${cases}/${analog} --out ${sheet} ${options}
+          --models ${cases}/${models} --analog ${cases}/${analog} --out ${sheet}
   RESULT_VARIABLE status
   OUTPUT_VARIABLE output
   ERROR_VARIABLE errors)
@@ -28,8 +23,8 @@ elseif(NOT status EQUAL 0)
   message(FATAL_ERROR "the generator failed")
 endif()
 
-# only a draft leaves a datasheet behind a failure
-if(DEFINED fails AND NOT draft)
+# a failure leaves no datasheet behind
+if(DEFINED fails)
   if(EXISTS ${sheet})
     message(FATAL_ERROR "the generator failed and still wrote ${sheet}")
   endif()
