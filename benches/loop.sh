@@ -26,16 +26,8 @@ clean_log() {
 (cd "$work" && ngspice -b line.sp > line.log 2>&1) || { echo "error: the lock point run failed, see $work/line.log" >&2; exit 1; }
 clean_log "$work/line.log" || { echo "error: ngspice reported an error in the lock point run, see $work/line.log" >&2; exit 1; }
 
-figure() {
-  awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "" || value ~ /failed|nan/) exit 1; print value }' "$work/line.log" \
-    || { echo "error: the lock point run printed no $1" >&2; exit 1; }
-}
-band_printed=$(figure band_sel)
-band=$(awk -v b="$band_printed" 'BEGIN { printf "%d", b + 0.5 }')
-vlock=$(figure vctrl_v)
-slope=$(figure k_ns_per_v)
-awk -v b="$band" -v v="$vlock" -v k="$slope" -v vdd="$SIGNOFF_VDD" 'BEGIN { exit !(b >= 0 && b <= 7 && v > 0 && v < vdd && k > 0) }' \
-  || { echo "error: the lock point run gives no lock point (band $band, vctrl $vlock V, slope $slope ns/V)" >&2; exit 1; }
+source "$root/benches/lock_point.sh"
+read_lock_point "$work/line.log" "$SIGNOFF_VDD" || exit 1
 echo "line_band = $band"
 echo "line_vctrl_v = $vlock"
 echo "line_k_ns_per_v = $slope"

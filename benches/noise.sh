@@ -57,15 +57,8 @@ circuit() {
 } > "$work/lock.sp"
 run_deck lock || exit 1
 
-figure() {
-  awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "" || value ~ /failed|nan/) exit 1; print value }' "$work/lock.log" \
-    || { echo "error: the lock point run printed no $1" >&2; exit 1; }
-}
-band=$(awk -v b="$(figure band_sel)" 'BEGIN { printf "%d", b + 0.5 }')
-vlock=$(figure vctrl_v)
-slope=$(figure k_ns_per_v)
-awk -v b="$band" -v v="$vlock" -v k="$slope" -v vdd="$vdd" 'BEGIN { exit !(b >= 0 && b <= 7 && v > 0 && v < vdd && k > 0) }' \
-  || { echo "error: the lock point run gives no lock point (band $band, vctrl $vlock V, slope $slope ns/V)" >&2; exit 1; }
+source "$root/benches/lock_point.sh"
+read_lock_point "$work/lock.log" "$vdd" || exit 1
 echo "lock_band = $band"
 echo "lock_vctrl_v = $vlock"
 echo "k_ns_per_v = $slope"
@@ -276,12 +269,8 @@ echo "kick_retries = $([ -f "$work/kick_first.log" ] && echo 1 || echo 0)"
 grep -v '^#' "$work/isf.txt" | grep ' = '
 
 # loop figures for the vctrl sources
-gain_figure() {
-  awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "" || value ~ /failed|nan/) exit 1; print value }' "$work/gain.log" \
-    || { echo "error: the gain run printed no $1" >&2; exit 1; }
-}
-g_fc_per_ps=$(gain_figure slope_fc_per_ps)
-t_on_ps=$(gain_figure t_on_ps)
+g_fc_per_ps=$(log_figure "$work/gain.log" slope_fc_per_ps) || exit 1
+t_on_ps=$(log_figure "$work/gain.log" t_on_ps) || exit 1
 echo "g_fc_per_ps = $g_fc_per_ps"
 echo "t_on_ps = $t_on_ps"
 awk -v k="$slope" -v g="$g_fc_per_ps" -v t="$t_on_ps" 'BEGIN {

@@ -4,7 +4,7 @@
 # and are checked, not installed.
 set -euo pipefail
 
-packages="cmake g++ make gawk patch python3"
+packages="cmake g++ make gawk patch python3 time"
 missing=""
 for package in $packages; do
   dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing="$missing $package"
