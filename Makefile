@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/edge_comb.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup meas layout unit loop model logic startup-bands crossings signoff test plots datasheet clean
+.PHONY: all setup meas layout unit loop model logic startup-bands crossings range signoff test plots datasheet clean
 
 all: meas
 
@@ -49,9 +49,18 @@ startup-bands: setup
 	    build/signoff/startup_bands-$$corner/spec/startup_bands/$$corner/run.log || { echo "startup_bands failed at $$corner" >&2; exit 1; }; \
 	done
 
-# the block benches at ss, -40 C and at ff, 105 C, 1.71 V, outside CI (about 15 CPU-minutes)
-crossings: setup
+# the block benches at the crossings and the fast end of the range, outside CI (about 40 CPU-minutes)
+crossings: setup layout
 	bash tools/crossings.sh
+
+# the range bench's points with ten mismatch seeds, and the drift after calibration at either
+# temperature end, outside CI (about 110 CPU-minutes)
+range: setup layout
+	mkdir -p build/signoff
+	status=0; for bench in range_samples range_drift; do \
+	  signoff sim dev/crossings.toml $$bench --out build/signoff/$$bench > build/signoff/$$bench.txt 2>&1 || status=1; \
+	  cat build/signoff/$$bench.txt; \
+	done; exit $$status
 
 # both configurations side by side; the drawn line's report is printed after the loop's
 signoff: meas layout

@@ -45,3 +45,30 @@ xls8a ph8 0 0 vdd vdd ls8a sky130_fd_sc_hd__inv_1
 xls8b ph8 0 0 vdd vdd ls8b sky130_fd_sc_hd__inv_1
 xls8c ph8 0 0 vdd vdd ls8c sky130_fd_sc_hd__inv_1
 xls8d ph8 0 0 vdd vdd ls8d sky130_fd_sc_hd__inv_1
+
+* rest state of the line as the first guess of every operating point: at ff and -40 c
+* newton does not converge from zero on the tap outputs and band plates, and falls back
+* to gmin stepping. the extracted line's node names come first, then the schematic's
+.nodeset v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0 v(ph5)=0 v(ph6)=0 v(ph7)=0 v(ph8)=0
+.nodeset v(cph1)=0 v(cph2)=0 v(cph3)=0 v(cph4)=0 v(cph5)=0 v(cph6)=0 v(cph7)=0 v(cph8)=0
+.nodeset v(xline.cdummy)=0
+.nodeset v(xline.xcell0_bot0)=0 v(xline.xcell0_bot1)=0 v(xline.xcell0_bot2)=0
+.nodeset v(xline.xcell1_bot0)=0 v(xline.xcell1_bot1)=0 v(xline.xcell1_bot2)=0
+.nodeset v(xline.xcell2_bot0)=0 v(xline.xcell2_bot1)=0 v(xline.xcell2_bot2)=0
+.nodeset v(xline.xcell3_bot0)=0 v(xline.xcell3_bot1)=0 v(xline.xcell3_bot2)=0
+.nodeset v(xline.xcell4_bot0)=0 v(xline.xcell4_bot1)=0 v(xline.xcell4_bot2)=0
+.nodeset v(xline.xcell5_bot0)=0 v(xline.xcell5_bot1)=0 v(xline.xcell5_bot2)=0
+.nodeset v(xline.xcell6_bot0)=0 v(xline.xcell6_bot1)=0 v(xline.xcell6_bot2)=0
+.nodeset v(xline.xcell7_bot0)=0 v(xline.xcell7_bot1)=0 v(xline.xcell7_bot2)=0
+.nodeset v(xline.xcell8_bot0)=0 v(xline.xcell8_bot1)=0 v(xline.xcell8_bot2)=0
+.nodeset v(xline.xdummy_bot0)=0 v(xline.xdummy_bot1)=0 v(xline.xdummy_bot2)=0
+.nodeset v(xline.xcell0.bot0)=0 v(xline.xcell0.bot1)=0 v(xline.xcell0.bot2)=0
+.nodeset v(xline.xcell1.bot0)=0 v(xline.xcell1.bot1)=0 v(xline.xcell1.bot2)=0
+.nodeset v(xline.xcell2.bot0)=0 v(xline.xcell2.bot1)=0 v(xline.xcell2.bot2)=0
+.nodeset v(xline.xcell3.bot0)=0 v(xline.xcell3.bot1)=0 v(xline.xcell3.bot2)=0
+.nodeset v(xline.xcell4.bot0)=0 v(xline.xcell4.bot1)=0 v(xline.xcell4.bot2)=0
+.nodeset v(xline.xcell5.bot0)=0 v(xline.xcell5.bot1)=0 v(xline.xcell5.bot2)=0
+.nodeset v(xline.xcell6.bot0)=0 v(xline.xcell6.bot1)=0 v(xline.xcell6.bot2)=0
+.nodeset v(xline.xcell7.bot0)=0 v(xline.xcell7.bot1)=0 v(xline.xcell7.bot2)=0
+.nodeset v(xline.xcell8.bot0)=0 v(xline.xcell8.bot1)=0 v(xline.xcell8.bot2)=0
+.nodeset v(xline.xdummy.bot0)=0 v(xline.xdummy.bot1)=0 v(xline.xdummy.bot2)=0

@@ -4,7 +4,7 @@
 set -euo pipefail
 config=dev/crossings.toml
 benches=${*:-support startup comb line pdcp}
-corners="ss_cold ff_hot"
+corners="ss_cold ff_hot ss_cold_rclow ff_hot_rchigh ff_hot_high"
 mkdir -p build/signoff
 
 failed=""

@@ -1,0 +1,179 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$PWD
+work=${SIGNOFF_DIR:?run under signoff}
+jobs=3
+
+usage() {
+  echo "usage: bash benches/range.sh [--samples N | --drift]" >&2
+  exit 2
+}
+mode=points
+samples=0
+case "${1:-}" in
+  "") ;;
+  --samples) [ $# -eq 2 ] && [[ $2 =~ ^[1-9][0-9]*$ ]] || usage; mode=samples; samples=$2 ;;
+  --drift) [ $# -eq 1 ] || usage; mode=drift ;;
+  *) usage ;;
+esac
+
+source "$root/benches/lock_point.sh"
+source "$root/benches/comparator.sh"
+
+clean_log() {
+  ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
+}
+
+# the typical header that signoff gives a bench with no corners, moved to a point of
+# process, supply, temperature and passives; every line that names the corner must change
+point_header() {
+  local process=$1 vdd=$2 temp=$3 passives=$4 seed=$5
+  local rescap=$passives switch=0
+  [ "$passives" = nom ] && rescap=typical
+  [ "$seed" -gt 0 ] && switch=1
+  awk -v p="$process" -v v="$vdd" -v t="$temp" -v rc="$passives" -v rescap="$rescap" -v seed="$seed" -v sw="$switch" '
+    /^\.param MC_MM_SWITCH=/ { print ".param MC_MM_SWITCH=" sw; n++; next }
+    /parameters_fet_tt\.spice/ { sub(/parameters_fet_tt/, "parameters_fet_" p); n++ }
+    /parameters_res_nom\.spice/ { sub(/parameters_res_nom/, "parameters_res_" rc); n++ }
+    /parameters_cap_nom\.spice/ { sub(/parameters_cap_nom/, "parameters_cap_" rc); n++ }
+    /corners\/tt\.spice/ { sub(/corners\/tt\.spice/, "corners/" p ".spice"); n++ }
+    /corners\/tt\/specialized_cells/ { sub(/corners\/tt\//, "corners/" p "/"); n++ }
+    /rescap\/res_typical__cap_typical/ { sub(/res_typical__cap_typical/, "res_" rescap "__cap_" rescap); n++ }
+    /^\.option seed=/ { sub(/seed=[0-9]+/, "seed=" (seed > 0 ? seed : 1)); n++ }
+    /^\.temp / { print ".temp " t; n++; next }
+    /^\.param vdd=/ { print ".param vdd=" v; n++; next }
+    { print }
+    END { if (n != 11) { printf "error: the header gave %d of 11 corner lines\n", n > "/dev/stderr"; exit 1 } }' "$SIGNOFF_HEADER"
+}
+
+# one point: comparator thresholds, then the lock point with the band rule read at the
+# measured mid threshold (or in a given band); prints
+# "name band vctrl_v k_ns_per_v vth_low_v vth_mid_v vth_high_v"
+run_point() {
+  local name=$1 process=$2 vdd=$3 temp=$4 passives=$5 seed=$6 band_given=${7:--1}
+  local dir=$work/$name
+  mkdir -p "$dir"
+  point_header "$process" "$vdd" "$temp" "$passives" "$seed" > "$dir/header.spice" || return 1
+
+  {
+    echo "* vctrl comparators at $name"
+    echo ".include \"$dir/header.spice\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    awk 'NR > 1' "$root/benches/model_comp.sp"
+  } > "$dir/comp.sp"
+  (cd "$dir" && ngspice -b comp.sp > comp.log 2>&1) && clean_log "$dir/comp.log" \
+    || { echo "error: the comparator run at $name failed, see $dir/comp.log" >&2; return 1; }
+  comparator_rows "$dir/comp.dat" "$vdd" > "$dir/comp.rows" || { echo "error: no comparator thresholds at $name" >&2; return 1; }
+  awk '$3 != 1 { bad = 1; printf "error: comparator %s reads the wrong sense\n", $1 > "/dev/stderr" } END { exit bad }' "$dir/comp.rows" || return 1
+  local low mid high
+  low=$(awk '$1 == "low" { print $2 }' "$dir/comp.rows")
+  mid=$(awk '$1 == "mid" { print $2 }' "$dir/comp.rows")
+  high=$(awk '$1 == "high" { print $2 }' "$dir/comp.rows")
+
+  {
+    echo "* lock point at $name"
+    echo ".include \"$dir/header.spice\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    awk -v root="$root" -f "$root/benches/circuit.awk" "$root/benches/line.sp"
+    awk -v mid="$mid" -v band="$band_given" '
+      $1 == "let" && $2 == "vmid" { print "let vmid = " mid; next }
+      $1 == "let" && $2 == "band" && band >= 0 { print "let band = " band; next }
+      $1 == "let" && $2 == "band_fixed" && band >= 0 { print "let band_fixed = 1"; next }
+      { print }' "$root/benches/lock_point.control"
+  } > "$dir/line.sp"
+  (cd "$dir" && ngspice -b line.sp > line.log 2>&1) && clean_log "$dir/line.log" \
+    || { echo "error: the lock point run at $name failed, see $dir/line.log" >&2; return 1; }
+  read_lock_point "$dir/line.log" "$vdd" || { echo "error: no lock point at $name" >&2; return 1; }
+  echo "$name $band $vlock $slope $low $mid $high"
+}
+
+# points side by side, at most $jobs at once; each writes its row to NAME.row
+run_points() {
+  local spec running=0 failed=0 name
+  for spec in "$@"; do
+    if [ $running -ge $jobs ]; then
+      wait -n || true
+      running=$((running - 1))
+    fi
+    name=${spec%% *}
+    (run_point $spec > "$work/$name.row") &
+    running=$((running + 1))
+  done
+  while [ $running -gt 0 ]; do
+    wait -n || true
+    running=$((running - 1))
+  done
+  for spec in "$@"; do
+    name=${spec%% *}
+    [ -s "$work/$name.row" ] || { echo "error: the point $name gave no lock point" >&2; failed=1; }
+  done
+  return $failed
+}
+
+# figures of one row: band, lock point, thresholds and both margins
+print_row() {
+  awk '{ printf "%s_band = %d\n%s_vctrl_v = %.4f\n%s_vth_low_v = %.4f\n%s_vth_high_v = %.4f\n%s_low_margin_mv = %.1f\n%s_high_margin_mv = %.1f\n",
+    $1, $2, $1, $3, $1, $5, $1, $7, $1, ($3 - $5) * 1000, $1, ($7 - $3) * 1000 }' "$1"
+}
+
+# the three points where the range is tightest
+points=(
+  "ff_hot_high ff 1.89 105 low"
+  "ff_hot ff 1.71 105 low"
+  "ss_cold ss 1.71 -40 high"
+)
+
+if [ $mode = points ]; then
+  specs=()
+  for point in "${points[@]}"; do specs+=("$point 0"); done
+  run_points "${specs[@]}"
+  for point in "${points[@]}"; do print_row "$work/${point%% *}.row"; done
+  cat "$work"/*.row | awk '{ m = ($3 - $5 < $7 - $3 ? $3 - $5 : $7 - $3); if (NR == 1 || m < least) least = m } END { printf "margin_mv = %.1f\n", least * 1000 }'
+  exit 0
+fi
+
+if [ $mode = samples ]; then
+  specs=()
+  for point in "${points[@]}"; do
+    for seed in $(seq 1 "$samples"); do
+      set -- $point
+      specs+=("${1}_sample_$seed $2 $3 $4 $5 $seed")
+    done
+  done
+  status=0
+  run_points "${specs[@]}" || status=1
+  for spec in "${specs[@]}"; do
+    [ -s "$work/${spec%% *}.row" ] && print_row "$work/${spec%% *}.row"
+  done
+  cat "$work"/*.row | awk '{ m = ($3 - $5 < $7 - $3 ? $3 - $5 : $7 - $3); if (NR == 1 || m < least) least = m } END { if (NR) printf "margin_mv = %.1f\n", least * 1000 }'
+  exit $status
+fi
+
+# drift: calibrate at one temperature end, then hold that band at the other end
+status=0
+cal=()
+for process in tt ss ff; do
+  case $process in tt) passives=nom ;; ss) passives=high ;; ff) passives=low ;; esac
+  for vdd in 1.71 1.89; do
+    for temp in -40 105; do
+      cal+=("cal_${process}_${vdd}_${temp} $process $vdd $temp $passives 0")
+    done
+  done
+done
+run_points "${cal[@]}" || status=1
+
+held=()
+for spec in "${cal[@]}"; do
+  set -- $spec
+  [ -s "$work/$1.row" ] || continue
+  band=$(awk '{ print $2 }' "$work/$1.row")
+  other=$([ "$4" = -40 ] && echo 105 || echo -40)
+  held+=("held_${2}_${3}_${4}_to_${other} $2 $3 $other $5 0 $band")
+done
+run_points "${held[@]}" || status=1
+
+for spec in "${cal[@]}" "${held[@]}"; do
+  [ -s "$work/${spec%% *}.row" ] && print_row "$work/${spec%% *}.row"
+done
+exit $status
