@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/edge_comb.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup meas layout unit loop model logic startup-bands crossings range signoff test plots datasheet clean
+.PHONY: all setup meas layout unit loop model logic startup-bands crossings range bias-step signoff test plots datasheet clean
 
 all: meas
 
@@ -61,6 +61,16 @@ range: setup layout
 	  signoff sim dev/crossings.toml $$bench --out build/signoff/$$bench > build/signoff/$$bench.txt 2>&1 || status=1; \
 	  cat build/signoff/$$bench.txt; \
 	done; exit $$status
+
+# the line's bias settling after a vctrl step at tt, ss, ff and ff, 105 C, 1.71 V, outside CI
+# (about 12 CPU-minutes)
+bias-step: setup layout
+	mkdir -p build/signoff
+	status=0; for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) bias_step --corner $$corner --out build/signoff/bias_step-$$corner || status=1; \
+	done; \
+	signoff sim dev/crossings.toml bias_step --corner ff_hot --out build/signoff/bias_step-ff_hot || status=1; \
+	exit $$status
 
 # both configurations side by side; the drawn line's report is printed after the loop's
 signoff: meas layout

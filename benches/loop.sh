@@ -7,9 +7,12 @@ meas=$root/build/meas/loopmeas
 [ -x "$meas" ] || { echo "error: $meas is missing, build it with make" >&2; exit 1; }
 
 tref=6.25e-9
-lock_segment=0.3e-6
+# the x4 segment ends at the controller edge after 225 ns (238.5 ns at tt); the tt phase
+# error stays within 1 ps of its mean from 114 ns, before the 20 cycles that are averaged
+lock_segment=0.25e-6
 ratio_cycles=10
-bypass_cycles=60
+# the bypassed tt figure comes within 1 ps of a 60-cycle run's from 48 cycles on
+bypass_cycles=48
 
 clean_log() {
   ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
@@ -53,7 +56,9 @@ vhalf=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # the controller starts from preset codes (manual band, x4, sequencer released, lock
 # counter four short), and its lock count is held for the first 100 ns, because the
-# sampler's first codes come from a line that holds no pulse yet
+# sampler's first codes come from a line that holds no pulse yet. The first controller
+# edge (13.5 ns at tt) samples such a code, and it reaches the lock detector at the
+# third (63.5 ns), so a 60 ns hold lets it reset the count.
 lock_hold_ns=100
 iverilog -g2012 -DPRESET_BAND=$band -DLOCK_SHORT=4 -DLOCK_HOLD_NS=$lock_hold_ns \
   -DRATIO2_NS=$(write_ns "$t1") -DRATIO1_NS=$(write_ns "$t2") -DRATIO0_NS=$(write_ns "$t3") \
@@ -133,7 +138,8 @@ write_on_deck() {
   } > "$work/loop_on.sp"
 }
 
-# bypassed: fixed levels through kit buffers, x4 throughout
+# bypassed: fixed levels through kit buffers, x0.5 throughout, so only the tap 8 pulse
+# generator toggles; the other taps keep their combiner loads
 write_bypass_deck() {
   local vstart=$1 stop=$2
   {
@@ -149,7 +155,7 @@ write_bypass_deck() {
     echo "vcomp_en comp_en_src 0 {vdd}"
     echo "xcomp_en_buf comp_en_src 0 0 vbench vbench comp_en sky130_fd_sc_hd__buf_2"
     for index in 1 2 3 4 5 6 7; do
-      echo "vsel$index sel${index}_src 0 {vdd}"
+      echo "vsel$index sel${index}_src 0 0"
       echo "xsel${index}_buf sel${index}_src 0 0 vbench vbench sel$index sky130_fd_sc_hd__buf_2"
     done
     echo
@@ -235,7 +241,7 @@ awk '$2 == "edge" { bit = tolower($3); if ($5 + 0 >= last[bit]) { last[bit] = $5
 # since that row is a stretch row it does not void the figures above.
 bypass_status=0
 "$meas" "$work/loop_bypass.raw" --series --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --tref $tref \
-  --segment "4:0:$tbypass" > "$work/meas_bypass.txt" 2> "$work/meas_bypass.err" || bypass_status=$?
+  --segment "0.5:0:$tbypass" > "$work/meas_bypass.txt" 2> "$work/meas_bypass.err" || bypass_status=$?
 if [ $bypass_status -eq 0 ]; then
   awk '$1 == "spe_ps" { print "spe_bypass_ps = " $3 } $1 == "spe_signed_ps" { print "spe_bypass_signed_ps = " $3 }' "$work/meas_bypass.txt"
 elif [ $bypass_status -eq 1 ]; then

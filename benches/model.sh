@@ -16,10 +16,13 @@ jobs=3
 # the fine points 20 ps steps, because the interpolation is checked on them.
 # Every band on a 150 mV grid through vdd/2 for the band search, and the selected band
 # on 25 mV around its lock point; the points between the 50 mV ones check the interpolation.
+# The preset tables span only the preset run, which the model needs from 0.1 V below the
+# lock point up to the release pull-up (about 35 mV).
 coarse_step=0.15
 coarse_low=0.4
 fine_step=0.025
 fine_half_range=0.15
+preset_half_range=0.1
 # a point is dropped where the line passes no third pulse or D passes 1.5 periods
 delay_limit_ns=9.375
 interp_limit_ps=5
@@ -43,6 +46,8 @@ if [ $# -gt 0 ]; then
   awk -v v="$preset_vlock" -v vdd="$vdd" 'BEGIN { exit !(v + 0 == v && v > 0.2 && v < vdd) }' \
     || { echo "error: vctrl $preset_vlock V is not inside the supply" >&2; exit 2; }
 fi
+
+source "$root/benches/comparator.sh"
 
 rm -rf "$tables"
 mkdir -p "$tables"
@@ -89,8 +94,11 @@ run_decks() {
 
 # line deck for a list of "band:vctrl" points, one short transient each
 line_deck() {
-  local name=$1 step=$2 point band value
+  local name=$1 step=$2 point band value stop_margin="1.3*\$dval + 2e-9"
   shift 2
+  # the fine runs (20 ps steps) move vctrl 25 mV a point, which adds at most a few
+  # hundred ps, so they stop about 0.9 ns past the edge
+  [ "$step" = 20p ] && stop_margin="1.1*\$dval + 0.5e-9"
   {
     deck_head "line delay, points $*"
     circuit "$root/benches/line.sp"
@@ -121,10 +129,10 @@ line_deck() {
       echo "destroy all"
       echo "let dnow = \$dval*1e9"
       echo "echo line_point $band $value \$&dnow"
-      # the next run stops 2 ns after this edge would, as vctrl falls a point at a time
+      # the next run stops past this edge by a margin for the next vctrl step down
       echo "let tstop = 24e-9"
       echo "if dnow > 0"
-      echo "  let tstop = 13.7e-9 + 1.3*\$dval + 2e-9"
+      echo "  let tstop = 13.7e-9 + $stop_margin"
       echo "end"
     done
     echo ".endc"
@@ -186,35 +194,6 @@ grid_points() {
   local band=$1 top=$2 bottom=$3 step=$4 anchor=$5
   awk -v b="$band" -v top="$top" -v bottom="$bottom" -v step="$step" -v anchor="$anchor" 'BEGIN {
     for (k = int((top - anchor) / step + 1e-6); anchor + k * step >= bottom - 1e-6; k--) printf "%d:%.4f ", b, anchor + k * step }'
-}
-
-# comparator thresholds: vrep at the output changes in each ramp; near its threshold a
-# comparator can toggle a few times, so each direction takes the middle of its first and last change
-comparator_rows() {
-  awk -v vth="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
-    BEGIN { split("low mid high", name, " "); for (i = 0; i < 3; i++) { base = 1900 * i; up0[i] = base + 150; up1[i] = base + 955; dn0[i] = base + 1000; dn1[i] = base + 1805 } }
-    {
-      t = $1 * 1e9; v = $2; out[0] = $4; out[1] = $6; out[2] = $8
-      if (started) for (i = 0; i < 3; i++) {
-        crossed = (prev[i] - vth) * (out[i] - vth) < 0
-        at = pv + (v - pv) * (vth - prev[i]) / (out[i] - prev[i])
-        if (crossed && t > up0[i] && t <= up1[i]) { if (!nu[i]++) ufirst[i] = at; ulast[i] = at }
-        if (crossed && t > dn0[i] && t <= dn1[i]) { if (!nd[i]++) dfirst[i] = at; dlast[i] = at }
-      }
-      for (i = 0; i < 3; i++) { if (t <= up1[i]) top[i] = out[i]; if (t <= dn1[i]) bottom[i] = out[i]; prev[i] = out[i] }
-      started = 1; pv = v
-    }
-    END {
-      bad = 0
-      for (i = 0; i < 3; i++) {
-        if (!nu[i] || !nd[i] || (top[i] - vth) * (bottom[i] - vth) >= 0) {
-          printf "error: comparator %s changed %d times rising and %d times falling\n", name[i + 1], nu[i], nd[i] > "/dev/stderr"; bad = 1; continue
-        }
-        up = (ufirst[i] + ulast[i]) / 2; down = (dfirst[i] + dlast[i]) / 2
-        printf "%s %.5f %d %.2f %d %d\n", name[i + 1], (up + down) / 2, (top[i] > vth ? 1 : -1), (up - down) * 1000, nu[i], nd[i]
-      }
-      exit bad
-    }' "$work/comp.dat"
 }
 
 # charge sweep deck
@@ -288,11 +267,11 @@ write_loop_table() {
 }
 
 write_line_table() {
-  local rows=$1 bands=$2
+  local rows=$1 bands=$2 half=$3
   {
     echo "# line.tbl from line_*.sp (benches/line.sp circuit, one transient a point, bands $bands) at $corner"
     echo "# delay_ns: ph0 to ph8, third rising edge at vdd/2 from a settled operating point; bands on a"
-    echo "# $coarse_step V grid through vdd/2, the selected band on $(awk -v s=$fine_step 'BEGIN { print 2 * s }') V within $fine_half_range V of its lock point"
+    echo "# $coarse_step V grid through vdd/2, the selected band on $(awk -v s=$fine_step 'BEGIN { print 2 * s }') V within $half V of its lock point"
     echo "# band vctrl_v delay_ns"
     sort -k1,1n -k2,2g "$rows"
   } > "$tables/line.tbl"
@@ -319,14 +298,14 @@ status=0
 
 # fine points of the selected band: table rows and check rows
 fine_points() {
-  local band=$1 vlock=$2
-  awk -v b="$band" -v v="$vlock" -v h=$fine_half_range -v s=$fine_step -v vdd="$vdd" 'BEGIN {
+  local band=$1 vlock=$2 half=$3
+  awk -v b="$band" -v v="$vlock" -v h="$half" -v s=$fine_step -v vdd="$vdd" 'BEGIN {
     for (k = int(h / s + 1e-6); k >= -int(h / s + 1e-6); k--) { x = v + k * s; if (x <= vdd - 0.05 && x >= 0.3) printf "%d:%.4f ", b, x } }'
 }
 fine_tables() {
-  local band=$1
+  local band=$1 least=$2
   line_rows line_fine > "$work/line_fine.rows"
-  [ "$(wc -l < "$work/line_fine.rows")" -ge 7 ] || { echo "error: band $band kept $(wc -l < "$work/line_fine.rows") fine points" >&2; exit 1; }
+  [ "$(wc -l < "$work/line_fine.rows")" -ge "$least" ] || { echo "error: band $band kept $(wc -l < "$work/line_fine.rows") fine points" >&2; exit 1; }
   fine_split "$work/line_fine.rows" "$band" > "$work/line_fine_table.rows" 2> "$work/line_fine_check.rows"
   {
     echo "# line_check.txt from line_fine.sp: points halfway between the fine rows of line.tbl"
@@ -336,7 +315,10 @@ fine_tables() {
 }
 
 if [ $preset = yes ]; then
-  line_deck line_fine 20p $(fine_points "$preset_band" "$preset_vlock")
+  # centred on the lock point rounded down to 0.1 mV, so that the printed lowest point
+  # stays at or below 0.1 V under it, as the model checks
+  centre=$(awk -v v="$preset_vlock" 'BEGIN { printf "%.4f", int(v * 1e4) / 1e4 }')
+  line_deck line_fine 20p $(fine_points "$preset_band" "$centre" $preset_half_range)
   charge_deck charge_on_lock 0 "$preset_vlock" $charge_span_lock
   start_deck "$preset_vlock"
   line_start_deck "$preset_band" "$preset_vlock"
@@ -345,8 +327,8 @@ if [ $preset = yes ]; then
   run_decks line_fine charge_on_lock start line_start charge_bypass_lock
   write_line_start "$preset_band" "$preset_vlock"
 
-  fine_tables "$preset_band"
-  write_line_table "$work/line_fine_table.rows" "$preset_band"
+  fine_tables "$preset_band" 5
+  write_line_table "$work/line_fine_table.rows" "$preset_band" $preset_half_range
   charge_check charge_on_lock $charge_span_lock
   charge_check charge_bypass_lock $charge_span_bypass_preset
   write_charge_table 0 charge_on.tbl charge_on_lock
@@ -389,7 +371,7 @@ awk -v v="$vlock" 'BEGIN { exit !(v > 0) }' || { echo "error: band $band of the 
 echo "band_coarse = $band"
 echo "vctrl_coarse_v = $vlock"
 
-comparator_rows > "$work/comp.rows"
+comparator_rows "$work/comp.dat" "$vdd" > "$work/comp.rows"
 {
   echo "# comparator.tbl from comp.sp (benches/model_comp.sp) at $corner"
   echo "# threshold_v: mean of the rising and falling crossings of vrep, 2.5 mV a 40 MHz clock; sense +1 reads 1 above it"
@@ -400,7 +382,7 @@ comparator_rows > "$work/comp.rows"
 
 # the selected band near its lock point, charge curves and the loop capacitor node; the
 # detector curves are taken at the coarse grid's lock point, within about 20 mV of the fine one
-line_deck line_fine 20p $(fine_points "$band" "$vlock")
+line_deck line_fine 20p $(fine_points "$band" "$vlock" $fine_half_range)
 charge_deck charge_on_lock 0 "$vlock" $charge_span_lock
 charge_deck charge_bypass_lock 1 "$vlock" $charge_span_lock
 charge_deck charge_on_low 0 $charge_low_v $charge_span_end
@@ -412,10 +394,10 @@ line_start_deck "$band" "$vlock"
 run_decks line_fine charge_on_lock charge_bypass_lock start line_start charge_on_low charge_on_high charge_bypass_low charge_bypass_high
 write_line_start "$band" "$vlock"
 
-fine_tables "$band"
+fine_tables "$band" 7
 awk -v b="$band" -v v="$vlock" -v h=$fine_half_range '!($1 == b && $2 > v - h - 0.01 && $2 < v + h + 0.01)' "$work/line_coarse.rows" > "$work/line.rows"
 cat "$work/line_fine_table.rows" >> "$work/line.rows"
-write_line_table "$work/line.rows" "0 to 7"
+write_line_table "$work/line.rows" "0 to 7" $fine_half_range
 
 for name in charge_on_lock charge_bypass_lock; do charge_check $name $charge_span_lock; done
 for name in charge_on_low charge_on_high charge_bypass_low charge_bypass_high; do charge_check $name $charge_span_end; done

@@ -93,6 +93,9 @@ let da = -1
 let vnow = vmid
 * the lock-point slopes lie between 3.6 and 4.8 ns/v over the corners
 let slope = -4.3e-9
+* the third edge came 45 to 54 ps later than the second at tt, so the first vctrl
+* pass aims that much short and mostly lands inside the tolerance
+let second_edge_lag = 50e-12
 let searches = 0
 let found = 0
 
@@ -110,10 +113,12 @@ while pass < 12
   alter vvc dc = $&vnow
 
   * the band passes need only the sign of the error, so they time the second edge
-  * with coarser steps; a line too slow to give that ph8 edge in the run holds -1.
+  * with coarser steps and stop about 1 ns after a line of one period would give it
+  * (ph0 rises the second time near 7.7 ns at tt); a line too slow to give that ph8
+  * edge in the run holds -1.
   * 20 ps steps moved the stage delays by at most 0.3 ps against 10 ps (ff, nominal)
   if pass < 3
-    tran 5p 16n 0 25p
+    tran 5p 15n 0 25p
     set edge = 2
   else
     tran 5p 22n 0 20p
@@ -221,7 +226,7 @@ while pass < 12
     let trial = trial/2
     if pass eq 2
       if dband > 0
-        let vnow = vmid + (period - dband)/slope
+        let vnow = vmid + (period - dband - second_edge_lag)/slope
       end
     end
   end

@@ -2,11 +2,13 @@
 .subckt cp rup rupb rdn rdnb ibias vctrl vrep vdd vss
 
 * mirrors, 10 uA in, 30 uA out
-* long and wide for 2 % up/dn sigma and low channel-length modulation
+* long and wide for low channel-length modulation
+* kit threshold mismatch gives 0.7 % up/dn sigma at ss and 0.9 % at ss_cold
 XNbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNsink sink ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XNmir pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* lvt source stays saturated with 0.3 V of headroom (vctrl 1.4 V at 1.71 V)
+* at vctrl 1.4 v and a 1.71 v supply the lvt source has 0.27 v across it, only 63 mv
+* above vdsat at ss, and up is 4 % below its value at vctrl 0.9 v
 XPbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
 XPsrc source pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
 

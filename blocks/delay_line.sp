@@ -4,8 +4,12 @@
 
 * vctrl to starving bias
 * the floor keeps the line running at any vctrl, and the degenerated vctrl branch
-* keeps the delay slope moderate; the bias diodes carry a full cell current so the
-* bias nodes settle within a reference cycle
+* keeps the delay slope moderate
+* the bias diodes carry half a cell current, so the delay follows vctrl through a
+* pole near 21 to 29 mhz. one reference cycle after a vctrl step a fifth to a
+* third of the delay change is still to come, and the first edges after an idle
+* start run short while the bias recovers from the cells' first kicks (bias_step
+* bench)
 xfd ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfm pf ifloor vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpf pf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -47,7 +47,7 @@ XFOn dn dnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XFOp dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reset delay
-* same slow-slew NAND as the reshaper mask, at three times the drive for its two wider readers
+* nand of up and dn, slowed by the four latch reset gates it drives (10 um2) and a 2x2 mim
 XDn1 both up d1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDn2 d1 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDp1 both up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
