@@ -22,6 +22,7 @@ MODELS_SOURCES = {
     "comb": "schematic",
     "support": "schematic",
     "model": "model on tables from extracted-line benches",
+    "range": "extracted line, other blocks schematic",
     "noise": "estimate from the schematic's impulse sensitivities and .noise",
     "logic": "RTL and model",
     "flow": "routed netlist (OpenROAD)",
