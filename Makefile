@@ -54,11 +54,12 @@ crossings: setup layout
 	bash tools/crossings.sh
 
 # the range bench's points with ten mismatch seeds, and the drift after calibration at either
-# temperature end, outside CI (about 110 CPU-minutes)
+# temperature end, outside CI (about 110 CPU-minutes); a bench with no corners runs at every
+# corner of its configuration, so one corner is named, and the bench sets its own points
 range: setup layout
 	mkdir -p build/signoff
 	status=0; for bench in range_samples range_drift; do \
-	  signoff sim dev/crossings.toml $$bench --out build/signoff/$$bench > build/signoff/$$bench.txt 2>&1 || status=1; \
+	  signoff sim dev/crossings.toml $$bench --corner ss_cold --out build/signoff/$$bench > build/signoff/$$bench.txt 2>&1 || status=1; \
 	  cat build/signoff/$$bench.txt; \
 	done; exit $$status
 

@@ -48,6 +48,7 @@ if [ $# -gt 0 ]; then
 fi
 
 source "$root/benches/comparator.sh"
+source "$root/benches/jobs.sh"
 
 rm -rf "$tables"
 mkdir -p "$tables"
@@ -73,19 +74,8 @@ run_deck() {
   (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) && clean_log "$work/$name.log" && touch "$work/$name.ok"
 }
 run_decks() {
-  local name running=0 failed=0
-  for name in "$@"; do
-    if [ $running -ge $jobs ]; then
-      wait -n || true
-      running=$((running - 1))
-    fi
-    run_deck "$name" &
-    running=$((running + 1))
-  done
-  while [ $running -gt 0 ]; do
-    wait -n || true
-    running=$((running - 1))
-  done
+  local name failed=0
+  run_side_by_side $jobs run_deck "$@"
   for name in "$@"; do
     [ -f "$work/$name.ok" ] || { echo "error: the $name run failed, see $work/$name.log" >&2; failed=1; }
   done

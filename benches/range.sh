@@ -20,13 +20,14 @@ esac
 
 source "$root/benches/lock_point.sh"
 source "$root/benches/comparator.sh"
+source "$root/benches/jobs.sh"
 
 clean_log() {
   ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
 }
 
-# the typical header that signoff gives a bench with no corners, moved to a point of
-# process, supply, temperature and passives; every line that names the corner must change
+# the header that signoff gives the bench, moved to a point of process, supply,
+# temperature and passives; every line that names the corner must change
 point_header() {
   local process=$1 vdd=$2 temp=$3 passives=$4 seed=$5
   local rescap=$passives switch=0
@@ -34,12 +35,12 @@ point_header() {
   [ "$seed" -gt 0 ] && switch=1
   awk -v p="$process" -v v="$vdd" -v t="$temp" -v rc="$passives" -v rescap="$rescap" -v seed="$seed" -v sw="$switch" '
     /^\.param MC_MM_SWITCH=/ { print ".param MC_MM_SWITCH=" sw; n++; next }
-    /parameters_fet_tt\.spice/ { sub(/parameters_fet_tt/, "parameters_fet_" p); n++ }
-    /parameters_res_nom\.spice/ { sub(/parameters_res_nom/, "parameters_res_" rc); n++ }
-    /parameters_cap_nom\.spice/ { sub(/parameters_cap_nom/, "parameters_cap_" rc); n++ }
-    /corners\/tt\.spice/ { sub(/corners\/tt\.spice/, "corners/" p ".spice"); n++ }
-    /corners\/tt\/specialized_cells/ { sub(/corners\/tt\//, "corners/" p "/"); n++ }
-    /rescap\/res_typical__cap_typical/ { sub(/res_typical__cap_typical/, "res_" rescap "__cap_" rescap); n++ }
+    /parameters_fet_[a-z]+\.spice/ { sub(/parameters_fet_[a-z]+/, "parameters_fet_" p); n++ }
+    /parameters_res_[a-z]+\.spice/ { sub(/parameters_res_[a-z]+/, "parameters_res_" rc); n++ }
+    /parameters_cap_[a-z]+\.spice/ { sub(/parameters_cap_[a-z]+/, "parameters_cap_" rc); n++ }
+    /corners\/[a-z]+\.spice/ { sub(/corners\/[a-z]+\.spice/, "corners/" p ".spice"); n++ }
+    /corners\/[a-z]+\/specialized_cells/ { sub(/corners\/[a-z]+\//, "corners/" p "/"); n++ }
+    /rescap\/res_[a-z]+__cap_[a-z]+/ { sub(/res_[a-z]+__cap_[a-z]+/, "res_" rescap "__cap_" rescap); n++ }
     /^\.option seed=/ { sub(/seed=[0-9]+/, "seed=" (seed > 0 ? seed : 1)); n++ }
     /^\.temp / { print ".temp " t; n++; next }
     /^\.param vdd=/ { print ".param vdd=" v; n++; next }
@@ -89,21 +90,12 @@ run_point() {
 }
 
 # points side by side, at most $jobs at once; each writes its row to NAME.row
+point_row() {
+  run_point $1 > "$work/${1%% *}.row"
+}
 run_points() {
-  local spec running=0 failed=0 name
-  for spec in "$@"; do
-    if [ $running -ge $jobs ]; then
-      wait -n || true
-      running=$((running - 1))
-    fi
-    name=${spec%% *}
-    (run_point $spec > "$work/$name.row") &
-    running=$((running + 1))
-  done
-  while [ $running -gt 0 ]; do
-    wait -n || true
-    running=$((running - 1))
-  done
+  local spec failed=0 name
+  run_side_by_side $jobs point_row "$@"
   for spec in "$@"; do
     name=${spec%% *}
     [ -s "$work/$name.row" ] || { echo "error: the point $name gave no lock point" >&2; failed=1; }
