@@ -142,14 +142,18 @@ if [ $mode = samples ]; then
   exit $status
 fi
 
-# drift: calibrate at one temperature end, then hold that band at the other end
+# drift: calibrate at one temperature end, then hold that band at the other end.
+# figure names take only letters, digits and underscores: 1.71 V at -40 C is v171_m40
+point_tag() {
+  awk -v v="$1" -v t="$2" 'BEGIN { printf "v%d_%s%d", v * 100 + 0.5, (t < 0 ? "m" : ""), (t < 0 ? -t : t) }'
+}
 status=0
 cal=()
 for process in tt ss ff; do
   case $process in tt) passives=nom ;; ss) passives=high ;; ff) passives=low ;; esac
   for vdd in 1.71 1.89; do
     for temp in -40 105; do
-      cal+=("cal_${process}_${vdd}_${temp} $process $vdd $temp $passives 0")
+      cal+=("cal_${process}_$(point_tag "$vdd" "$temp") $process $vdd $temp $passives 0")
     done
   done
 done
@@ -161,7 +165,7 @@ for spec in "${cal[@]}"; do
   [ -s "$work/$1.row" ] || continue
   band=$(awk '{ print $2 }' "$work/$1.row")
   other=$([ "$4" = -40 ] && echo 105 || echo -40)
-  held+=("held_${2}_${3}_${4}_to_${other} $2 $3 $other $5 0 $band")
+  held+=("held_${2}_$(point_tag "$3" "$4")_to_$(point_tag "$3" "$other" | cut -d_ -f2) $2 $3 $other $5 0 $band")
 done
 run_points "${held[@]}" || status=1
 
