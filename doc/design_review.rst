@@ -97,3 +97,13 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - medium
      - The line table is taken on a ``vctrl`` staircase, one transient a band, with its interpolation error checked. The x4 segment is settling plus about 30 cycles. In the loop bench only the tables of the preset run are made, side by side with the transistor loops. Every bench is budgeted from its ff time.
      - ``model`` bench (``line_interp_error_ps``), CPU time of each bench at tt and ff and of the whole CI in the README.
+   * - DR-16
+     - At ff, 105 C and 1.89 V band 7 locks at 0.455 V against a low comparator threshold of 0.4725 V, so calibration fails inside the specification. At ff, 105 C and 1.71 V two of six mismatch samples lock below the threshold, and a part calibrated at ff, -40 C and 1.89 V in band 7 (0.823 V) loses lock when it warms to 105 C. ``iref`` rises about 2600 ppm/K, and the lock point moves 0.368 V over the temperature range.
+     - high
+     - ``iref`` is a Vgs/R source whose outputs fall 0 to 5 % from -40 to 105 C at every corner, with about 1.3 % local sigma. The comparator bias has headroom at the slow cold end. The thresholds stay fractions of the supply, because with the line's drift this small the lock point keeps more than 100 mV to both of them at the three points where the range is tightest.
+     - ``range`` bench and its project row (least margin at least 100 mV, at ff 105 C 1.89 V, ff 105 C 1.71 V and ss -40 C 1.71 V), ``make range`` (10 mismatch samples at those points, and the drift after calibration at either temperature end at tt, ss, ff and both supply ends, in ``doc/crossings.md``).
+   * - DR-23
+     - The crossings set resistors and capacitors with the transistors, so passives against transistors (the combiner's ``res_high_po`` pulse, the reshaper's mask against the detector's reset, the band units against the starved current) were never run. The comparator bias reads 5.87 uA at ss and -40 C, 41 % low.
+     - medium
+     - Two more crossing corners, ss at -40 C and 1.71 V with resistors and capacitors low and ff at 105 C and 1.71 V with them high, each at the supply and temperature of its process's crossing, and the range's fast end (ff, 105 C, 1.89 V). The comparator bias diode is 8/2 um and its enable switch 4/0.15 um, so the bias pin sits near 0.74 V and ``icomp`` matches the other outputs.
+     - ``make crossings`` (every block's shortest bench at the four crossings and the range's fast end, and the reference at both temperature ends of tt, ss and ff), in ``doc/crossings.md``. A figure still missed there is listed in ``signoff/pending``.

@@ -16,34 +16,35 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 161267f on 21 December 2026, in which `signoff/delay_line.toml` and `signoff/edge_comb.toml` both ended in SIGNOFF PASS. The rows that were there before gave the same figures as the CI runs of commits 5d0e9ef and 5f3a41b. `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit ed13feb on 21 December 2026, in which `signoff/delay_line.toml` and `signoff/edge_comb.toml` both ended in SIGNOFF PASS. `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 58.0 ns | 45.7 ns | 64.2 ns | loop, extracted line |
-| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.11 ps | 12.2 ps | 2.0 ps | loop, extracted line |
-| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 0.17 ps | 51.0 ps, missed | 13.2 ps | loop, extracted line |
-| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.24 | 3.10 | 1.80 | pdcp, schematic (no line) |
-| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 21.1 ps | 26.1 ps | 19.2 ps | pdcp, schematic (no line) |
+| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 58.0 ns | 39.4 ns | 51.7 ns | loop, extracted line |
+| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.88 ps | 15.0 ps | 2.8 ps | loop, extracted line |
+| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 4.0 ps | 44.9 ps, missed | 15.9 ps | loop, extracted line |
+| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.23 | 3.08 | 1.81 | pdcp, schematic (no line) |
+| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 21.0 ps | 24.7 ps | 17.7 ps | pdcp, schematic (no line) |
 | Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.8 % | 50.3 % | 49.1 % | loop, extracted line |
-| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 11.7 ps | 17.2 ps | 14.5 ps | loop, extracted line |
-| Random jitter at 640 MHz, 10 kHz to 80 MHz (`random_jitter`) | at most 10 ps | | 9.33 ps | | noise, estimate on the schematic line |
+| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 11.1 ps | 16.2 ps | 18.0 ps | loop, extracted line |
+| Random jitter at 640 MHz, 10 kHz to 80 MHz (`random_jitter`) | at most 10 ps | | 6.42 ps | | noise, estimate on the schematic line |
 | Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop, extracted line |
-| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.80 mW | | | loop, extracted line |
-| Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.865 V (band 3) | 0.883 V (band 0) | 0.823 V (band 7) | line, extracted line |
+| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.77 mW | | | loop, extracted line |
+| Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.898 V (band 3) | 1.018 V (band 0) | 0.767 V (band 7) | line, extracted line |
 | Lock point of the drawn line alone (`line_vctrl_drawn`) | 0.4 to 1.4 V | 0.889 V (band 3) | 0.916 V (band 0) | 0.849 V (band 7) | line on `benches/line_alone.sp`, extracted line |
-| Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 93.1 % | 87.4 % | 94.9 % | line, extracted line |
-| Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 18.5 ps | 22.2 ps | 15.3 ps | spacing, extracted line |
-| Loop bandwidth, higher mode (`bandwidth`) | at most 16 MHz | 6.60 MHz | 3.83 MHz | 13.79 MHz | model, extracted line tables |
+| Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 92.2 % | 90.0 % | 93.7 % | line, extracted line |
+| Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 16.4 ps | 21.3 ps | 14.1 ps | spacing, extracted line |
+| Loop bandwidth, higher mode (`bandwidth`) | at most 16 MHz | 6.73 MHz | 3.11 MHz | 14.46 MHz | model, extracted line tables |
 | Lock from reset, band search included (`lock_time`) | at most 10 us | | 6.13 us | | model, extracted line tables |
 | Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model, extracted line tables |
-| Settling, model against transistors (`model_agreement`) | at most 20 % | 14.5 % | 12.3 % | 14.4 % | loop, model and extracted line |
+| Settling, model against transistors (`model_agreement`) | at most 20 % | 14.5 % | 12.3 % | 16.3 % | loop, model and extracted line |
 | Logic testbench failed checks (`logic_bench`), 36 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
 | Controller routed with no violation (`route`) | 0 | 0 | | | flow, routed netlist |
 | Setup and hold slack at the kit's slow corner, 5 % derate (`setup_slow`, `hold_slow`) | at least 0 ns | 1.367 and 0.455 ns | | | flow, routed netlist |
 | Setup and hold slack at the kit's fast corner, 5 % derate (`setup_fast`, `hold_fast`) | at least 0 ns | 1.801 and 0.097 ns | | | flow, routed netlist |
 | Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup, extracted line |
+| Least margin of the selected band's lock point to the comparator thresholds at the range's ends (`range`) | project row, at least 100 mV | 186.6 mV (at ss, -40 C, 1.71 V to the high threshold) | | | range, extracted line |
 
 The drawn line measures 247.4 by 39.3 um (9730 um2) and carries 1371 fF of extracted wiring capacitance (`delay_line.area_um2` and `delay_line.wiring_fF`, same run). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its 308 devices and 26 ports match the schematic in netgen.
 
@@ -51,30 +52,33 @@ The faults were each caught: `tap_cut` by LVS in the delay line's configuration 
 
 The two `line` figures differ by up to 33 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
 
-The loop bench printed delay slopes of 3.76, 2.52 and 5.16 ns/V at its lock point, starting phase errors of 260, 150 and 324 ps, and settling times of 51.7, 39.4 and 51.6 ns against the model's 44.2 ns at each corner. The controller's lock flag rose at 188.5, 188.7 and 188.4 ns, stayed high through every ratio change, and its detector counted no wrong code. The bypassed run started from its own lock point, where the bypassed detector's charge crosses zero at -3.6, 30.9 and -14.1 ps. The line bench's slope at its lock point is 3.61, 2.34 and 4.79 ns/V and its largest band step 0.092, 0.164 and 0.062 V. In the model bench the line table's interpolation error was 2.3, 2.7 and 2.0 ps, the search chose the band that the table puts the lock point in (3, 0 and 7), and the cold start locked in 4.83, 6.13 and 3.88 us. The bypassed bandwidth is 2.22, 1.14 and 4.97 MHz.
+The loop bench printed delay slopes of 3.84, 2.60 and 5.11 ns/V at its lock point, starting phase errors of 260, 157 and 303 ps, and settling times of 51.7, 39.4 and 45.4 ns against the model's 44.2, 44.2 and 38.0 ns at tt, ss and ff. The controller's lock flag rose at 188.5, 188.7 and 188.4 ns, stayed high through every ratio change, and its detector counted no wrong code. The bypassed run started from its own lock point, where the bypassed detector's charge crosses zero at -0.5, 41.7 and -14.5 ps. The line bench's slope at its lock point is 3.56, 2.60 and 4.92 ns/V and its largest band step 0.091, 0.156 and 0.068 V. At tt the lock point lies at 0.900 V, on mid-supply, so the search can end in band 2 or 3: the loop bench's search took band 3 and the model's coarse table band 2. In the model bench the line table's interpolation error was 2.7, 3.1 and 1.8 ps, and the cold start locked in 5.50, 6.13 and 3.78 us. The bypassed bandwidth is 2.19, 1.02 and 4.93 MHz. The range bench's least margin, 186.6 mV, lies at ss, -40 C and 1.71 V, where band 0 locks 187 mV under the high threshold, and its other points keep more than 250 mV (`doc/crossings.md`).
 
-The drawn line's wiring roughly doubled the load on each cell's starved node, so the starving pair and the input switches were doubled (`doc/failures.md`). The wiring is a load that no band switches, so the bands now span a narrower range: ss locks in band 0 and ff in band 7, and at ss the lock point lies above mid-supply, where the search ends in band 0 by clearing every bit. The delay slope at the ss lock point (2.34 ns/V in the line bench, 2.52 ns/V in the loop bench) lies at or below the plan's 2.5 ns/V. The bandwidth at ff now has 14 % margin. `spe_bypass`, a reported row, is missed at ss, where the bypassed detector's own zero lies at 30.9 ps and the loop settles at 51.0 ps, while the reshaper holds 12.2 ps.
+The current reference is now a Vgs/R source whose outputs fall 0 to 5 % from -40 to 105 C, where the beta multiplier before it rose about 2600 ppm/K. The loop's lock points moved up with it at ss and ff (1.02 and 0.77 V against 0.88 and 0.82 V), because the floor current at ss (105 C) and ff (-40 C) is now 8.5 and 11.6 uA against 10.5 uA for both, and `random_jitter` fell from 9.33 to 6.42 ps, almost all of it in the line bias's share (5.6 against 8.9 ps in a `signoff sim` of the noise bench at ss before the last change to the reference's follower). Which part of the new reference or bias point causes that was not separated. The pump runs at 28.0, 25.2 and 31.4 uA (pdcp bench).
 
-The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt on commit 9f18d39, and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run of commit f597cdb. Both show the schematic line and were not redrawn for the extracted one. `doc/delay_line_layout.png` is drawn by `tools/layout_png.py` from the GDS of `make layout`. The start-up release in every band and the runs at the crossing corners are in `doc/crossings.md`. At the crossings only the line and start-up benches were run again on the extracted line, and both lock points lie near the ends of the band range.
+The drawn line's wiring roughly doubled the load on each cell's starved node, so the starving pair and the input switches were doubled (`doc/failures.md`). The wiring is a load that no band switches, so the bands span a narrower range: ss locks in band 0 and ff in band 7, and at ss the lock point lies above mid-supply, where the search ends in band 0 by clearing every bit. The bandwidth at ff has 10 % margin. `spe_bypass`, a reported row, is missed at ss, where the bypassed detector's own zero lies at 41.7 ps and the loop settles at 44.9 ps, while the reshaper holds 15.0 ps.
+
+The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt on commit 9f18d39, and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run of commit f597cdb. Both show the schematic line and were not redrawn for the extracted one. `doc/delay_line_layout.png` is drawn by `tools/layout_png.py` from the GDS of `make layout`. The start-up release in every band and the runs at the crossing corners are in `doc/crossings.md`. The range bench, the crossings with passives against transistors and the drift after calibration are there too.
 
 ### CI time
 
-The `.ci/run` of commit 161267f took 3837 s and 405 CPU-minutes on 8 cores (24146 s user and 163 s system time of every process, from `/usr/bin/time`). This machine runs the same benches two to three times slower than the one on which the CI runs of 5f3a41b and 5d0e9ef took 1724 and 1659 s and 182 and 172 CPU-minutes: the `line` bench at tt took 212 s of CPU here against 70 s there, the transistor loops 1933, 1858 and 2167 s with the reshaper on at tt, ss and ff against 934, 904 and 952 s, and the whole drawn-line configuration 1129 s against 516 s. CI therefore stands over its 200 CPU-minute budget on this machine, and the new `noise` and `flow` benches add about 14 of the 405 CPU-minutes. In the loop's configuration the rows took 3033 s of wall time and the three faults 772 s, and in the delay line's configuration the rows took 1188 s. The model bench's tables took 936, 924 and 1802 s of CPU at tt, ss and ff, and the bypassed loops 1364, 1323 and 1404 s.
+The `.ci/run` of commit ed13feb on a clean clone exited 0 after 4913 s and used 400 CPU-minutes (23830 s user and 162 s system time of every process, from `/usr/bin/time`). It shared the machine with `make crossings`, `make range` and `make bias-step`, which kept the load at 14 to 18 on 8 cores, and on this machine CPU time grows with the load: the reshaper-on transistor loop took 1174 s of wall time at ff in a `signoff sim` beside five other jobs, and 2786 s inside that CI run. The CPU-minutes of that run are therefore not comparable with the 405 of commit 161267f, and the 200 CPU-minute budget is not shown to be met on this machine. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
-Every bench has a `minutes` of at least four times its CPU time at ff on this machine, since the time-outs are wall-clock and a loaded or 2-core machine shares each core among several jobs:
+The cuts in this round take out work that no row reads: the reshaper-on loop runs 0.25 us at x4 instead of 0.3 us, the bypassed loop 48 cycles at x0.5 instead of 60 at x4, the loop's model tables 9 fine line points instead of 13, the spacing search one transient less a sample, and every line deck starts from the line's rest state, so at ff no operating point needs gmin stepping (the line bench at ff took 505 s against 647 s). The `range` bench adds about 4 CPU-minutes.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
-| `line`, extracted | 647 | `signoff sim`, commit 8c3bbbc | 45 |
-| `startup`, extracted | 132 | `signoff sim`, commit 8c3bbbc | 10 |
+| `line`, extracted | 505 | `signoff sim`, commit 30e425b | 45 |
+| `startup`, extracted | 107 | `signoff sim`, commit 30e425b | 10 |
 | `comb` | 108 | `signoff sim`, commit 8c3bbbc | 10 |
 | `support` | 130 | `signoff sim`, commit 8c3bbbc | 10 |
-| `pdcp`, one run | not timed here; about 650 s for the nominal run and 10 samples on the faster machine | | 45 |
-| `spacing`, one sample | not timed here; about 65 s a sample on the faster machine | | 50 |
-| `model`, extracted | tables 1802 in the CI run of 161267f, the whole bench not timed | | 160 |
-| `loop`, extracted | reshaper-on run 2167 and bypassed run 1404 (wall seconds of one-thread runs) in the CI run of 161267f | | 320 |
-| `noise`, schematic line, at ss | 515 in the CI run of 161267f (481 in a `signoff sim` beforehand) | | 65 |
-| `flow` | 322 with the flow on two threads, `signoff sim` of the flow bench | | 65 |
+| `pdcp` | 303 for the nominal run and about 65 a mismatch sample | `signoff sim` with two samples, on the work tree after 30e425b | 45 |
+| `spacing`, one sample | about 90 (180 for two samples at tt) | `signoff sim` at tt, commit 1e51a29 | 50 |
+| `model`, extracted | not timed at ff; 954 at tt | `signoff sim` at tt, commit 1e51a29 | 160 |
+| `loop`, extracted | 2199 (2024 at ss) | `signoff sim` beside the ss run, commit 1e51a29 | 320 |
+| `range` | 223 (no corners) | `signoff sim`, commit 440a9d4 | 30 |
+| `noise`, schematic line, at ss | 589 | `signoff sim`, commit 1e51a29 | 65 |
+| `flow` | 322 with the flow on two threads | `signoff sim` of the flow bench | 65 |
 | `logic` | 61 | `signoff sim` | 15 |
 
 ## Design
@@ -89,8 +93,8 @@ Every bench has a `minutes` of at least four times its CPU time at ff on this ma
 | `loop_cap` | one `cap_mim_m3_1`, 30 x 30 um | 0 |
 | `edge_combiner` | NAND pulse generators with a `res_high_po` RC delay, a NAND-NOR-NAND tree, a 9-MOSFET TSPC toggle, pulsed-latch select retiming | 149 |
 | `out_buffer` | four tapered inverters into 100 fF | 8 |
-| `iref` | beta multiplier on `res_high_po` with its own start-up, 10 uA outputs | 10 |
-| `vctrl_comp` | three clocked comparators on a `res_high_po` divider (about 0.45 V, vdd/2 and 1.29 V at tt) | 49 |
+| `iref` | Vgs/R source on about 80 kohm of `res_high_po`, its LVT 4/7 um device run above its zero-tempco point so the outputs fall only 0 to 5 % from -40 to 105 C, LVT 48/3 um mirrors, its own start-up, three 10 uA outputs | 10 |
+| `vctrl_comp` | three clocked comparators on a `res_high_po` divider (about 0.45 V, vdd/2 and 1.29 V at tt), tails mirrored 1:1 from an 8/2 um bias diode that holds the bias pin near 0.75 V | 49 |
 | `lock_sampler` | four TSPC flip-flops on ph1, ph3, ph5 and ph7, clocked by ph0 | 44 |
 | `clock_div` | reference buffer and two TSPC toggle stages | 28 |
 
@@ -149,19 +153,25 @@ The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on 
 
 | Run | Reshaper | Length | Ratios |
 |---|---|---|---|
-| lock | on, controller in `d_cosim` | 0.3 us at x4, then about 10 reference cycles each at x2, x1 and x0.5 | CTRL writes |
-| bypassed | off | 60 reference cycles from its own lock point: the lock point less the release pull-up of the tables' start-up run, moved by the bypassed detector's zero crossing at the lock point over the delay slope | x4, selects through kit buffers |
-| model tables | | the preset band every 50 mV within 0.15 V of the lock point with check points between, the reshaper-on charge at the lock point, the bypassed charge within 100 ps of zero there, the start-up node and the line's first edges | |
+| lock | on, controller in `d_cosim` | 0.25 us at x4, then about 10 reference cycles each at x2, x1 and x0.5 | CTRL writes |
+| bypassed | off | 48 reference cycles from its own lock point: the lock point less the release pull-up of the tables' start-up run, moved by the bypassed detector's zero crossing at the lock point over the delay slope | x0.5, selects through kit buffers, since the row reads only the static phase error |
+| model tables | | the preset band every 50 mV within 0.1 V of the lock point with check points between, the reshaper-on charge at the lock point, the bypassed charge within 100 ps of zero there, the start-up node and the line's first edges | |
 
 The model then runs from the same preset and `model_error_pct` compares its settling time with the transistors' (`settle_ns`, the time from which the phase error stays within 10 % of its first distance from the settled mean). An idle line runs its first edges fast (the first edge about 200 ps short at tt), which sets most of the starting error, so the model takes those offsets from its line start table.
 
-`loopmeas` reads both raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the x4 segment (the signed mean is printed beside it), and `lock_ns` is the first time after which it stays within 10 ps of that mean. A loop that settles only inside those 20 cycles gives no figure and fails the bench, so the 0.3 us segment is checked at every corner. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 20 x4 cycles, and ratio errors count the output edges in every reference cycle from those 20 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed run at tt.
+`loopmeas` reads both raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the x4 segment (the signed mean is printed beside it), and `lock_ns` is the first time after which it stays within 10 ps of that mean. A loop that settles only inside those 20 cycles gives no figure and fails the bench, so the 0.25 us segment is checked at every corner. A shorter segment would need a shorter lock hold, and with a 60 ns hold the sampler's first code (0000, from a line that holds no pulse yet) reached the lock detector after the hold and the flag never rose at tt. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 20 x4 cycles, and ratio errors count the output edges in every reference cycle from those 20 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed run at tt.
 
 ## Detector bench
 
 The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edges, with `vctrl` held through a small `res_high_po` from a source, and moves the feedback one 5 ps step a cycle, so one transient gives the net charge of every cycle against phase error. The nominal run sweeps -400 to 400 ps at vdd/2 in both modes, and -60 to 60 ps at 0.4 and 1.4 V with the reshaper on. `offset_ps` is the worst zero crossing of the three reshaper-on curves. A mismatch sample runs only the three narrow reshaper-on sweeps (at 0.4 V, vdd/2 and 1.4 V), because `spe_mismatch` reads nothing else. An offset beyond 60 ps leaves a curve with no zero crossing, so the run prints no offset and the row fails. With sweeps of -100 to 100 ps the narrow sweep at vdd/2 put the zero crossing at -12.090 ps against -12.088 ps from the full sweep (hand runs of the bench deck with the tt header), and the narrower sweeps gave the same worst ss sample, 26.104 ps against 26.107 ps (`signoff sim` of the pdcp bench at ss). Time steps are at most 20 ps. On tt mismatch sample 1, 15 ps steps moved the three zero crossings by at most 1.3 ps and 50 ps steps by up to 9 ps, and 10 ps steps stopped with a time step too small in the pump at 151 ns, so 20 ps stays.
 
 The PFD's reset overlap is 147, 196 and 103 ps at tt, ss and ff, and the reshaper's mask window about 0.7 of it at every corner (pdcp bench runs of the three corners on commit 4ea3f9a). The overlap at ff lies below the plan's 120 to 200 ps, because the reset path's ss to ff ratio stays near 1.9 with these stages, and ss was brought inside 200 ps first. The reshaper-on curve at ff shows no dead zone beyond the cycle-to-cycle noise of the sweep.
+
+## Range bench
+
+The `range` bench (`benches/range.sh`, no corners) checks that the band that the search selects holds lock with margin where the range is tightest: ff at 105 C and 1.89 V, ff at 105 C and 1.71 V, and ss at -40 C and 1.71 V, each with its process's resistor and capacitor corner. signoff gives a bench with no corners the typical header, so the script moves that header to each point (process, supply, temperature, passives) and fails if any corner line is left unchanged. At each point it measures the comparator thresholds on `benches/model_comp.sp`, finds the band and the lock point on the line bench's circuit with the loop bench's short search, reading the band rule at the measured mid threshold, and prints the band, the lock point and its margin to the low and high thresholds. The project row `range` holds the least of the six margins at 100 mV or more. A comparator with the wrong sense, or a point with no lock point, fails the bench.
+
+`make range` runs the same points with 10 mismatch seeds each (`MC_MM_SWITCH` and the seed set in the header), and the drift runs: at tt, ss and ff and at 1.71 and 1.89 V, the band selected at one temperature end is held while the line moves to the other end, and the lock point and its margins are printed there.
 
 ## Noise bench
 
@@ -175,18 +185,18 @@ The estimate leaves out the reference's own jitter, supply and substrate noise, 
 
 | Source | ss |
 |---|---|
-| `rj_ps`, worst edge (tap 8, falling) | 9.33 ps |
-| line: input gate and cells | 2.69 ps |
-| tap buffer and combiner | 0.39 ps |
-| output buffer | 0.16 ps |
-| line bias (V-to-I stage, floor current from `iref`) | 8.92 ps |
-| line bias after the loop's correction (not counted in `rj_ps`) | 7.81 ps |
-| `vctrl`: pump | 0.36 ps |
-| `vctrl`: reference through the pump | 0.06 ps |
+| `rj_ps`, worst edge (tap 8, falling) | 6.42 ps |
+| line: input gate and cells | 2.67 ps |
+| tap buffer and combiner | 0.42 ps |
+| output buffer | 0.17 ps |
+| line bias (V-to-I stage, floor current from `iref`) | 5.81 ps |
+| line bias after the loop's correction (not counted in `rj_ps`) | 5.39 ps |
+| `vctrl`: pump | 0.35 ps |
+| `vctrl`: reference through the pump | 0.02 ps |
 | `vctrl`: comparators | 0.03 ps |
-| tap 7 edge (rising), whole | 8.45 ps |
+| tap 7 edge (rising), whole | 5.78 ps |
 
-These figures come from the noise bench at ss in the CI run of commit 161267f, on the schematic line, and a `signoff sim` of the same files beforehand gave the same. The lock point was 0.563 V in band 7 with K = 3.31 ns/V, G = 0.110 fC/ps, C = 2.22 pF and beta = 0.164. The line's bias dominates and leaves the row 7 % of margin: `vbn` carries 153 nV/sqrt(Hz) at 1 MHz and 99 nV/sqrt(Hz) at 10 MHz, falling beyond 20 MHz, and moves all nine stages together at about 14 ns/V, and most of that noise lies above the loop's bandwidth. Filtering the bias lines, or larger bias devices, is the lever for more margin; the line, the combiner and `vctrl` lie inside the plan's budget. `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the run folder) shows the phase noise at 640 MHz by source. The bench took 515 s of CPU in that run (481 s in the `signoff sim`, of which the kicked transient took 404 s). A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which would double that.
+These figures come from the noise bench at ss in the CI run of commit ed13feb, on the schematic line. The lock point was 0.725 V in band 7 with K = 3.89 ns/V, G = 0.097 fC/ps and beta = 0.171. The line's bias still dominates, now with 36 % margin to the row: with the earlier reference it gave 8.92 of 9.33 ps (CI run of commit 161267f, lock point 0.563 V). Filtering the bias lines would lower its share, but a capacitor there also lowers the bias pole that the loop sees (`make bias-step`, `doc/crossings.md`), so none was added. `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the run folder of the CI run of commit 161267f) shows the phase noise at 640 MHz by source with the earlier reference, and was not redrawn. The bench took 589 s of CPU in a `signoff sim` at ss shortly before that run. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which would double that.
 
 ## Use
 
@@ -203,7 +213,9 @@ Every command below does its own set-up on a fresh machine:
 | `make datasheet` | writes `doc/datasheet.md` with `tools/datasheet.py` from the reports, tables and values that `make test` leaves in `build/signoff/`; the file must not be edited by hand |
 | `make test` | builds everything, draws the line, runs the unit tests, runs `signoff run` on `signoff/delay_line.toml` and `signoff/edge_comb.toml` whole, side by side, makes the datasheet again from that run into `build/datasheet.md`, says whether the committed one holds the same figures, and prints `signoff/pending` |
 | `make startup-bands` | the start-up release in every band at tt, ss and ff (outside CI, about 20 CPU-minutes) |
-| `make crossings` | the block benches at ss, -40 C and at ff, 105 C, 1.71 V (outside CI, about 15 CPU-minutes) |
+| `make crossings` | the block benches at the crossings, with passives against transistors, and at the range's fast end, and the reference at both temperature ends of tt, ss and ff (outside CI, about 40 CPU-minutes) |
+| `make range` | the range bench's three points with 10 mismatch samples each, and the drift after calibration at either temperature end at tt, ss and ff and both supply ends (outside CI, about 110 CPU-minutes) |
+| `make bias-step` | the line's delay after a 10 mV `vctrl` step at its lock point, at tt, ss, ff and ff at 105 C and 1.71 V (outside CI) |
 
 `.ci/run` calls `make test`. ngspice, Magic, Verilator, Icarus, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch) are installed by `tools/setup.sh` where they are missing.
 

@@ -1,8 +1,156 @@
-# Start-up in every band and the crossing corners
+# Range, crossings and start-up in every band
 
-These runs are longer sweeps outside CI, made with `make startup-bands` and `make crossings`. Every figure below comes from `signoff sim` on the schematic, run one bench and one corner at a time. The start-up bands, `line`, `pdcp` and `comb` runs used the blocks of commit 08887cf, which holds the toggle mend below. The first start-up bands runs, made with the earlier line and pump, gave the same flags, with bands 6 and 7 railed at ss and settling 108 to 111 mV below the supply.
+Beyond the three signoff corners the loop must calibrate and hold lock at every point of the specification's ranges (tt, ss and ff, 1.71 to 1.89 V, -40 to 105 C), and each block must keep working where its process corner meets the other end of temperature, supply or passives. CI runs only the `range` bench. Everything else on this page comes from make targets outside CI, run on the extracted line with the blocks of commit 1e51a29, which the later commits did not change. The tables below set the figures beside the limits and the plan's budgets.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors | Why |
+|---|---|---|---|---|---|
+| `ss_cold` | ss | 1.71 V | -40 C | high | slow and cold, the slow end of the range |
+| `ff_hot` | ff | 1.71 V | 105 C | low | fast and hot at low supply |
+| `ss_cold_rclow` | ss | 1.71 V | -40 C | low | passives against transistors, at the supply and temperature of the ss crossing |
+| `ff_hot_rchigh` | ff | 1.71 V | 105 C | high | passives against transistors, at the supply and temperature of the ff crossing |
+| `ff_hot_high` | ff | 1.89 V | 105 C | low | the fast end of the range |
+
+The corners are in `dev/crossings.toml`, a configuration of kind models that CI does not read.
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | `support`, `iref_start`, `startup`, `comb`, `line` and `pdcp` at the five corners (`tools/crossings.sh`), and `support` at both temperature ends of tt, ss and ff |
+| `make range` | the `range` bench's three points with 10 mismatch seeds each (`range_samples`), and the drift runs (`range_drift`) |
+| `make bias-step` | the line's delay after a 10 mV `vctrl` step at tt, ss, ff and `ff_hot` |
+| `make startup-bands` | the start-up release in every band at tt, ss and ff |
+
+## Range
+
+The `range` bench moves signoff's header to each of its three points, measures the comparator thresholds there, finds the band with the loop bench's short search (the band rule read at the measured mid threshold) and prints the lock point's margin to both thresholds. In the CI run of commit ed13feb it gave a least margin of 186.6 mV, at ss, -40 C and 1.71 V, where band 0 locks at 1.031 V, 187 mV under the high threshold. At ff and 105 C band 7 locks at 0.712 V (1.89 V) and 0.708 V (1.71 V), 240 and 280 mV above the low threshold.
+
+`make range` gave the following with 10 mismatch seeds at each point (`range_samples`). The comparator thresholds are measured in the same sample, so their mismatch is counted too.
+
+| Point | Band | Lock point, mean and sigma | Least low margin | Least high margin | Least margin |
+|---|---|---|---|---|---|
+| ff, 105 C, 1.89 V (10 samples) | 7 | 0.707 V, 19 mV | 200 mV | 608 mV | 200 mV |
+| ff, 105 C, 1.71 V (10 samples) | 7 | 0.703 V, 19 mV | 239 mV | 481 mV | 239 mV |
+| ss, -40 C, 1.71 V (10 samples) | 0 | 1.024 V, 29 mV | 543 mV | 135 mV | 135 mV |
+
+The drift runs (`range_drift`) calibrate at one temperature end, that is, take the band that the search selects there, and then hold that band at the other end of temperature, at each process and supply end. Margins are to the thresholds measured at the end where the band is held.
+
+| Process, supply | Calibrated at | Band | Lock point there | Lock point at the other end | Drift | Low margin there | High margin there |
+|---|---|---|---|---|---|---|---|
+| tt, 1.71 V | -40 C | 1 | 0.836 V | 0.793 V | -43 mV | 368 mV | 427 mV |
+| tt, 1.71 V | 105 C | 2 | 0.847 V | 0.894 V | +47 mV | 469 mV | 324 mV |
+| tt, 1.89 V | -40 C | 3 | 0.909 V | 0.883 V | -26 mV | 413 mV | 466 mV |
+| tt, 1.89 V | 105 C | 3 | 0.883 V | 0.909 V | +26 mV | 440 mV | 440 mV |
+| ss, 1.71 V | -40 C | 0 | 1.031 V | 1.016 V | -15 mV | 591 mV | 201 mV |
+| ss, 1.71 V | 105 C | 0 | 1.016 V | 1.031 V | +15 mV | 605 mV | 187 mV |
+| ss, 1.89 V | -40 C | 0 | 0.964 V | 0.941 V | -23 mV | 471 mV | 408 mV |
+| ss, 1.89 V | 105 C | 0 | 0.941 V | 0.964 V | +23 mV | 495 mV | 383 mV |
+| ff, 1.71 V | -40 C | 7 | 0.796 V | 0.708 V | -88 mV | 280 mV | 510 mV |
+| ff, 1.71 V | 105 C | 7 | 0.708 V | 0.796 V | +88 mV | 370 mV | 423 mV |
+| ff, 1.89 V | -40 C | 7 | 0.766 V | 0.712 V | -55 mV | 240 mV | 638 mV |
+| ff, 1.89 V | 105 C | 7 | 0.712 V | 0.766 V | +55 mV | 297 mV | 581 mV |
+
+The lock point moves by less than 0.1 V over the whole temperature range at every process and supply, against the 0.3 V that the drift budget allows with a 0.1 V band step, so the band chosen at either end holds lock at the other with at least 186 mV to the nearer threshold. Before the reference was changed, the same point at ff and 1.89 V moved from 0.823 V to 0.456 V and left the window (`doc/failures.md`). ff selects band 7 and ss band 0 at every point, so the ends of the band range, not the band step, set the margins there.
+
+## Current reference over temperature
+
+`iref` is a Vgs/R source. `make crossings` runs the support bench at both temperature ends of each signoff corner, which gives the reference's outputs into diode loads like their receivers', the comparator thresholds and offset, the sampler code and the divider:
+
+| Corner | Supply | `icp_ua` at -40 C | at 105 C | 105 C over -40 C | `vth_low_v`, `vth_high_v` at -40 C | `comp_offset_mv`, worse end |
+|---|---|---|---|---|---|---|
+| tt | 1.8 V | 9.93 uA | 9.65 uA | 0.972 | 0.446, 1.286 V | 7.8 mV |
+| ss | 1.71 V | 8.81 uA | 8.48 uA | 0.963 | 0.426, 1.220 V | 6.6 mV |
+| ff | 1.89 V | 11.58 uA | 11.46 uA | 0.990 | 0.466, 1.348 V | 8.1 mV |
+
+The `iref_start` bench ramps the supply from 0 to vdd in 1 us and in 100 us from a dead start. At all five corners every output settled within 0.002 % of its operating point value, in 0.82 to 1.12 us after the 1 us ramp, and the start-up device's gate rests at 0.9 to 2.3 mV, so it is off in operation.
+
+## Block benches at the crossings
+
+### support
+
+| Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
+|---|---|---|---|---|---|---|
+| `icp_ua` | 10 uA within 30 % | 8.81 | 11.32 | 12.44 | 7.65 | 11.46 |
+| `ifloor_ua` | 10 uA within 30 % | 8.79 | 11.30 | 12.42 | 7.64 | 11.44 |
+| `icomp_ua` | 10 uA within 30 % | 8.81 | 11.33 | 12.44 | 7.66 | 11.47 |
+| `vth_low_v` | window edges inside 0.4 to 1.4 V | 0.4259 | 0.4302 | 0.4308 | 0.4281 | 0.4730 |
+| `vth_mid_v` | vdd/2 | 0.8599 | 0.8609 | 0.8587 | 0.8633 | 0.9531 |
+| `vth_high_v` | window edges inside 0.4 to 1.4 V | 1.2197 | 1.2180 | 1.2176 | 1.2227 | 1.3514 |
+| `comp_offset_mv` | under 30 mV | 4.9 | 5.9 | 3.8 | 8.3 | 8.1 |
+| `code_ok` | 1 | 1 | 1 | 1 | 1 | 1 |
+| `div_mhz` | 40 | 40 | 40 | 40 | 40 | 40 |
+
+The comparator bias pin now sits near 0.74 V at `ss_cold` (1.64 V before the bias diode was widened), so `icomp` matches the other outputs at every corner.
+
+### startup
+
+| Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
+|---|---|---|---|---|---|---|
+| `preset_mv` | at most 10 | 0.004 | 0.001 | 0.002 | 0.003 | 0.001 |
+| `line_started` | 1 | 1 | 1 | 1 | 1 | 1 |
+| `pairing_ok` | 1 | 1 | 1 | 1 | 1 | 1 |
+| `truncated` | 0 | 0 | 0 | 0 | 0 | 0 |
+
+### comb
+
+| Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
+|---|---|---|---|---|---|---|
+| `pulse_min_ps` | 150 to 300 ps | 280.7 | 150.4 | 214.6 | 201.3 | 150.1 |
+| `pulse_max_ps` | 150 to 300 ps | 281.0 | 150.6 | 214.9 | 201.5 | 150.2 |
+| `path_skew_ps` | 10 ps | 2.98 | 2.25 | 2.80 | 2.31 | 2.08 |
+| `rise_fall_skew_ps` | 8 ps | 5.08 | 3.50 | 7.01 | 2.88 | 3.97 |
+| `buffer_skew_ps` | 8 ps | 3.16 | 2.17 | 2.57 | 2.15 | 3.14 |
+| `total_skew_ps` |  | 1.92 | 5.68 | 4.44 | 5.03 | 7.11 |
+| `duty_pct` | 47 to 53 % | 50.27 | 50.48 | 50.43 | 50.44 | 50.57 |
+| `pp_jitter_ps` |  | 5.56 | 4.01 | 5.58 | 4.01 | 3.75 |
+| `clk_to_out_ps` | under 400 ps | 214.2 | 157.8 | 221.9 | 155.2 | 131.3 |
+| `power_mw` |  | 0.528 | 0.559 | 0.524 | 0.566 | 0.697 |
+
+The shortest pulse is 150.1 ps at `ff_hot_high` and 150.4 ps at `ff_hot`, just above the plan's 150 ps. With the resistors high at ff the pulse is 201 ps, and with them low at ss 215 ps, both well inside the range.
+
+### line
+
+| Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
+|---|---|---|---|---|---|---|
+| `band_sel` |  | 0 | 7 | 2 | 0 | 7 |
+| `vctrl_v` | 0.4 to 1.4 V (line_vctrl) | 1.031 | 0.706 | 0.811 | 0.756 | 0.711 |
+| `overlap_pct` | at least 10 % (band_overlap) | 90.0 | 94.0 | 93.3 | 91.5 | 94.5 |
+| `band_step_v` | at most 0.35 V | 0.131 | 0.069 | 0.073 | 0.127 | 0.067 |
+| `k_ns_per_v` | 2.5 to 5.5 ns/V | 3.90 | 3.58 | 4.10 | 3.75 | 4.12 |
+| `band0_full_ns` | under 6.25 ns at the slow corner | 4.80 | 3.87 | 4.12 | 4.29 | 3.45 |
+| `dropped` |  | 3 | 0 | 0 | 0 | 0 |
+
+`dropped` counts the points of the coarse grid where the line passes no pulse at 160 MHz (slow bands at low `vctrl`). `band_overlap` and `line_vctrl` hold at every corner.
+
+### pdcp
+
+| Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
+|---|---|---|---|---|---|---|
+| `gain_ratio` | at least 1.5 (plan 1.5 to 2) | 3.56 | 2.38 | 2.60 | 2.46 | 2.19 |
+| `overlap_ps` | 120 to 200 ps | 169.3 | 153.7 | 164.7 | 157.0 | 140.3 |
+| `mask_ps` |  | 108.5 | 91.6 | 91.8 | 108.3 | 90.3 |
+| `icp_ua` | 25 to 40 uA | 26.94 | 32.04 | 37.34 | 21.59 | 31.96 |
+| `icp_up_ua` |  | 27.23 | 32.59 | 37.27 | 22.50 | 32.38 |
+| `icp_dn_ua` |  | 26.64 | 31.49 | 37.41 | 20.68 | 31.54 |
+| `offset_ps` | at most 40 ps | 14.58 | 9.04 | 15.41 | 18.00 | 13.59 |
+| `offset_bypass_ps` | 40 ps (spe_bypass) | 80.92 | 2.97 | 74.45 | 1.99 | 10.31 |
+
+The pump runs at three times `icp` and follows the reference's resistor corner. With resistors high at ff it falls to 21.6 uA, below the plan's 25 to 40 uA, and UP and DN differ by 8 %. The bypassed detector's zero lies 74 to 81 ps from zero at the ss crossings, where the reshaper holds it to 15 ps. Both are listed in `signoff/pending`.
+
+## Bias settling
+
+The `bias_step` bench finds the line's lock point as the loop bench does, starts the line from idle, steps `vctrl` by +10 mV as a 0.6 ns ramp (the pump's slew into the loop capacitor) at reference edge 12 and back at edge 22, and times the delay of every edge. "Left" is the share of the delay change still to come on the first three edges launched after the step, and the pole comes from the decay of the later edges. The up and down steps settle alike within 0.2 ps.
+
+| Corner | Band, lock point | Delay change for 10 mV | Left on edges 1, 2, 3 | Pole | `vbn`, `vbp` -3 dB when idle | First four edges after idle |
+|---|---|---|---|---|---|---|
+| tt | 3, 0.900 V | -41.2 ps | 0.65, 0.23, 0.09 | 23.8 MHz | 26.7, 20.1 MHz | -226, -84, -30, -11 ps |
+| ss | 0, 1.016 V | -27.3 ps | 0.69, 0.29, 0.12 | 22.9 MHz | 22.0, 16.8 MHz | -144, -66, -28, -12 ps |
+| ff | 7, 0.764 V | -51.6 ps | 0.60, 0.19, 0.06 | 29.4 MHz | 31.9, 23.8 MHz | -275, -84, -26, -8 ps |
+| ff_hot | 7, 0.707 V | -39.0 ps | 0.75, 0.33, 0.14 | 21.6 MHz | 21.4, 16.7 MHz | -224, -102, -42, -18 ps |
+
+The bias lines set a pole at 21 to 30 MHz, within a factor of three of the 16 MHz bandwidth limit, though 1.5 to 5 times the bandwidths that the model reads. The first edges after an idle start run short for the same reason: the cells' first switching lifts the mean of `vbn` by 12 to 19 mV over the first cycle, which decays with the same time constant, and with the bias lines held at their running means the first edge came within 8 ps of the settled delay. A MIM capacitor on the bias lines would lower the pole, so none was added (`doc/failures.md`).
 
 ## Start-up release in every band
+
+These runs (`make startup-bands`, and the same bench at `ss_cold` and `ff_hot`) used the blocks of commit 08887cf, with the schematic line and the earlier beta-multiplier reference, and were not run again after the line was drawn or the reference changed.
 
 The `startup_bands` bench (`benches/startup_bands.sp`) closes the loop around the start-up block: the delay line, `startup`, `pfd`, `reshaper` (on), `cp`, `loop_cap` and `iref`, with the top level's tap loads and wire loads. No `.ic` is needed, because the preset PMOS holds `vctrl` at the supply in the operating point. For each band 0 to 7, set with `alter` on the band sources, `startb` rises at 25 ns, late in a low half of the reference as in the `startup` bench, and the run lasts 120 ns (about 14 detector comparisons). A band whose first edge takes longer than a period is run again for 320 ns, so that `vctrl` can settle.
 
@@ -92,134 +240,13 @@ Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag
 
 Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 7.97, ref_lag_max_ps 166.0, fb_lag_max_ps 166.2, pulse_ratio_min 1.027, railed_bands 0, railed_drop_max_mv 0.0, railed_rate_max_mv 0.000, period_margin_min_ps 1976.
 
-## Crossings
-
-The two crossing corners are in `dev/crossings.toml`, a configuration of kind models with kit sky130, the project's `[library]` and `[spice]`, and the deck benches `support`, `startup`, `comb`, `line`, `pdcp` and `startup_bands`, with no rows. CI runs `signoff run` only on the configurations in `signoff/`, so it never sees this file. `signoff validate dev/crossings.toml` accepts it.
-
-| Corner | Process | Supply | Temperature | Resistors and capacitors |
-|---|---|---|---|---|
-| `ss_cold` | ss | 1.71 V | -40 C | high |
-| `ff_hot` | ff | 1.71 V | 105 C | low |
-
-`make crossings` (`tools/crossings.sh`) runs `support`, `startup`, `comb`, `line` and `pdcp` at both corners (or the benches named on its command line, such as `startup_bands`) with `signoff sim dev/crossings.toml BENCH --corner CORNER --samples 0 --out build/signoff/cross-BENCH-CORNER`, keeps each output in `build/signoff/cross-BENCH-CORNER.txt`, and exits non-zero if any run failed.
-
-The five benches take about 15 CPU-minutes, and `startup_bands` about 17 more. The figures are judged by hand against the rows and the plan's budgets below.
-
-### support
-
-| Figure | Limit or budget | ss_cold | ff_hot |
-|---|---|---|---|
-| `icp_ua` | 10 uA within 30 % | 7.29, -27 % | 15.15, +51 %, missed |
-| `ifloor_ua` | 10 uA within 30 % | 7.29 | 15.12, missed |
-| `icomp_ua` | 10 uA within 30 % | 5.87, missed | 14.86, missed |
-| `vth_low_v`, `vth_mid_v`, `vth_high_v` | window edges inside 0.4 to 1.4 V | 0.427, 0.860, 1.220 | 0.430, 0.860, 1.220 |
-| `comp_offset_mv` | under 30 mV | 5.2 | 4.9 |
-| `code_ok` | 1 | 1 | 1 |
-| `div_mhz` | 40 | 40.0 | 40.0 |
-
-At ss_cold the comparator bias input sits at 1.64 V (the enable switch and the 2/2 um diode at a high threshold), which leaves the `icomp` output of `iref` about 70 mV of headroom, so it delivers 5.87 uA where `icp` delivers 7.29 uA. The comparators still resolve within 5.2 mV at the 40 MHz clock.
-
-### startup
-
-| Figure | Limit | ss_cold | ff_hot |
-|---|---|---|---|
-| `preset_mv` | at most 10 | 0 | 0 |
-| `line_started` | 1 | 1 | 1 |
-| `pairing_ok` | 1 | 1 | 1 |
-| `truncated` | 0 | 0 | 0 |
-
-### comb
-
-The first runs at the crossings put the toggle skew at 10.6 ps (ss_cold) against 8 ps. The toggle was mended (`blocks/edge_combiner.sp`, see below) and the bench was run again at all five corners. The signed skews (rise minus fall) come from a copy of the bench deck with three more print lines.
-
-| Figure | Budget | tt | ss | ff | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Toggle skew, before (signed) | within 8 ps | 2.8 | -4.5 | 5.4 | 10.6, missed | -2.7 |
-| Toggle skew, after (signed) | within 8 ps | 3.4 | -5.7 | 6.2 | 5.1 | 3.5 |
-| Buffer skew, after (signed) | within 8 ps | -1.8 | 0.4 | 4.1 | -3.2 | 2.2 |
-| `total_skew_ps`, before | | 0.8 | 8.7 | 9.2 | 9.1 | 3.7 |
-| `total_skew_ps`, after | | 1.6 | 5.3 | 10.3 | 1.9 | 5.7 |
-| `pulse_min_ps` to `pulse_max_ps` | 150 to 300 ps | 196.6 to 196.8 | 233.8 to 234.3 | 162.1 to 162.2 | 280.7 to 281.0 | 150.4 to 150.6 |
-| `path_skew_ps` | 10 ps | 2.3 | 2.6 | 2.0 | 3.0 | 2.3 |
-| `duty_pct`, after | 47 to 53 % | 49.8 | 49.6 | 49.2 | 50.3 | 50.5 |
-| `pp_jitter_ps`, after | | 4.3 | 5.2 | 3.6 | 5.6 | 4.0 |
-| `clk_to_out_ps` | under 400 ps | 160 | 215 | 121 | 214 | 158 |
-| `clk_to_toggle_ps`, before and after | | 73.3, 86.1 | 101.1, 122.6 | 53.8, 61.6 | 86.9, 96.1 | 72.9, 87.7 |
-| `power_mw`, after | | 0.600 | 0.552 | 0.650 | 0.528 | 0.559 |
-| `glitches`, edge counts | 0, 24 12 6 3 24 | met | met | met | met | met |
-
-The pulse at ff_hot is 150.4 ps, 0.4 ps above the plan's 150 ps minimum. The total skew at ff (10.3 ps) is the toggle and buffer skews added with the same sign, each within its own 8 ps budget.
-
-### line
-
-| Figure | Row or budget | ss_cold | ff_hot |
-|---|---|---|---|
-| Selected band, `vctrl_v` (`line_vctrl`) | 0.4 to 1.4 V | band 0, 0.893 V | band 7, 0.642 V |
-| `overlap_pct` (`band_overlap`) | at least 10 % | 66.2 | 87.5 |
-| `band_step_v` | at most 0.35 V | 0.190 | 0.096 |
-| `k_ns_per_v` | 2.5 to 5.5 ns/V | 5.20 | 3.63 |
-| `band0_full_ns` | under 6.25 ns at the slow corner | 4.07 | 3.03 |
-| Points dropped (ph8 loses edges) | | 10 | 0 |
-
-Both crossings meet the line rows. At ss_cold only bands 0 to 2 reach 6.25 ns inside 0.4 to 1.4 V, and even band 0 locks above mid-supply, so the search clears every trial bit and ends in band 0 at 0.893 V, inside the comparator window. At ff_hot the search ends in band 7, the slowest band, at 0.642 V, so no band is left above it. The dropped points are bands 2 to 7 at low `vctrl` where the line is slower than 160 MHz can pass, as at the signoff corners.
-
-### pdcp
-
-| Figure | Row or budget | ss_cold | ff_hot |
-|---|---|---|---|
-| `gain_ratio` (`reshaper_gain`) | at least 1.5 (plan 1.5 to 2) | 3.54 | 2.41 |
-| `overlap_ps` | 120 to 200 ps | 169.3 | 153.7 |
-| `mask_ps` | | 108.5 | 91.6 |
-| `icp_ua` | 25 to 40 uA | 22.4, missed | 42.8, missed |
-| `icp_up_ua`, `icp_dn_ua` | mismatch under 10 % | 22.8, 22.0 | 43.0, 42.5 |
-| `offset_ps` (nominal) | at most 40 ps | 13.5 | 6.5 |
-| `offset_bypass_ps` (nominal) | 40 ps for `spe_bypass` | 72.0 | 8.4 |
-
-The pump current follows `iref` out of its 25 to 40 uA budget at both crossings. The loop gain stays inside the plan's range all the same: with the line's K, the pump current, the gain ratio and the capacitor corner, beta is 0.20 at ss_cold (0.057 bypassed) and 0.23 at ff_hot, against 0.031 to 0.27, so the bandwidth is at most 6.7 MHz. The bypassed detector offset at ss_cold is 72 ps, which points to a bypassed static phase error well over the 40 ps `spe_bypass` limit there (the loop was not run at the crossings). At ss the latest pdcp run in the tree (`build/signoff/pdcpfix-r2`) gives 39.2 ps. The reshaper's gain exceeds the plan's 1.5 to 2 at ss_cold, as it does at ss.
-
-
-`blocks/edge_combiner.sp`, TSPC toggle output stage: the pull-up `xpt3` changed from `pfet_01v8` 4/0.15 um to `pfet_01v8_lvt` 4/0.35 um, and the falling stack `xnt3`, `xnt3c` from 0.75/0.15 um to 0.66/0.15 um (junction areas scaled). The MOSFET count does not change. Five variants were tried on a copy of the block across the five corners before this one (the falling stack at 0.65 um alone, the lvt pull-up at 4 and 7 um, the lvt pull-up with the stack that discharges the precharged node at 2 um, and the lvt pull-up with a 0.65 um falling stack). The loop bench, which reads duty and period jitter through this block, was not run.
-
-## Drawn line at the crossings
-
-After the line was drawn and its cell resized, `dev/crossings.toml` takes the line's layout key, and `bash tools/crossings.sh line startup` was run again on the extracted line. The start-up bands, `pdcp`, `comb` and `support` runs above were not repeated.
-
-| Figure | ss_cold | ff_hot |
-|---|---|---|
-| Selected band | 0 | 7 |
-| Lock point | 1.120 V | 0.465 V |
-| Delay slope at the lock point | 3.86 ns/V | 2.58 ns/V |
-| Band 0 at full `vctrl` | 4.93 ns | 3.80 ns |
-| Least band overlap | 90.3 % | 89.3 % |
-| Largest band step | 0.131 V | 0.036 V |
-| Start-up flags (line starts, pairing, truncated) | 1, 1, 0 | 1, 1, 0 |
-
-Both lock points lie inside 0.4 to 1.4 V, but the drawn line leaves the crossings near the ends of the band range. At ff_hot band 7 locks 65 mV above 0.4 V and about 37 mV above the low comparator threshold (a quarter of the 1.71 V supply), and bands 0 to 4 are faster than a period even at 0.4 V. At ss_cold band 0 locks at 1.12 V, about 0.10 V under the high comparator threshold (20/28 of the supply). The wiring that the extraction adds to the starved node is not switched by any band, which narrows the range that the bands span (`doc/failures.md`).
 
 ## Not mended
 
-`blocks/iref.sp` misses its 30 % budget at both crossings (7.29 uA and 15.15 uA per unit). The cause and a possible fix are in the design failures (`doc/failures.md`). The current reference's output is what moves the pump current out of its budget at both crossings.
-
-The `iref` output into the pump's bias diode (16/4 um), swept over temperature at each corner's process, supply and resistor corner with a probe deck outside the project:
-
-| Corner | -40 C | 27 C | 105 C |
-|---|---|---|---|
-| tt (1.8 V) | 8.54 uA | 10.44 uA | 12.43 uA |
-| ss (1.71 V, high) | 7.30 uA | | 10.52 uA |
-| ff (1.89 V, low) | 10.50 uA | | 15.56 uA |
-| ff at 1.71 V, low | 10.18 uA | | 15.17 uA |
+- The pump current at `ff_hot_rchigh` is 21.6 uA, under the plan's 25 uA. It scales with the reference, which follows the resistor corner by about 14 %, so a reference on the kit's resistor cannot hold the pump inside 25 to 40 uA at both passive crossings while the pump is three times the reference.
+- The bypassed detector's zero at the ss crossings (74 and 81 ps) and at ss (the `spe_bypass_ss` item) comes from the pump's UP against DN mismatch.
+- The line's bias pole (21 to 29 MHz) lies within a factor of three of the 16 MHz bandwidth limit.
 
 ## CPU time
 
-| Run | CPU seconds |
-|---|---|
-| `startup_bands` at tt, ss, ff | 307, 522, 388 |
-| `startup_bands` at ss_cold, ff_hot | 737, 281 |
-| `support` at ss_cold, ff_hot | 71, 71 |
-| `startup` at ss_cold, ff_hot | 30, 42 |
-| `comb` at tt, ss, ff, ss_cold, ff_hot (after the mend) | 47, 48, 57, 43, 45 |
-| `line` at ss_cold, ff_hot | 67, 48 |
-| `pdcp` at ss_cold, ff_hot (nominal) | 147, 126 |
-| Toggle variants, seven sweeps of the comb deck over five corners | about 1600 (45 s a run) |
-| Rail probe (band 7, ss, 500 ns) | 149 |
-| `iref` temperature probe (five short runs) | not timed |
+The runs on this page shared the machine with a CI run and with each other, so their wall times say little, and their CPU time was not taken. Single runs timed with `/usr/bin/time` on an otherwise lightly loaded machine gave, in CPU seconds: `range` 223 (three points), `line` at ff 505, `startup` at ff 107, `pdcp` at ff 303 for the nominal run and about 65 a mismatch sample, `noise` at ss 589, and the `loop` bench 2199 at ff and 2024 at ss.

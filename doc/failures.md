@@ -158,7 +158,27 @@ At the slow crossing (ss, 1.71 V, -40 C) the toggle's rising output came 10.6 ps
 
 ## Current reference at the crossings
 
-The `iref` unit current is 7.29 uA at ss and -40 C and 15.15 uA at ff, 105 C and 1.71 V, against 10 uA within 30 % (support bench). The beta multiplier's current rises with temperature by about 2600 ppm/K (8.54 uA at -40 C and 12.43 uA at 105 C at tt), and falls by about 19 % from the low to the high resistor corner. At the signoff corners the two effects cancel (10.5 uA at ss and at ff), while at the crossings they add. A reference with the same resistor dependence and a flat temperature coefficient would lie between about 8.8 uA (ss) and 12.8 uA (ff) at every corner, for example the present output summed with a Vgs/R branch that falls with temperature. That change would lower the pump current at ss by about 15 % and raise it at ff by about 20 %, and the line, pdcp and loop figures at those corners would all move, so it has not been made. The temperature points come from the `iref` output into the pump's bias diode, swept from -40 to 105 C at each corner's process, supply and resistor corner (a probe deck outside the project). At both crossings the comparators, the sampler, the divider, the start-up block and the combiner still work with this reference, but the pump current (22.4 and 42.8 uA, pdcp bench) leaves its 25 to 40 uA budget.
+The first `iref` was a beta multiplier on `res_high_po`. Its unit current was 7.29 uA at ss and -40 C and 15.15 uA at ff, 105 C and 1.71 V, against 10 uA within 30 % (support bench), and at tt it rose from 8.54 uA at -40 C to 12.43 uA at 105 C, about 2600 ppm/K. Such a current goes as 1/(mu R^2), and the kit's `res_high_po` has a positive tc1 of about 0.5e-3/K, which adds to the mobility's fall instead of offsetting it. At the signoff corners the temperature and resistor corners cancelled (10.5 uA at ss and at ff), while at the crossings they added, and the pump followed it to 22.4 and 42.8 uA. This is also the main cause of the range failure below. The reference is now a Vgs/R source, described there.
+
+## Range at the fast, hot end
+
+At ff, 105 C and 1.89 V, a point inside the specification that no bench had run, band 7 locked at 0.456 V against a low comparator threshold of 0.472 V, so calibration would fail there. At ff, 105 C and 1.71 V the margin was 41 mV, and at ss, -40 C and 1.71 V band 0 locked 94 mV under the high threshold (range bench of commit 30e425b, `signoff sim`). A part calibrated at ff, -40 C and 1.89 V in band 7 at 0.823 V would have drifted to 0.456 V when warm. Most of that drift came from the floor current: the lock point search on the line bench's circuit at ff, 105 C and 1.89 V gave 0.766 V with a constant 10.5 uA floor in place of `iref`, against 0.457 V with the beta multiplier's 15.5 uA there (hand runs of the loop bench's lock point deck with the header moved to 105 C).
+
+The reference is now a Vgs/R source. An LVT 4/7 um device carries its own Vgs across about 80 kohm of `res_high_po`, biased above its zero-tempco point so that its Vgs rises with temperature nearly as fast as the resistor. Its outputs fall by 0 to 5 % from -40 to 105 C at every process and passive corner and both supply ends, and lie between 7.64 and 12.74 uA over all of them (support bench at tt, ss, ff and the crossing corners, with `--at temp=-40,105` and `--at vdd=1.71,1.89`). Its mirrors are LVT 48/3 um, which gives an output sigma of 0.8 to 1.7 % in 10 mismatch samples at the crossings (against 4.3 to 5.1 % before), and it starts from a 1 us and a 100 us supply ramp at every crossing and both temperature ends (`iref_start` bench). `res_xhigh_po` was not used, because its model in ngspice applies no temperature coefficient (67.99 kohm at -40, 27 and 105 C in a test deck), so its simulated flatness would mean nothing.
+
+With it the range bench gives margins of 240, 280 and 187 mV at its three points (CI run of commit ed13feb), and in 10 mismatch samples at least 200, 239 and 135 mV (`make range`). The comparator thresholds are still fractions of the supply: with the line's drift now small, the supply-following low threshold (0.472 V at 1.89 V) leaves the lock point at ff, 105 C and 1.89 V 240 mV of margin, so a supply-independent reference was not added.
+
+## Comparator bias without headroom
+
+At ss, -40 C and 1.71 V the comparator bias input sat at 1.64 V, the drop of its 2/0.15 um enable switch and 2/2 um bias diode at a high threshold, which left the reference output about 70 mV and cut `icomp` to 5.87 uA while the other outputs gave 7.29 uA. The diode is now 8/2 um and the switch 4/0.15 um, which holds the pin near 0.74 V there, and the comparator tails are 8/2 um, so each still copies `icomp` 1:1. `icomp` now matches the other outputs within 0.2 % at every corner, and the comparator offset stays under 10.8 mV (support bench, same runs as above).
+
+## Line operating points needing gmin stepping at ff
+
+At ff (-40 C, 1.89 V) every operating point of the line bench on the extracted line failed Newton's direct iteration and dynamic gmin stepping, and 34 of 50 fell back to true gmin stepping at 4 to 5 s each. A bisection over a node set taken from a converged solution showed that the tap output nodes (`ph0` to `ph8`, `cph1` to `cph8`, the dummy combiner output) and the band capacitors' bottom plates were the ones Newton could not find from zero when cold. `benches/line_circuit.inc` now gives these nodes their rest state (0 V) as a node set, in the extracted and the schematic names, which is only a first guess and does not hold them. The line bench at ff then needed no gmin stepping, took 505 s of CPU against 647 s, and gave the same lock point, 0.8228 V in band 7 (`signoff sim` of the line bench at ff, commit 30e425b). The names that do not exist in the netlist at hand are reported by ngspice as warnings and ignored.
+
+## Line bias pole near the loop
+
+The line's delay follows a `vctrl` step through its bias lines with a pole at 21.5, 23.9, 22.8 and 29.4 MHz at ff (105 C, 1.71 V), tt, ss and ff (`make bias-step`: a 10 mV step at the lock point, timed on ten edges, up and down steps within 0.01 of each other). One reference cycle after a step, 18 to 33 % of the delay change is still to come. That is within a factor of three of the 16 MHz bandwidth limit, though 1.5 to 5 times the bandwidths that the model reads. The bias diodes carry half a cell current since the cell's starving pair was doubled. A 20 x 20 um MIM capacitor on each bias line moved the pole down to 13 to 16 MHz, and doubling the diode current only raised it to 26 to 33 MHz (+214 uA) because the V-to-I stage's own node `pv` then slows (AC runs of edited copies of the extracted netlist). The same runs explain the first edges after an idle line: the cells' first switching kicks `vbn` 12 to 18 mV high on average over the first cycle, which decays with the same time constant, and with the bias lines held at their running means the first-edge error fell from about 240 ps to under 8 ps. A faster bias needs a redesign of the V-to-I stage and the line's layout, which has not been made, so it is listed in `signoff/pending` (`bias_pole`).
 
 ## Railed bands settle below the supply
 
