@@ -50,11 +50,11 @@ The drawn line measures 247.4 by 39.3 um (9730 um2) and carries 1371 fF of extra
 
 The faults were each caught: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `band_overlap` (0 % at every corner, because bands 0 to 3 then run slower than bands 4 to 7), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length) and `early_band_sample` by the logic bench (50 failed checks).
 
-The two `line` figures differ by up to 33 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
+The two `line` figures differ by up to 102 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`, which gives 8.5 uA at ss and 11.6 uA at ff. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
 
-The loop bench printed delay slopes of 3.84, 2.60 and 5.11 ns/V at its lock point, starting phase errors of 260, 157 and 303 ps, and settling times of 51.7, 39.4 and 45.4 ns against the model's 44.2, 44.2 and 38.0 ns at tt, ss and ff. The controller's lock flag rose at 188.5, 188.7 and 188.4 ns, stayed high through every ratio change, and its detector counted no wrong code. The bypassed run started from its own lock point, where the bypassed detector's charge crosses zero at -0.5, 41.7 and -14.5 ps. The line bench's slope at its lock point is 3.56, 2.60 and 4.92 ns/V and its largest band step 0.091, 0.156 and 0.068 V. At tt the lock point lies at 0.900 V, on mid-supply, so the search can end in band 2 or 3: the loop bench's search took band 3 and the model's coarse table band 2. In the model bench the line table's interpolation error was 2.7, 3.1 and 1.8 ps, and the cold start locked in 5.50, 6.13 and 3.78 us. The bypassed bandwidth is 2.19, 1.02 and 4.93 MHz. The range bench's least margin, 186.6 mV, lies at ss, -40 C and 1.71 V, where band 0 locks 187 mV under the high threshold, and its other points keep more than 250 mV (`doc/crossings.md`).
+The loop bench printed delay slopes of 3.84, 2.60 and 5.11 ns/V at its lock point, starting phase errors of 260, 157 and 303 ps, and settling times of 51.7, 39.4 and 45.4 ns against the model's 44.2, 44.2 and 38.0 ns at tt, ss and ff. The controller's lock flag rose at 188.5, 188.7 and 188.4 ns, stayed high through every ratio change, and its detector counted no wrong code. The bypassed run started from its own lock point, where the bypassed detector's charge crosses zero at -0.5, 41.7 and -14.5 ps. The line bench's slope at its lock point is 3.56, 2.60 and 4.92 ns/V and its largest band step 0.091, 0.156 and 0.068 V. At tt the lock point lies at 0.900 V, on mid-supply, so the search can end in band 2 or 3: the loop bench's search took band 3 and the model's coarse table band 2. In the model bench the line table's interpolation error was 2.7, 3.1 and 1.8 ps, and the cold start locked in 5.50, 6.13 and 3.78 us. The bypassed bandwidth is 2.19, 1.02 and 4.93 MHz. The range bench's least margin, 186.6 mV, lies at ss, -40 C and 1.71 V, where band 0 locks 187 mV under the high threshold, and at its other points the lock point keeps 240 and 280 mV to the low threshold (`doc/crossings.md`).
 
-The current reference is now a Vgs/R source whose outputs fall 0 to 5 % from -40 to 105 C, where the beta multiplier before it rose about 2600 ppm/K. The loop's lock points moved up with it at ss and ff (1.02 and 0.77 V against 0.88 and 0.82 V), because the floor current at ss (105 C) and ff (-40 C) is now 8.5 and 11.6 uA against 10.5 uA for both, and `random_jitter` fell from 9.33 to 6.42 ps, almost all of it in the line bias's share (5.6 against 8.9 ps in a `signoff sim` of the noise bench at ss before the last change to the reference's follower). Which part of the new reference or bias point causes that was not separated. The pump runs at 28.0, 25.2 and 31.4 uA (pdcp bench).
+The current reference is now a Vgs/R source whose outputs fall 0 to 5 % from -40 to 105 C, where the beta multiplier before it rose about 2600 ppm/K. The loop's lock points moved up with it at ss and ff (1.02 and 0.77 V against 0.88 and 0.82 V), because the floor current at ss (105 C) and ff (-40 C) is now 8.5 and 11.6 uA against 10.5 uA for both, and `random_jitter` fell from 9.33 to 6.42 ps, almost all of it in the line bias's share (5.6 against 8.9 ps in a `signoff sim` of the noise bench at ss before the last change to the reference's follower). Which part of the new reference or bias point causes that was not separated. The pump runs at 28.0, 25.2 and 31.4 uA (pdcp bench, same run).
 
 The drawn line's wiring roughly doubled the load on each cell's starved node, so the starving pair and the input switches were doubled (`doc/failures.md`). The wiring is a load that no band switches, so the bands span a narrower range: ss locks in band 0 and ff in band 7, and at ss the lock point lies above mid-supply, where the search ends in band 0 by clearing every bit. The bandwidth at ff has 10 % margin. `spe_bypass`, a reported row, is missed at ss, where the bypassed detector's own zero lies at 41.7 ps and the loop settles at 44.9 ps, while the reshaper holds 15.0 ps.
 
@@ -64,7 +64,7 @@ The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctr
 
 The `.ci/run` of commit ed13feb on a clean clone exited 0 after 4913 s and used 400 CPU-minutes (23830 s user and 162 s system time of every process, from `/usr/bin/time`). It shared the machine with `make crossings`, `make range` and `make bias-step`, which kept the load at 14 to 18 on 8 cores, and on this machine CPU time grows with the load: the reshaper-on transistor loop took 1174 s of wall time at ff in a `signoff sim` beside five other jobs, and 2786 s inside that CI run. The CPU-minutes of that run are therefore not comparable with the 405 of commit 161267f, and the 200 CPU-minute budget is not shown to be met on this machine. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
-The cuts in this round take out work that no row reads: the reshaper-on loop runs 0.25 us at x4 instead of 0.3 us, the bypassed loop 48 cycles at x0.5 instead of 60 at x4, the loop's model tables 9 fine line points instead of 13, the spacing search one transient less a sample, and every line deck starts from the line's rest state, so at ff no operating point needs gmin stepping (the line bench at ff took 505 s against 647 s). The `range` bench adds about 4 CPU-minutes.
+The cuts in this round take out work that no row reads: the reshaper-on loop runs 0.25 us at x4 instead of 0.3 us, the bypassed loop 48 cycles at x0.5 instead of 60 at x4, the loop's model tables 9 fine line points instead of 13, the spacing search one transient less a sample, and every deck built on the line bench's circuit (the line bench of both configurations, the model's line tables, the loop bench's lock point and the range bench) starts its operating points from the line's rest state, so the line bench at ff needs no gmin stepping (505 s of CPU against 647 s). The spacing bench, which has its own copy of the circuit, does not have it yet. The `range` bench adds about 4 CPU-minutes.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
