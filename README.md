@@ -196,7 +196,7 @@ The estimate leaves out the reference's own jitter, supply and substrate noise, 
 | `vctrl`: comparators | 0.03 ps |
 | tap 7 edge (rising), whole | 5.78 ps |
 
-These figures come from the noise bench at ss in the CI run of commit ed13feb, on the schematic line. The lock point was 0.725 V in band 7 with K = 3.89 ns/V, G = 0.097 fC/ps and beta = 0.171. The line's bias still dominates, now with 36 % margin to the row: with the earlier reference it gave 8.92 of 9.33 ps (CI run of commit 161267f, lock point 0.563 V). Filtering the bias lines would lower its share, but a capacitor there also lowers the bias pole that the loop sees (`make bias-step`, `doc/crossings.md`), so none was added. `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the run folder of the CI run of commit 161267f) shows the phase noise at 640 MHz by source with the earlier reference, and was not redrawn. The bench took 589 s of CPU in a `signoff sim` at ss shortly before that run. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which would double that.
+These figures come from the noise bench at ss in the CI run of commit ed13feb, on the schematic line. The lock point was 0.725 V in band 7 with K = 3.89 ns/V, G = 0.097 fC/ps and beta = 0.171. The line's bias still dominates, now with 36 % margin to the row: with the earlier reference it gave 8.92 of 9.33 ps (CI run of commit 161267f, lock point 0.563 V). Filtering the bias lines would lower its share, but a capacitor there also lowers the bias pole that the loop sees (`make bias-step`, `doc/crossings.md`), so none was added. `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the noise bench's folder in the CI run of commit ed13feb) shows the phase noise at 640 MHz by source. The bench took 589 s of CPU in a `signoff sim` at ss shortly before that run. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which would double that.
 
 ## Use
 
