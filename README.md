@@ -16,7 +16,7 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit ed13feb on 21 December 2026, in which `signoff/delay_line.toml` and `signoff/edge_comb.toml` both ended in SIGNOFF PASS. `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit ed13feb on 21 December 2026, in which `signoff/delay_line.toml` and `signoff/edge_comb.toml` both ended in SIGNOFF PASS. The `.ci/run` of commit d13db0a, whose benches differ only in how the model and range scripts run their jobs and name their points, gave the same figures in every row. `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctr
 
 ### CI time
 
-The `.ci/run` of commit ed13feb on a clean clone exited 0 after 4913 s and used 400 CPU-minutes (23830 s user and 162 s system time of every process, from `/usr/bin/time`). It shared the machine with `make crossings`, `make range` and `make bias-step`, which kept the load at 14 to 18 on 8 cores, and on this machine CPU time grows with the load: the reshaper-on transistor loop took 1174 s of wall time at ff in a `signoff sim` beside five other jobs, and 2786 s inside that CI run. The CPU-minutes of that run are therefore not comparable with the 405 of commit 161267f, and the 200 CPU-minute budget is not shown to be met on this machine. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
+The `.ci/run` of commit d13db0a on a clean clone, with nothing else on the machine, exited 0 after 3233 s and used 359 CPU-minutes (21405 s user and 146 s system time of every process, from `/usr/bin/time`). In the loop's configuration the rows took 2640 s of wall time and the three faults 558 s, and in the delay line's configuration the rows took 954 s. The run of ed13feb took 4913 s and 400 CPU-minutes while `make crossings`, `make range` and `make bias-step` ran beside it, at a load of 14 to 18 on 8 cores. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once: the reshaper-on loop at ff took 1174 s of wall time in a `signoff sim` beside five other jobs, 1646 s in the quiet CI run and 2786 s in the loaded one. CI therefore still stands over its 200 CPU-minute budget on this machine, against 405 CPU-minutes for commit 161267f. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
 The cuts in this round take out work that no row reads: the reshaper-on loop runs 0.25 us at x4 instead of 0.3 us, the bypassed loop 48 cycles at x0.5 instead of 60 at x4, the loop's model tables 9 fine line points instead of 13, the spacing search one transient less a sample, and every deck built on the line bench's circuit (the line bench of both configurations, the model's line tables, the loop bench's lock point and the range bench) starts its operating points from the line's rest state, so the line bench at ff needs no gmin stepping (505 s of CPU against 647 s). The spacing bench, which has its own copy of the circuit, does not have it yet. The `range` bench adds about 4 CPU-minutes.
 
