@@ -109,6 +109,11 @@ print_row() {
     $1, $2, $1, $3, $1, $5, $1, $7, $1, ($3 - $5) * 1000, $1, ($7 - $3) * 1000 }' "$1"
 }
 
+# the least margin over every row written, to either threshold
+least_margin() {
+  cat "$work"/*.row | awk '{ m = ($3 - $5 < $7 - $3 ? $3 - $5 : $7 - $3); if (NR == 1 || m < least) least = m } END { if (NR) printf "margin_mv = %.1f\n", least * 1000 }'
+}
+
 # the three points where the range is tightest
 points=(
   "ff_hot_high ff 1.89 105 low"
@@ -121,7 +126,7 @@ if [ $mode = points ]; then
   for point in "${points[@]}"; do specs+=("$point 0"); done
   run_points "${specs[@]}"
   for point in "${points[@]}"; do print_row "$work/${point%% *}.row"; done
-  cat "$work"/*.row | awk '{ m = ($3 - $5 < $7 - $3 ? $3 - $5 : $7 - $3); if (NR == 1 || m < least) least = m } END { printf "margin_mv = %.1f\n", least * 1000 }'
+  least_margin
   exit 0
 fi
 
@@ -138,7 +143,7 @@ if [ $mode = samples ]; then
   for spec in "${specs[@]}"; do
     [ -s "$work/${spec%% *}.row" ] && print_row "$work/${spec%% *}.row"
   done
-  cat "$work"/*.row | awk '{ m = ($3 - $5 < $7 - $3 ? $3 - $5 : $7 - $3); if (NR == 1 || m < least) least = m } END { if (NR) printf "margin_mv = %.1f\n", least * 1000 }'
+  least_margin
   exit $status
 fi
 
