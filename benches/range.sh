@@ -164,15 +164,23 @@ for process in tt ss ff; do
 done
 run_points "${cal[@]}" || status=1
 
+# a band held at the other end that the search selected there too is that end's own row,
+# so only the bands that differ are run again
 held=()
 for spec in "${cal[@]}"; do
   set -- $spec
   [ -s "$work/$1.row" ] || continue
   band=$(awk '{ print $2 }' "$work/$1.row")
   other=$([ "$4" = -40 ] && echo 105 || echo -40)
-  held+=("held_${2}_$(point_tag "$3" "$4")_to_$(point_tag "$3" "$other" | cut -d_ -f2) $2 $3 $other $5 0 $band")
+  name="held_${2}_$(point_tag "$3" "$4")_to_$(point_tag "$3" "$other" | cut -d_ -f2)"
+  there="$work/cal_${2}_$(point_tag "$3" "$other").row"
+  if [ -s "$there" ] && [ "$(awk '{ print $2 }' "$there")" = "$band" ]; then
+    awk -v name="$name" '{ $1 = name; print }' "$there" > "$work/$name.row"
+  else
+    held+=("$name $2 $3 $other $5 0 $band")
+  fi
 done
-run_points "${held[@]}" || status=1
+[ ${#held[@]} -eq 0 ] || run_points "${held[@]}" || status=1
 
 for spec in "${cal[@]}" "${held[@]}"; do
   [ -s "$work/${spec%% *}.row" ] && print_row "$work/${spec%% *}.row"
