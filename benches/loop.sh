@@ -7,12 +7,17 @@ meas=$root/build/meas/loopmeas
 [ -x "$meas" ] || { echo "error: $meas is missing, build it with make" >&2; exit 1; }
 
 tref=6.25e-9
-# the x4 segment ends at the controller edge after 225 ns (238.5 ns at tt); the tt phase
-# error stays within 1 ps of its mean from 114 ns, before the 20 cycles that are averaged
-lock_segment=0.25e-6
-ratio_cycles=10
-# the bypassed tt figure comes within 1 ps of a 60-cycle run's from 48 cycles on
-bypass_cycles=48
+# The whole loop took over 30 CPU-minutes a corner, so it runs as the specification's two
+# runs. The settling run has the line fitted to its tables at the corner and every other
+# block as transistors; it gives the static phase error and the lock flag, and its bypassed
+# twin gives spe_bypass. The lock run is all transistors from the lock point preset: x4
+# until the first select edge, then one controller cycle each at x2 and x1 and six
+# reference cycles at x0.5. It gives lock and settling times, the output figures, the
+# edge counts and the sign of the correction.
+settle_stop=0.25e-6
+lock_x4_end=0.12e-6
+output_cycles=8
+bypass_cycles=60
 
 clean_log() {
   ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
@@ -35,19 +40,18 @@ echo "line_band = $band"
 echo "line_vctrl_v = $vlock"
 echo "line_k_ns_per_v = $slope"
 
-# vctrl is preset at its lock point. The start-up preset pulls it up by about 50 mV while
+# vctrl is preset at its lock point. The start-up preset pulls it up by about 35 mV while
 # startb is released, which gives the starting phase error (first_error_ps).
 vpreset=$vlock
 echo "preset_vctrl_v = $vpreset"
 
-# loop decks
 # the ratio writes go in four reference cycles before each nominal segment end, so the
 # selects move at a controller edge inside that window; the segments are then taken
 # from the select edges themselves
-t1=$lock_segment
-t2=$(awk -v a="$t1" -v n=$ratio_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
-t3=$(awk -v a="$t2" -v n=$ratio_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
-t4=$(awk -v a="$t3" -v n=$ratio_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
+t1=$lock_x4_end
+t2=$(awk -v a="$t1" -v t=$tref 'BEGIN { printf "%.6e", a + 4 * t }')
+t3=$(awk -v a="$t2" -v t=$tref 'BEGIN { printf "%.6e", a + 4 * t }')
+t4=$(awk -v a="$t3" -v t=$tref 'BEGIN { printf "%.6e", a + 5 * t }')
 write_ns() { awk -v a="$1" -v t=$tref 'BEGIN { printf "%.4f", (a - 4 * t) * 1e9 }'; }
 tbypass=$(awk -v n=$bypass_cycles -v t=$tref 'BEGIN { printf "%.6e", n * t }')
 
@@ -58,19 +62,37 @@ vhalf=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 # counter four short), and its lock count is held for the first 100 ns, because the
 # sampler's first codes come from a line that holds no pulse yet. The first controller
 # edge (13.5 ns at tt) samples such a code, and it reaches the lock detector at the
-# third (63.5 ns), so a 60 ns hold lets it reset the count.
+# third (63.5 ns), so a 60 ns hold lets it reset the count. The settling run makes no
+# ratio writes.
 lock_hold_ns=100
-iverilog -g2012 -DPRESET_BAND=$band -DLOCK_SHORT=4 -DLOCK_HOLD_NS=$lock_hold_ns \
-  -DRATIO2_NS=$(write_ns "$t1") -DRATIO1_NS=$(write_ns "$t2") -DRATIO0_NS=$(write_ns "$t3") \
-  -o "$work/ctrl_preset.vvp" rtl/*.sv benches/ctrl_preset.sv > "$work/iverilog.log" 2>&1 \
-  || { echo "error: the controller did not compile, see $work/iverilog.log" >&2; exit 1; }
+controller() {
+  local name=$1
+  shift
+  iverilog -g2012 -DPRESET_BAND=$band -DLOCK_SHORT=4 -DLOCK_HOLD_NS=$lock_hold_ns "$@" \
+    -o "$work/$name.vvp" rtl/*.sv benches/ctrl_preset.sv > "$work/$name.iverilog.log" 2>&1 \
+    || { echo "error: the controller did not compile, see $work/$name.iverilog.log" >&2; exit 1; }
+}
+controller ctrl_lock -DRATIO2_NS=$(write_ns "$t1") -DRATIO1_NS=$(write_ns "$t2") -DRATIO0_NS=$(write_ns "$t3")
+controller ctrl_settle
 echo "controller_start = preset codes: manual band $band, x4, released, lock count 4 short and held to $lock_hold_ns ns"
 
+# the settling runs' top level: the fitted line in place of the drawn one, and no
+# combiner or output buffer, whose figures come from the lock run
+awk '
+  tolower($1) == ".subckt" && $2 == "edge_comb" { $2 = "edge_comb_fitted" }
+  $1 == "+" && $NF == "delay_line" { $NF = "delay_line_fitted" }
+  $1 == "xcomb" || $1 == "xout" { next }
+  tolower($1) == ".ends" { print "rcomb_out comb_out vss 1meg"; print "rclk_out clk_out vss 1meg" }
+  { print }' "$root/blocks/edge_comb.sp" > "$work/edge_comb_fitted.sp"
+grep -q "delay_line_fitted" "$work/edge_comb_fitted.sp" || { echo "error: no line instance found in blocks/edge_comb.sp" >&2; exit 1; }
+
 header() {
-  echo "* loop, reshaper $1, at $SIGNOFF_CORNER"
+  local title=$1 top=$2
+  echo "* loop, $title, at $SIGNOFF_CORNER"
   echo ".include \"$SIGNOFF_HEADER\""
   echo ".include \"$SIGNOFF_NETLIST\""
-  echo ".include \"$root/blocks/edge_comb.sp\""
+  echo ".include \"$top\""
+  [ "$top" = "$work/edge_comb_fitted.sp" ] && echo ".include \"$work/fitted_line.sp\""
   echo
   echo "* supplies: the IP alone is measured on vip"
   echo "vip vip 0 {vdd}"
@@ -83,9 +105,9 @@ header() {
 }
 
 ip_and_save() {
-  local mode=$1 vstart=$2 stop=$3 extra=$4
+  local name=$1 subckt=$2 vstart=$3 stop=$4 extra=$5
   echo "xip ref_in startb band0 band1 band2 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bypass comp_en"
-  echo "+ clk_out clk_div4 vc_low vc_mid vc_high code0 code1 code2 code3 vip 0 edge_comb"
+  echo "+ clk_out clk_div4 vc_low vc_mid vc_high code0 code1 code2 code3 vip 0 $subckt"
   echo "cload clk_out 0 100f"
   echo "cdiv_load clk_div4 0 5f"
   echo
@@ -94,12 +116,11 @@ ip_and_save() {
   echo
   echo ".control"
   # ngspice lowers trtol from 7 to 1 when a circuit holds xspice devices, which slows the
-  # reshaper-on run with the controller; both runs keep the default
+  # runs with the controller; every run keeps the default
   echo "set xtrtol=7"
   # 16 ps steps: on the bypassed tt run the figures agreed with 8 ps steps within 0.5 ps at half the cpu
   echo "tran 5p $stop 0 16p"
-  echo "write loop_$mode.raw v(xip.ph0) v(xip.ph8) v(clk_out) v(xip.vctrl) i(vip)"
-  echo "+ v(xip.cph1) v(xip.cph2) v(xip.cph3) v(xip.cph4) v(xip.cph5) v(xip.cph6) v(xip.cph7) v(xip.cph8)$extra"
+  echo "write $name.raw v(xip.ph0) v(xip.ph8) v(xip.vctrl) i(vip)$extra"
   echo ".endc"
   echo ".end"
 }
@@ -107,21 +128,21 @@ ip_and_save() {
 # reshaper on: the controller drives startb, band, sel, bypass and comp_en through kit
 # buffers and reads the comparators, the sampler code and clk_div4
 write_on_deck() {
-  local vstart=$1 stop=$2
+  local name=$1 title=$2 top=$3 subckt=$4 image=$5 vstart=$6 stop=$7 extra=$8
   {
-    header on
+    header "$title" "$top"
     echo "* controller through d_cosim (icarus)"
     echo "ain [clk_div4 vc_low vc_mid vc_high code3 code2 code1 code0] [dclk dlow dmid dhigh dc3 dc2 dc1 dc0] to_digital"
     echo ".model to_digital adc_bridge in_low=$vhalf in_high=$vhalf rise_delay=10p fall_delay=10p"
     echo "actrl [dclk dlow dmid dhigh dc3 dc2 dc1 dc0]"
     echo "+ [dstartb db2 db1 db0 ds7 ds6 ds5 ds4 ds3 ds2 ds1 dbypass dcomp dlock dfail dw3 dw2 dw1 dw0] ctrl"
-    echo ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"ctrl_preset.vvp\"] delay=10p"
+    echo ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"$image.vvp\"] delay=10p"
     echo "aout [dstartb db2 db1 db0 ds7 ds6 ds5 ds4 ds3 ds2 ds1 dbypass dcomp dlock dfail dw3 dw2 dw1 dw0]"
     echo "+ [startb_src band2_src band1_src band0_src sel7_src sel6_src sel5_src sel4_src sel3_src sel2_src sel1_src"
     echo "+ bypass_src comp_en_src lock cal_fail wrong3 wrong2 wrong1 wrong0] to_analog"
     echo ".model to_analog dac_bridge out_low=0 out_high=$SIGNOFF_VDD t_rise=50p t_fall=50p"
-    for name in startb band0 band1 band2 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bypass comp_en; do
-      echo "x${name}_buf ${name}_src 0 0 vbench vbench $name sky130_fd_sc_hd__buf_2"
+    for name_ in startb band0 band1 band2 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bypass comp_en; do
+      echo "x${name_}_buf ${name_}_src 0 0 vbench vbench $name_ sky130_fd_sc_hd__buf_2"
     done
     # the bridges hold 0 in the operating point, so the band, selects and enable are set
     # there to the levels that the wrapper loads; with band 0 in the operating point the
@@ -130,20 +151,19 @@ write_on_deck() {
     for index in 0 1 2; do
       echo ".ic v(band$index)=$(awk -v v="$SIGNOFF_VDD" -v b=$(bit $index) 'BEGIN { print v * b }')"
     done
-    for name in sel1 sel2 sel3 sel4 sel5 sel6 sel7 comp_en; do
-      echo ".ic v($name)=$SIGNOFF_VDD"
+    for name_ in sel1 sel2 sel3 sel4 sel5 sel6 sel7 comp_en; do
+      echo ".ic v($name_)=$SIGNOFF_VDD"
     done
     echo
-    ip_and_save on "$vstart" "$stop" " v(sel1) v(sel2) v(sel4) v(lock) v(cal_fail) v(wrong3) v(wrong2) v(wrong1) v(wrong0)"
-  } > "$work/loop_on.sp"
+    ip_and_save "$name" "$subckt" "$vstart" "$stop" "$extra"
+  } > "$work/$name.sp"
 }
 
-# bypassed: fixed levels through kit buffers, x0.5 throughout, so only the tap 8 pulse
-# generator toggles; the other taps keep their combiner loads
+# bypassed: fixed levels through kit buffers, x0.5 throughout
 write_bypass_deck() {
-  local vstart=$1 stop=$2
+  local name=$1 title=$2 top=$3 subckt=$4 vstart=$5 stop=$6
   {
-    header bypass
+    header "$title" "$top"
     echo "vstart startb_src 0 pwl(0 0 0.1n 0 0.15n {vdd})"
     echo "xstart_buf startb_src 0 0 vbench vbench startb sky130_fd_sc_hd__buf_2"
     for index in 0 1 2; do
@@ -159,32 +179,35 @@ write_bypass_deck() {
       echo "xsel${index}_buf sel${index}_src 0 0 vbench vbench sel$index sky130_fd_sc_hd__buf_2"
     done
     echo
-    ip_and_save bypass "$vstart" "$stop" ""
-  } > "$work/loop_bypass.sp"
+    ip_and_save "$name" "$subckt" "$vstart" "$stop" ""
+  } > "$work/$name.sp"
 }
 
-write_on_deck "$vpreset" "$t4"
+taps=v\(xip.cph1\),v\(xip.cph2\),v\(xip.cph3\),v\(xip.cph4\),v\(xip.cph5\),v\(xip.cph6\),v\(xip.cph7\),v\(xip.cph8\)
+write_on_deck loop_lock "lock run, reshaper on, transistors" "$root/blocks/edge_comb.sp" edge_comb ctrl_lock "$vpreset" "$t4" \
+  " v(clk_out) ${taps//,/ } v(sel1) v(sel2) v(sel4)"
 
-# one thread a run: the reshaper-on loop beside the model's tables, then the bypassed loop
+# one thread a run: the lock run beside the model's tables, then the two settling runs
 run() {
-  local mode=$1
+  local name=$1
   local start=$SECONDS
-  (cd "$work" && ngspice -b "loop_$mode.sp" > "loop_$mode.log" 2>&1) || return 1
-  clean_log "$work/loop_$mode.log" || return 1
-  echo $((SECONDS - start)) > "$work/loop_$mode.seconds"
+  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || return 1
+  clean_log "$work/$name.log" || return 1
+  echo $((SECONDS - start)) > "$work/$name.seconds"
 }
-run on & on_job=$!
+run loop_lock & lock_job=$!
 
 bash benches/model.sh --preset-tables "$band" "$vlock" > "$work/model_tables.log" 2>&1 & tables_job=$!
 
 status=0
 wait $tables_job || { echo "error: the model's tables failed, see $work/model_tables.log" >&2; status=1; }
 
-# The bypassed loop starts at its own lock point: the release pull-up is taken off the
-# preset, and vctrl is moved by the bypassed detector's zero crossing over the slope.
-# Near zero phase the bypassed gain at ss takes about 5 % of the error a cycle, so from
-# the on lock point 100 cycles were needed to settle.
+# The bypassed settling run starts at its own lock point: the release pull-up is taken
+# off the preset, and vctrl is moved by the bypassed detector's zero crossing over the
+# slope. Near zero phase the bypassed gain at ss takes about 5 % of the error a cycle.
 if [ $status -eq 0 ]; then
+  bash "$root/benches/fitted_line.sh" "$work/tables" "$band" > "$work/fitted_line.sp" \
+    || { echo "error: the line could not be fitted to the tables" >&2; exit 1; }
   pullup_mv=$(awk '$1 == "pullup_mv" { print $2 }' "$work/tables/loop.tbl")
   bypass_zero_ps=$(awk '$1 !~ /^#/ { if (n++ && (q <= 0) != ($3 <= 0)) { x = ph + ($2 - ph) * q / (q - $3); if (!found || (x < 0 ? -x : x) < (best < 0 ? -best : best)) best = x; found = 1 } ph = $2; q = $3 }
     END { if (found) printf "%.2f", best; else exit 1 }' "$work/tables/charge_bypass.tbl") \
@@ -192,50 +215,93 @@ if [ $status -eq 0 ]; then
   vbypass=$(awk -v v="$vlock" -v u="$pullup_mv" -v z="$bypass_zero_ps" -v k="$slope" 'BEGIN { printf "%.5f", v - u / 1000 + z / 1000 / k }')
   echo "bypass_zero_ps = $bypass_zero_ps"
   echo "bypass_preset_vctrl_v = $vbypass"
-  write_bypass_deck "$vbypass" "$tbypass"
-  run bypass || { echo "error: the bypassed loop run failed, see $work/loop_bypass.log" >&2; status=1; }
+  write_on_deck loop_settle "settling run, reshaper on, fitted line" "$work/edge_comb_fitted.sp" edge_comb_fitted ctrl_settle \
+    "$vpreset" "$settle_stop" " v(lock) v(cal_fail) v(wrong3) v(wrong2) v(wrong1) v(wrong0) v(band0) v(band1) v(band2)"
+  write_bypass_deck loop_bypass "settling run, reshaper bypassed, fitted line" "$work/edge_comb_fitted.sp" edge_comb_fitted \
+    "$vbypass" "$tbypass"
+  run loop_settle & settle_job=$!
+  run loop_bypass || { echo "error: the bypassed settling run failed, see $work/loop_bypass.log" >&2; status=1; }
+  wait $settle_job || { echo "error: the settling run failed, see $work/loop_settle.log" >&2; status=1; }
 fi
-wait $on_job || { echo "error: the loop run with the reshaper on failed, see $work/loop_on.log" >&2; status=1; }
+wait $lock_job || { echo "error: the lock run failed, see $work/loop_lock.log" >&2; status=1; }
 [ $status -eq 0 ] || exit 1
 
-taps=v\(xip.cph1\),v\(xip.cph2\),v\(xip.cph3\),v\(xip.cph4\),v\(xip.cph5\),v\(xip.cph6\),v\(xip.cph7\),v\(xip.cph8\)
 vdd=$SIGNOFF_VDD
 vth=$vhalf
 
-# segments from the select edges that the controller made
-"$meas" "$work/loop_on.raw" --vth "$vth" --list-edges 'v(sel1)' --list-edges 'v(sel2)' --list-edges 'v(sel4)' > "$work/selects.txt" \
-  || { echo "error: loopmeas could not read the selects of the reshaper-on run" >&2; exit 1; }
+# settling run: spe, the controller's flag and the band it held
+"$meas" "$work/loop_settle.raw" --series --settle --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --tref $tref \
+  --segment "4:0:$settle_stop" > "$work/meas_settle.txt" || { echo "error: loopmeas could not measure the settling run" >&2; exit 1; }
+grep -v '^#' "$work/meas_settle.txt" | sed 's/^lock_ns/settling_run_lock_ns/; s/^settle_ns/settling_run_settle_ns/'
+awk '$1 == "#" && $2 == "pair" && $3 == 0 { print "settling_run_first_error_ps = " $5 }' "$work/meas_settle.txt"
+
+"$meas" "$work/loop_settle.raw" --vth "$vth" --flag 'v(lock)' > "$work/lock_flag.txt" 2> "$work/lock_flag.err" \
+  || { echo "error: the controller's lock flag: $(cat "$work/lock_flag.err")" >&2; status=1; }
+sed 's/^flag_rise_ns/lock_flag_ns/; s/^flag_falls/lock_flag_falls/' "$work/lock_flag.txt"
+"$meas" "$work/loop_settle.raw" --vth "$vth" --list-edges 'v(wrong3)' --list-edges 'v(wrong2)' --list-edges 'v(wrong1)' --list-edges 'v(wrong0)' \
+  --list-edges 'v(cal_fail)' --list-edges 'v(band0)' --list-edges 'v(band1)' --list-edges 'v(band2)' > "$work/flags.txt" \
+  || { echo "error: loopmeas could not read the controller's flags" >&2; exit 1; }
+awk '$2 == "edge" { bit = tolower($3); if ($5 + 0 >= last[bit]) { last[bit] = $5 + 0; level[bit] = ($4 == "rise") } } END {
+  printf "lock_wrong_codes = %d\n", 8 * level["v(wrong3)"] + 4 * level["v(wrong2)"] + 2 * level["v(wrong1)"] + level["v(wrong0)"]
+  printf "cal_fail = %d\n", level["v(cal_fail)"] }' "$work/flags.txt"
+# the fitted line knows the preset band alone; the bridges settle the band bits within 1 ns
+awk '$2 == "edge" && $3 ~ /band/ && $5 > 1e-9 { moved = 1 } END { exit moved }' "$work/flags.txt" \
+  || { echo "error: the controller left the preset band in the settling run, where the fitted line holds it" >&2; status=1; }
+
+# lock run: the select edges that the controller made, then the output figures on the
+# last x4 cycles and the edge counts of every segment from there on
+"$meas" "$work/loop_lock.raw" --vth "$vth" --list-edges 'v(sel1)' --list-edges 'v(sel2)' --list-edges 'v(sel4)' \
+  --list-edges 'v(xip.ph0)' --list-edges 'v(xip.ph8)' > "$work/selects.txt" \
+  || { echo "error: loopmeas could not read the selects of the lock run" >&2; exit 1; }
 # the first fall after the write, since the selects dip for a few ps at time zero, where
 # their operating point levels give way to the bridges
 select_fall() {
   awk -v name="$1" -v after="$2" '$2 == "edge" && tolower($3) == name && $4 == "fall" && $5 * 1e9 > after { print $5; exit }' "$work/selects.txt" | grep . \
-    || { echo "error: $1 never fell after the write at $2 ns in the reshaper-on run, so a ratio write was lost" >&2; exit 1; }
+    || { echo "error: $1 never fell after the write at $2 ns in the lock run, so a ratio write was lost" >&2; exit 1; }
 }
 s1=$(select_fall 'v(sel1)' "$(write_ns "$t1")")
 s2=$(select_fall 'v(sel2)' "$(write_ns "$t2")")
 s3=$(select_fall 'v(sel4)' "$(write_ns "$t3")")
 awk -v a="$s1" -v b="$s2" -v c="$s3" -v d="$t4" -v t=$tref 'BEGIN { exit !(a < b && b < c && c < d - 4 * t) }' \
   || { echo "error: the select edges ($s1, $s2, $s3 s) are out of order or too late" >&2; exit 1; }
-settled=$(awk -v a="$s1" -v t=$tref 'BEGIN { printf "%.6e", a - 20.5 * t }')
+counted=$(awk -v a="$s1" -v n=$output_cycles -v t=$tref 'BEGIN { printf "%.6e", a - (n + 0.5) * t }')
 awk -v a="$s1" -v b="$s2" -v c="$s3" 'BEGIN { printf "select_x2_ns = %.3f\nselect_x1_ns = %.3f\nselect_x05_ns = %.3f\n", a * 1e9, b * 1e9, c * 1e9 }'
 
-# reshaper on: lock, spe, settling, output figures, ratios, power, the controller's flag
-"$meas" "$work/loop_on.raw" --series --settle --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --out 'v(clk_out)' \
+"$meas" "$work/loop_lock.raw" --vth "$vth" --ref 'v(xip.ph0)' --out 'v(clk_out)' \
   --taps "$taps" --supply 'i(vip)' --vdd "$vdd" --tref $tref \
-  --settle-cycles 20 --ratio-from "$settled" --segment "4:0:$s1" --segment "2:$s1:$s2" --segment "1:$s2:$s3" --segment "0.5:$s3:$t4" > "$work/meas_on.txt"
-grep -v '^#' "$work/meas_on.txt"
-awk '$1 == "#" && $2 == "pair" && $3 == 0 { print "first_error_ps = " $5 }' "$work/meas_on.txt"
+  --settle-cycles $output_cycles --ratio-from "$counted" --segment "4:0:$s1" --segment "2:$s1:$s2" --segment "1:$s2:$s3" --segment "0.5:$s3:$t4" \
+  > "$work/meas_lock.txt" || { echo "error: loopmeas could not measure the lock run" >&2; exit 1; }
+grep -v '^#' "$work/meas_lock.txt"
 
-# the controller's lock flag, and the wrong codes its detector counted (four bits)
-status=0
-"$meas" "$work/loop_on.raw" --vth "$vth" --flag 'v(lock)' > "$work/lock_flag.txt" 2> "$work/lock_flag.err" \
-  || { echo "error: the controller's lock flag: $(cat "$work/lock_flag.err")" >&2; status=1; }
-sed 's/^flag_rise_ns/lock_flag_ns/; s/^flag_falls/lock_flag_falls/' "$work/lock_flag.txt"
-"$meas" "$work/loop_on.raw" --vth "$vth" --list-edges 'v(wrong3)' --list-edges 'v(wrong2)' --list-edges 'v(wrong1)' --list-edges 'v(wrong0)' \
-  --list-edges 'v(cal_fail)' > "$work/flags.txt" || { echo "error: loopmeas could not read the controller's flags" >&2; exit 1; }
-awk '$2 == "edge" { bit = tolower($3); if ($5 + 0 >= last[bit]) { last[bit] = $5 + 0; level[bit] = ($4 == "rise") } } END {
-  printf "lock_wrong_codes = %d\n", 8 * level["v(wrong3)"] + 4 * level["v(wrong2)"] + 2 * level["v(wrong1)"] + level["v(wrong0)"]
-  printf "cal_fail = %d\n", level["v(cal_fail)"] }' "$work/flags.txt"
+# lock run phase error: each x4 cycle's ph0 edge nearest its ph8 edge, less that edge. Its
+# mean over the last four cycles stands in for the settled mean, which is well inside the
+# 10 ps and 10 % bands that lock_ns and settle_ns read, as loopmeas reads them on a
+# settled run. The error must move from its first value toward zero.
+awk -v stop="$s1" -v t=$tref '
+  $2 == "edge" && $4 == "rise" && tolower($3) == "v(xip.ph0)" { ref[++nref] = $5 }
+  $2 == "edge" && $4 == "rise" && tolower($3) == "v(xip.ph8)" && $5 < stop { fb[++nfb] = $5 }
+  function magnitude(x) { return x < 0 ? -x : x }
+  END {
+    for (i = 1; i <= nfb; i++) {
+      best = -1
+      for (j = 1; j <= nref; j++) if (best < 0 || magnitude(ref[j] - fb[i]) < magnitude(best - fb[i])) best = ref[j]
+      if (best > 0 && magnitude(best - fb[i]) < t / 2) { n++; at[n] = best; error[n] = (best - fb[i]) * 1e12 }
+    }
+    if (n < 10) { print "error: the lock run gave " n " phase errors at x4" > "/dev/stderr"; exit 1 }
+    last = (error[n] + error[n - 1] + error[n - 2] + error[n - 3]) / 4
+    band = 0.1 * magnitude(error[1] - last)
+    for (i = 1; i <= n; i++) {
+      if (magnitude(error[i] - last) > 10) locked = i
+      if (magnitude(error[i] - last) > band) settled = i
+    }
+    if (locked >= n - 4 || settled >= n - 4) { print "error: the lock run settles inside its last four x4 cycles" > "/dev/stderr"; exit 1 }
+    printf "lock_ns = %.6f\n", locked ? at[locked + 1] * 1e9 : 0
+    printf "settle_ns = %.6f\n", (at[settled + 1] - error[settled + 1] * 1e-12) * 1e9
+    printf "first_error_ps = %.4f\nlock_run_last_error_ps = %.4f\nlock_run_cycles = %d\n", error[1], last, n
+    exit !(magnitude(error[1]) > 2 * magnitude(last))
+  }' "$work/selects.txt" > "$work/meas_lock_phase.txt" \
+  || { echo "error: the lock run shows no correction toward zero phase error, or did not settle" >&2; status=1; }
+cat "$work/meas_lock_phase.txt"
 
 # bypassed: static phase error only. A run that has not settled gives no spe_bypass, and
 # since that row is a stretch row it does not void the figures above.
@@ -251,21 +317,22 @@ else
   exit 1
 fi
 
-# the model from the same preset, and its settling against the transistors'
+# the model from the same preset, and its settling against the lock run's
 "$root/build/model/loopmodel" --tables "$work/tables" --preset-band "$band" --preset-vctrl "$vlock" --preset-only \
   --check-line "$work/tables/line_check.txt" > "$work/model.txt" \
   || { echo "error: the loop model failed on the preset tables" >&2; exit 1; }
 cat "$work/model.txt"
-awk '$1 == "settle_ns" { t = $3 } END { if (t == "") exit 1 }' "$work/meas_on.txt" \
-  || { echo "error: the transistor loop gave no settling time" >&2; exit 1; }
-awk '$1 == "settle_ns" && FILENAME ~ /meas_on/ { t = $3 } $1 == "model_settle_ns" && FILENAME ~ /model/ { m = $3 }
+awk '$1 == "settle_ns" && FILENAME ~ /meas_lock_phase/ { t = $3 } $1 == "model_settle_ns" && FILENAME ~ /model/ { m = $3 }
   END { if (t == "" || m == "" || t <= 0) exit 1; d = m - t; if (d < 0) d = -d; printf "model_error_pct = %.2f\n", 100 * d / t }' \
-  "$work/meas_on.txt" "$work/model.txt" || { echo "error: the model printed no settling time" >&2; exit 1; }
+  "$work/meas_lock_phase.txt" "$work/model.txt" || { echo "error: the lock run or the model printed no settling time" >&2; exit 1; }
 
-echo "run_on_s = $(cat "$work/loop_on.seconds")"
+echo "run_lock_s = $(cat "$work/loop_lock.seconds")"
+echo "run_settle_s = $(cat "$work/loop_settle.seconds")"
 echo "run_bypass_s = $(cat "$work/loop_bypass.seconds")"
+echo "settling_run = spe_ps lock_flag_ns settling_run_*, and spe_bypass_ps from its bypassed twin: line fitted to this corner's tables, every other block as transistors"
+echo "lock_run = lock_ns settle_ns first_error_ps model_error_pct duty_pct pp_jitter_ps period_* tap* power_mw ratio_errors lock_run_*: every block as transistors, from the lock point preset"
 
-# the flag must rise after a few clean codes and stay high through every ratio change
+# the flag must rise after a few clean codes and stay high to the end of the settling run
 awk '$1 == "flag_falls" && $3 == 0 { ok = 1 } END { exit !ok }' "$work/lock_flag.txt" \
   || { echo "error: the controller's lock flag did not rise and stay high" >&2; status=1; }
 exit $status

@@ -29,6 +29,11 @@ MODELS_SOURCES = {
 }
 ANALOG_SOURCE = "extracted line"
 
+# figures of the loop bench's settling run, which has the line fitted to the extracted
+# line's tables; its other figures come from the all-transistor lock run
+SETTLING_FIGURES = {"loop.spe_ps", "loop.spe_bypass_ps"}
+SETTLING_SOURCE = "settling run: line fitted to the extracted line's tables, other blocks schematic"
+
 # macro pins that do not meet the controller
 MACRO_PINS = {
     "ref_in": ("input", "reference clock, 160 MHz"),
@@ -386,6 +391,10 @@ def judge_rows(config, outputs, corners, analog):
         bench = row["figure"].split(".")[0]
         if analog:
             source = ANALOG_SOURCE
+        elif row["figure"] in SETTLING_FIGURES:
+            source = SETTLING_SOURCE
+            if not drawn:
+                raise Failure(f"row {row['name']} is given to the extracted line, and the configuration has no layout of delay_line")
         elif bench in MODELS_SOURCES:
             source = MODELS_SOURCES[bench]
             if "extracted" in source and not drawn:

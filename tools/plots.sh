@@ -25,11 +25,11 @@ PLOT
 
 # lock transient
 run=${1:-build/signoff/edge_comb.sim.loop/spec/loop/tt}
-[ -f "$run/loop_on.raw" ] && [ -f "$run/meas_on.txt" ] || { echo "error: no loop run at tt in $run (make loop)" >&2; exit 1; }
+[ -f "$run/loop_settle.raw" ] && [ -f "$run/meas_settle.txt" ] || { echo "error: no loop run at tt in $run (make loop)" >&2; exit 1; }
 cat > "$out/vctrl.sp" <<DECK
-* vctrl from the loop run
+* vctrl from the settling run of the loop bench
 .control
-load $(realpath "$run")/loop_on.raw
+load $(realpath "$run")/loop_settle.raw
 wrdata $PWD/$out/vctrl.dat v(xip.vctrl)
 .endc
 .end
@@ -38,7 +38,7 @@ DECK
 rm -f "$out/vctrl.dat"
 ngspice -b "$out/vctrl.sp" > "$out/vctrl.log" 2>&1 || true
 [ -s "$out/vctrl.dat" ] || { echo "error: no vctrl data, see $out/vctrl.log" >&2; exit 1; }
-awk '$1 == "#" && $2 == "pair" { print $4, $5 }' "$run/meas_on.txt" > "$out/phase.dat"
+awk '$1 == "#" && $2 == "pair" { print $4, $5 }' "$run/meas_settle.txt" > "$out/phase.dat"
 gnuplot <<PLOT
 set terminal pngcairo size 640,480 font ",10"
 set output "doc/lock_tt.png"

@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+# usage: bash benches/fitted_line.sh TABLES BAND > fitted_line.sp
+#
+# A behavioural delay line (delay_line_fitted, with delay_line's ports) for the loop's settling run, fitted to the line tables of the
+# corner (line.tbl and line_check.txt of the selected band, line_start.tbl). The bias
+# section is the schematic's transistors, so vctrl and ifloor carry their real loads;
+# the stages are ramps whose rate follows the tables. It knows one band, so the run that
+# uses it must hold the band.
+set -euo pipefail
+
+tables=${1:?tables folder}
+band=${2:?band}
+root=$(cd "$(dirname "$0")/.." && pwd)
+
+# delay against vctrl, every timed point of the band in rising vctrl
+points=$(awk -v b="$band" '$1 !~ /^#/ && $1 == b { print $2, $3 }' "$tables/line.tbl" "$tables/line_check.txt" | sort -g | awk '{ printf ", %s, %s", $1, $2 }')
+[ "$(echo "$points" | tr ',' '\n' | grep -c .)" -ge 10 ] \
+  || { echo "error: band $band has fewer than five points in $tables/line.tbl and line_check.txt" >&2; exit 1; }
+
+# change of delay for the first edges after an idle start, held from each ph0 edge
+starts=$(awk '$1 !~ /^#/ { printf ", %d, %s", $1, $2; last = $1 } END { if (last < 3) exit 1; printf ", %d, 0, 1000, 0", last + 1 }' "$tables/line_start.tbl") \
+  || { echo "error: $tables/line_start.tbl holds too few edges" >&2; exit 1; }
+first=$(awk '$1 == 1 { print $2 }' "$tables/line_start.tbl")
+
+cat <<EOF
+* delay_line fitted to the line tables, band $band
+.subckt delay_line_fitted ref line_en vctrl band0 band1 band2 ifloor ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
++ cph1 cph2 cph3 cph4 cph5 cph6 cph7 cph8 vdd vss
+
+* bias section of the schematic, as the load on vctrl and ifloor
+EOF
+awk '/^\.subckt delay_line /, /^\* gated input stage/' "$root/blocks/delay_line.sp" | grep -i '^x'
+cat <<EOF
+
+* delay in ns at vctrl, and the start offset of the pulse that entered last
+bdelay dl vss v = pwl(v(vctrl)$points)
+bstart count vss i = -1e-12*max(ddt(v(ph0)), 0)/v(vdd)
+ccount count vss 1p
+rcount count vss 1g
+boffset off vss v = pwl(v(count), 0, $first$starts)
+
+* gated input stage: a fixed 200 ps and one stage
+bgate refen vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(ref)/v(vdd) - 0.5)))*(0.5 + 0.5*tanh(40*(v(line_en)/v(vdd) - 0.5)))
+EOF
+
+# each stage ramps at a rate that takes it to half way in its share of the delay
+stage() {
+  local name=$1 input=$2 output=$3 seconds=$4
+  echo "bs$name vss s$name i = 1e-12*0.5/($seconds)*((0.5 + 0.5*tanh(8*(v($input)/v(vdd) - 0.5)))*tanh(50*(1 - v(s$name))) - (0.5 - 0.5*tanh(8*(v($input)/v(vdd) - 0.5)))*tanh(50*v(s$name)))"
+  echo "cs$name s$name vss 1p"
+  echo "bo$name $output vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(s$name) - 0.5)))"
+}
+stage 0 refen ph0 "0.2e-9 + 0.125e-9*v(dl)"
+for k in 1 2 3 4 5 6 7 8; do
+  stage $k ph$((k - 1)) ph$k "0.125e-9*(v(dl) + v(off)) - 2.05e-12"
+done
+echo
+echo "* combiner taps follow the chain taps"
+for k in 1 2 3 4 5 6 7 8; do
+  echo "bc$k cph$k vss v = v(ph$k)"
+done
+echo ".ends"

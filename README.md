@@ -149,17 +149,24 @@ The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from
 
 ## Loop bench
 
-The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2, or band 0 when no band is, as at ss on the extracted line). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point. In the reshaper-on run the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises (`doc/lock_tt.png`). The ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The bench prints when the controller's lock flag rises (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0 through every ratio change, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so the deck sets `xtrtol=7` to keep the same time step control as the bypassed run. The reshaper-on run and the model tables run side by side, one thread a run, and the bypassed run follows the tables:
+The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2, or band 0 when no band is, as at ss on the extracted line). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point.
 
-| Run | Reshaper | Length | Ratios |
+The whole transistor loop took over 30 CPU-minutes a corner (a 0.44 us reshaper-on run and a 48-cycle bypassed run, about 1900 CPU-seconds at ff beside the tables), so the bench runs the specification's two runs in its place, and every figure names its run (`settling_run` and `lock_run` in its output):
+
+| Run | Circuit | Length | Figures |
 |---|---|---|---|
-| lock | on, controller in `d_cosim` | 0.25 us at x4, then about 10 reference cycles each at x2, x1 and x0.5 | CTRL writes |
-| bypassed | off | 48 reference cycles from its own lock point: the lock point less the release pull-up of the tables' start-up run, moved by the bypassed detector's zero crossing at the lock point over the delay slope | x0.5, selects through kit buffers, since the row reads only the static phase error |
+| settling | the line fitted to this corner's tables (`benches/fitted_line.sh`), every other block as transistors, controller in `d_cosim` | 0.25 us at x4 from the preset | `spe_ps`, `lock_flag_ns`, `settling_run_*` |
+| settling, bypassed | as above, reshaper bypassed, fixed levels through kit buffers, x0.5 | 60 reference cycles from its own lock point: the lock point less the release pull-up of the tables' start-up run, moved by the bypassed detector's zero crossing over the delay slope | `spe_bypass_ps` |
+| lock | every block as transistors, controller in `d_cosim` | from the preset, x4 to the first select edge (about 18 reference cycles), then one controller cycle each at x2 and x1 and six reference cycles at x0.5 | `lock_ns`, `settle_ns`, `first_error_ps`, the model comparison, duty, period jitter, taps, power, edge counts, and the correction |
 | model tables | | the preset band every 50 mV within 0.1 V of the lock point with check points between, the reshaper-on charge at the lock point, the bypassed charge within 100 ps of zero there, the start-up node and the line's first edges | |
 
-The model then runs from the same preset and `model_error_pct` compares its settling time with the transistors' (`settle_ns`, the time from which the phase error stays within 10 % of its first distance from the settled mean). An idle line runs its first edges fast (the first edge about 200 ps short at tt), which sets most of the starting error, so the model takes those offsets from its line start table.
+The fitted line keeps the schematic's bias section, so `vctrl` and `ifloor` carry their real loads, and replaces the nine stages by ramps whose rate follows the tables: the delay against `vctrl` (every fine and check point of the band, interpolated linearly) and, for the first pulses after an idle start, the line start table's offsets, counted on the ph0 edges. The ramps add 2.05 ps a stage, which the fit takes off; on the tt tables the fitted line then times within 1 ps of the table at its points. It holds the preset band alone, so the bench fails if the controller moves the band in the settling run. It leaves out the cells' switching kicks on the bias lines and the bias pole, both of which the lock run keeps. Those kicks move the static phase error by a few ps: `signoff sim` of the loop bench gave 2.9, 11.8 and 5.6 ps at tt, ss and ff from the settling run, where the last all-transistor loop (the CI run of d13db0a, 0.25 us at x4) gave 0.9, 15.0 and 2.8 ps, and at ss the lock run's last four x4 cycles read 12.8 ps, still rising. The combiner and the output buffer are left out of the settling runs.
 
-`loopmeas` reads both raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the x4 segment (the signed mean is printed beside it), and `lock_ns` is the first time after which it stays within 10 ps of that mean. A loop that settles only inside those 20 cycles gives no figure and fails the bench, so the 0.25 us segment is checked at every corner. A shorter segment would need a shorter lock hold, and with a 60 ns hold the sampler's first code (0000, from a line that holds no pulse yet) reached the lock detector after the hold and the flag never rose at tt. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 20 x4 cycles, and ratio errors count the output edges in every reference cycle from those 20 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed run at tt.
+In both reshaper-on runs the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises (`doc/lock_tt.png`). In the lock run the ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The settling run makes no writes. The bench prints when the controller's lock flag rises in the settling run (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). The lock run must show the correction: its phase error over the last four x4 cycles (`lock_run_last_error_ps`) must be under half of the first (`lock_run_first_error_ps`), or the bench fails. ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so every deck sets `xtrtol=7`. The lock run and the model tables run side by side, one thread a run, and the two settling runs follow the tables, since the fit needs them.
+
+The model then runs from the same preset and `model_error_pct` compares its settling time with the lock run's (`settle_ns`, the time from which the phase error stays within 10 % of its first distance from the settled mean). An idle line runs its first edges fast (the first edge about 200 ps short at tt), which sets most of the starting error, so the model takes those offsets from its line start table, as the fitted line does.
+
+`loopmeas` reads the raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the settling run (the signed mean is printed beside it). In the lock run `lock_ns` is the first time after which the phase error stays within 10 ps of its mean over the last four x4 cycles, which stands in for the settled mean, and `settle_ns` takes the same mean; both bands are much wider than the few ps that the error still moves there. A run that settles only inside the averaged cycles (20 in the settling run, 4 in the lock run) gives no figure and fails the bench, so both lengths are checked at every corner. A shorter run would need a shorter lock hold, and with a 60 ns hold the sampler's first code (0000, from a line that holds no pulse yet) reached the lock detector after the hold and the flag never rose at tt. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 8 x4 cycles of the lock run, and ratio errors count the output edges in every reference cycle from those 8 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed transistor run at tt.
 
 ## Detector bench
 
