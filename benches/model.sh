@@ -14,7 +14,8 @@ jobs=3
 # operating point and the third edge is timed, since the second still carries the start.
 # The coarse points take 100 ps steps, which leave about 25 ps of noise on a point, and
 # the fine points 20 ps steps, because the interpolation is checked on them.
-# Every band on a 150 mV grid through vdd/2 for the band search, and the selected band
+# A 150 mV grid through vdd/2: every band at vdd/2 and at the top of the grid, and the bands
+# that the band search can reach from the top down past their lock points. The selected band
 # on 25 mV around its lock point; the points between the 50 mV ones check the interpolation.
 # The preset tables span only the preset run, which the model needs from 0.1 V below the
 # lock point up to the release pull-up (about 35 mV).
@@ -327,22 +328,169 @@ if [ $preset = yes ]; then
   exit 0
 fi
 
-# coarse line grid of every band, and the comparators
-vtop=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd - 0.1 }')
-vmid=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd / 2 }')
-line_deck line_coarse_a 100p $(for band in 7 6 5; do grid_points $band "$vtop" $coarse_low $coarse_step "$vmid"; done)
-line_deck line_coarse_b 100p $(for band in 4 3 2; do grid_points $band "$vtop" $coarse_low $coarse_step "$vmid"; done)
-line_deck line_coarse_c 100p $(for band in 1 0; do grid_points $band "$vtop" $coarse_low $coarse_step "$vmid"; done)
+# comparators and the detector's end rows
 {
   deck_head "vctrl comparators"
   awk 'NR > 1' "$root/benches/model_comp.sp"
 } > "$work/comp.sp"
-run_decks line_coarse_a line_coarse_b line_coarse_c comp
-for name in line_coarse_a line_coarse_b line_coarse_c; do line_rows $name; done | sort -k1,1n -k2,2g > "$work/line_coarse.rows"
-for band in 0 1 2 3 4 5 6 7; do
-  awk -v b=$band '$1 == b { n++ } END { exit !(n >= 3) }' "$work/line_coarse.rows" \
-    || { echo "error: band $band kept fewer than three coarse points" >&2; exit 1; }
+charge_deck charge_on_low 0 $charge_low_v $charge_span_end
+charge_deck charge_on_high 0 $charge_high_v $charge_span_end
+charge_deck charge_bypass_low 1 $charge_low_v $charge_span_end
+charge_deck charge_bypass_high 1 $charge_high_v $charge_span_end
+
+# every band at the top of the grid and at vdd/2, in order of rising delay, because each
+# run stops at a time set from the point before it
+vtop=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd - 0.1 }')
+vmid=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd / 2 }')
+vgrid=$(grid_points 0 "$vtop" "$vmid" $coarse_step "$vmid" | awk '{ sub(/^0:/, "", $1); print $1 }')
+end_points() {
+  local band
+  for band in "$@"; do echo "$band:$vgrid"; done
+  for band in "$@"; do echo "$band:$vmid"; done
+}
+line_deck line_ends_a 100p $(end_points 0 1 2 3)
+line_deck line_ends_b 100p $(end_points 4 5 6 7)
+run_decks line_ends_a line_ends_b comp charge_on_low charge_on_high charge_bypass_low charge_bypass_high
+
+comparator_rows "$work/comp.dat" "$vdd" > "$work/comp.rows"
+{
+  echo "# comparator.tbl from comp.sp (benches/model_comp.sp) at $corner"
+  echo "# threshold_v: mean of the rising and falling crossings of vrep, 2.5 mV a 40 MHz clock; sense +1 reads 1 above it"
+  echo "# rising minus falling (mV) and changes rising/falling: $(awk '{ printf "%s %s %s/%s  ", $1, $4, $5, $6 }' "$work/comp.rows")"
+  echo "# name threshold_v sense"
+  awk '{ print $1, $2, $3 }' "$work/comp.rows"
+} > "$tables/comparator.tbl"
+mid_threshold=$(awk '$1 == "mid" { print $2, $3 }' "$work/comp.rows")
+
+# every point run so far, as "band vctrl_v delay_ns", the dropped ones too
+line_points() {
+  awk '$1 == "line_point" { print $2, $3, $4 }' "$work/$1.log"
+}
+line_points line_ends_a > "$work/line_points.all"
+line_points line_ends_b >> "$work/line_points.all"
+
+# bands that the model's band search and its table band can reach
+# A band decides by its delay at vdd/2 until it is swept and then by its lock point. A lock
+# point within search_margin of vdd/2 or of the mid threshold may go either way, so both
+# branches are followed. A mid comparator of sense -1 keeps every trial bit.
+search_margin=0.03
+reachable_bands() {
+  sort -k1,1n -k2,2g "$work/line_points.all" | awk -v vdd="$vdd" -v limit=$delay_limit_ns -v margin=$search_margin \
+    -v threshold="${mid_threshold% *}" -v sense="${mid_threshold#* }" -v swept="$1" '
+    BEGIN { split(swept, list, " "); for (k in list) done[list[k]] = 1; mid = vdd / 2 }
+    $3 > 0 && $3 < limit { b = $1; n[b]++; v[b, n[b]] = $2; d[b, n[b]] = $3; if (($2 - mid) ^ 2 < 1e-10) dmid[b] = $3 }
+    # 1 keeps the bit, -1 clears it, 0 goes either way
+    function decide(b, low, high,   i, lock) {
+      if (!(b in done)) return (b in dmid) && dmid[b] < 6.25 ? 1 : -1
+      if (!n[b] || d[b, n[b]] > 6.25) return -1
+      if (d[b, 1] < 6.25) return v[b, 1] < low ? 1 : 0
+      for (i = 1; i < n[b]; i++)
+        if (d[b, i] >= 6.25 && d[b, i + 1] <= 6.25) lock = v[b, i] + (v[b, i + 1] - v[b, i]) * (d[b, i] - 6.25) / (d[b, i] - d[b, i + 1])
+      return lock < low ? 1 : lock > high ? -1 : 0
+    }
+    function visit(kept, bit,   band, way) {
+      if (bit < 1) { reach[kept] = 1; return }
+      band = kept + bit
+      reach[band] = 1
+      way = sense < 0 ? 1 : decide(band, (threshold < mid ? threshold : mid) - margin, (threshold > mid ? threshold : mid) + margin)
+      if (way >= 0) visit(band, int(bit / 2))
+      if (way <= 0) visit(kept, int(bit / 2))
+    }
+    END {
+      visit(0, 4)
+      # the table band: the highest band whose lock point lies below vdd/2
+      for (b = 7; b >= 0; b--) { way = decide(b, mid - margin, mid + margin); if (way >= 0) reach[b] = 1; if (way > 0) break }
+      if (b < 0) reach[0] = 1
+      # a band with no point at vdd/2 is swept as well, or the model would find it short
+      for (b = 0; b < 8; b++) if ((b in reach || !(b in dmid)) && !(b in done)) printf "%d ", b
+    }'
+}
+
+# one band from the top of the grid down, skipping the points already run
+# The model reads a band from the supply down to a few mV under its lock point, and the
+# curve there rests on the next point below. The sweep therefore stops one point past the
+# first point slower than a period, or two if that one is within past_margin_ns of it.
+past_margin_ns=0.2
+line_sweep_deck() {
+  local name=$1 band=$2 bit value known
+  {
+    deck_head "line delay, band $band from the top of the grid"
+    circuit "$root/benches/line.sp"
+    echo ".control"
+    echo "op"
+    echo "let half_now = v(vdd)/2"
+    echo "set vhalf = \"\$&half_now\""
+    echo "setplot const"
+    echo "destroy all"
+    for bit in 0 1 2; do
+      echo "alter vb$bit dc = $(awk -v v="$vdd" -v b=$(( (band >> bit) & 1 )) 'BEGIN { print v * b }')"
+    done
+    echo "let tstop = 24e-9"
+    echo "let remaining = 99"
+    for value in $(grid_points "$band" "$vtop" $coarse_low $coarse_step "$vmid" | sed "s/$band://g"); do
+      known=$(awk -v b="$band" -v v="$value" '$1 == b && ($2 - v) ^ 2 < 1e-10 { print $3; exit }' "$work/line_points.all")
+      echo "if remaining > 0"
+      if [ -n "$known" ]; then
+        echo "let dnow = $known"
+      else
+        echo "alter vvc dc = $value"
+        echo "tran 5p \$&tstop 0 100p"
+        echo "let dl = -1"
+        echo "let npts = length(time)"
+        echo "let high = v(ph8) gt \$vhalf"
+        echo "let rises = mean(high[1,npts-1]*(1 - high[0,npts-2]))*(npts - 1)"
+        echo "if rises > 2.5"
+        echo "  meas tran dl trig v(ph0) val=\$vhalf rise=3 targ v(ph8) val=\$vhalf rise=3"
+        echo "end"
+        echo "set dval = \"\$&dl\""
+        echo "setplot const"
+        echo "destroy all"
+        echo "let dnow = \$dval*1e9"
+        echo "echo line_point $band $value \$&dnow"
+      fi
+      echo "let tstop = 24e-9"
+      echo "if dnow > 0"
+      echo "  let tstop = 13.7e-9 + 1.3e-9*dnow + 2e-9"
+      echo "end"
+      echo "if remaining < 99"
+      echo "  let remaining = remaining - 1"
+      echo "else"
+      echo "  if dnow > 6.25 or dnow <= 0"
+      echo "    let remaining = 1"
+      echo "    if dnow > 0 and dnow < $(awk -v m=$past_margin_ns 'BEGIN { print 6.25 + m }')"
+      echo "      let remaining = 2"
+      echo "    end"
+      echo "  end"
+      echo "end"
+      echo "end"
+    done
+    echo ".endc"
+    echo ".end"
+  } > "$work/$name.sp"
+}
+
+# sweep until the search reaches no new band
+swept=""
+while :; do
+  sweep=$(reachable_bands "$swept")
+  [ -n "$sweep" ] || break
+  names=()
+  for band in $sweep; do
+    line_sweep_deck line_band_$band $band
+    names+=(line_band_$band)
+  done
+  run_decks "${names[@]}"
+  for name in "${names[@]}"; do line_points $name >> "$work/line_points.all"; done
+  swept=$(echo $swept $sweep)
 done
+awk -v limit=$delay_limit_ns '$3 > 0 && $3 < limit { printf "%d %.4f %.5f\n", $1, $2, $3 }' "$work/line_points.all" | sort -k1,1n -k2,2g > "$work/line_coarse.rows"
+for band in 0 1 2 3 4 5 6 7; do
+  least=2
+  [[ " $swept " == *" $band "* ]] && least=3
+  awk -v b=$band -v least=$least '$1 == b { n++ } END { exit !(n >= least) }' "$work/line_coarse.rows" \
+    || { echo "error: band $band kept fewer than $least coarse points" >&2; exit 1; }
+done
+echo "# line table: bands $swept swept from the top of the grid, the others at $vgrid and $vmid V only"
 
 # selected band and its lock point, as the band search finds them
 lock=$(awk -v vdd="$vdd" '
@@ -361,33 +509,27 @@ awk -v v="$vlock" 'BEGIN { exit !(v > 0) }' || { echo "error: band $band of the 
 echo "band_coarse = $band"
 echo "vctrl_coarse_v = $vlock"
 
-comparator_rows "$work/comp.dat" "$vdd" > "$work/comp.rows"
-{
-  echo "# comparator.tbl from comp.sp (benches/model_comp.sp) at $corner"
-  echo "# threshold_v: mean of the rising and falling crossings of vrep, 2.5 mV a 40 MHz clock; sense +1 reads 1 above it"
-  echo "# rising minus falling (mV) and changes rising/falling: $(awk '{ printf "%s %s %s/%s  ", $1, $4, $5, $6 }' "$work/comp.rows")"
-  echo "# name threshold_v sense"
-  awk '{ print $1, $2, $3 }' "$work/comp.rows"
-} > "$tables/comparator.tbl"
-
-# the selected band near its lock point, charge curves and the loop capacitor node; the
-# detector curves are taken at the coarse grid's lock point, within about 20 mV of the fine one
+# the selected band near its lock point, detector curves there and the loop capacitor node;
+# the detector curves are taken at the coarse grid's lock point, within about 20 mV of the fine one
 line_deck line_fine 20p $(fine_points "$band" "$vlock" $fine_half_range)
 charge_deck charge_on_lock 0 "$vlock" $charge_span_lock
 charge_deck charge_bypass_lock 1 "$vlock" $charge_span_lock
-charge_deck charge_on_low 0 $charge_low_v $charge_span_end
-charge_deck charge_on_high 0 $charge_high_v $charge_span_end
-charge_deck charge_bypass_low 1 $charge_low_v $charge_span_end
-charge_deck charge_bypass_high 1 $charge_high_v $charge_span_end
 start_deck "$vlock"
 line_start_deck "$band" "$vlock"
-run_decks line_fine charge_on_lock charge_bypass_lock start line_start charge_on_low charge_on_high charge_bypass_low charge_bypass_high
+run_decks line_fine charge_on_lock charge_bypass_lock start line_start
 write_line_start "$band" "$vlock"
 
 fine_tables "$band" 7
 awk -v b="$band" -v v="$vlock" -v h=$fine_half_range '!($1 == b && $2 > v - h - 0.01 && $2 < v + h + 0.01)' "$work/line_coarse.rows" > "$work/line.rows"
 cat "$work/line_fine_table.rows" >> "$work/line.rows"
-write_line_table "$work/line.rows" "0 to 7" $fine_half_range
+{
+  echo "# line.tbl from line_*.sp (benches/line.sp circuit, one transient a point) at $corner"
+  echo "# delay_ns: ph0 to ph8, third rising edge at vdd/2 from a settled operating point; bands $swept on a"
+  echo "# $coarse_step V grid from the top down past their lock points, the others at $vgrid and $vmid V only,"
+  echo "# the selected band on $(awk -v s=$fine_step 'BEGIN { print 2 * s }') V within $fine_half_range V of its lock point"
+  echo "# band vctrl_v delay_ns"
+  sort -k1,1n -k2,2g "$work/line.rows"
+} > "$tables/line.tbl"
 
 for name in charge_on_lock charge_bypass_lock; do charge_check $name $charge_span_lock; done
 for name in charge_on_low charge_on_high charge_bypass_low charge_bypass_high; do charge_check $name $charge_span_end; done
@@ -405,4 +547,12 @@ echo "tables_cpu_s = $(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
 cat "$work/model.txt"
 awk -v l=$interp_limit_ps '$1 == "line_interp_error_ps" { seen = 1; if ($3 > l) exit 1 } END { exit !seen }' "$work/model.txt" \
   || { echo "error: the line table's interpolation error is over $interp_limit_ps ps or was not measured" >&2; status=1; }
+
+# the model extends a band's curve past its points silently, so a search that ends
+# outside the swept bands has read a band held at two points
+for figure in band_model band_table; do
+  awk -v name=$figure -v swept="$swept" '$1 == name && $2 == "=" { found = 1; n = split(swept, list, " "); for (k = 1; k <= n; k++) if (list[k] == $3) ok = 1 }
+    END { exit !(found && ok) }' "$work/model.txt" \
+    || { echo "error: the model's $figure is not one of the swept bands ($swept)" >&2; status=1; }
+done
 exit $status

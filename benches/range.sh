@@ -85,8 +85,30 @@ run_point() {
   } > "$dir/line.sp"
   (cd "$dir" && ngspice -b line.sp > line.log 2>&1) && clean_log "$dir/line.log" \
     || { echo "error: the lock point run at $name failed, see $dir/line.log" >&2; return 1; }
-  read_lock_point "$dir/line.log" "$vdd" || { echo "error: no lock point at $name" >&2; return 1; }
-  echo "$name $band $vlock $slope $low $mid $high"
+  if read_lock_point "$dir/line.log" "$vdd" 2> "$dir/lock_point.err"; then
+    echo "$name $band $vlock $slope $low $mid $high"
+    return 0
+  fi
+
+  # A search that left the supply range with the delay still on one side of a period
+  # bounds the lock point beyond its last timed point, since the delay falls as vctrl
+  # rises. Where that point already lies
+  # past a threshold, the margin to it is at most the distance between them, and the
+  # row is written with the last point in place of the lock point.
+  local last delay selected
+  last=$(log_figure "$dir/line.log" search_last_v) || return 1
+  delay=$(log_figure "$dir/line.log" search_last_delay_ns) || return 1
+  selected=$(log_figure "$dir/line.log" band_sel) || return 1
+  if awk -v v="$last" -v d="$delay" -v h="$high" 'BEGIN { exit !((d < 0 || d > 6.25) && v > h) }'; then
+    echo "no lock point at $name: band $selected times $delay ns at $last V, so its lock point lies above the high threshold ($high V)" >&2
+  elif awk -v v="$last" -v d="$delay" -v l="$low" 'BEGIN { exit !(d > 0 && d < 6.25 && v < l) }'; then
+    echo "no lock point at $name: band $selected times $delay ns at $last V, so its lock point lies below the low threshold ($low V)" >&2
+  else
+    cat "$dir/lock_point.err" >&2
+    echo "error: no lock point at $name" >&2
+    return 1
+  fi
+  echo "$name $selected $last 0 $low $mid $high"
 }
 
 # points side by side, at most $jobs at once; each writes its row to NAME.row

@@ -48,7 +48,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 
 The drawn line measures 247.4 by 39.3 um (9730 um2) and carries 1371 fF of extracted wiring capacitance (`delay_line.area_um2` and `delay_line.wiring_fF`, same run). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its 308 devices and 26 ports match the schematic in netgen.
 
-The faults were each caught: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `band_overlap` (0 % at every corner, because bands 0 to 3 then run slower than bands 4 to 7), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length) and `early_band_sample` by the logic bench (50 failed checks).
+The faults were each caught: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `range` (at ss, -40 C band 0 then stays slower than a period up to 1.56 V, so the margin to the high threshold is at most -341 mV; `signoff sim` of the range bench on a patched copy), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length) and `early_band_sample` by the logic bench (50 failed checks).
 
 The two `line` figures differ by up to 102 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`, which gives 8.5 uA at ss and 11.6 uA at ff. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
 
@@ -108,7 +108,7 @@ The delay line with its band bank is the only block that is drawn. `layout/delay
 
 `signoff/delay_line.toml` (kind analog) checks the layout in the kit's KLayout deck and Magic's full rules, matches it to `blocks/delay_line.sp` in netgen, extracts its capacitance and runs the line bench on the extracted line at tt, ss and ff for `line_vctrl_drawn`. That bench is `benches/line_alone.sp`, the line bench's circuit with the floor current from a 10 uA bench source, because a row of the analog configuration is judged only when every block in its bench is drawn. Both line benches include the same circuit (`benches/line_circuit.inc`) and control section (`benches/line.control`), and differ only in the floor current. The scripts that build decks from a bench's circuit write these includes out through `benches/circuit.awk`. The fault `tap_cut` (`tests/faults/tap_cut.patch`) stops the wire from cell 1 to its tap buffer at the next cell's input in the layout script, and LVS must fail.
 
-In `signoff/edge_comb.toml` the line takes the same layout key, so the `line`, `spacing`, `startup`, `model` and `loop` benches simulate the extracted netlist. The chain nodes `tap0` to `tap8` are labelled in the layout's top cell, so the line and spacing benches can still probe them under a layout fault. The fault `band_cap_unswitched` patches the layout script as well as the schematic, and rebuilds the GDS before the line bench runs.
+In `signoff/edge_comb.toml` the line takes the same layout key, so the `line`, `spacing`, `startup`, `model` and `loop` benches simulate the extracted netlist. The chain nodes `tap0` to `tap8` are labelled in the layout's top cell, so the line and spacing benches can still probe them under a layout fault. The fault `band_cap_unswitched` patches the layout script as well as the schematic, and rebuilds the GDS before the range bench runs. A range point whose band search leaves the supply range with the delay still on one side of a period prints its last timed point in place of the lock point, when that point already lies past a threshold, so the margin printed bounds the true one; otherwise the point gives no figure and the bench fails.
 
 ## Controller
 
@@ -133,7 +133,7 @@ The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8
 
 | Table | Measured by |
 |---|---|
-| line delay for every band against `vctrl` | one short transient a point on the line bench's circuit: every band on a 150 mV grid through vdd/2, and the selected band every 50 mV within 0.15 V of its lock point, checked at the points halfway between (`line_interp_error_ps`, at most 5 ps) |
+| line delay for every band against `vctrl` | one short transient a point on the line bench's circuit: every band at vdd/2 and at the top of a 150 mV grid through vdd/2, the bands that the band search can reach (a lock point within 30 mV of vdd/2 or of the mid threshold counts both ways) on that grid from the top to one or two points past their lock points, and the selected band every 50 mV within 0.15 V of its lock point, checked at the points halfway between (`line_interp_error_ps`, at most 5 ps) |
 | charge per cycle against phase error, both reshaper modes | the `pdcp` circuit at 0.4 V, at the lock point and at 1.4 V, 10 ps a cycle |
 | comparator thresholds and sense | `vctrl_comp` clocked at 40 MHz on slow `vrep` ramps both ways |
 | loop capacitance, preset level and time constant, pull-up at release | the loop capacitor node with every block that hangs on it |
