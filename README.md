@@ -106,7 +106,7 @@ The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-u
 
 The delay line with its band bank is the only block that is drawn. `layout/delay_line.tcl` places the kit's Magic device generators and the kit's `and2_1` and writes every wire as a straight segment, and `make layout` runs it into `build/layout/delay_line.gds`, which is never committed. `layout/README.md` gives the floorplan, the matching, what each metal layer carries and where each port lies.
 
-`signoff/delay_line.toml` (kind analog) checks the layout in the kit's KLayout deck and Magic's full rules, matches it to `blocks/delay_line.sp` in netgen, extracts its capacitance and runs the line bench on the extracted line at tt, ss and ff for `line_vctrl_drawn`. That bench is `benches/line_alone.sp`, the line bench's circuit with the floor current from a 10 uA bench source, because a row of the analog configuration is judged only when every block in its bench is drawn. Both line benches include the same circuit (`benches/line_circuit.inc`) and control section (`benches/line.control`), and differ only in the floor current. The scripts that build decks from a bench's circuit write these includes out through `benches/circuit.awk`. The fault `tap_cut` (`tests/faults/tap_cut.patch`) stops the wire from cell 1 to its tap buffer at the next cell's input in the layout script, and LVS must fail.
+`signoff/delay_line.toml` (kind analog) checks the layout in the kit's KLayout deck and Magic's full rules, matches it to `blocks/delay_line.sp` in netgen, extracts its capacitance and runs the line bench on the extracted line at tt, ss and ff for `line_vctrl_drawn`. That bench is `benches/line_alone.sp`, the line bench's circuit with the floor current from a 10 uA bench source, because a row of the analog configuration is judged only when every block in its bench is drawn. Both line benches include the same circuit (`benches/line_circuit.inc`). Since its row reads only the lock point, the drawn line's bench runs the loop bench's short band search (`benches/lock_point.control`) in place of the sweep of every band (`benches/line.control`); in the same band at every corner it came within 4 mV of the sweep's lock point (`signoff sim` of both decks at tt, ss and ff: 0.893 against 0.889 V, 0.913 against 0.916 V, 0.849 against 0.849 V). The scripts that build decks from a bench's circuit write these includes out through `benches/circuit.awk`. The fault `tap_cut` (`tests/faults/tap_cut.patch`) stops the wire from cell 1 to its tap buffer at the next cell's input in the layout script, and LVS must fail.
 
 In `signoff/edge_comb.toml` the line takes the same layout key, so the `line`, `spacing`, `startup`, `model` and `loop` benches simulate the extracted netlist. The chain nodes `tap0` to `tap8` are labelled in the layout's top cell, so the line and spacing benches can still probe them under a layout fault. The fault `band_cap_unswitched` patches the layout script as well as the schematic, and rebuilds the GDS before the range bench runs. A range point whose band search leaves the supply range with the delay still on one side of a period prints its last timed point in place of the lock point, when that point already lies past a threshold, so the margin printed bounds the true one; otherwise the point gives no figure and the bench fails.
 
