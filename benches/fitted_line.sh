@@ -43,11 +43,13 @@ boffset off vss v = pwl(v(count), 0, $first$starts)
 bgate refen vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(ref)/v(vdd) - 0.5)))*(0.5 + 0.5*tanh(40*(v(line_en)/v(vdd) - 0.5)))
 EOF
 
-# each stage ramps at a rate that takes it to half way in its share of the delay
+# each stage ramps at a rate that takes it to half way in its share of the delay; the
+# resistor gives the ramp node a path at dc and costs its rate about 0.02 %
 stage() {
   local name=$1 input=$2 output=$3 seconds=$4
   echo "bs$name vss s$name i = 1e-12*0.5/($seconds)*((0.5 + 0.5*tanh(8*(v($input)/v(vdd) - 0.5)))*tanh(50*(1 - v(s$name))) - (0.5 - 0.5*tanh(8*(v($input)/v(vdd) - 0.5)))*tanh(50*v(s$name)))"
   echo "cs$name s$name vss 1p"
+  echo "rs$name s$name vss 10meg"
   echo "bo$name $output vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(s$name) - 0.5)))"
 }
 stage 0 refen ph0 "0.2e-9 + 0.125e-9*v(dl)"
