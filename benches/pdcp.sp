@@ -45,37 +45,41 @@ setplot const
 let tref = 6.25e-9
 let tstart = 1.5e-9
 let sentinel = 1e30
-let nmain = 161
+let nmid = 41
 let nnarrow = 25
-let q_on = vector(nmain)*0 + sentinel
-let q_off = vector(nmain)*0 + sentinel
+let q_on = vector(nmid)*0 + sentinel
+let q_off = vector(nmid)*0 + sentinel
 let q_on_lo = vector(nnarrow)*0 + sentinel
 let q_on_hi = vector(nnarrow)*0 + sentinel
+let q_on_mid = vector(nnarrow)*0 + sentinel
+let q_far = vector(4)*0 + sentinel
 let overlap = sentinel
 let mask = sentinel
-let q_on_mid = vector(nnarrow)*0 + sentinel
 
 * a mismatch sample runs only the offset sweeps that spe_mismatch reads
 let mismatch = @vmm[dc]
 if mismatch > 0.5
   set modes = ( )
   set vpoints = ( 0.4 0.9 1.4 )
+  set sides = ( )
   set checked = ( q_on_mid q_on_lo q_on_hi )
 else
   set modes = ( 0 1 )
   set vpoints = ( 0.4 1.4 )
-  set checked = ( q_on q_off q_on_lo q_on_hi )
+  set sides = ( 0 1 2 3 )
+  set checked = ( q_on q_off q_on_lo q_on_hi q_far )
 end
 
-* main sweep at mid-supply, -400 to 400 ps, one phase step a cycle
+* mid-supply sweeps in both modes, -100 to 100 ps, one phase step a cycle, which is
+* the span that the gain reads
 foreach mode $modes
-  alterparam phase0 = -405p
+  alterparam phase0 = -105p
   alterparam vc = 0.9
   alterparam bypassv = $mode
   reset
-  tran 2p 1.0175u 0 20p
+  tran 2p 0.2625u 0 20p
   let k = 0
-  while k lt const.nmain
+  while k lt const.nmid
     let t1 = const.tstart + (k + 0.5) * const.tref
     let t2 = t1 + const.tref
     meas tran qq integ i(vvc) from=$&t1 to=$&t2
@@ -88,8 +92,8 @@ foreach mode $modes
     let k = k + 1
   end
   if $mode eq 0
-    * cycle 81 carries zero phase
-    let tz = const.tstart + 80.5 * const.tref
+    * cycle 21 carries zero phase
+    let tz = const.tstart + 20.5 * const.tref
     meas tran tupr when v(up)=0.9 rise=1 td=$&tz
     meas tran tupf when v(up)=0.9 fall=1 td=$&tz
     meas tran tdnr when v(dn)=0.9 rise=1 td=$&tz
@@ -100,6 +104,39 @@ foreach mode $modes
   end
 end
 
+* bypassed charge at -400, -200, 200 and 400 ps for the pump current. The -400 ps
+* point is the first cycle of its run. The others follow three cycles of sweep, which
+* put them within 0.001 fC of a sweep from -400 ps (ff); one cycle left 0.05 fC.
+foreach side $sides
+  setplot const
+  let phase = -400
+  let lead = 0
+  if $side eq 1
+    let phase = -200
+    let lead = 3
+  end
+  if $side eq 2
+    let phase = 200
+    let lead = 3
+  end
+  if $side eq 3
+    let phase = 400
+    let lead = 3
+  end
+  let phase_start = (phase - 5 * (lead + 1)) * 1e-12
+  let tstop = const.tstart + (lead + 1.5) * const.tref + 1e-9
+  alterparam phase0 = $&phase_start
+  alterparam vc = 0.9
+  alterparam bypassv = 1
+  reset
+  tran 2p $&tstop 0 20p
+  let t1 = const.tstart + (const.lead + 0.5) * const.tref
+  let t2 = t1 + const.tref
+  meas tran qq integ i(vvc) from=$&t1 to=$&t2
+  let const.q_far[$side] = qq * 1e15
+  unlet qq
+end
+
 * offset sweeps at the ends of the control range, -60 to 60 ps, and at mid-supply
 * in a mismatch sample. An offset beyond the span leaves its curve with no zero
 * crossing, so the run prints no offset and the row fails.
@@ -108,7 +145,7 @@ foreach vpoint $vpoints
   alterparam vc = $vpoint
   alterparam bypassv = 0
   reset
-  tran 2p 0.1675u 0 20p
+  tran 2p 0.1625u 0 20p
   let k = 0
   while k lt const.nnarrow
     let t1 = const.tstart + (k + 0.5) * const.tref
@@ -141,8 +178,8 @@ echo failed_points = $&failed
 if (failed eq 0) & (mismatch < 0.5)
   * charge tables
   let k = 0
-  while k lt nmain
-    let ph = -400 + 5 * k
+  while k lt nmid
+    let ph = -100 + 5 * k
     let a = q_on[k]
     let b = q_off[k]
     if ph lt 0
@@ -155,28 +192,28 @@ if (failed eq 0) & (mismatch < 0.5)
     end
     let k = k + 1
   end
+  let a = q_far[0]
+  echo q_off_m400 = $&a
+  let a = q_far[1]
+  echo q_off_m200 = $&a
+  let a = q_far[2]
+  echo q_off_p200 = $&a
+  let a = q_far[3]
+  echo q_off_p400 = $&a
 
   * least-squares slopes within 100 ps of zero
   let x = vector(41) * 5 - 100
-  let yon = vector(41)
-  let yoff = vector(41)
-  let k = 0
-  while k lt 41
-    let yon[k] = q_on[k + 60]
-    let yoff[k] = q_off[k + 60]
-    let k = k + 1
-  end
   let sxx = mean(x * x)
-  let slope_on = mean(x * (yon - mean(yon))) / sxx
-  let slope_off = mean(x * (yoff - mean(yoff))) / sxx
+  let slope_on = mean(x * (q_on - mean(q_on))) / sxx
+  let slope_off = mean(x * (q_off - mean(q_off))) / sxx
   let gain_ratio = slope_on / slope_off
   echo slope_on_fc_per_ps = $&slope_on
   echo slope_off_fc_per_ps = $&slope_off
   echo gain_ratio = $&gain_ratio
 
   * pump current from the bypassed ends
-  let iup = (q_off[160] - q_off[120]) / 200 * 1000
-  let idn = (q_off[40] - q_off[0]) / 200 * 1000
+  let iup = (q_far[3] - q_far[2]) / 200 * 1000
+  let idn = (q_far[1] - q_far[0]) / 200 * 1000
   let icp = (iup + idn) / 2
   echo icp_ua = $&icp
   echo icp_up_ua = $&iup
@@ -194,10 +231,6 @@ else
 end
 if failed eq 0
   let zc = vector(4) * 0 + 1e30
-  * a sample has no bypassed curve, so its slot is filled to pass the check below
-  if mismatch > 0.5
-    let zc[3] = 0
-  end
   let j = 0
   foreach curve $zeroed
     let y = $curve
@@ -216,10 +249,12 @@ if failed eq 0
       let k = k + 1
     end
     let z = zc[j]
-    echo zero_$curve = $&z
+    if z lt 1e29
+      echo zero_$curve = $&z
+    end
     let j = j + 1
   end
-  if vecmax(abs(zc)) lt 1e29
+  if vecmax(abs(zc[0,2])) lt 1e29
     let worst_on = zc[0]
     if abs(zc[1]) gt abs(worst_on)
       let worst_on = zc[1]
@@ -230,12 +265,18 @@ if failed eq 0
     let offset = abs(worst_on)
     echo offset_ps = $&offset
     echo offset_signed_ps = $&worst_on
-    if mismatch < 0.5
+  else
+    echo pdcp: a reshaper-on charge curve has no zero crossing, offset not printed
+  end
+
+  * the bypassed curve spans only 100 ps either side of zero
+  if mismatch < 0.5
+    if zc[3] lt 1e29
       let offset_bypass = abs(zc[3])
       echo offset_bypass_ps = $&offset_bypass
+    else
+      echo pdcp: the bypassed curve has no zero crossing within 100 ps, offset_bypass_ps not printed
     end
-  else
-    echo pdcp: a charge curve has no zero crossing, offsets not printed
   end
 else
   echo pdcp: failed measurements, figures not printed

@@ -65,23 +65,52 @@ cw_sample sample 0 10f
 cw_retime retime 0 10f
 cw_comb_out comb_out 0 6f
 
+* rest state of the line and the combiner's floating nodes as the first guess of every
+* operating point, which at ff and -40 c otherwise falls back to gmin stepping. the
+* extracted line's node names come first, then the schematic's
+.nodeset v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0 v(ph5)=0 v(ph6)=0 v(ph7)=0 v(ph8)=0
+.nodeset v(cph1)=0 v(cph2)=0 v(cph3)=0 v(cph4)=0 v(cph5)=0 v(cph6)=0 v(cph7)=0 v(cph8)=0
+.nodeset v(xline.cdummy)=0
+.nodeset v(xline.xcell0_bot0)=0 v(xline.xcell0_bot1)=0 v(xline.xcell0_bot2)=0
+.nodeset v(xline.xcell1_bot0)=0 v(xline.xcell1_bot1)=0 v(xline.xcell1_bot2)=0
+.nodeset v(xline.xcell2_bot0)=0 v(xline.xcell2_bot1)=0 v(xline.xcell2_bot2)=0
+.nodeset v(xline.xcell3_bot0)=0 v(xline.xcell3_bot1)=0 v(xline.xcell3_bot2)=0
+.nodeset v(xline.xcell4_bot0)=0 v(xline.xcell4_bot1)=0 v(xline.xcell4_bot2)=0
+.nodeset v(xline.xcell5_bot0)=0 v(xline.xcell5_bot1)=0 v(xline.xcell5_bot2)=0
+.nodeset v(xline.xcell6_bot0)=0 v(xline.xcell6_bot1)=0 v(xline.xcell6_bot2)=0
+.nodeset v(xline.xcell7_bot0)=0 v(xline.xcell7_bot1)=0 v(xline.xcell7_bot2)=0
+.nodeset v(xline.xcell8_bot0)=0 v(xline.xcell8_bot1)=0 v(xline.xcell8_bot2)=0
+.nodeset v(xline.xdummy_bot0)=0 v(xline.xdummy_bot1)=0 v(xline.xdummy_bot2)=0
+.nodeset v(xline.xcell0.bot0)=0 v(xline.xcell0.bot1)=0 v(xline.xcell0.bot2)=0
+.nodeset v(xline.xcell1.bot0)=0 v(xline.xcell1.bot1)=0 v(xline.xcell1.bot2)=0
+.nodeset v(xline.xcell2.bot0)=0 v(xline.xcell2.bot1)=0 v(xline.xcell2.bot2)=0
+.nodeset v(xline.xcell3.bot0)=0 v(xline.xcell3.bot1)=0 v(xline.xcell3.bot2)=0
+.nodeset v(xline.xcell4.bot0)=0 v(xline.xcell4.bot1)=0 v(xline.xcell4.bot2)=0
+.nodeset v(xline.xcell5.bot0)=0 v(xline.xcell5.bot1)=0 v(xline.xcell5.bot2)=0
+.nodeset v(xline.xcell6.bot0)=0 v(xline.xcell6.bot1)=0 v(xline.xcell6.bot2)=0
+.nodeset v(xline.xcell7.bot0)=0 v(xline.xcell7.bot1)=0 v(xline.xcell7.bot2)=0
+.nodeset v(xline.xcell8.bot0)=0 v(xline.xcell8.bot1)=0 v(xline.xcell8.bot2)=0
+.nodeset v(xline.xdummy.bot0)=0 v(xline.xdummy.bot1)=0 v(xline.xdummy.bot2)=0
+* selb is held dynamically by the closed select latch, so selb and gs float on leakage
+* (0.35 to 1.7 v over the corners), and newton failed on them at ff without a guess
+.nodeset v(xcomb.selb1)=1 v(xcomb.selb2)=1 v(xcomb.selb3)=1 v(xcomb.selb4)=1 v(xcomb.selb5)=1 v(xcomb.selb6)=1 v(xcomb.selb7)=1
+.nodeset v(xcomb.gs1)=1 v(xcomb.gs2)=1 v(xcomb.gs3)=1 v(xcomb.gs4)=1 v(xcomb.gs5)=1 v(xcomb.gs6)=1 v(xcomb.gs7)=1
+
 .control
 let period = 6.25e-9
 let tolerance = 20e-12
-op
-let vsupnow = v(vdd)
+let vsupnow = @vsup[dc]
 let vhalfnow = vsupnow/2
 set supply = "$&vsupnow"
 set vhalf = "$&vhalfnow"
-setplot const
-destroy all
 
 * one transient a pass. Passes 0 to 2 choose the band as the controller does, bit
 * by bit from the top at mid-supply: a bit is kept when the line is faster than one
 * period. Later passes time the third edge, since the bias means still move on the
 * second, and step vctrl until ph0 to ph8 is within the tolerance of one period;
-* that pass is measured. The tolerance is loose because the slots are compared
-* with an eighth of the delay actually timed.
+* that pass is measured. The slots are compared with an eighth of the delay actually
+* timed, but the spacing error still moved by 0.01 to 0.02 ps for every ps that the
+* measured pass was off the period (ff), so the tolerance stays at 20 ps.
 let vsup = $supply
 let vmid = $vhalf
 let pass = 0
@@ -93,6 +122,9 @@ let da = -1
 let vnow = vmid
 * the lock-point slopes lie between 3.6 and 4.8 ns/v over the corners
 let slope = -4.3e-9
+* from mid-supply up to the lock point in band 0 the curve is flatter, so the first
+* secant step there takes the chord, -2.9 to -3.2 ns/v at ss
+let slow_slope = -3.05e-9
 * the third edge came 45 to 54 ps later than the second at tt, so the first vctrl
 * pass aims that much short and mostly lands inside the tolerance
 let second_edge_lag = 50e-12
@@ -217,7 +249,8 @@ while pass < 12
   end
 
   * band search; the first vctrl pass is guessed from the kept band's delay at
-  * mid-supply, but that second-edge figure takes no part in the secant
+  * mid-supply, but that second-edge figure takes no part in the secant. With no
+  * band faster than a period the first vctrl pass runs band 0 at mid-supply.
   if pass < 3
     if (dnow > 0) & (dnow < period)
       let band = band + trial
@@ -227,6 +260,8 @@ while pass < 12
     if pass eq 2
       if dband > 0
         let vnow = vmid + (period - dband - second_edge_lag)/slope
+      else
+        let slope = slow_slope
       end
     end
   end

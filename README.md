@@ -64,7 +64,7 @@ The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctr
 
 The `.ci/run` of commit d13db0a on a clean clone, with nothing else on the machine, exited 0 after 3233 s and used 359 CPU-minutes (21405 s user and 146 s system time of every process, from `/usr/bin/time`). In the loop's configuration the rows took 2640 s of wall time and the three faults 558 s, and in the delay line's configuration the rows took 954 s. The run of ed13feb took 4913 s and 400 CPU-minutes while `make crossings`, `make range` and `make bias-step` ran beside it, at a load of 14 to 18 on 8 cores. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once: the reshaper-on loop at ff took 1174 s of wall time in a `signoff sim` beside five other jobs, 1646 s in the quiet CI run and 2786 s in the loaded one. CI therefore still stands over its 200 CPU-minute budget on this machine, against 405 CPU-minutes for commit 161267f. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
-The cuts in this round take out work that no row reads: the reshaper-on loop runs 0.25 us at x4 instead of 0.3 us, the bypassed loop 48 cycles at x0.5 instead of 60 at x4, the loop's model tables 9 fine line points instead of 13, the spacing search one transient less a sample, and every deck built on the line bench's circuit (the line bench of both configurations, the model's line tables, the loop bench's lock point and the range bench) starts its operating points from the line's rest state, so the line bench at ff needs no gmin stepping (505 s of CPU against 647 s). The spacing bench, which has its own copy of the circuit, does not have it yet. The `range` bench adds about 4 CPU-minutes.
+The cuts in this round take out work that no row reads: the reshaper-on loop runs 0.25 us at x4 instead of 0.3 us, the bypassed loop 48 cycles at x0.5 instead of 60 at x4, the loop's model tables 9 fine line points instead of 13, the spacing search one transient less a sample, and every deck built on the line bench's circuit (the line bench of both configurations, the model's line tables, the loop bench's lock point and the range bench) starts its operating points from the line's rest state, so the line bench at ff needs no gmin stepping (505 s of CPU against 647 s). The spacing bench, which has its own copy of the circuit, now starts from the same rest state, with the combiner's select latch nodes at 1 V, and needs no gmin stepping at ff either. The `range` bench adds about 4 CPU-minutes.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
@@ -170,7 +170,7 @@ The model then runs from the same preset and `model_error_pct` compares its sett
 
 ## Detector bench
 
-The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edges, with `vctrl` held through a small `res_high_po` from a source, and moves the feedback one 5 ps step a cycle, so one transient gives the net charge of every cycle against phase error. The nominal run sweeps -400 to 400 ps at vdd/2 in both modes, and -60 to 60 ps at 0.4 and 1.4 V with the reshaper on. `offset_ps` is the worst zero crossing of the three reshaper-on curves. A mismatch sample runs only the three narrow reshaper-on sweeps (at 0.4 V, vdd/2 and 1.4 V), because `spe_mismatch` reads nothing else. An offset beyond 60 ps leaves a curve with no zero crossing, so the run prints no offset and the row fails. With sweeps of -100 to 100 ps the narrow sweep at vdd/2 put the zero crossing at -12.090 ps against -12.088 ps from the full sweep (hand runs of the bench deck with the tt header), and the narrower sweeps gave the same worst ss sample, 26.104 ps against 26.107 ps (`signoff sim` of the pdcp bench at ss). Time steps are at most 20 ps. On tt mismatch sample 1, 15 ps steps moved the three zero crossings by at most 1.3 ps and 50 ps steps by up to 9 ps, and 10 ps steps stopped with a time step too small in the pump at 151 ns, so 20 ps stays.
+The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edges, with `vctrl` held through a small `res_high_po` from a source, and moves the feedback one 5 ps step a cycle, so one transient gives the net charge of every cycle against phase error. The nominal run sweeps -100 to 100 ps at vdd/2 in both modes, the span that the gain reads, and -60 to 60 ps at 0.4 and 1.4 V with the reshaper on. The pump current comes from four short bypassed runs at -400, -200, 200 and 400 ps, each after three cycles of sweep, which put them within 0.001 fC of a sweep from -400 ps at ff. Against the earlier -400 to 400 ps sweeps the gain ratio moved by at most 0.11 % and the offsets by at most 0.025 ps at tt, ss and ff, and the nominal run took 108 CPU-seconds at ff against 287 (`signoff sim` of both decks side by side). `offset_bypass_ps` is printed when the bypassed curve crosses zero within 100 ps. `offset_ps` is the worst zero crossing of the three reshaper-on curves. A mismatch sample runs only the three narrow reshaper-on sweeps (at 0.4 V, vdd/2 and 1.4 V), because `spe_mismatch` reads nothing else. An offset beyond 60 ps leaves a curve with no zero crossing, so the run prints no offset and the row fails. With sweeps of -100 to 100 ps the narrow sweep at vdd/2 put the zero crossing at -12.090 ps against -12.088 ps from the full sweep (hand runs of the bench deck with the tt header), and the narrower sweeps gave the same worst ss sample, 26.104 ps against 26.107 ps (`signoff sim` of the pdcp bench at ss). Time steps are at most 20 ps. On tt mismatch sample 1, 15 ps steps moved the three zero crossings by at most 1.3 ps and 50 ps steps by up to 9 ps, and 10 ps steps stopped with a time step too small in the pump at 151 ns, so 20 ps stays.
 
 The PFD's reset overlap is 147, 196 and 103 ps at tt, ss and ff, and the reshaper's mask window about 0.7 of it at every corner (pdcp bench runs of the three corners on commit 4ea3f9a). The overlap at ff lies below the plan's 120 to 200 ps, because the reset path's ss to ff ratio stays near 1.9 with these stages, and ss was brought inside 200 ps first. The reshaper-on curve at ff shows no dead zone beyond the cycle-to-cycle noise of the sweep.
 
