@@ -83,6 +83,26 @@ run_decks() {
   return $failed
 }
 
+# one timed point of a line deck, the third edge from ph0 to ph8 in ns (-1 where ph8
+# passes no third pulse)
+timed_point() {
+  local band=$1 value=$2 step=$3
+  echo "alter vvc dc = $value"
+  echo "tran 5p \$&tstop 0 $step"
+  echo "let dl = -1"
+  echo "let npts = length(time)"
+  echo "let high = v(ph8) gt \$vhalf"
+  echo "let rises = mean(high[1,npts-1]*(1 - high[0,npts-2]))*(npts - 1)"
+  echo "if rises > 2.5"
+  echo "  meas tran dl trig v(ph0) val=\$vhalf rise=3 targ v(ph8) val=\$vhalf rise=3"
+  echo "end"
+  echo "set dval = \"\$&dl\""
+  echo "setplot const"
+  echo "destroy all"
+  echo "let dnow = \$dval*1e9"
+  echo "echo line_point $band $value \$&dnow"
+}
+
 # line deck for a list of "band:vctrl" points, one short transient each
 line_deck() {
   local name=$1 step=$2 point band value stop_margin="1.3*\$dval + 2e-9"
@@ -106,20 +126,7 @@ line_deck() {
       echo "alter vb0 dc = $(awk -v v="$vdd" -v b=$(( band & 1 )) 'BEGIN { print v * b }')"
       echo "alter vb1 dc = $(awk -v v="$vdd" -v b=$(( (band >> 1) & 1 )) 'BEGIN { print v * b }')"
       echo "alter vb2 dc = $(awk -v v="$vdd" -v b=$(( (band >> 2) & 1 )) 'BEGIN { print v * b }')"
-      echo "alter vvc dc = $value"
-      echo "tran 5p \$&tstop 0 $step"
-      echo "let dl = -1"
-      echo "let npts = length(time)"
-      echo "let high = v(ph8) gt \$vhalf"
-      echo "let rises = mean(high[1,npts-1]*(1 - high[0,npts-2]))*(npts - 1)"
-      echo "if rises > 2.5"
-      echo "  meas tran dl trig v(ph0) val=\$vhalf rise=3 targ v(ph8) val=\$vhalf rise=3"
-      echo "end"
-      echo "set dval = \"\$&dl\""
-      echo "setplot const"
-      echo "destroy all"
-      echo "let dnow = \$dval*1e9"
-      echo "echo line_point $band $value \$&dnow"
+      timed_point "$band" "$value" "$step"
       # the next run stops past this edge by a margin for the next vctrl step down
       echo "let tstop = 24e-9"
       echo "if dnow > 0"
@@ -433,20 +440,7 @@ line_sweep_deck() {
       if [ -n "$known" ]; then
         echo "let dnow = $known"
       else
-        echo "alter vvc dc = $value"
-        echo "tran 5p \$&tstop 0 100p"
-        echo "let dl = -1"
-        echo "let npts = length(time)"
-        echo "let high = v(ph8) gt \$vhalf"
-        echo "let rises = mean(high[1,npts-1]*(1 - high[0,npts-2]))*(npts - 1)"
-        echo "if rises > 2.5"
-        echo "  meas tran dl trig v(ph0) val=\$vhalf rise=3 targ v(ph8) val=\$vhalf rise=3"
-        echo "end"
-        echo "set dval = \"\$&dl\""
-        echo "setplot const"
-        echo "destroy all"
-        echo "let dnow = \$dval*1e9"
-        echo "echo line_point $band $value \$&dnow"
+        timed_point "$band" "$value" 100p
       fi
       echo "let tstop = 24e-9"
       echo "if dnow > 0"
