@@ -83,6 +83,18 @@ run_decks() {
   return $failed
 }
 
+# a line deck's circuit and its operating point, which sets vhalf
+line_deck_start() {
+  deck_head "$1"
+  circuit "$root/benches/line.sp"
+  echo ".control"
+  echo "op"
+  echo "let half_now = v(vdd)/2"
+  echo "set vhalf = \"\$&half_now\""
+  echo "setplot const"
+  echo "destroy all"
+}
+
 # one timed point of a line deck, the third edge from ph0 to ph8 in ns (-1 where ph8
 # passes no third pulse)
 timed_point() {
@@ -111,14 +123,7 @@ line_deck() {
   # hundred ps, so they stop about 0.9 ns past the edge
   [ "$step" = 20p ] && stop_margin="1.1*\$dval + 0.5e-9"
   {
-    deck_head "line delay, points $*"
-    circuit "$root/benches/line.sp"
-    echo ".control"
-    echo "op"
-    echo "let half_now = v(vdd)/2"
-    echo "set vhalf = \"\$&half_now\""
-    echo "setplot const"
-    echo "destroy all"
+    line_deck_start "line delay, points $*"
     echo "let tstop = 24e-9"
     for point in "$@"; do
       band=${point%%:*}
@@ -421,14 +426,7 @@ past_margin_ns=0.2
 line_sweep_deck() {
   local name=$1 band=$2 bit value known
   {
-    deck_head "line delay, band $band from the top of the grid"
-    circuit "$root/benches/line.sp"
-    echo ".control"
-    echo "op"
-    echo "let half_now = v(vdd)/2"
-    echo "set vhalf = \"\$&half_now\""
-    echo "setplot const"
-    echo "destroy all"
+    line_deck_start "line delay, band $band from the top of the grid"
     for bit in 0 1 2; do
       echo "alter vb$bit dc = $(awk -v v="$vdd" -v b=$(( (band >> bit) & 1 )) 'BEGIN { print v * b }')"
     done
