@@ -95,8 +95,8 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
    * - DR-15
      - A model line table that interpolates within 5 ps needs about 144 line transients against the line bench's 48, so the loop bench would take 45 to 50 minutes at ff.
      - medium
-     - The line table is taken on a ``vctrl`` staircase, one transient a band, with its interpolation error checked. The x4 segment is settling plus about 30 cycles. In the loop bench only the tables of the preset run are made, side by side with the transistor loops. Every bench is budgeted from its ff time.
-     - ``model`` bench (``line_interp_error_ps``), CPU time of each bench at tt and ff and of the whole CI in the README.
+     - The line table is taken on a ``vctrl`` staircase, one transient a band, with its interpolation error checked. The x4 segment is settling plus about 30 cycles. In the loop bench only the tables of the preset run are made, side by side with the transistor loops. Every bench is budgeted from its ff time. On the slower machine of the third review the loop still took over 30 CPU-minutes a corner, so it runs the specification's two runs: a settling run on a line fitted to the corner's tables (static phase error, lock flag, and the bypassed static phase error), and an all-transistor lock run from the lock point (lock and settling times, the model comparison, output figures, edge counts at every ratio and the sign of the correction).
+     - ``model`` bench (``line_interp_error_ps``), ``loop`` bench (``settling_run`` and ``lock_run`` name each figure's run), CPU time of each bench at ff and of the whole CI in the README.
    * - DR-16
      - At ff, 105 C and 1.89 V band 7 locks at 0.455 V against a low comparator threshold of 0.4725 V, so calibration fails inside the specification. At ff, 105 C and 1.71 V two of six mismatch samples lock below the threshold, and a part calibrated at ff, -40 C and 1.89 V in band 7 (0.823 V) loses lock when it warms to 105 C. ``iref`` rises about 2600 ppm/K, and the lock point moves 0.368 V over the temperature range.
      - high

@@ -16,28 +16,28 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit ed13feb on 21 December 2026, in which `signoff/delay_line.toml` and `signoff/edge_comb.toml` both ended in SIGNOFF PASS. The `.ci/run` of commit d13db0a, whose benches differ only in how the model and range scripts run their jobs and name their points, gave the same figures in every row. `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 337ed43 on 22 December 2026, in which `signoff/delay_line.toml` and `signoff/edge_comb.toml` both ended in SIGNOFF PASS. The later commits 2fef9f8 and 2b5cf11 only move repeated lines of the model bench's deck writer into functions, and write the same decks (compared byte for byte on three decks of each kind). `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase errors come from its settling run, on a line fitted to the extracted line's tables, and its other figures from an all-transistor lock run. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 58.0 ns | 39.4 ns | 51.7 ns | loop, extracted line |
-| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.88 ps | 15.0 ps | 2.8 ps | loop, extracted line |
-| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 4.0 ps | 44.9 ps, missed | 15.9 ps | loop, extracted line |
+| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 64.3 ns | 45.7 ns | 51.7 ns | loop (lock run), extracted line |
+| Static phase error, reshaper on (`spe`) | at most 40 ps | 2.9 ps | 11.8 ps | 5.6 ps | loop (settling run), line fitted to the extracted line's tables |
+| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 0.56 ps | 48.7 ps, missed | 15.4 ps | loop (settling run), line fitted to the extracted line's tables |
 | Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.23 | 3.08 | 1.81 | pdcp, schematic (no line) |
 | Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 21.0 ps | 24.7 ps | 17.7 ps | pdcp, schematic (no line) |
-| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.8 % | 50.3 % | 49.1 % | loop, extracted line |
-| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 11.1 ps | 16.2 ps | 18.0 ps | loop, extracted line |
+| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.7 % | 50.3 % | 49.1 % | loop (lock run), extracted line |
+| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 12.8 ps | 14.0 ps | 22.4 ps | loop (lock run), extracted line |
 | Random jitter at 640 MHz, 10 kHz to 80 MHz (`random_jitter`) | at most 10 ps | | 6.42 ps | | noise, estimate on the schematic line |
-| Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop, extracted line |
-| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.77 mW | | | loop, extracted line |
+| Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop (lock run), extracted line |
+| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.74 mW | | | loop (lock run), extracted line |
 | Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.898 V (band 3) | 1.018 V (band 0) | 0.767 V (band 7) | line, extracted line |
-| Lock point of the drawn line alone (`line_vctrl_drawn`) | 0.4 to 1.4 V | 0.889 V (band 3) | 0.916 V (band 0) | 0.849 V (band 7) | line on `benches/line_alone.sp`, extracted line |
+| Lock point of the drawn line alone (`line_vctrl_drawn`) | 0.4 to 1.4 V | 0.893 V (band 3) | 0.913 V (band 0) | 0.849 V (band 7) | line on `benches/line_alone.sp` (short band search), extracted line |
 | Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 92.2 % | 90.0 % | 93.7 % | line, extracted line |
-| Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 16.4 ps | 21.3 ps | 14.1 ps | spacing, extracted line |
+| Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 16.4 ps | 21.5 ps | 14.1 ps | spacing, extracted line |
 | Loop bandwidth, higher mode (`bandwidth`) | at most 16 MHz | 6.73 MHz | 3.11 MHz | 14.46 MHz | model, extracted line tables |
 | Lock from reset, band search included (`lock_time`) | at most 10 us | | 6.13 us | | model, extracted line tables |
 | Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model, extracted line tables |
-| Settling, model against transistors (`model_agreement`) | at most 20 % | 14.5 % | 12.3 % | 16.3 % | loop, model and extracted line |
+| Settling, model against transistors (`model_agreement`) | at most 20 % | 14.5 % | 12.3 % | 2.9 % | loop (lock run), model and extracted line |
 | Logic testbench failed checks (`logic_bench`), 36 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
 | Controller routed with no violation (`route`) | 0 | 0 | | | flow, routed netlist |
@@ -52,7 +52,7 @@ The faults were each caught: `tap_cut` by LVS in the delay line's configuration 
 
 The two `line` figures differ by up to 102 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`, which gives 8.5 uA at ss and 11.6 uA at ff. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
 
-The loop bench printed delay slopes of 3.84, 2.60 and 5.11 ns/V at its lock point, starting phase errors of 260, 157 and 303 ps, and settling times of 51.7, 39.4 and 45.4 ns against the model's 44.2, 44.2 and 38.0 ns at tt, ss and ff. The controller's lock flag rose at 188.5, 188.7 and 188.4 ns, stayed high through every ratio change, and its detector counted no wrong code. The bypassed run started from its own lock point, where the bypassed detector's charge crosses zero at -0.5, 41.7 and -14.5 ps. The line bench's slope at its lock point is 3.56, 2.60 and 4.92 ns/V and its largest band step 0.091, 0.156 and 0.068 V. At tt the lock point lies at 0.900 V, on mid-supply, so the search can end in band 2 or 3: the loop bench's search took band 3 and the model's coarse table band 2. In the model bench the line table's interpolation error was 2.7, 3.1 and 1.8 ps, and the cold start locked in 5.50, 6.13 and 3.78 us. The bypassed bandwidth is 2.19, 1.02 and 4.93 MHz. The range bench's least margin, 186.6 mV, lies at ss, -40 C and 1.71 V, where band 0 locks 187 mV under the high threshold, and at its other points the lock point keeps 240 and 280 mV to the low threshold (`doc/crossings.md`).
+The loop bench printed delay slopes of 3.84, 2.60 and 5.11 ns/V at its lock point. In the lock run the starting phase errors were 260, 157 and 303 ps and the settling times 51.7, 39.4 and 39.1 ns, against the model's 44.2, 44.2 and 38.0 ns at tt, ss and ff; at ff the lock run's mean over its last four x4 cycles (-0.5 ps) stands where the earlier 0.25 us run averaged 20 cycles (-2.8 ps), which moves the 10 % band and the settling time from 45.4 to 39.1 ns. The settling run's controller raised its lock flag at 188.5, 188.6 and 188.4 ns, kept it high, and its detector counted no wrong code. The bypassed settling run started from its own lock point, where the bypassed detector's charge crosses zero at -0.5, 41.7 and -14.5 ps. The line bench's slope at its lock point is 3.56, 2.60 and 4.92 ns/V and its largest band step 0.091, 0.156 and 0.068 V. At tt the lock point lies at 0.900 V, on mid-supply, so the search can end in band 2 or 3: the loop bench's search took band 3 and the model's coarse table band 2. In the model bench the line table's interpolation error was 2.7, 3.1 and 1.8 ps, and the cold start locked in 5.50, 6.13 and 3.78 us. The bypassed bandwidth is 2.19, 1.02 and 4.93 MHz. The range bench's least margin, 186.6 mV, lies at ss, -40 C and 1.71 V, where band 0 locks 187 mV under the high threshold, and at its other points the lock point keeps 240 and 280 mV to the low threshold (`doc/crossings.md`).
 
 The current reference is now a Vgs/R source whose outputs fall 0 to 5 % from -40 to 105 C, where the beta multiplier before it rose about 2600 ppm/K. The loop's lock points moved up with it at ss and ff (1.02 and 0.77 V against 0.88 and 0.82 V), because the floor current at ss (105 C) and ff (-40 C) is now 8.5 and 11.6 uA against 10.5 uA for both, and `random_jitter` fell from 9.33 to 6.42 ps, almost all of it in the line bias's share (5.6 against 8.9 ps in a `signoff sim` of the noise bench at ss before the last change to the reference's follower). Which part of the new reference or bias point causes that was not separated. The pump runs at 28.0, 25.2 and 31.4 uA (pdcp bench, same run).
 
@@ -62,20 +62,21 @@ The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctr
 
 ### CI time
 
-The `.ci/run` of commit d13db0a on a clean clone, with nothing else on the machine, exited 0 after 3233 s and used 359 CPU-minutes (21405 s user and 146 s system time of every process, from `/usr/bin/time`). In the loop's configuration the rows took 2640 s of wall time and the three faults 558 s, and in the delay line's configuration the rows took 954 s. The run of ed13feb took 4913 s and 400 CPU-minutes while `make crossings`, `make range` and `make bias-step` ran beside it, at a load of 14 to 18 on 8 cores. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once: the reshaper-on loop at ff took 1174 s of wall time in a `signoff sim` beside five other jobs, 1646 s in the quiet CI run and 2786 s in the loaded one. CI therefore still stands over its 200 CPU-minute budget on this machine, against 405 CPU-minutes for commit 161267f. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
+The `.ci/run` of commit 337ed43 on a clean clone, with nothing else on the machine, exited 0 after 2588 s and used 296 CPU-minutes (17618 s user and 157 s system time of every process, from `/usr/bin/time`). In the loop's configuration the rows took 2329 s of wall time and the three faults 224 s, and in the delay line's configuration the rows took 95 s. That is still over the 200 CPU-minute budget on this machine, against 359 CPU-minutes for commit d13db0a and 405 for 161267f (`doc/failures.md`). CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once: the lock run at ff took 1116 s of wall time in CI. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
-The cuts in this round take out work that no row reads: the reshaper-on loop runs 0.25 us at x4 instead of 0.3 us, the bypassed loop 48 cycles at x0.5 instead of 60 at x4, the loop's model tables 9 fine line points instead of 13, the spacing search one transient less a sample, and every deck built on the line bench's circuit (the line bench of both configurations, the model's line tables, the loop bench's lock point and the range bench) starts its operating points from the line's rest state, so the line bench at ff needs no gmin stepping (505 s of CPU against 647 s). The spacing bench, which has its own copy of the circuit, now starts from the same rest state, with the combiner's select latch nodes at 1 V, and needs no gmin stepping at ff either. The `range` bench adds about 4 CPU-minutes.
+This round took out work that no row reads. The loop bench runs the specification's two runs, a settling run on a fitted line and a short all-transistor lock run, in place of 0.44 us and 48 cycles of the whole transistor loop. The model bench sweeps only the bands that its band search can reach. The drawn line's bench runs the short band search. The `band_cap_unswitched` fault is caught by the range bench in one run instead of the line bench at three corners. The spacing samples start from the line's rest state, and the nominal `pdcp` sweeps span the 100 ps that the gain reads. Every deck built on the line bench's circuit starts its operating points from the line's rest state, so the line bench at ff needs no gmin stepping, and neither does the spacing bench, with the combiner's select latch nodes at 1 V.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
 | `line`, extracted | 505 | `signoff sim`, commit 30e425b | 45 |
+| `line` of the drawn line's configuration | 56 to 67 | `signoff sim` of its deck on the work tree of 63391cb | 10 |
 | `startup`, extracted | 107 | `signoff sim`, commit 30e425b | 10 |
 | `comb` | 108 | `signoff sim`, commit 8c3bbbc | 10 |
 | `support` | 130 | `signoff sim`, commit 8c3bbbc | 10 |
-| `pdcp` | 303 for the nominal run and about 65 a mismatch sample | `signoff sim` with two samples, on the work tree after 30e425b | 45 |
-| `spacing`, one sample | about 90 (180 for two samples at tt) | `signoff sim` at tt, commit 1e51a29 | 50 |
-| `model`, extracted | not timed at ff; 954 at tt | `signoff sim` at tt, commit 1e51a29 | 160 |
-| `loop`, extracted | 2199 (2024 at ss) | `signoff sim` beside the ss run, commit 1e51a29 | 320 |
+| `pdcp` | 108 for the nominal run and about 43 a mismatch sample | `signoff sim` of the deck of 337ed43 | 45 |
+| `spacing`, one sample | about 92 | `signoff sim` of the deck of 337ed43, two samples | 50 |
+| `model`, extracted | 910 to 968 | `signoff sim` of the script of 9f11052 | 80 |
+| `loop`, extracted | 1628 | `signoff sim`, commit 4597318, beside the model bench | 110 |
 | `range` | 223 (no corners) | `signoff sim`, commit 440a9d4 | 30 |
 | `noise`, schematic line, at ss | 589 | `signoff sim`, commit 1e51a29 | 65 |
 | `flow` | 322 with the flow on two threads | `signoff sim` of the flow bench | 65 |

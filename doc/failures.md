@@ -204,6 +204,16 @@ On the extracted line the line bench then selected band 3 at 0.874 V (tt), band 
 
 The CI run of commit f597cdb used 198 of its 200 CPU-minutes, and the drawn line was still to add its own configuration, its line bench at three corners, its fault and a slower netlist in every line bench. Two costs were cut without changing what any row reads. The `pdcp` offset sweeps now span 60 ps either side of zero instead of 100 ps, which takes about 40 % off each mismatch sample (451 CPU-seconds for the ss bench against about 700 before), and an offset beyond 60 ps still fails the row because the curve then has no zero crossing. The worst ss sample stayed at 26.104 ps. The bypassed loop run starts at its own lock point: the loop bench takes the release pull-up from its model tables' start-up run and the bypassed detector's zero crossing at the lock point, presets `vctrl` there and runs 60 cycles instead of 100. At ss the run took 325 s against 892 s, and `spe_bypass` came out at 14.61 ps against 14.77 ps, settled within about 0.1 ps over the last 20 cycles (`signoff sim` of the loop bench at ss on the schematic line).
 
+## CI over its CPU budget on a slower machine
+
+On this machine the clean-clone `.ci/run` of 161267f used 405 CPU-minutes, and that of d13db0a 359, against 200. The same benches ran 2 to 3 times slower than on the machine that recorded 182 CPU-minutes, and the transistor loop alone took about 30 CPU-minutes a corner (a 0.44 us reshaper-on run and a 48-cycle bypassed run).
+
+1. The cuts of the range issue took out work that no row read (the x4 segment to 0.25 us, the bypassed run to 48 cycles at x0.5, 9 fine table points, one spacing transient a sample, the line's rest state as the operating point guess). They brought 405 to 359 CPU-minutes (CI of d13db0a).
+2. The loop bench now runs the specification's two runs, as the plan asks of a corner over 30 minutes: a settling run on a line fitted to the corner's tables, with every other block as transistors, and an all-transistor lock run from the lock point that ends after one controller cycle at x2 and x1 and six reference cycles at x0.5. The loop bench at ff took 1628 CPU-seconds against about 2700 (`signoff sim` of the loop bench at ff). Lock, settling and the model comparison stay on the transistors. The static phase error moved to the settling run, where it reads 2.9, 11.8 and 5.6 ps against 0.9, 15.0 and 2.8 ps, because the fitted line leaves out the cells' kicks on the bias lines. The model bench now sweeps only the bands that its band search can reach, with the same figures (910 to 968 CPU-seconds at ff against 1324). The drawn line's bench runs the short band search in place of the sweep of every band (56 to 67 CPU-seconds at ff against 407). The `band_cap_unswitched` fault is caught by the range bench in one run instead of the line bench at three corners. The spacing samples start from the line's rest state, and the nominal `pdcp` sweeps span the 100 ps that the gain reads.
+3. The KLU solver took 214 CPU-seconds for the line bench at tt against 246 with the sparse solver, with the same figures. At ff it made 51 of the line bench's operating points fall back to gmin stepping, where the sparse solver needs none, and it could not find the operating point of the fitted line's settling run at ff, which then started from `vctrl` at the supply and never locked. The sparse solver stays, and the fitted line's ramp nodes got a resistor to ground.
+
+With these steps the clean-clone `.ci/run` of 337ed43 exited 0 after 2588 s and used 296 CPU-minutes, still over the 200 CPU-minute budget on this machine. The largest costs left are the spacing samples (about 92 CPU-seconds each at ff, 30 in all), the three loop benches (about 1600 CPU-seconds at ff), the model bench and the line bench at three corners.
+
 ## Controller route stuck at the core edge
 
 The first route of `edge_comb_ctrl` with the stock 1 um core margin left one or two violations through 30 detailed-route iterations and took 868 s of wall time, because the via stack of the last met4 power stripe sat against the met3 pins on the right edge (VSS against `startb` and `band[0]`). A 4 um core margin gives the pins room, and the route is clean after its fourth pass (`signoff sim` of the flow bench).
