@@ -212,7 +212,7 @@ On this machine the clean-clone `.ci/run` of 161267f used 405 CPU-minutes, and t
 2. The loop bench now runs the specification's two runs, as the plan asks of a corner over 30 minutes: a settling run on a line fitted to the corner's tables, with every other block as transistors, and an all-transistor lock run from the lock point that ends after one controller cycle at x2 and x1 and six reference cycles at x0.5. The loop bench at ff took 1628 CPU-seconds against about 2700 (`signoff sim` of the loop bench at ff). Lock, settling and the model comparison stay on the transistors. The static phase error moved to the settling run, where it reads 2.9, 11.8 and 5.6 ps against 0.9, 15.0 and 2.8 ps, because the fitted line leaves out the cells' kicks on the bias lines. The model bench now sweeps only the bands that its band search can reach, with the same figures (910 to 968 CPU-seconds at ff against 1324). The drawn line's bench runs the short band search in place of the sweep of every band (56 to 67 CPU-seconds at ff against 407). The `band_cap_unswitched` fault is caught by the range bench in one run instead of the line bench at three corners. The spacing samples start from the line's rest state, and the nominal `pdcp` sweeps span the 100 ps that the gain reads.
 3. The KLU solver took 214 CPU-seconds for the line bench at tt against 246 with the sparse solver, with the same figures. At ff it made 51 of the line bench's operating points fall back to gmin stepping, where the sparse solver needs none, and it could not find the operating point of the fitted line's settling run at ff, which then started from `vctrl` at the supply and never locked. The sparse solver stays, and the fitted line's ramp nodes got a resistor to ground.
 
-With these steps the clean-clone `.ci/run` of 337ed43 exited 0 after 2588 s and used 296 CPU-minutes, still over the 200 CPU-minute budget on this machine. The largest costs left are the spacing samples (about 92 CPU-seconds each at ff, 30 in all), the three loop benches (about 1600 CPU-seconds at ff), the model bench and the line bench at three corners.
+With these steps the clean-clone `.ci/run` of 337ed43 exited 0 after 2588 s and used 296 CPU-minutes, and that of dafade0, with the same figures, 2074 s and 248 CPU-minutes, still over the 200 CPU-minute budget on this machine. The largest costs left are the spacing samples (about 92 CPU-seconds each at ff, 30 in all), the three loop benches (about 1600 CPU-seconds at ff), the model bench and the line bench at three corners.
 
 ## Controller route stuck at the core edge
 
