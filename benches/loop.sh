@@ -250,8 +250,7 @@ awk '$2 == "edge" && $3 ~ /band/ && $5 > 1e-9 { moved = 1 } END { exit moved }' 
 
 # lock run: the select edges that the controller made, then the output figures on the
 # last x4 cycles and the edge counts of every segment from there on
-"$meas" "$work/loop_lock.raw" --vth "$vth" --list-edges 'v(sel1)' --list-edges 'v(sel2)' --list-edges 'v(sel4)' \
-  --list-edges 'v(xip.ph0)' --list-edges 'v(xip.ph8)' > "$work/selects.txt" \
+"$meas" "$work/loop_lock.raw" --vth "$vth" --list-edges 'v(sel1)' --list-edges 'v(sel2)' --list-edges 'v(sel4)' > "$work/selects.txt" \
   || { echo "error: loopmeas could not read the selects of the lock run" >&2; exit 1; }
 # the first fall after the write, since the selects dip for a few ps at time zero, where
 # their operating point levels give way to the bridges
@@ -273,35 +272,21 @@ awk -v a="$s1" -v b="$s2" -v c="$s3" 'BEGIN { printf "select_x2_ns = %.3f\nselec
   > "$work/meas_lock.txt" || { echo "error: loopmeas could not measure the lock run" >&2; exit 1; }
 grep -v '^#' "$work/meas_lock.txt"
 
-# lock run phase error: each x4 cycle's ph0 edge nearest its ph8 edge, less that edge. Its
-# mean over the last four cycles stands in for the settled mean, which is well inside the
-# 10 ps and 10 % bands that lock_ns and settle_ns read, as loopmeas reads them on a
-# settled run. The error must move from its first value toward zero.
-awk -v stop="$s1" -v t=$tref '
-  $2 == "edge" && $4 == "rise" && tolower($3) == "v(xip.ph0)" { ref[++nref] = $5 }
-  $2 == "edge" && $4 == "rise" && tolower($3) == "v(xip.ph8)" && $5 < stop { fb[++nfb] = $5 }
-  function magnitude(x) { return x < 0 ? -x : x }
+# lock run phase error at x4: lock and settling against the mean of the last four cycles,
+# which stands in for the settled mean since the bands that lock_ns and settle_ns read
+# (10 ps, and 10 % of the first error) are far wider than the few ps that the error
+# still moves there. The error must move from its first value toward zero.
+"$meas" "$work/loop_lock.raw" --series --settle --averaged-pairs 4 --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' \
+  --tref $tref --segment "4:0:$s1" > "$work/meas_lock_phase.txt" \
+  || { echo "error: loopmeas could not time the lock run's phase error, or it settles inside its last four x4 cycles" >&2; exit 1; }
+awk '$1 == "lock_ns" || $1 == "settle_ns" { print }
+  $1 == "spe_signed_ps" { print "lock_run_last_error_ps = " $3; last = $3 }
+  $1 == "#" && $2 == "pair" { if ($3 == 0) first = $5; n++ }
   END {
-    for (i = 1; i <= nfb; i++) {
-      best = -1
-      for (j = 1; j <= nref; j++) if (best < 0 || magnitude(ref[j] - fb[i]) < magnitude(best - fb[i])) best = ref[j]
-      if (best > 0 && magnitude(best - fb[i]) < t / 2) { n++; at[n] = best; error[n] = (best - fb[i]) * 1e12 }
-    }
-    if (n < 10) { print "error: the lock run gave " n " phase errors at x4" > "/dev/stderr"; exit 1 }
-    last = (error[n] + error[n - 1] + error[n - 2] + error[n - 3]) / 4
-    band = 0.1 * magnitude(error[1] - last)
-    for (i = 1; i <= n; i++) {
-      if (magnitude(error[i] - last) > 10) locked = i
-      if (magnitude(error[i] - last) > band) settled = i
-    }
-    if (locked >= n - 4 || settled >= n - 4) { print "error: the lock run settles inside its last four x4 cycles" > "/dev/stderr"; exit 1 }
-    printf "lock_ns = %.6f\n", locked ? at[locked + 1] * 1e9 : 0
-    printf "settle_ns = %.6f\n", (at[settled + 1] - error[settled + 1] * 1e-12) * 1e9
-    printf "first_error_ps = %.4f\nlock_run_last_error_ps = %.4f\nlock_run_cycles = %d\n", error[1], last, n
-    exit !(magnitude(error[1]) > 2 * magnitude(last))
-  }' "$work/selects.txt" > "$work/meas_lock_phase.txt" \
-  || { echo "error: the lock run shows no correction toward zero phase error, or did not settle" >&2; status=1; }
-cat "$work/meas_lock_phase.txt"
+    printf "first_error_ps = %s\nlock_run_cycles = %d\n", first, n
+    exit !(first * first > 4 * last * last)
+  }' "$work/meas_lock_phase.txt" \
+  || { echo "error: the lock run shows no correction toward zero phase error" >&2; status=1; }
 
 # bypassed: static phase error only. A run that has not settled gives no spe_bypass, and
 # since that row is a stretch row it does not void the figures above.

@@ -10,7 +10,6 @@ namespace meas {
 
 namespace {
 
-const int averagedPairs = 20;
 const double lockBand = 10e-12;
 
 std::string describe(const Segment& segment)
@@ -43,7 +42,7 @@ double spread(const std::vector<double>& values)
     return *largest - *smallest;
 }
 
-double settledMean(const std::vector<PhasePair>& series)
+double settledMean(const std::vector<PhasePair>& series, int averagedPairs)
 {
     if (series.size() < static_cast<size_t>(averagedPairs))
         throw MeasError("phase error needs " + std::to_string(averagedPairs) +
@@ -71,15 +70,15 @@ std::vector<PhasePair> phaseErrorSeries(const Edges& reference, const Edges& fee
     return series;
 }
 
-std::vector<Figure> staticPhaseError(const std::vector<PhasePair>& series)
+std::vector<Figure> staticPhaseError(const std::vector<PhasePair>& series, int averagedPairs)
 {
-    double mean = settledMean(series);
+    double mean = settledMean(series, averagedPairs);
     return {{"spe_signed_ps", mean * 1e12}, {"spe_ps", std::fabs(mean) * 1e12}};
 }
 
-Figure lockTime(const std::vector<PhasePair>& series)
+Figure lockTime(const std::vector<PhasePair>& series, int averagedPairs)
 {
-    double mean = settledMean(series);
+    double mean = settledMean(series, averagedPairs);
 
     long lastOutside = -1;
     for (size_t index = 0; index < series.size(); ++index)
@@ -101,9 +100,9 @@ Figure lockTime(const std::vector<PhasePair>& series)
     return {"lock_ns", time * 1e9};
 }
 
-Figure settleTime(const std::vector<PhasePair>& series)
+Figure settleTime(const std::vector<PhasePair>& series, int averagedPairs)
 {
-    double mean = settledMean(series);
+    double mean = settledMean(series, averagedPairs);
     double band = 0.1 * std::fabs(series.front().error - mean);
     if (!(band > 0))
         throw MeasError("settling time needs a first phase error that differs from the settled mean");

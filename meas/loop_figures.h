@@ -29,11 +29,12 @@ struct PhasePair {
 // feedback edge that lands late gives a negative error
 std::vector<PhasePair> phaseErrorSeries(const Edges& reference, const Edges& feedback,
                                         const Segment& window);
-std::vector<Figure> staticPhaseError(const std::vector<PhasePair>& series);
-Figure lockTime(const std::vector<PhasePair>& series);
+// the settled mean is taken over the last averagedPairs pairs
+std::vector<Figure> staticPhaseError(const std::vector<PhasePair>& series, int averagedPairs);
+Figure lockTime(const std::vector<PhasePair>& series, int averagedPairs);
 
 // time from which e stays within 10 % of its first deviation from the settled mean
-Figure settleTime(const std::vector<PhasePair>& series);
+Figure settleTime(const std::vector<PhasePair>& series, int averagedPairs);
 
 // first rise of a flag and the falls after it
 std::vector<Figure> flagFigures(const Edges& flag);

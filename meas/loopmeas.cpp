@@ -41,6 +41,8 @@ timing
                          at or after this time (default: every cycle)
   --settle-cycles N      output figures on the last N reference cycles of the x4
                          segment (default: every whole cycle after the first two)
+  --averaged-pairs N     the settled mean of the phase error over the last N pairs of
+                         the first segment (default 20, at least 2)
 
 tables and checks
   --series               print the phase error series as '# pair ref_ns error_ps'
@@ -66,6 +68,7 @@ struct Options {
     std::vector<Segment> segments;
     int lastCycles = 0;
     double ratioFrom = 0;
+    int averagedPairs = 20;
     bool series = false;
     bool settle = false;
     std::vector<std::string> listed;
@@ -134,6 +137,8 @@ Options parseOptions(int argc, char** argv)
             options.segments.push_back(parseSegment(value()));
         else if (argument == "--settle-cycles")
             options.lastCycles = static_cast<int>(parseCount(value(), argument));
+        else if (argument == "--averaged-pairs")
+            options.averagedPairs = static_cast<int>(parseCount(value(), argument));
         else if (argument == "--ratio-from")
             options.ratioFrom = parseNumber(value(), argument);
         else if (argument == "--settle")
@@ -160,6 +165,8 @@ Options parseOptions(int argc, char** argv)
         throw MeasError("--hysteresis must not be negative");
     if (options.lastCycles == 1)
         throw MeasError("--settle-cycles must be at least 2");
+    if (options.averagedPairs < 2)
+        throw MeasError("--averaged-pairs must be at least 2");
 
     bool wantsFigures = !options.feedback.empty() || !options.output.empty() ||
                         !options.supply.empty() || !options.taps.empty();
@@ -254,13 +261,13 @@ int main(int argc, char** argv)
                 for (size_t index = 0; index < series.size(); ++index)
                     std::printf("# pair %zu %.6f %.4f\n", index, series[index].referenceTime * 1e9,
                                 series[index].error * 1e12);
-            for (const Figure& figure : staticPhaseError(series))
+            for (const Figure& figure : staticPhaseError(series, options.averagedPairs))
                 print(figure);
-            print(lockTime(series));
+            print(lockTime(series, options.averagedPairs));
         });
     if (options.settle)
         attempt("settling", [&] {
-            print(settleTime(phaseErrorSeries(reference, edgesOf(options.feedback), options.segments.front())));
+            print(settleTime(phaseErrorSeries(reference, edgesOf(options.feedback), options.segments.front()), options.averagedPairs));
         });
 
     if (!options.taps.empty())

@@ -34,6 +34,7 @@ loopmeas FILE.raw --vth 0.9 --ref v(ph0) --fb v(ph8) --out v(clk_out) \
 | `--tref S` | nominal reference period |
 | `--segment R:T0:T1` | a run at ratio R (0.5, 1, 2 or 4) from T0 to T1 in seconds, given once for each segment. The first segment is the lock segment. |
 | `--settle-cycles N` | the x4 output figures use the last N whole reference cycles of the x4 segment instead of every whole cycle after the first two |
+| `--averaged-pairs N` | the settled mean of e (`spe_signed_ps`, and the reference of `lock_ns` and `settle_ns`) is taken over the last N pairs of the lock segment instead of 20 |
 | `--series` | prints the phase error series as `# pair INDEX REF_NS ERROR_PS` |
 | `--list-edges NAME` | prints the edges of a signal as `# edge NAME rise SECONDS` and `# edge NAME fall SECONDS` |
 
@@ -45,7 +46,7 @@ A whole reference cycle runs from one rising edge of the reference to the next, 
 
 | Figure | Unit | Definition |
 |---|---|---|
-| `spe_signed_ps` | ps | mean of e over the last 20 pairs of the lock segment |
+| `spe_signed_ps` | ps | mean of e over the last 20 pairs of the lock segment (`--averaged-pairs`) |
 | `spe_ps` | ps | magnitude of `spe_signed_ps`, taken after averaging |
 | `lock_ns` | ns | time of the reference edge of the first pair from which every e stays within 10 ps of `spe_signed_ps`, 0 when every pair does; a loop that settles only inside the last 20 pairs is an error, since their mean is then no static phase error |
 | `settle_ns` | ns | time of the feedback edge of the first pair from which every e stays within 10 % of the first pair's distance from `spe_signed_ps`; the same definition as the loop model's `model_settle_ns` |
