@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # usage: bash benches/fitted_line.sh TABLES BAND > fitted_line.sp
 #
-# A behavioural delay line (delay_line_fitted, with delay_line's ports) for the loop's settling run, fitted to the line tables of the
-# corner (line.tbl and line_check.txt of the selected band, line_start.tbl). The bias
-# section is the schematic's transistors, so vctrl and ifloor carry their real loads;
-# the stages are ramps whose rate follows the tables. It knows one band, so the run that
-# uses it must hold the band.
+# delay_line_fitted has delay_line's ports and is fitted to the corner's line tables
+# (line.tbl and line_check.txt of the selected band, line_start.tbl). Its bias section is
+# the schematic's transistors, so vctrl and ifloor carry their real loads, and its stages
+# are ramps whose rate follows the tables. It knows one band, so the run that uses it
+# must hold the band.
 set -euo pipefail
 
 tables=${1:?tables folder}

@@ -92,9 +92,9 @@ run_point() {
 
   # A search that left the supply range with the delay still on one side of a period
   # bounds the lock point beyond its last timed point, since the delay falls as vctrl
-  # rises. Where that point already lies
-  # past a threshold, the margin to it is at most the distance between them, and the
-  # row is written with the last point in place of the lock point.
+  # rises. Where that point already lies past a threshold, the margin to it is at most
+  # the distance between them, and the row is written with the last point in place of
+  # the lock point.
   local last delay selected
   last=$(log_figure "$dir/line.log" search_last_v) || return 1
   delay=$(log_figure "$dir/line.log" search_last_delay_ns) || return 1

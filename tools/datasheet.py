@@ -393,14 +393,12 @@ def judge_rows(config, outputs, corners, analog):
             source = ANALOG_SOURCE
         elif row["figure"] in SETTLING_FIGURES:
             source = SETTLING_SOURCE
-            if not drawn:
-                raise Failure(f"row {row['name']} is given to the extracted line, and the configuration has no layout of delay_line")
         elif bench in MODELS_SOURCES:
             source = MODELS_SOURCES[bench]
-            if "extracted" in source and not drawn:
-                raise Failure(f"row {row['name']} is given to the extracted line, and the configuration has no layout of delay_line")
         else:
             raise Failure(f"the bench {bench} of row {row['name']} has no source in the generator's table")
+        if not analog and "extracted" in source and not drawn:
+            raise Failure(f"row {row['name']} is given to the extracted line, and the configuration has no layout of delay_line")
         values = outputs["values"].get(row["name"], [])
         if analog and any(netlist != "layout" for _, _, netlist in values):
             raise Failure(f"{outputs['folder']}: row {row['name']} was not simulated on the layout")
