@@ -62,7 +62,7 @@ The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctr
 
 ### CI time
 
-The `.ci/run` of commit dafade0 on a clean clone, with nothing else on the machine, exited 0 after 2074 s and used 248 CPU-minutes (14749 s user and 130 s system time of every process, from `/usr/bin/time`). In the loop's configuration the rows took 1875 s of wall time and the three faults 165 s, and in the delay line's configuration the rows took 86 s. The run of 337ed43 an hour earlier, equally alone on the machine and with the same figures, took 2588 s and 296 CPU-minutes. Both are still over the 200 CPU-minute budget on this machine, against 359 CPU-minutes for commit d13db0a and 405 for 161267f (`doc/failures.md`). CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once: the lock run at ff took 1116 s of wall time in the CI run of 337ed43. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
+The `.ci/run` of commit dafade0 on a clean clone, with nothing else on the machine, exited 0 after 2074 s and used 248 CPU-minutes (14749 s user and 130 s system time of every process, from `/usr/bin/time`). In the loop's configuration the rows took 1875 s of wall time and the three faults 165 s, and in the delay line's configuration the rows took 86 s. That of f77cce4, where `loopmeas` times the lock run's phase error, took 2130 s and 246 CPU-minutes with the same figures. The run of 337ed43 an hour earlier, equally alone on the machine and with the same figures, took 2588 s and 296 CPU-minutes. Both are still over the 200 CPU-minute budget on this machine, against 359 CPU-minutes for commit d13db0a and 405 for 161267f (`doc/failures.md`). CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once: the lock run at ff took 1116 s of wall time in the CI run of 337ed43. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
 This round took out work that no row reads. The loop bench runs the specification's two runs, a settling run on a fitted line and a short all-transistor lock run, in place of 0.44 us and 48 cycles of the whole transistor loop. The model bench sweeps only the bands that its band search can reach. The drawn line's bench runs the short band search. The `band_cap_unswitched` fault is caught by the range bench in one run instead of the line bench at three corners. The spacing samples start from the line's rest state, and the nominal `pdcp` sweeps span the 100 ps that the gain reads. Every deck built on the line bench's circuit starts its operating points from the line's rest state, so the line bench at ff needs no gmin stepping, and neither does the spacing bench, with the combiner's select latch nodes at 1 V.
 
