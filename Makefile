@@ -9,7 +9,7 @@ all: meas
 setup:
 	bash tools/setup.sh
 
-build/meas/loopmeas: $(wildcard meas/*.cpp meas/*.h meas/CMakeLists.txt model/*.cpp model/*.h model/CMakeLists.txt rtl/*.sv tests/*.cpp tests/CMakeLists.txt tests/cases/*) CMakeLists.txt
+build/meas/loopmeas: $(wildcard meas/*.cpp meas/*.h meas/CMakeLists.txt model/*.cpp model/*.h model/CMakeLists.txt rtl/*.sv tests/*.cpp tests/CMakeLists.txt tests/cases/*) CMakeLists.txt | setup
 	cmake -S . -B build -DCMAKE_BUILD_TYPE=Release
 	cmake --build build -j $(JOBS)
 
@@ -18,7 +18,7 @@ meas: build/meas/loopmeas
 # the drawn delay line, from its script (the GDS is never committed)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/delay_line.gds: layout/delay_line.tcl
+build/layout/delay_line.gds: layout/delay_line.tcl | setup
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/delay_line.tcl < /dev/null > magic.log 2>&1 \
 	  || { tail -40 magic.log; exit 1; }
@@ -30,11 +30,11 @@ unit: meas
 	ctest --test-dir build --output-on-failure
 
 # typical-corner loop on transistors, with its figures
-loop: setup meas
+loop: setup meas layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # loop model on the block tables of the typical corner
-model: setup meas
+model: setup meas layout
 	signoff sim $(CONFIG) model --corner tt
 
 # controller's own benches: the Verilator testbench around the model and the Icarus reset test
@@ -42,7 +42,7 @@ logic: setup
 	signoff sim $(CONFIG) logic
 
 # start-up release in every band at tt, ss and ff, outside CI (about 20 CPU-minutes)
-startup-bands: setup
+startup-bands: setup layout
 	for corner in tt ss ff; do \
 	  signoff sim $(CONFIG) startup_bands --corner $$corner --out build/signoff/startup_bands-$$corner || exit 1; \
 	  awk '$$2 == "=" && $$1 ~ /^(line_started|pairing_ok|direction_ok|truncated)$$/ { seen++; if ($$3 != ($$1 == "truncated" ? 0 : 1)) bad = 1 } END { exit (bad || seen != 4) }' \
@@ -95,7 +95,8 @@ test: setup unit signoff
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
-plots:
+plots: meas layout
+	bash tools/setup.sh gnuplot-nox
 	bash tools/plots.sh
 
 # datasheet from the outputs of both configurations' sign-off runs

@@ -1,29 +1,32 @@
 * cp: current-steering charge pump with a replica buffer
 .subckt cp rup rupb rdn rdnb ibias vctrl vrep vdd vss
 
-* mirrors, 10 uA in, 30 uA out
+* mirrors, 10 uA in, 12.5 uA out
 * long and wide for low channel-length modulation
-* kit threshold mismatch gives 0.7 % up/dn sigma at ss and 0.9 % at ss_cold
+* 12.5 ua out, because at 30 ua the loop gain on the reshaper's shoulder reached 0.6 a cycle at
+* ff, which with the line's bias pole is over 16 mhz
 XNbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNsink sink ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XNsink sink ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNmir pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * at vctrl 1.4 v and a 1.71 v supply the lvt source has 0.27 v across it, only 63 mv
 * above vdsat at ss, and up is 4 % below its value at vctrl 0.9 v
 XPbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XPsrc source pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XPsrc source pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53.3 l=4 ad=15.46 as=15.46 pd=107.18 ps=107.18
 
 * steering switches
 * transmission gates, because neither device alone conducts from 0.3 to 1.5 V
+* scaled with the pump current, because their charge injection does not scale and at half the
+* current with full-size switches the detector offset under mismatch reached 45 ps at ss
 * lvt nmos, because near mid-supply at ss up conducts mostly through its pmos and dn through
 * its nmos, and the slow switch nodes then leave twice the charge at zero phase
-XPup vctrl rupb source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNup vctrl rup source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPupidle vrep rup source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNupidle vrep rupb source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNdn vctrl rdn sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPdn vctrl rdnb sink vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNdnidle vrep rdnb sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPdnidle vrep rdn sink vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPup vctrl rupb source vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.1 ps=4.1
+XNup vctrl rup source vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XPupidle vrep rup source vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.1 ps=4.1
+XNupidle vrep rupb source vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XNdn vctrl rdn sink vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XPdn vctrl rdnb sink vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.1 ps=4.1
+XNdnidle vrep rdnb sink vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XPdnidle vrep rdn sink vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.1 ps=4.1
 
 * replica buffer input stage, folded cascode with complementary pairs
 * vrep drives the non-inverting side because the output stage inverts

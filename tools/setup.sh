@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# Installs the Debian packages that the build, the benches and the datasheet use. ngspice, Verilator,
-# Icarus, Yosys, Magic, OpenROAD with its flow, signoff and the SKY130 kit come with the machine
-# and are checked, not installed.
+# Installs the Debian packages that the build, the benches and the datasheet use, and any named on
+# the command line. ngspice, Verilator, Icarus, Yosys, Magic, OpenROAD with its flow, signoff and
+# the SKY130 kit come with the machine and are checked, not installed.
 set -euo pipefail
 
-packages="cmake g++ make gawk patch python3 time"
+packages="cmake g++ make gawk patch python3 time $*"
 missing=""
 for package in $packages; do
   dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing="$missing $package"
