@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/edge_comb.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup meas layout unit loop model logic startup-bands crossings range bias-step signoff test plots datasheet clean
+.PHONY: all setup meas layout unit loop model logic startup-bands crossings model-crossings range bias-step signoff test plots datasheet clean
 
 all: meas
 
@@ -52,6 +52,11 @@ startup-bands: setup layout
 # the block benches at the crossings and the fast end of the range, outside CI (about 40 CPU-minutes)
 crossings: setup layout
 	bash tools/crossings.sh
+
+# the model bench at the five crossings, for the bandwidth with the bias pole, outside CI
+# (about 60 CPU-minutes)
+model-crossings: setup meas layout
+	bash tools/crossings.sh model
 
 # the range bench's points with ten mismatch seeds, and the drift after calibration at either
 # temperature end, outside CI (about 110 CPU-minutes); a bench with no corners runs at every

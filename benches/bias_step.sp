@@ -16,8 +16,8 @@ xbuf1 b1src 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xbuf2 b2src 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
 
 * vctrl at the lock point plus the step
-* the pump moves vctrl at 30 ua into the 1.8 pf loop capacitor, about 17 mv/ns, so a
-* 10 mv correction arrives as a 0.6 ns ramp and the source is taken as stiff
+* the pump moves vctrl at 12.5 ua into the 1.8 pf loop capacitor, about 7 mv/ns, so a
+* 10 mv correction arrives over about 1.4 ns; the step here ramps in 0.6 ns from a stiff source
 vvc vlock 0 0.9
 vstep vctrl vlock dc 0 ac 1 pwl(0 0 74.6n 0 75.2n 10m 137.1n 10m 137.7n 0)
 
