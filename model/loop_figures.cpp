@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
+#include <fstream>
 #include <iterator>
 #include <sstream>
 
@@ -20,20 +22,6 @@ std::string number(double value)
     return text.str();
 }
 
-// pair errors of a run, one a compared pair
-struct Series {
-    std::vector<double> ph8_ns;
-    std::vector<double> error_ps;
-
-    void add(const Cycle& cycle)
-    {
-        if (!cycle.compared)
-            return;
-        ph8_ns.push_back(cycle.ph8_ns);
-        error_ps.push_back(cycle.error_ps);
-    }
-};
-
 double settled_mean(const std::vector<double>& errors)
 {
     if (errors.size() < static_cast<size_t>(averaged_pairs))
@@ -44,23 +32,7 @@ double settled_mean(const std::vector<double>& errors)
     return sum / averaged_pairs;
 }
 
-// distance from centre to the nearer end of the boosted region, where the on-mode charge
-// slope, taken over 20 ps to ride over table noise, is at least 1.5 times the bypassed one
-double boosted_reach(const ChargeTable& on, const ChargeTable& bypassed, double vctrl, double centre_ps)
-{
-    auto [low_on, high_on] = on.phase_range(vctrl);
-    auto [low_off, high_off] = bypassed.phase_range(vctrl);
-    double low = std::max(low_on, low_off) + 10;
-    double high = std::min(high_on, high_off) - 10;
-    auto slope = [&](const ChargeTable& table, double phase) {
-        return -(table.charge_fc(vctrl, phase + 10) - table.charge_fc(vctrl, phase - 10)) / 20;
-    };
-    auto boosted = [&](double phase) { return slope(on, phase) >= 1.5 * slope(bypassed, phase) && slope(on, phase) > 0; };
-    double reach = 0;
-    while (centre_ps - reach > low && centre_ps + reach < high && boosted(centre_ps - reach) && boosted(centre_ps + reach))
-        reach += 1;
-    return reach;
-}
+const char* mode_name(bool bypass) { return bypass ? "bypassed" : "reshaper-on"; }
 
 }
 
@@ -80,92 +52,134 @@ int table_band(const Tables& tables, double period_ns)
     return -1;
 }
 
-Bandwidth loop_bandwidth(const Tables& tables, int band, bool bypass, double step_ps, const LoopOptions& options)
+double closed_loop_gain(double beta, double first_share, double decay, double mhz, double period_ns)
+{
+    using complex = std::complex<double>;
+    double omega = 2 * pi * mhz * 1e-3 * period_ns;
+    complex delay = std::exp(complex(0, -omega));
+    complex lag = ((1 - first_share) + (first_share - decay) * delay) / (1.0 - decay * delay);
+    complex open = beta * lag * delay / (1.0 - delay);
+    return std::abs(open / (1.0 + open));
+}
+
+ClosedLoop closed_loop(double beta, double first_share, double decay, double period_ns)
+{
+    if (!(beta > 0))
+        throw FigureError("loop gain " + number(beta) + " is not positive");
+
+    // Jury test on z^2 + c1 z + c0, the closed loop's poles
+    double c1 = beta * (1 - first_share) - 1 - decay;
+    double c0 = decay + beta * (first_share - decay);
+    if (!(std::fabs(c0) < 1 && 1 + c1 + c0 > 0 && 1 - c1 + c0 > 0))
+        throw FigureError("the loop is unstable at beta " + number(beta));
+
+    auto gain = [&](double mhz) { return closed_loop_gain(beta, first_share, decay, mhz, period_ns); };
+    const double half_power = 1 / std::sqrt(2.0);
+    const double step_mhz = 0.01;
+    double nyquist_mhz = 0.5e3 / period_ns;
+
+    ClosedLoop result;
+    double peak = 0;
+    bool crossed = false;
+    for (double mhz = step_mhz; mhz <= nyquist_mhz + 1e-9; mhz += step_mhz) {
+        double value = gain(mhz);
+        if (value > peak) {
+            peak = value;
+            result.peak_mhz = mhz;
+        }
+        if (!crossed && value < half_power) {
+            crossed = true;
+            double low = mhz - step_mhz, high = mhz;
+            for (int step = 0; step < 50; ++step) {
+                double middle = (low + high) / 2;
+                (gain(middle) < half_power ? high : low) = middle;
+            }
+            result.mhz = (low + high) / 2;
+        }
+    }
+    if (!crossed)
+        throw FigureError("the closed loop stays above -3 dB up to half the reference at beta " + number(beta));
+
+    // golden section about the grid's peak
+    double low = std::max(result.peak_mhz - step_mhz, 1e-6), high = std::min(result.peak_mhz + step_mhz, nyquist_mhz);
+    const double golden = (std::sqrt(5.0) - 1) / 2;
+    for (int step = 0; step < 60; ++step) {
+        double left = high - golden * (high - low), right = low + golden * (high - low);
+        if (gain(left) < gain(right))
+            low = left;
+        else
+            high = right;
+    }
+    result.peak_mhz = (low + high) / 2;
+    peak = std::max(peak, gain(result.peak_mhz));
+    result.peaking_db = 20 * std::log10(peak);
+    return result;
+}
+
+SteepestGain steepest_gain(const ChargeTable& table, double vctrl, double window_ps)
+{
+    double first = -std::numeric_limits<double>::infinity(), last = std::numeric_limits<double>::infinity();
+    for (double row : table.rows()) {
+        auto [low, high] = table.phase_range(row);
+        first = std::max(first, low);
+        last = std::min(last, high);
+    }
+
+    const double step_ps = 0.25;
+    SteepestGain result;
+    bool found = false;
+    double previous = table.charge_fc(vctrl, first);
+    for (double phase = first + step_ps; phase <= last + 1e-9; phase += step_ps) {
+        double charge = table.charge_fc(vctrl, phase);
+        if (charge == 0 || (charge > 0) != (previous > 0)) {
+            double zero = charge == previous ? phase : phase - step_ps * charge / (charge - previous);
+            if (!found || std::fabs(zero) < std::fabs(result.zero_ps))
+                result.zero_ps = zero;
+            found = true;
+        }
+        previous = charge;
+    }
+    if (!found)
+        throw FigureError("the charge at " + number(vctrl) + " V never crosses zero");
+
+    // a 5 ps chord, two steps of the fine table grid, since single steps carry the
+    // simulator's noise
+    const double chord_ps = 5;
+    result.gain_fc_per_ps = -std::numeric_limits<double>::infinity();
+    for (double phase = result.zero_ps - window_ps; phase <= result.zero_ps + window_ps + 1e-9; phase += step_ps) {
+        double gain = -(table.charge_fc(vctrl, phase + chord_ps / 2) - table.charge_fc(vctrl, phase - chord_ps / 2)) / chord_ps;
+        if (gain > result.gain_fc_per_ps) {
+            result.gain_fc_per_ps = gain;
+            result.phase_ps = phase;
+        }
+    }
+    return result;
+}
+
+Bandwidth loop_bandwidth(const Tables& tables, int band, bool bypass, const LoopOptions& options)
 {
     std::optional<double> lock = tables.line.lock_vctrl(band, options.period_ns);
     if (!lock)
         throw FigureError("band " + std::to_string(band) + " of line.tbl holds no lock point");
-
-    Loop loop(tables, options);
-    loop.preset_start(band, *lock);
-    if (bypass)
-        loop.write(address_ctrl, loop.read(address_ctrl) | 0x04);
-    else
-        loop.write(address_ctrl, loop.read(address_ctrl) & ~0x04);
-    if (loop.bypass() != bypass)
-        throw FigureError("the controller did not take the reshaper mode");
-
-    // settle to the static phase error, where the table's charge is zero
-    double previous = NAN;
-    int quiet = 0;
-    for (long cycle = 0; cycle < 20000 && quiet < 20; ++cycle) {
-        const Cycle& step = loop.step();
-        if (!step.compared)
-            continue;
-        quiet = std::fabs(step.error_ps - previous) < 1e-6 ? quiet + 1 : 0;
-        previous = step.error_ps;
+    const ChargeTable* table = &tables.charge_on;
+    if (bypass) {
+        if (!tables.charge_bypass)
+            throw FigureError("no charge_bypass.tbl");
+        table = &*tables.charge_bypass;
     }
-    if (quiet < 20)
-        throw FigureError(std::string(bypass ? "bypassed" : "reshaper-on") + " loop does not settle in band " +
-                          std::to_string(band));
 
     Bandwidth result;
-    result.settled_error_ps = previous;
-    result.step_ps = std::min(step_ps, 0.5 * boosted_reach(tables.charge_on, *tables.charge_bypass, loop.vctrl(), previous));
-    if (result.step_ps < 2)
-        throw FigureError("the reshaper's boosted region around " + number(previous) + " ps is under 4 ps wide");
-    step_ps = result.step_ps;
-
-    // a vctrl step that moves the next error by step_ps; higher vctrl shortens the line
-    double slope = tables.line.slope_ns_per_v(band, loop.vctrl());
-    if (!(slope < 0))
+    result.lock_vctrl = *lock;
+    result.k_ns_per_v = -tables.line.slope_ns_per_v(band, *lock);
+    if (!(result.k_ns_per_v > 0))
         throw FigureError("line.tbl delay does not fall with vctrl at the lock point of band " + std::to_string(band));
-    loop.set_vctrl(loop.vctrl() + step_ps * 1e-3 / -slope);
-
-    std::vector<double> deviation;
-    for (int count = 0; count < 2000 && deviation.size() < 400; ++count) {
-        const Cycle& step = loop.step();
-        if (step.compared)
-            deviation.push_back(step.error_ps - result.settled_error_ps);
-    }
-    // the first pair after the step may still carry an edge launched before it
-    while (!deviation.empty() && std::fabs(deviation.front()) < 0.5 * step_ps)
-        deviation.erase(deviation.begin());
-    if (deviation.size() < 2)
-        throw FigureError("no phase error follows the step");
-
-    // log-linear fit while the deviation stays well above numerical noise
-    double first = deviation.front();
-    double floor = std::max(0.01 * std::fabs(first), 1e-4);
-    double sum_n = 0, sum_y = 0, sum_nn = 0, sum_ny = 0;
-    int count = 0;
-    for (size_t index = 0; index < deviation.size(); ++index) {
-        double value = deviation[index];
-        if (std::fabs(value) < floor)
-            break;
-        if ((value > 0) != (first > 0) && index > 0) {
-            std::ostringstream message;
-            message << (bypass ? "bypassed" : "reshaper-on") << " loop overshoots after a phase step (cycle " << index
-                    << ": " << value << " ps after " << deviation[index - 1] << " ps), so its bandwidth is not that of a first-order sampled loop";
-            throw FigureError(message.str());
-        }
-        double y = std::log(std::fabs(value));
-        sum_n += index;
-        sum_y += y;
-        sum_nn += double(index) * index;
-        sum_ny += index * y;
-        ++count;
-    }
-    if (count < 2)
-        throw FigureError("the step error is gone within one cycle; the loop gain is too high to fit");
-    double slope_fit = (count * sum_ny - sum_n * sum_y) / (count * sum_nn - sum_n * sum_n);
-    result.decay = std::exp(slope_fit);
-    result.fitted_cycles = count;
-    if (!(result.decay < 1))
-        throw FigureError(std::string(bypass ? "bypassed" : "reshaper-on") + " loop does not pull a phase step back (r = " +
-                          number(result.decay) + ")");
-    double reference_mhz = 1e3 / options.period_ns;
-    result.mhz = -std::log(result.decay) * reference_mhz / (2 * pi);
+    result.cap_pf = tables.loop.cap_pf;
+    result.gain = steepest_gain(*table, *lock);
+    if (!(result.gain.gain_fc_per_ps > 0))
+        throw FigureError(std::string(mode_name(bypass)) + " charge does not fall with phase near its zero");
+    result.beta = result.k_ns_per_v * result.gain.gain_fc_per_ps / result.cap_pf;
+    result.decay = std::exp(-options.period_ns / tables.bias.tau_ns);
+    result.loop = closed_loop(result.beta, tables.bias.first_share, result.decay, options.period_ns);
     return result;
 }
 
@@ -234,15 +248,24 @@ RatioChanges ratio_changes(const Tables& tables, int phases, double max_us, cons
     return result;
 }
 
-Settling preset_settling(const Tables& tables, int band, double vctrl, double run_us, const LoopOptions& options)
+PairSeries preset_run(const Tables& tables, int band, double vctrl, double run_us, const LoopOptions& options)
 {
     Loop loop(tables, options);
     loop.preset_start(band, vctrl);
-    Series series;
+    PairSeries series;
     long cycles = static_cast<long>(run_us * 1e3 / options.period_ns);
-    for (long cycle = 0; cycle < cycles; ++cycle)
-        series.add(loop.step());
+    for (long cycle = 0; cycle < cycles; ++cycle) {
+        const Cycle& step = loop.step();
+        if (step.compared) {
+            series.time_ns.push_back(step.ph8_ns);
+            series.error_ps.push_back(step.error_ps);
+        }
+    }
+    return series;
+}
 
+Settling settling(const PairSeries& series)
+{
     Settling result;
     result.pairs = static_cast<int>(series.error_ps.size());
     result.settled_error_ps = settled_mean(series.error_ps);
@@ -257,8 +280,75 @@ Settling preset_settling(const Tables& tables, int band, double vctrl, double ru
             last_outside = static_cast<long>(index);
     if (last_outside >= result.pairs - averaged_pairs)
         throw FigureError("the phase error is not within 10 % of its first deviation before the last " +
-                          std::to_string(averaged_pairs) + " pairs of " + number(run_us) + " us");
-    result.settle_ns = series.ph8_ns[last_outside + 1];
+                          std::to_string(averaged_pairs) + " pairs");
+    result.settle_ns = series.time_ns[last_outside + 1];
+    return result;
+}
+
+PairSeries read_pair_series(const std::string& path)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        throw FigureError(path + ": cannot open");
+    PairSeries series;
+    std::string text;
+    int number = 0;
+    while (std::getline(stream, text)) {
+        ++number;
+        std::istringstream split(text);
+        std::vector<std::string> words;
+        std::string word;
+        while (split >> word)
+            words.push_back(word);
+        if (words.size() < 2 || words[0] != "#" || words[1] != "pair")
+            continue;
+
+        auto fail = [&](const std::string& message) {
+            throw FigureError(path + ":" + std::to_string(number) + ": " + message);
+        };
+        if (words.size() != 5)
+            fail("expected '# pair INDEX REF_NS ERROR_PS'");
+        double values[3];
+        for (int column = 0; column < 3; ++column) {
+            const std::string& field = words[column + 2];
+            char* end = nullptr;
+            values[column] = std::strtod(field.c_str(), &end);
+            if (end == field.c_str() || *end != '\0' || !std::isfinite(values[column]))
+                fail("bad number '" + field + "'");
+        }
+        if (values[0] != static_cast<double>(series.error_ps.size()))
+            fail("pair " + words[2] + " out of order, expected " + std::to_string(series.error_ps.size()));
+        series.time_ns.push_back(values[1]);
+        series.error_ps.push_back(values[2]);
+    }
+    if (stream.bad())
+        throw FigureError(path + ": read error");
+    return series;
+}
+
+Agreement agreement(const PairSeries& model, const PairSeries& transistor, int pairs)
+{
+    if (transistor.error_ps.size() < static_cast<size_t>(pairs))
+        throw FigureError("the transistor series holds " + std::to_string(transistor.error_ps.size()) + " pairs, fewer than " +
+                          std::to_string(pairs));
+    if (model.error_ps.size() < static_cast<size_t>(pairs))
+        throw FigureError("the model compared " + std::to_string(model.error_ps.size()) + " pairs, fewer than " +
+                          std::to_string(pairs));
+    Agreement result;
+    result.model_first_ps = model.error_ps.front();
+    result.transistor_first_ps = transistor.error_ps.front();
+    if (!(std::fabs(result.transistor_first_ps) > 0))
+        throw FigureError("the transistor series starts at zero phase error");
+
+    double worst = -1;
+    for (int index = 0; index < pairs; ++index) {
+        double difference = std::fabs(model.error_ps[index] - transistor.error_ps[index]);
+        if (difference > worst) {
+            worst = difference;
+            result.worst_pair = index;
+        }
+    }
+    result.error_pct = 100 * worst / std::fabs(result.transistor_first_ps);
     return result;
 }
 

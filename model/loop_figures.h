@@ -13,17 +13,38 @@ public:
 // does but band 0 holds the period; -1 if not even band 0 does
 int table_band(const Tables& tables, double period_ns);
 
-struct Bandwidth {
-    double decay = 0;  // r = e(n+1)/e(n) about the settled error
-    double mhz = 0;
-    double settled_error_ps = 0;
-    double step_ps = 0;
-    int fitted_cycles = 0;
+// closed loop of the sampled loop with the bias lag, at gain beta a reference cycle
+struct ClosedLoop {
+    double mhz = 0;          // lowest frequency where |H| falls below 1/sqrt(2)
+    double peaking_db = 0;   // largest |H| below half the reference
+    double peak_mhz = 0;
 };
 
-// from lock in band, a small vctrl step that moves the error by step_ps
-Bandwidth loop_bandwidth(const Tables& tables, int band, bool bypass, double step_ps = 15,
-                         const LoopOptions& options = {});
+// |H(f)| with A(z) = beta L(z) z^-1 / (1 - z^-1), L(z) = ((1 - a) + (a - r) z^-1) / (1 - r z^-1)
+double closed_loop_gain(double beta, double first_share, double decay, double mhz, double period_ns = 6.25);
+ClosedLoop closed_loop(double beta, double first_share, double decay, double period_ns = 6.25);
+
+// the detector's zero at vctrl and its steepest small-signal gain within window_ps of it
+struct SteepestGain {
+    double zero_ps = 0;
+    double phase_ps = 0;
+    double gain_fc_per_ps = 0;
+};
+
+SteepestGain steepest_gain(const ChargeTable& table, double vctrl, double window_ps = 40);
+
+struct Bandwidth {
+    double lock_vctrl = 0;
+    double k_ns_per_v = 0;
+    double cap_pf = 0;
+    SteepestGain gain;
+    double beta = 0;
+    double decay = 0;  // r of the bias lag over one period
+    ClosedLoop loop;
+};
+
+// at the lock point of band, on the mode's charge table
+Bandwidth loop_bandwidth(const Tables& tables, int band, bool bypass, const LoopOptions& options = {});
 
 struct ColdStart {
     bool locked = false;
@@ -45,6 +66,15 @@ struct RatioChanges {
 // every ordered pair of ratios at each of phases controller clock offsets spread over a period
 RatioChanges ratio_changes(const Tables& tables, int phases, double max_us, const LoopOptions& options = {});
 
+// compared pairs of a run, in order
+struct PairSeries {
+    std::vector<double> time_ns;
+    std::vector<double> error_ps;
+};
+
+// preset run as the transistor loop bench starts it
+PairSeries preset_run(const Tables& tables, int band, double vctrl, double run_us, const LoopOptions& options = {});
+
 struct Settling {
     double settle_ns = 0;
     double first_error_ps = 0;
@@ -52,8 +82,18 @@ struct Settling {
     int pairs = 0;
 };
 
-// preset run as the transistor loop bench starts it
-Settling preset_settling(const Tables& tables, int band, double vctrl, double run_us,
-                         const LoopOptions& options = {});
+Settling settling(const PairSeries& series);
+
+// the "# pair INDEX REF_NS ERROR_PS" lines of loopmeas --series
+PairSeries read_pair_series(const std::string& path);
+
+struct Agreement {
+    double model_first_ps = 0;
+    double transistor_first_ps = 0;
+    double error_pct = 0;  // worst |model - transistor| over the first pairs, of |transistor pair 0|
+    int worst_pair = -1;
+};
+
+Agreement agreement(const PairSeries& model, const PairSeries& transistor, int pairs = 10);
 
 }

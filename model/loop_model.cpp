@@ -220,15 +220,29 @@ void Loop::reference_rise(long index)
     if (reference_enable_ && !edges_.empty() && edges_.back().index == index - 1 && edges_.back().index >= first_edge_)
         compare(edges_.back(), time);
 
-    if (first_edge_ < 0)
+    // an idle line's bias lines sit at vctrl, so the lag starts empty
+    if (first_edge_ < 0) {
         first_edge_ = index;
-    double delay = line_scale_ * tables_.line.delay_ns(band_, vctrl_);
+        lag_v_ = 0;
+        lag_vctrl_ = vctrl_;
+        lag_ns_ = time;
+    }
+    const BiasLag& bias = tables_.bias;
+    lag_v_ = lag_v_ * std::exp(-(time - lag_ns_) / bias.tau_ns) + bias.first_share * (vctrl_ - lag_vctrl_);
+    lag_vctrl_ = vctrl_;
+    lag_ns_ = time;
+    double line_vctrl = vctrl_ - lag_v_;
+
+    double delay = line_scale_ * tables_.line.delay_ns(band_, line_vctrl);
     size_t ordinal = static_cast<size_t>(index - first_edge_);
     if (ordinal < tables_.line_start.offset_ns.size())
         delay += tables_.line_start.offset_ns[ordinal];
     // linear extension far below the grid can reach zero, which no line does
     delay = std::max(delay, 0.1);
     edges_.push_back({index, time, delay});
+    current_.launched = true;
+    current_.line_vctrl = line_vctrl;
+    current_.launch_delay_ns = delay;
 }
 
 void Loop::reference_fall(long index)

@@ -56,6 +56,7 @@ public:
     std::vector<double> rows() const;
     // phase range of the row nearest vctrl
     std::pair<double, double> phase_range(double vctrl) const;
+    ChargeTable scaled(double factor) const;
 
 private:
     struct Row {
@@ -98,6 +99,15 @@ struct LineStart {
     static LineStart read(const std::string& path);
 };
 
+// bias.tbl: the line's bias lines follow vctrl through a pole. first_share is the part of a
+// vctrl step still missing from the first edge launched after it; the rest decays with tau_ns.
+struct BiasLag {
+    double first_share = 0;
+    double tau_ns = 1;
+
+    static BiasLag read(const std::string& path);
+};
+
 struct Tables {
     LineTable line;
     ChargeTable charge_on;
@@ -105,12 +115,13 @@ struct Tables {
     std::optional<ComparatorTable> comparators;
     LoopConstants loop;
     LineStart line_start;
+    BiasLag bias;
 };
 
 // output edges a reference cycle at a ratio code (0: x0.5 ... 3: x4)
 int edges_per_cycle(int ratio);
 
-// every table, or only line.tbl, charge_on.tbl and loop.tbl for a preset run
+// every table, or only line.tbl, charge_on.tbl, loop.tbl and bias.tbl for a preset run
 Tables read_tables(const std::string& folder, bool preset_only = false);
 
 struct LoopOptions {
@@ -133,6 +144,12 @@ struct Cycle {
     long pair = -1;
     double ph8_ns = 0;
     double error_ps = 0;
+
+    // the edge launched at this cycle's reference edge, the vctrl its bias lines had
+    // reached, and its delay from ph0 to ph8
+    bool launched = false;
+    double line_vctrl = 0;
+    double launch_delay_ns = 0;
 
     // output edges of each launched edge whose tap 8 fired in this cycle, usually one
     std::vector<int> output_edges;
@@ -261,6 +278,10 @@ private:
     bool reference_enable_ = false;
     long first_edge_ = -1;
     std::vector<Edge> edges_;
+
+    double lag_v_ = 0;
+    double lag_vctrl_ = 0;
+    double lag_ns_ = 0;
 
     std::array<int, 3> comparator_out_{};
     std::array<int, 3> comparator_force_{-1, -1, -1};

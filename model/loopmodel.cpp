@@ -17,16 +17,19 @@ namespace {
 const char* help_text = R"(usage: loopmodel --tables DIR [--corner NAME] [--preset-band B --preset-vctrl V [--preset-only]]
 
 Runs the loop model with the Verilated controller on the block tables in DIR
-(line.tbl, charge_on.tbl, charge_bypass.tbl, comparator.tbl, loop.tbl) and
-prints "name = number" lines.
+(line.tbl, line_start.tbl, charge_on.tbl, charge_bypass.tbl, comparator.tbl,
+loop.tbl, bias.tbl) and prints "name = number" lines.
 
   --tables DIR        folder of the tables
   --corner NAME       corner name, for messages only
   --preset-band B     preset run in band B from vctrl V plus the table's pull-up:
   --preset-vctrl V    model_settle_ns, model_first_error_ps
-  --preset-only       only the preset run; needs band B in line.tbl, charge_on.tbl
-                      and loop.tbl
+  --preset-only       only the preset run; needs band B in line.tbl, charge_on.tbl,
+                      loop.tbl and bias.tbl
   --preset-us T       length of the preset run (default 2)
+  --compare FILE      the transistor lock run's "# pair INDEX REF_NS ERROR_PS" lines
+                      (loopmeas --series), compared pair by pair with the preset run:
+                      model_error_pct, model_error_pair and the model's series
   --phases N          controller clock phases for the ratio changes (default 16)
   --check-line FILE   line delays measured between the table's points ("band vctrl_v
                       delay_ns" lines): line_interp_error_ps, the worst interpolation error
@@ -46,6 +49,7 @@ struct Options {
     double preset_us = 2;
     int phases = 16;
     std::string check_line;
+    std::string compare;
 };
 
 class UsageError : public std::runtime_error {
@@ -96,6 +100,8 @@ Options parse_options(int argc, char** argv)
             options.phases = static_cast<int>(phases);
         } else if (argument == "--check-line")
             options.check_line = value();
+        else if (argument == "--compare")
+            options.compare = value();
         else
             throw UsageError("unknown argument '" + argument + "'");
     }
@@ -105,6 +111,8 @@ Options parse_options(int argc, char** argv)
         throw UsageError("--preset-band and --preset-vctrl go together");
     if (options.preset_only && !options.preset_band)
         throw UsageError("--preset-only needs --preset-band and --preset-vctrl");
+    if (!options.compare.empty() && !options.preset_band)
+        throw UsageError("--compare needs --preset-band and --preset-vctrl");
     return options;
 }
 
@@ -243,14 +251,21 @@ int main(int argc, char** argv)
 
     if (!options.preset_only) {
         attempt("bandwidth", [&] {
-            Bandwidth on = loop_bandwidth(tables, band, false);
-            Bandwidth bypassed = loop_bandwidth(tables, band, true);
+            Bandwidth on = loop_bandwidth(tables, band, false, loop_options);
+            Bandwidth bypassed = loop_bandwidth(tables, band, true, loop_options);
             for (const auto& [mode, figure] : {std::pair{"on", on}, std::pair{"bypass", bypassed}})
-                std::printf("# bandwidth %s: r %.5f over %d cycles after a %.1f ps step, settled error %.2f ps\n", mode,
-                            figure.decay, figure.fitted_cycles, figure.step_ps, figure.settled_error_ps);
-            print("bandwidth_on_mhz", on.mhz, 3);
-            print("bandwidth_bypass_mhz", bypassed.mhz, 3);
-            print("bandwidth_mhz", std::max(on.mhz, bypassed.mhz), 3);
+                std::printf("# bandwidth %s: band %d lock point %.4f V, K %.3f ns/V, C %.3f pF, zero %.2f ps, "
+                            "steepest gain %.4f fC/ps at %.2f ps, lag %.3f with r %.4f\n",
+                            mode, band, figure.lock_vctrl, figure.k_ns_per_v, figure.cap_pf, figure.gain.zero_ps,
+                            figure.gain.gain_fc_per_ps, figure.gain.phase_ps, tables.bias.first_share, figure.decay);
+            print("bandwidth_on_mhz", on.loop.mhz, 3);
+            print("bandwidth_bypass_mhz", bypassed.loop.mhz, 3);
+            print("bandwidth_mhz", std::max(on.loop.mhz, bypassed.loop.mhz), 3);
+            print("peaking_on_db", on.loop.peaking_db, 3);
+            print("peaking_bypass_db", bypassed.loop.peaking_db, 3);
+            print("peaking_db", std::max(on.loop.peaking_db, bypassed.loop.peaking_db), 3);
+            print("beta_on", on.beta, 4);
+            print("beta_bypass", bypassed.beta, 4);
         });
         print("band_table", band, 0);
 
@@ -279,18 +294,33 @@ int main(int argc, char** argv)
         });
     }
 
-    if (options.preset_band)
+    if (options.preset_band) {
+        double start = *options.preset_vctrl + tables.loop.pullup_mv * 1e-3;
+        if (!tables.comparators) {
+            // no comparator.tbl in a preset-only run: the readings only steer the lock flag, not printed here
+            double mid = 0.5 * tables.loop.vdd_v;
+            tables.comparators = ComparatorTable{{0, 1}, {mid, 1}, {tables.loop.vdd_v, 1}};
+        }
+        PairSeries series;
         attempt("preset", [&] {
-            double start = *options.preset_vctrl + tables.loop.pullup_mv * 1e-3;
-            if (!tables.comparators) {
-                // no comparator.tbl in a preset-only run: the readings only steer the lock flag, not printed here
-                double mid = 0.5 * tables.loop.vdd_v;
-                tables.comparators = ComparatorTable{{0, 1}, {mid, 1}, {tables.loop.vdd_v, 1}};
-            }
-            Settling settling = preset_settling(tables, *options.preset_band, start, options.preset_us, loop_options);
-            print("model_settle_ns", settling.settle_ns, 3);
-            print("model_first_error_ps", settling.first_error_ps, 2);
+            series = preset_run(tables, *options.preset_band, start, options.preset_us, loop_options);
+            if (series.error_ps.empty())
+                throw FigureError("the preset run compared no pair");
         });
+        if (!series.error_ps.empty()) {
+            attempt("settling", [&] { print("model_settle_ns", settling(series).settle_ns, 3); });
+            print("model_first_error_ps", series.error_ps.front(), 2);
+        }
+        if (!options.compare.empty() && !series.error_ps.empty())
+            attempt("agreement", [&] {
+                Agreement match = agreement(series, read_pair_series(options.compare));
+                print("transistor_first_error_ps", match.transistor_first_ps, 2);
+                print("model_error_pct", match.error_pct, 2);
+                print("model_error_pair", match.worst_pair, 0);
+                for (size_t index = 0; index < series.error_ps.size(); ++index)
+                    std::printf("# model_pair %zu %.6f %.4f\n", index, series.time_ns[index], series.error_ps[index]);
+            });
+    }
 
     return failures == 0 ? 0 : 1;
 }

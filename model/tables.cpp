@@ -268,6 +268,15 @@ std::pair<double, double> ChargeTable::phase_range(double vctrl) const
     return {nearest->curve.front().x, nearest->curve.back().x};
 }
 
+ChargeTable ChargeTable::scaled(double factor) const
+{
+    ChargeTable table = *this;
+    for (Row& row : table.rows_)
+        for (Point& point : row.curve)
+            point.y *= factor;
+    return table;
+}
+
 ComparatorTable ComparatorTable::read(const std::string& path)
 {
     TableFile file(path);
@@ -342,12 +351,39 @@ LineStart LineStart::read(const std::string& path)
     return start;
 }
 
+BiasLag BiasLag::read(const std::string& path)
+{
+    TableFile file(path);
+    BiasLag bias;
+    std::map<std::string, double*> slots = {{"first_share", &bias.first_share}, {"tau_ns", &bias.tau_ns}};
+    std::map<std::string, bool> seen;
+    for (const Line& line : file.lines()) {
+        file.expect_columns(line, 2);
+        const std::string& key = line.words[0];
+        auto slot = slots.find(key);
+        if (slot == slots.end())
+            file.fail(line, "unknown key '" + key + "'");
+        if (seen[key])
+            file.fail(line, "key '" + key + "' given twice");
+        seen[key] = true;
+        *slot->second = file.number(line, 1, key.c_str());
+        if (key == "first_share" && (bias.first_share < 0 || bias.first_share > 1.5))
+            file.fail(line, "first_share must lie from 0 to 1.5");
+        if (key == "tau_ns" && bias.tau_ns <= 0)
+            file.fail(line, "tau_ns must be positive");
+    }
+    for (const auto& slot : slots)
+        if (!seen[slot.first])
+            throw TableError(path + ": no line for '" + slot.first + "'");
+    return bias;
+}
+
 Tables read_tables(const std::string& folder, bool preset_only)
 {
     auto in = [&](const char* name) { return folder + "/" + name; };
     Tables tables{LineTable::read(in("line.tbl")), ChargeTable::read(in("charge_on.tbl")), std::nullopt,
-                  std::nullopt, LoopConstants::read(in("loop.tbl")), {}};
-    // the logic bench's table sets stand for a settled line and carry no start table
+                  std::nullopt, LoopConstants::read(in("loop.tbl")), {}, BiasLag::read(in("bias.tbl"))};
+    // a table set without a start table stands for a settled line
     if (std::ifstream(in("line_start.tbl")).good())
         tables.line_start = LineStart::read(in("line_start.tbl"));
     if (!preset_only) {

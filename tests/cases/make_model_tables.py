@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the logic bench's model tables, tests/cases/model_*, from schematic bench figures."""
+"""Write the logic bench's model tables, tests/cases/model_*, from schematic bench figures and the line's measured bias lag."""
 
 import math
 import os
@@ -16,6 +16,15 @@ SHAPES = {
                pump_ua=29.0, cap_pf=2.04, gain=3.35, offset_ps=-34.0, first_error_ps=268),
     "ff": dict(vdd=1.89, lock_band=7, lock_v=0.936, slope=4.80, step=0.10,
                pump_ua=29.0, cap_pf=1.61, gain=1.89, offset_ps=-17.1, first_error_ps=430),
+}
+
+# The line's bias lag: the share of a vctrl step still missing on the first edge launched
+# after it, and the pole of the rest. Extracted-line figures of the bias_step bench (make
+# bias-step), as the "Bias settling" table of the range and crossings document gives them.
+BIAS = {
+    "tt": dict(first_share=0.65, pole_mhz=23.8),
+    "ss": dict(first_share=0.69, pole_mhz=22.9),
+    "ff": dict(first_share=0.60, pole_mhz=29.4),
 }
 
 # comparator divider taps, as fractions of vdd
@@ -142,10 +151,21 @@ def write_shape(name, shape, folder):
         out.write("1 0\n")
 
 
+def write_bias(name, folder):
+    bias = BIAS[name]
+    tau_ns = 1e3 / (2 * math.pi * bias["pole_mhz"])
+    with open(os.path.join(folder, "bias.tbl"), "w") as out:
+        out.write(f"# tests/cases/make_model_tables.py at {name}: from the bias_step bench on the extracted line, not simulated here\n")
+        out.write(f"# tau_ns is 1 / (2 pi {bias['pole_mhz']} MHz)\n")
+        out.write(f"first_share {bias['first_share']}\n")
+        out.write(f"tau_ns {tau_ns:.3f}\n")
+
+
 def main():
     here = os.path.dirname(os.path.abspath(__file__))
     for name, shape in SHAPES.items():
         write_shape(name, shape, os.path.join(here, f"model_{name}"))
+        write_bias(name, os.path.join(here, f"model_{name}"))
 
 
 if __name__ == "__main__":

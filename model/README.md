@@ -4,21 +4,25 @@ The loop model steps the delay-locked loop one reference cycle at a time around 
 
 ## Tables
 
-The model reads five plain-text tables from one folder. Lines that start with `#` are comments, and every other line holds whitespace-separated numbers in the units of the column names.
+The model reads seven plain-text tables from one folder. Lines that start with `#` are comments, and every other line holds whitespace-separated numbers in the units of the column names.
 
 | File | Columns | Content |
 |---|---|---|
 | `line.tbl` | `band vctrl_v delay_ns` | delay from the ph0 to the ph8 rising edge, sorted by band and then by rising `vctrl` |
+| `line_start.tbl` | `edge offset_ns` | change of the first edges' delay after an idle start, counted from 1 |
 | `charge_on.tbl` | `vctrl_v phase_ps charge_fc` | charge per reference cycle into the loop capacitor, reshaper on, one row of lines for each `vctrl` with rising phase |
 | `charge_bypass.tbl` | `vctrl_v phase_ps charge_fc` | the same with the reshaper bypassed |
 | `comparator.tbl` | `name threshold_v sense` | rows `low`, `mid` and `high`. Sense +1 means the output reads 1 above the threshold |
 | `loop.tbl` | `key value` | `cap_pf`, `vdd_v`, `preset_v`, `preset_tau_ns` and `pullup_mv` |
+| `bias.tbl` | `key value` | `first_share` (0 to 1.5) and `tau_ns` (positive), the lag of the line's bias lines |
 
-The phase error is e = t(ph0 edge n+1) - t(ph8 edge n), so a positive error means a short line, and positive charge raises `vctrl`. A table is refused, with the file and line in the message, when it cannot be opened, when a number does not parse as a whole, when a line has the wrong number of columns, when rows are out of order or split, when a key or comparator is missing, unknown or repeated, and when a band or a `vctrl` row has a single point. `loopmodel` also refuses a line table in which a band is missing or does not reach from `vdd`/2 up to `vdd` - 0.2 V (a slow band may end where the line drops pulses), a preset band that does not cover the preset run, and a charge row that does not span -200 to 200 ps.
+The phase error is e = t(ph0 edge n+1) - t(ph8 edge n), so a positive error means a short line, and positive charge raises `vctrl`. A table is refused, with the file and line in the message, when it cannot be opened, when a number does not parse as a whole, when a line has the wrong number of columns, when rows are out of order or split, when a key or comparator is missing, unknown or repeated, when a value lies outside its range, and when a band or a `vctrl` row has a single point. `loopmodel` also refuses a line table in which a band is missing or does not reach from `vdd`/2 up to `vdd` - 0.2 V (a slow band may end where the line drops pulses), a preset band that does not cover the preset run, and a charge row that does not span -200 to 200 ps.
 
 ## Loop
 
-The reference rises at 0.5 ns and every 6.25 ns after that. An edge admitted into the line appears at ph0 with the reference edge, and tap k rises k D / 8 later, where D is the line delay of the band in use at the `vctrl` of the moment the edge enters. D is interpolated in `vctrl` by a cubic Hermite curve whose node slopes are the chords between the neighbouring points, and extended with the end slope of the band outside its grid. Straight segments 50 mV apart miss the bend of the curve near the floor current by up to 11 ps. Every tap stays high for half a period.
+The reference rises at 0.5 ns and every 6.25 ns after that. An edge admitted into the line appears at ph0 with the reference edge, and tap k rises k D / 8 later, where D is the line delay of the band in use at the `vctrl` of the moment the edge enters. D is read at the `vctrl` that the line's bias lines have reached, below. D is interpolated in `vctrl` by a cubic Hermite curve whose node slopes are the chords between the neighbouring points, and extended with the end slope of the band outside its grid. Straight segments 50 mV apart miss the bend of the curve near the floor current by up to 11 ps. Every tap stays high for half a period.
+
+The bias lines follow `vctrl` through a pole, which the model holds as a lag e in volts. At the launch of edge n at time t(n), with `vctrl` v(n), e(n) = e(n-1) exp(-(t(n) - t(n-1)) / `tau_ns`) + `first_share` (v(n) - v(n-1)), and the delay is read at v(n) - e(n). A step of `vctrl` just before a launch therefore leaves `first_share` of itself missing on that edge, and that share times r^(k-1) on edge k, with r = exp(-T / `tau_ns`). The first edge after a release starts with e at 0, because an idle line's bias lines sit at `vctrl`. The first edges' start offsets are added on top.
 
 The detector pairs edges by count. When ph0 of edge n+1 arrives, the error of pair n sets the charge Q(e, `vctrl`), which is bilinear in the table of the mode that the controller's `bypass` selects. Outside the outer `vctrl` rows the nearest row is used. Beyond the phase range of a row the charge follows the end slope, because the pump then integrates its current over a pulse as long as the error, and the error is limited to one period. `vctrl` steps by Q / C and is held between 0 and `vdd`. Edge n+1 is launched with the new `vctrl`, so the loop gain per cycle is the charge slope times the line slope over C.
 
@@ -34,7 +38,7 @@ The combiner captures `sel` on every ph8 rising edge and applies it `select_dela
 
 | Call | Use |
 |---|---|
-| `read_tables(folder, preset_only)` | reads the tables, or only `line.tbl`, `charge_on.tbl` and `loop.tbl` |
+| `read_tables(folder, preset_only)` | reads the tables, or only `line.tbl`, `charge_on.tbl`, `loop.tbl` and `bias.tbl` (with `line_start.tbl` where it exists) |
 | `Loop(tables, options)` | a loop at time 0 with `vctrl` at 0 and every controller flop at 0 |
 | `set_reset(asserted)` | drives `rst_n` low or high at once |
 | `preset_start(band, vctrl, release_ns)` | the loop bench's preset, below; must be the first call |
@@ -45,9 +49,11 @@ The combiner captures `sel` on every ph8 rising edge and applies it `select_dela
 | `vctrl()`, `code()`, `time_ns()`, `clock_ns()`, `last()` | loop state |
 | `set_line_scale`, `set_charge_scale`, `stick_pump`, `jump_reference`, `force_comparators`, `force_code`, `set_vctrl` | disturbances for the logic testbench; `force_code(code, n)` hands the controller that code for its next n clock edges, and `clock_code()` is the code it read last |
 | `on_clock(observer)`, `on_step(observer)` | called after every controller clock edge and every cycle |
+| `loop_bandwidth`, `closed_loop`, `closed_loop_gain`, `steepest_gain` | the bandwidth below, and its parts |
+| `preset_run`, `settling`, `read_pair_series`, `agreement` | the preset run, its settling, and its comparison with a transistor series |
 | `controller()` | the Verilated model itself |
 
-`Cycle` holds the cycle's reference edge, the pair compared in it (ph8 time and error), the output edges of each launched edge whose tap 8 fired in it (usually one), the late-select flag, and `vctrl` and the code at its end. `stick_pump(q, n)` replaces the detector's charge by q fC in each of the next n reference cycles. `jump_reference(ps)` delays the reference edge that ends the next cycle, and that edge alone, which also moves a controller clock edge that falls on it. `force_comparators(low, mid, high)` takes 0 or 1 for each comparator, and -1 returns it to the table.
+`Cycle` holds the cycle's reference edge, the pair compared in it (ph8 time and error), the edge launched in it (the lagged `vctrl` that its delay was read at, and the delay), the output edges of each launched edge whose tap 8 fired in it (usually one), the late-select flag, and `vctrl` and the code at its end. `stick_pump(q, n)` replaces the detector's charge by q fC in each of the next n reference cycles. `jump_reference(ps)` delays the reference edge that ends the next cycle, and that edge alone, which also moves a controller clock edge that falls on it. `force_comparators(low, mid, high)` takes 0 or 1 for each comparator, and -1 returns it to the table.
 
 ### Preset start
 
@@ -57,7 +63,7 @@ The combiner captures `sel` on every ph8 rising edge and applies it `select_dela
 
 ```
 loopmodel --tables DIR [--corner NAME] [--preset-band B --preset-vctrl V [--preset-only]]
-          [--preset-us T] [--phases N]
+          [--preset-us T] [--compare FILE] [--phases N] [--check-line FILE]
 ```
 
 | Option | Meaning |
@@ -67,15 +73,19 @@ loopmodel --tables DIR [--corner NAME] [--preset-band B --preset-vctrl V [--pres
 | `--preset-band B`, `--preset-vctrl V` | add the preset run in band B from V plus `pullup_mv` |
 | `--preset-only` | the preset run alone, which needs band B in `line.tbl`, `charge_on.tbl` and `loop.tbl` |
 | `--preset-us T` | length of the preset run, 2 us by default |
+| `--compare FILE` | with the preset run, the transistor lock run's `# pair INDEX REF_NS ERROR_PS` lines from `loopmeas --series`; prints the agreement figures and the model's series as `# model_pair INDEX PH8_NS ERROR_PS` lines |
 | `--phases N` | controller clock phases for the ratio changes, at least 8, 16 by default |
 | `--check-line FILE` | line delays measured between the table's points, as `band vctrl_v delay_ns` lines; prints `line_interp_error_ps`, the worst difference from the interpolated table |
 
-Figures are printed as `name = number`, with `#` lines for the bandwidth fits. The exit status is 1 when a table is missing, garbled or too short, or when a figure cannot be made (its lines are then left out), and 2 for a bad command line.
+Figures are printed as `name = number`, with `#` lines that give the bandwidth's K, C, zero and steepest gain. The exit status is 1 when a table is missing, garbled or too short, or when a figure cannot be made (its lines are then left out), and 2 for a bad command line.
 
 | Figure | Unit | Definition |
 |---|---|---|
-| `bandwidth_on_mhz`, `bandwidth_bypass_mhz` | MHz | -ln(r) 160 MHz / 2 pi, with r the decay per cycle of the phase error after a step |
+| `bandwidth_on_mhz`, `bandwidth_bypass_mhz` | MHz | closed-loop -3 dB frequency at the steepest gain near the detector's zero, below |
 | `bandwidth_mhz` | MHz | the higher of the two |
+| `peaking_on_db`, `peaking_bypass_db` | dB | largest closed-loop gain below half the reference |
+| `peaking_db` | dB | the higher of the two |
+| `beta_on`, `beta_bypass` | | loop gain per reference cycle at the steepest gain |
 | `band_table` | | highest band whose lock point in `line.tbl` lies below `vdd`/2 |
 | `lock_reached` | flag | 1 when the cold start locked within 60 us |
 | `lock_us` | us | from the release of reset to the controller clock edge that raises `lock`; when lock never rises, the run length (60 us) with a `#` line saying so, so the figure is a lower bound that fails the row |
@@ -85,9 +95,12 @@ Figures are printed as `name = number`, with `#` lines for the bandwidth fits. T
 | `ratio_changes` | | ratio changes run |
 | `model_settle_ns` | ns | preset run, settling time as defined below |
 | `model_first_error_ps` | ps | preset run, error of the first compared pair |
+| `transistor_first_error_ps` | ps | with `--compare`, pair 0 of the transistor series |
+| `model_error_pct` | % | with `--compare`, the worst difference between the two series over pairs 0 to 9, over the transistors' pair 0 |
+| `model_error_pair` | | the pair of that worst difference |
 | `line_interp_error_ps` | ps | with `--check-line`, the worst difference between a check point and the interpolated table |
 
-Bandwidth. In each mode the loop starts from `preset_start` at the lock point of `band_table` and runs until the error changes by less than 1e-6 ps for 20 cycles. That settled error is where the table's charge is zero. A `vctrl` step then moves the error by 15 ps, or by half the distance to the nearer edge of the boosted region if that is less. The boosted region is where the reshaper-on charge slope, taken over 20 ps, stays within 80 % of its steepest. The decay r is a least-squares fit of ln |e(n) - e_s| over the cycles until the deviation falls below 1 % of the step. A deviation that changes sign, a fit over fewer than two cycles, or r of 1 or more is an error.
+Bandwidth. The loop is taken as a sampled small-signal loop at the lock point of `band_table` in `line.tbl`, with K = -dD/d`vctrl` there and C = `cap_pf`. In each mode the detector's zero is the crossing of the charge curve at that `vctrl` nearest 0 ps, and a curve with no crossing is an error. The gain G is the steepest -dQ/dphase over phases within 40 ps of the zero, read as a 5 ps chord (two steps of the tables' fine grid, which single steps would fill with simulator noise) centred on phases up to 40 ps either side and slid in 0.25 ps steps. With beta = K G / C, a = `first_share` and r = exp(-T / `tau_ns`), the open loop is A(z) = beta L(z) z^-1 / (1 - z^-1) with L(z) = ((1 - a) + (a - r) z^-1) / (1 - r z^-1), and H = A / (1 + A). The bandwidth is the lowest frequency at which |H| falls below 1/sqrt(2), and the peaking is the largest |H| up to half the reference. An unstable loop, or one whose |H| stays above 1/sqrt(2) up to half the reference, is an error. The figure reads the reshaper's shoulder where a lock point moved by the detector's offset sits there, and not the flat centre of its curve.
 
 Cold start. Reset is held for 8 reference cycles, then released, and the loop runs until `lock` or `cal_fail` rises, or 60 us pass.
 
@@ -95,10 +108,16 @@ Ratio changes. For each of N controller clock offsets spread evenly over one ref
 
 Settling. The preset run starts in band B from V plus `pullup_mv` and lasts `--preset-us`. The settled error e_s is the mean over its last 20 pairs, and e(0) is the first compared pair. The settling time is the ph8 edge time of the first pair from which |e(n) - e_s| stays within 10 % of |e(0) - e_s|. A run that is still outside that band within its last 20 pairs is an error. Without `comparator.tbl` (`--preset-only`) the comparators read `vctrl` against 0 V, `vdd`/2 and `vdd`, which touches only the lock flag.
 
+Agreement. Pair 0 on both sides is the first pair that the detector compares after the preset release: ph8 of the first edge that enters the line against ph0 of the next, which is the first ph8 edge of the lock run and its nearest ph0 edge in `loopmeas`. The transistor file must hold at least 10 pairs, numbered 0, 1, 2 and so on. A garbled `# pair` line is refused, and every other line is ignored. `model_error_pct` is 100 max |e_model(n) - e_transistor(n)| / |e_transistor(0)| over n = 0 to 9.
+
 ## Limits
 
-Taps are spaced evenly, with no stage mismatch, and `vrep` equals `vctrl`. The retime latches have no aperture, so the sweep of the controller clock phase cannot find a metastable select capture. Charge reaches the loop capacitor at the reference edge of its pair, and the capacitor does not leak.
+Taps are spaced evenly, with no stage mismatch, and `vrep` equals `vctrl`. The retime latches have no aperture, so the sweep of the controller clock phase cannot find a metastable select capture. Charge reaches the loop capacitor at the reference edge of its pair, and the capacitor does not leak. The bias lag is a single pole measured with a small step, and the bias lines' own nonlinearity over a large step is not modelled.
 
 ## Tests
 
-`ctest` runs the model on `tests/cases/model_tt` and on copies of it with a missing file, a garbled number, a short row, an unsorted line table, a narrow charge row, a missing band, a missing key and a preset `vctrl` outside its band. Every broken copy must exit 1 with the file named. A preset-only copy must print exactly the two preset figures.
+`ctest` runs the model on `tests/cases/model_tt` and on copies of it with a missing file, a garbled number, a short row, an unsorted line table, a narrow charge row, a missing band, a missing key, a preset `vctrl` outside its band, and a `bias.tbl` that is missing, garbled, repeated, out of range or short of a key. Every broken copy must exit 1 with the file named. A preset-only copy must print exactly the two preset figures.
+
+`model_test` checks the closed loop against the closed form of a loop without lag (beta 0.5 gives 18.40 MHz) and, with a lag, against the difference equations driven by a sine at the -3 dB and peak frequencies. It reads the bandwidth off hand-made charge tables with a flat centre and unequal shoulders (`tests/cases/model_shoulders*.tbl`), in both orders, and checks the shares that a `vctrl` step leaves on the first three edges.
+
+`tests/cases/agreement_tt` and `agreement_ss` hold the tables and transistor series of the loop bench's lock runs at tt and ss. The model must make the agreement figures on both, and must fail the 20 % row with the reshaper-on charge times 1.5. `loopmodel --compare` must refuse a garbled, short, misnumbered or missing series. Both cases miss the row on their own tables (29.49 % at tt and 37.73 % at ss, worst at pair 0, with the bias_step bench's lag in place of a measured `bias.tbl`), which their folders record.
