@@ -63,20 +63,24 @@ echo "lock_band = $band"
 echo "lock_vctrl_v = $vlock"
 echo "k_ns_per_v = $slope"
 
+# the lag run's vctrl step, by default none
 path_params() {
   echo ".param vlock=$vlock bit0=$(( band & 1 )) bit1=$(( (band >> 1) & 1 )) bit2=$(( (band >> 2) & 1 ))"
+  echo ".param lag_step=${1:-0} lag_up=${2:-1e-6} lag_down=${3:-2e-6}"
 }
 
-# the two latest output edges: tap 8 (input cell and eight cells) and tap 7, each through
+# the two latest output edges: tap 8 (input stage and eight cells) and tap 7, each through
 # its own tap buffer, pulse generator, the tree, the toggle and the output buffer. The
 # toggle's t2 switches only on the rising output edge. Cell 4 is kicked and stands for
 # every cell from 1 to the tap (its equal loads are checked below), and the other cells'
 # nodes only time their neighbours, which keeps the kicks of one edge from adding up
-# along the line.
+# along the line. The input stage and the cells are grouped apart because the loop
+# treats them differently.
 representative=4
+feedback_cells=8
 line_nodes() {
   local last=$1 k group
-  printf ' line:v(xline.xgate.a_59_75#) line:v(xline.refen) line:v(xline.xcell0.mid) line:v(xline.tap0)'
+  printf ' input:v(xline.xgate.a_59_75#) input:v(xline.refen) input:v(xline.xcell0.mid) input:v(xline.tap0)'
   for k in $(seq 1 "$last"); do
     group=-
     [ "$k" -eq $representative ] && group="line*$last"
@@ -88,16 +92,9 @@ tail_nodes() {
   printf ' combiner:v(xline.tb%d) combiner:v(cph%d) combiner:v(xcomb.pb%d) combiner:v(xcomb.m78) combiner:v(xcomb.m5678)' "$tap" "$tap" "$tap"
   printf ' combiner:v(xcomb.clk) combiner:v(xcomb.t2)? combiner:v(comb_out) output:v(xout.b1) output:v(xout.b2) output:v(xout.b3) output:v(clk_out)'
 }
-# tap 7's buffer, pulse generator and tree are copies of tap 8's, so only its toggle and
-# output buffer, which switch the other way, are kicked
-tail_timed() {
-  local tap=$1
-  printf ' -:v(xline.tb%d) -:v(cph%d) -:v(xcomb.pb%d) -:v(xcomb.m78) -:v(xcomb.m5678)' "$tap" "$tap" "$tap"
-  printf ' -:v(xcomb.clk) combiner:v(xcomb.t2)? combiner:v(comb_out) output:v(xout.b1) output:v(xout.b2) output:v(xout.b3) output:v(clk_out)'
-}
 {
   echo "path tap8 8 v(ref)$(line_nodes 8)$(tail_nodes 8)"
-  echo "path tap7 7 v(ref)$(line_nodes 7)$(tail_timed 7)"
+  echo "path tap7 7 v(ref)$(line_nodes 7)$(tail_nodes 7)"
 } > "$work/paths.txt"
 held_extra=v\(xline.vbn\),v\(xline.vbp\),v\(xline.vbn_end\),v\(xline.vbp_end\)
 signals=$(awk '{ print $4; for (k = 5; k <= NF; k++) { sub(/^[^:]*:/, "", $k); sub(/\?$/, "", $k); print $k } }' "$work/paths.txt" | sort -u | tr '\n' ' ')
@@ -207,13 +204,37 @@ done
   echo ".end"
 } > "$work/gain.sp"
 
+# lag run: the line's delay after a 10 mV vctrl step that ends as reference edge lag_edge
+# starts, timed from ph0 to ph8 on the two edges before the one in flight and on the next
+# nine, as the model bench reads it
+lag_edge=10
+lag_stop=$(awk -v t=$tref -v e=$lag_edge 'BEGIN { printf "%.4e", 0.2e-9 + (e + 9) * t + 3e-9 }')
+{
+  deck_head "noise path, vctrl step"
+  path_params 10m "$(awk -v t=$tref -v e=$lag_edge 'BEGIN { printf "%.4e", 0.2e-9 + e * t }')"
+  circuit benches/noise_path.sp
+  echo ".control"
+  echo "save v(ph0) v(ph8)"
+  echo "tran 5p $lag_stop 0 20p"
+  echo "echo vctrl_figure lag_step_edge $lag_edge"
+  for edge in $(seq $((lag_edge - 3)) $((lag_edge + 8))); do
+    [ "$edge" -eq $((lag_edge - 1)) ] && continue
+    # a failed meas keeps the value before it, which the zero rejects
+    echo "let lag_delay = 0"
+    echo "meas tran lag_delay trig v(ph0) val=$vth rise=$((edge + 1)) targ v(ph8) val=$vth rise=$((edge + 1))"
+    echo "echo vctrl_lag $edge \$&lag_delay"
+  done
+  echo ".endc"
+  echo ".end"
+} > "$work/lag.sp"
+
+# two ngspice runs at a time: the snapshot halves, then the kicked run beside the short ones
 status=0
 run_deck snap_a & snap_a_job=$!
 run_deck snap_b & snap_b_job=$!
-{ run_deck pump && run_deck bias; } & vctrl_job=$!
 wait $snap_a_job || status=1
 wait $snap_b_job || status=1
-[ $status -eq 0 ] || { wait $vctrl_job || true; exit 1; }
+[ $status -eq 0 ] || exit 1
 cat "$work/snap_a.log" "$work/snap_b.log" > "$work/snapshots.log"
 
 "$meas" kicks --plan "$work/plan.txt" --snapshots "$work/snapshots.log" --shift $kick_shift --kicks $kicks --settled $settled_edge --tref $tref \
@@ -257,9 +278,8 @@ kick_run() {
 }
 
 kick_run & kick_job=$!
-run_deck gain & gain_job=$!
-wait $vctrl_job || status=1
-wait $gain_job || status=1
+{ run_deck pump && run_deck bias && run_deck gain && run_deck lag; } & short_job=$!
+wait $short_job || status=1
 wait $kick_job || status=1
 [ $status -eq 0 ] || exit 1
 echo "kick_retries = $([ -f "$work/kick_first.log" ] && echo 1 || echo 0)"
@@ -273,11 +293,12 @@ g_fc_per_ps=$(log_figure "$work/gain.log" slope_fc_per_ps) || exit 1
 t_on_ps=$(log_figure "$work/gain.log" t_on_ps) || exit 1
 echo "g_fc_per_ps = $g_fc_per_ps"
 echo "t_on_ps = $t_on_ps"
-awk -v k="$slope" -v g="$g_fc_per_ps" -v t="$t_on_ps" 'BEGIN {
+awk -v k="$slope" -v g="$g_fc_per_ps" -v t="$t_on_ps" -v n=$feedback_cells 'BEGIN {
+  printf "vctrl_figure feedback_cells %d\n", n
   printf "vctrl_figure k_s_per_v %.6e\n", k * 1e-9
   printf "vctrl_figure g_c_per_s %.6e\n", (g < 0 ? -g : g) * 1e-3
   printf "vctrl_figure t_on_s %.6e\n", t * 1e-12 }' > "$work/loop_figures.log"
-cat "$work/pump.log" "$work/bias.log" "$work/loop_figures.log" > "$work/vctrl_all.log"
+cat "$work/pump.log" "$work/bias.log" "$work/lag.log" "$work/loop_figures.log" > "$work/vctrl_all.log"
 
 "$meas" combine --plan "$work/plan.txt" --isf "$work/isf.txt" --snapshots "$work/snapshots.log" --vctrl "$work/vctrl_all.log" \
   --tref $tref --f0 $f0 --band $band_hz --pn "$work/phase_noise.txt" > "$work/rj.txt" \
@@ -286,4 +307,4 @@ cat "$work/rj.txt"
 awk '$1 == "vctrl_figure" { printf "%s = %s\n", $2, $3 }' "$work/pump.log" "$work/bias.log"
 echo "kick_target_ps = $(awk -v v=$kick_shift 'BEGIN { print v * 1e12 }')"
 echo "kicks_per_node = $kicks"
-echo "note: rj_ps is an estimate from simulated impulse sensitivities and .noise device noise on the schematic, not a transient jitter"
+echo "note: rj_ps is the absolute jitter of the worse output edge against a noiseless reference edge, one sample a reference cycle, integrated from 10 kHz to 80 MHz with the loop's correction; it is an estimate from simulated impulse sensitivities and .noise device noise on the schematic, not a transient jitter"

@@ -49,6 +49,19 @@ while k < length(f)
   let k = k + 1
 end
 
+* their difference, for the part of the noise that the two lines share
+noise v(xline.vbn, xline.vbn_end) vh dec 5 1e4 1e9
+setplot noise5
+let f = frequency
+let s = onoise_spectrum
+let k = 0
+while k < length(f)
+  let ff = f[k]
+  let vv = s[k]
+  echo vctrl_noise vbn_diff $&ff $&vv
+  let k = k + 1
+end
+
 * loop capacitance at 1 mhz
 ac lin 1 1e6 1e6
 let c = abs(imag(vh#branch))/(2*pi*1e6)

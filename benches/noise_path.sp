@@ -20,8 +20,10 @@ xbuf2 b2src 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
 vsel selsrc 0 {vdd}
 xselbuf selsrc 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 
-* vctrl held at the lock point (vlock and the band bits come from the script)
-vvc vctrl 0 {vlock}
+* vctrl held at the lock point, with the lag run's step in series (vlock, the band bits and
+* the step come from the script)
+vvc vheld 0 {vlock}
+vstep vctrl vheld pwl(0 0 {lag_up - 0.6e-9} 0 {lag_up} {lag_step} {lag_down - 0.6e-9} {lag_step} {lag_down} 0)
 
 xline ref line_en vctrl band0 band1 band2 ifloor ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
 + cph1 cph2 cph3 cph4 cph5 cph6 cph7 cph8 vdd 0 delay_line

@@ -34,7 +34,9 @@ commands
       prints the impulse sensitivity of each node of each path
   combine --plan FILE --isf FILE --snapshots LOG --tref S --f0 HZ
           [--vctrl LOG] [--band LOW:HIGH] [--pn FILE]
-      integrates the device noise through the sensitivities and prints rj_ps
+      integrates the device noise through the sensitivities and, with the vctrl log, the
+      loop with the line's lag, and prints rj_ps: the jitter of the worse output edge
+      against a noiseless reference edge, one sample a reference cycle
 
 Exit status: 0 when every figure was made, 1 when a figure could not be made,
 2 for a bad command line or an input that is missing, garbled or incomplete.
@@ -833,8 +835,9 @@ int isf(const Arguments& arguments)
                         shift / kick.charge, shift, kick.charge);
         }
         std::printf("# floor %s %d %.4f\n", measure.path.c_str(), measure.id, floors[index] * 1e12);
-        lineFloor = std::max(lineFloor, event.group == "line" ? floors[index] : 0.0);
-        otherFloor = std::max(otherFloor, event.group == "line" ? 0.0 : floors[index]);
+        bool inLine = event.group == "line" || event.group == "input";
+        lineFloor = std::max(lineFloor, inLine ? floors[index] : 0.0);
+        otherFloor = std::max(otherFloor, inLine ? 0.0 : floors[index]);
         // linearity where the full-charge shift stands well above its floor
         if (!std::isnan(fullShift) && !std::isnan(halfShift) && std::fabs(fullShift) > 10 * floors[index] &&
             std::fabs(fullShift) > 0.3e-12) {
@@ -916,6 +919,7 @@ std::vector<double> sampled(const Spectrum& spectrum, const Band& band, double n
 struct Vctrl {
     std::map<std::string, double> figures;
     std::map<std::string, Spectrum> spectra;
+    std::map<long long, double> lagDelay;
 
     double figure(const std::string& name) const
     {
@@ -945,8 +949,83 @@ Vctrl readVctrl(const std::string& file)
         double root = number(row, 3);
         vctrl.spectra[row.parts[1]].add(number(row, 2), root * root, row.where);
     }
+    for (const Line& row : logRows(file, "vctrl_lag")) {
+        need(row, 3);
+        long long edge = parseCount(row.parts[1], row.where);
+        double delay = number(row, 2);
+        if (!(delay > 0) || vctrl.lagDelay.count(edge))
+            throw MeasError(row.where + ": a line delay must be positive and given once an edge");
+        vctrl.lagDelay[edge] = delay;
+    }
     return vctrl;
 }
+
+// line delay after a vctrl step: the first edge launched after the step misses firstShare
+// of it, and the rest decays by ratio a cycle, read on the second and third edges. The edge
+// before the first is in flight during the step and is not read.
+struct Lag {
+    double firstShare = 0;
+    double ratio = 0;
+};
+
+Lag fitLag(const Vctrl& vctrl)
+{
+    const std::map<long long, double>& delay = vctrl.lagDelay;
+    if (delay.empty())
+        throw MeasError("vctrl log: no vctrl_lag rows");
+    double edge = vctrl.figure("lag_step_edge");
+    if (!(edge >= 3) || edge != std::floor(edge))
+        throw MeasError("vctrl log: lag_step_edge must be a whole edge number of 3 or more");
+    long long first = static_cast<long long>(edge);
+    auto at = [&](long long index) {
+        auto found = delay.find(index);
+        if (found == delay.end())
+            throw MeasError("vctrl log: no vctrl_lag for edge " + std::to_string(index));
+        return found->second;
+    };
+    double before = (at(first - 3) + at(first - 2)) / 2;
+    double after = (at(first + 6) + at(first + 7) + at(first + 8)) / 3;
+    double change = after - before;
+    auto left = [&](long long index) { return (after - at(first + index)) / change; };
+    if (!(std::fabs(change) > 1e-13))
+        throw FigureError("the vctrl step moved the line by " + std::to_string(change * 1e12) + " ps");
+    Lag lag;
+    lag.firstShare = left(0);
+    lag.ratio = left(2) / left(1);
+    if (!(lag.firstShare >= 0 && lag.firstShare < 1 && left(1) > 0 && lag.ratio > 0 && lag.ratio < 1))
+        throw FigureError("the step response gives no first-order lag: shares " + std::to_string(left(0)) + ", " +
+                          std::to_string(left(1)) + " and " + std::to_string(left(2)) + " left on the first three edges");
+    return lag;
+}
+
+// the sampled loop: open loop beta L(z) z^-1 / (1 - z^-1), with the lag
+// L(z) = ((1 - a) + (a - r) z^-1) / (1 - r z^-1)
+struct Loop {
+    double beta = 0;
+    Lag lag;
+    double period = 0;
+
+    std::complex<double> delay(double f) const { return std::exp(std::complex<double>(0, -2 * pi * f * period)); }
+    std::complex<double> open(double f) const
+    {
+        std::complex<double> back = delay(f);
+        double a = lag.firstShare, r = lag.ratio;
+        std::complex<double> line = ((1 - a) + (a - r) * back) / (1.0 - r * back);
+        return beta * line * back / (1.0 - back);
+    }
+    // what is left of a delay error made inside the loop, and the part that the loop corrects
+    std::complex<double> highPass(double f) const { return 1.0 / (1.0 + open(f)); }
+    std::complex<double> corrected(double f) const { return 1.0 - highPass(f); }
+
+    // closed-loop poles: z^2 + (beta (1 - a) - 1 - r) z + r + beta (a - r) = 0
+    bool stable() const
+    {
+        double a = lag.firstShare, r = lag.ratio;
+        std::complex<double> b = beta * (1 - a) - 1 - r, c = r + beta * (a - r);
+        std::complex<double> root = std::sqrt(b * b - 4.0 * c);
+        return std::abs((-b + root) / 2.0) < 1 && std::abs((-b - root) / 2.0) < 1;
+    }
+};
 
 double decibels(double edgeDensity, double f0)
 {
@@ -1044,23 +1123,42 @@ int combine(const Arguments& arguments)
     }
 
     std::optional<Vctrl> vctrl;
-    if (arguments.has("vctrl"))
+    std::optional<Loop> loop;
+    int cells = 0;
+    if (arguments.has("vctrl")) {
         vctrl = readVctrl(arguments.text("vctrl"));
+        loop.emplace();
+        loop->period = period;
+        loop->beta = vctrl->figure("k_s_per_v") * vctrl->figure("g_c_per_s") / vctrl->figure("c_loop_f");
+        loop->lag = fitLag(*vctrl);
+        double count = vctrl->figure("feedback_cells");
+        if (!(count >= 1) || count != std::floor(count))
+            throw MeasError("vctrl log: feedback_cells must be a whole number of 1 or more");
+        cells = static_cast<int>(count);
+        if (!(loop->beta > 0) || !loop->stable())
+            throw FigureError("beta = " + std::to_string(loop->beta) + " with the line's lag gives no stable loop");
+    }
 
     struct PathResult {
         std::string name;
         int tap = 0;
         std::vector<Source> sources;
         double total = 0;
-        double biasInLoop = NAN;
+        double biasOpenLoop = NAN;
     };
     std::vector<PathResult> results;
-    double beta = NAN;
 
     for (const auto& [name, tap] : taps) {
         PathResult result;
         result.name = name;
         result.tap = tap;
+        if (loop && tap > cells)
+            throw MeasError("path " + name + " ends at tap " + std::to_string(tap) + ", past the " + std::to_string(cells) +
+                            " cells of the loop");
+        // the loop corrects the delay of the cells up to the feedback tap and moves the input
+        // cell with them, so tap t takes (t + 1)/cells of each correction
+        double share = (tap + 1.0) / std::max(cells, 1);
+
         std::map<std::string, Source> byGroup;
         for (auto& [key, points] : gamma) {
             if (key.first != name)
@@ -1081,15 +1179,32 @@ int combine(const Arguments& arguments)
             double white = trapezoid(tau, weight);
 
             // flicker: (integral of gamma sqrt(S)) squared at each frequency
-            Source& source = byGroup[groups.at(key)];
-            source.name = groups.at(key);
+            const std::string& group = groups.at(key);
+            Source& source = byGroup[group];
+            source.name = group;
             source.density.resize(band.grid.size(), 0.0);
             for (size_t index = 0; index < band.grid.size(); ++index) {
+                double f = band.grid[index];
                 weight.clear();
                 for (auto [when, value] : points)
-                    weight.push_back(value * std::sqrt(event.at(band.grid[index], when, false)));
+                    weight.push_back(value * std::sqrt(event.at(f, when, false)));
                 double amplitude = trapezoid(tau, weight);
-                source.density[index] += copies * (amplitude * amplitude + white / nyquist);
+                double own = amplitude * amplitude + white / nyquist;
+
+                // in the loop: a cell's error is seen at the feedback tap, and an input-stage
+                // error at both detector inputs, one edge apart
+                double gain = 1;
+                double others = 0;
+                if (loop && group == "line") {
+                    std::complex<double> correction = share * loop->corrected(f);
+                    gain = std::norm(1.0 - correction);
+                    if (tap < cells)
+                        others = (cells - tap) / static_cast<double>(tap) * std::norm(correction);
+                } else if (loop && group == "input") {
+                    std::complex<double> next = 1.0 / loop->delay(f);
+                    gain = std::norm(1.0 - share * loop->corrected(f) * (1.0 - next));
+                }
+                source.density[index] += copies * own * (gain + others);
             }
         }
         for (auto& [group, source] : byGroup)
@@ -1097,14 +1212,9 @@ int combine(const Arguments& arguments)
 
         if (vctrl) {
             double slope = vctrl->figure("k_s_per_v");
-            double gain = vctrl->figure("g_c_per_s");
             double capacitance = vctrl->figure("c_loop_f");
             double overlap = vctrl->figure("t_on_s");
             double switchCap = vctrl->figure("c_source_f") + vctrl->figure("c_sink_f");
-            beta = slope * gain / capacitance;
-            if (!(beta > 0 && beta < 2))
-                throw FigureError("beta = " + std::to_string(beta) + " gives no stable loop");
-            double scale = (tap + 1) / 8.0;
 
             auto windowed = [&](const Spectrum& current, double window) {
                 // charge of a current that flows for a window once a cycle
@@ -1121,12 +1231,15 @@ int combine(const Arguments& arguments)
                                "difference");
                 return result;
             };
+            // charge into vctrl reaches the line through the lag and the loop: K/C times
+            // A / (beta (1 + A))
             auto toEdge = [&](const std::string& sourceName, const std::vector<double>& charge) {
                 Source source;
                 source.name = sourceName;
                 for (size_t index = 0; index < band.grid.size(); ++index) {
-                    std::complex<double> loop = 1.0 - (1.0 - beta) * std::exp(std::complex<double>(0, -2 * pi * band.grid[index] * period));
-                    source.density.push_back(scale * scale * std::pow(slope / capacitance, 2) * charge[index] / std::norm(loop));
+                    double f = band.grid[index];
+                    double gain = std::norm(share * slope / capacitance * loop->corrected(f) / loop->beta);
+                    source.density.push_back(gain * charge[index]);
                 }
                 return source;
             };
@@ -1144,35 +1257,36 @@ int combine(const Arguments& arguments)
                 value *= switchCap * switchCap;
             result.sources.push_back(toEdge("vctrl_comparators", comparators));
 
-            // bias of the line: cells 1 to 8 on vbn, the input cell on its own copy, taken as correlated
-            const Spectrum& vbn = vctrl->spectrum("vbn");
-            const Spectrum& vbnEnd = vctrl->spectrum("vbn_end");
-            double perVolt = tap / 8.0 * slope / vctrl->figure("bias_gain");
-            double perVoltEnd = slope / 8.0 / vctrl->figure("bias_gain_end");
-            Spectrum bias;
-            for (size_t index = 0; index < vbn.frequency.size(); ++index) {
-                double f = vbn.frequency[index];
-                double amplitude = perVolt * std::sqrt(vbn.density[index]) + perVoltEnd * std::sqrt(vbnEnd.at(f));
-                bias.add(f, amplitude * amplitude, "line bias");
-            }
+            // bias of the line: the cells on vbn, the input cell on vbn_end. Both lines take most
+            // of their noise from the same floor devices, so their cross-spectrum is read from the
+            // noise of their difference and taken as real.
+            std::vector<double> cellsBias = sampled(vctrl->spectrum("vbn"), band, nyquist);
+            std::vector<double> inputBias = sampled(vctrl->spectrum("vbn_end"), band, nyquist);
+            std::vector<double> differenceBias = sampled(vctrl->spectrum("vbn_diff"), band, nyquist);
+            double perVolt = slope / vctrl->figure("bias_gain");
+            double perVoltInput = slope / cells / vctrl->figure("bias_gain_end");
+            auto biasDensity = [&](size_t index, std::complex<double> cellsGain, std::complex<double> inputGain) {
+                double a = cellsBias[index], b = inputBias[index];
+                double bound = std::sqrt(a * b);
+                double cross = std::clamp((a + b - differenceBias[index]) / 2, -bound, bound);
+                double density = std::norm(cellsGain) * a + std::norm(inputGain) * b +
+                                 2 * std::real(cellsGain * std::conj(inputGain)) * cross;
+                return std::max(density, 0.0);
+            };
             Source line;
             line.name = "line_bias";
-            line.density = sampled(bias, band, nyquist);
-            result.sources.push_back(line);
-
-            // the same with the loop's correction of the common delay of cells 1 to 8, which
-            // also moves the input cell; reported beside rj_ps and not counted in it
-            Spectrum corrected;
-            for (size_t index = 0; index < vbn.frequency.size(); ++index) {
-                double f = vbn.frequency[index];
-                std::complex<double> delay(0, -2 * pi * f * period);
-                std::complex<double> pass = (1.0 - std::exp(delay)) / (1.0 - (1.0 - beta) * std::exp(delay));
-                double cells = slope / vctrl->figure("bias_gain") * std::sqrt(vbn.density[index]);
-                double amplitude = std::abs(tap / 8.0 * pass - (1.0 - pass) / 8.0) * cells + perVoltEnd * std::sqrt(vbnEnd.at(f));
-                corrected.add(f, amplitude * amplitude, "line bias in the loop");
+            std::vector<double> openLoop;
+            for (size_t index = 0; index < band.grid.size(); ++index) {
+                double f = band.grid[index];
+                std::complex<double> correction = share * loop->corrected(f);
+                std::complex<double> next = 1.0 / loop->delay(f);
+                std::complex<double> cellsGain = (tap / static_cast<double>(cells) - correction) * perVolt;
+                std::complex<double> inputGain = (1.0 - correction * (1.0 - next)) * perVoltInput;
+                line.density.push_back(biasDensity(index, cellsGain, inputGain));
+                openLoop.push_back(biasDensity(index, tap / static_cast<double>(cells) * perVolt, perVoltInput));
             }
-            std::vector<double> density = sampled(corrected, band, nyquist);
-            result.biasInLoop = integrate(band.grid, density, band.low, band.high);
+            result.sources.push_back(line);
+            result.biasOpenLoop = integrate(band.grid, openLoop, band.low, band.high);
         }
 
         for (Source& source : result.sources) {
@@ -1194,10 +1308,25 @@ int combine(const Arguments& arguments)
     std::printf("worst_tap = %d\n", worst->tap);
     for (const Source& source : worst->sources)
         std::printf("rj_%s_ps = %.4f\n", source.name.c_str(), std::sqrt(source.variance) * 1e12);
-    if (!std::isnan(worst->biasInLoop))
-        std::printf("rj_line_bias_in_loop_ps = %.4f\n", std::sqrt(worst->biasInLoop) * 1e12);
-    if (!std::isnan(beta))
-        std::printf("beta = %.5f\n", beta);
+    if (!std::isnan(worst->biasOpenLoop))
+        std::printf("rj_line_bias_open_loop_ps = %.4f\n", std::sqrt(worst->biasOpenLoop) * 1e12);
+    if (loop) {
+        std::printf("beta = %.5f\n", loop->beta);
+        std::printf("lag_first_share = %.4f\n", loop->lag.firstShare);
+        std::printf("lag_tau_ns = %.4f\n", -period / std::log(loop->lag.ratio) * 1e9);
+        // peaking of the high-pass on a fine grid up to fref/2
+        double peak = 0, peakAt = 0;
+        for (int step = 0; step <= 2000; ++step) {
+            double f = band.low * std::pow(nyquist / band.low, step / 2000.0);
+            double gain = std::abs(loop->highPass(f));
+            if (gain > peak) {
+                peak = gain;
+                peakAt = f;
+            }
+        }
+        std::printf("highpass_peak = %.4f\n", peak);
+        std::printf("highpass_peak_mhz = %.3f\n", peakAt / 1e6);
+    }
 
     if (arguments.has("pn")) {
         std::ofstream out(arguments.text("pn"));
