@@ -2,10 +2,10 @@
 # usage: bash benches/fitted_line.sh TABLES BAND > fitted_line.sp
 #
 # delay_line_fitted has delay_line's ports and is fitted to the corner's line tables
-# (line.tbl and line_check.txt of the selected band, line_start.tbl). Its bias section is
-# the schematic's transistors, so vctrl and ifloor carry their real loads, and its stages
-# are ramps whose rate follows the tables. It knows one band, so the run that uses it
-# must hold the band.
+# (line.tbl and line_check.txt of the selected band, line_start.tbl, bias.tbl). Its bias
+# section is the schematic's transistors, so vctrl and ifloor carry their real loads, and
+# its stages are ramps whose rate follows the tables, read through the bias lines' lag.
+# It knows one band, so the run that uses it must hold the band.
 set -euo pipefail
 
 tables=${1:?tables folder}
@@ -22,6 +22,19 @@ starts=$(awk '$1 !~ /^#/ { printf ", %d, %s", $1, $2; last = $1 } END { if (last
   || { echo "error: $tables/line_start.tbl holds too few edges" >&2; exit 1; }
 first=$(awk '$1 == 1 { print $2 }' "$tables/line_start.tbl")
 
+# lag of the bias lines behind vctrl
+bias_value() {
+  awk -v key="$1" '$1 == key { n++; value = $2 } END { if (n != 1 || !(value + 0 > 0)) exit 1; print value }' "$tables/bias.tbl" \
+    || { echo "error: $tables/bias.tbl holds no positive $1" >&2; exit 1; }
+}
+share=$(bias_value first_share)
+tau=$(bias_value tau_ns)
+# A ramp integrates its rate over the edge's whole flight, so a lag that jumps by a times a
+# step at the edge's launch and decays with tau leaves a * (tau/T) * (1 - exp(-T/tau)) of it
+# on that edge. a is set so that this equals the table's first share, which refers to a step
+# at ph0 of the first edge.
+jump=$(awk -v f="$share" -v t="$tau" 'BEGIN { printf "%.4f", f / (t / 6.25 * (1 - exp(-6.25 / t))) }')
+
 cat <<EOF
 * delay_line fitted to the line tables, band $band
 .subckt delay_line_fitted ref line_en vctrl band0 band1 band2 ifloor ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
@@ -32,8 +45,11 @@ EOF
 awk '/^\.subckt delay_line /, /^\* gated input stage/' "$root/blocks/delay_line.sp" | grep -i '^x'
 cat <<EOF
 
-* delay in ns at vctrl, and the start offset of the pulse that entered last
-bdelay dl vss v = pwl(v(vctrl)$points)
+* delay in ns at vctrl less the lag, and the start offset of the pulse that entered last
+bfollow follow vss v = v(vctrl)
+rlag follow lagged $(awk -v t="$tau" 'BEGIN { printf "%.4gk", t }')
+clag lagged vss 1p
+bdelay dl vss v = pwl(v(vctrl) - $jump*(v(vctrl) - v(lagged))$points)
 bstart count vss i = -1e-12*max(ddt(v(ph0)), 0)/v(vdd)
 ccount count vss 1p
 rcount count vss 1g

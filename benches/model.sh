@@ -10,8 +10,9 @@ vdd=$SIGNOFF_VDD
 jobs=3
 
 # line table
-# single-level runs, as the line bench times the line: the bias starts settled from the
-# operating point and the third edge is timed, since the second still carries the start.
+# single-level runs from the operating point. The first edges after the idle start run
+# short while the bias lines settle, so every point is timed on the edge that the start
+# table is counted against, and the model adds the start offsets once.
 # The coarse points take 100 ps steps, which leave about 25 ps of noise on a point, and
 # the fine points 20 ps steps, because the interpolation is checked on them.
 # A 150 mV grid through vdd/2: every band at vdd/2 and at the top of the grid, and the bands
@@ -24,12 +25,19 @@ coarse_low=0.4
 fine_step=0.025
 fine_half_range=0.15
 preset_half_range=0.1
-# a point is dropped where the line passes no third pulse or D passes 1.5 periods
+start_edges=8
+timed_edge=$start_edges
+# ph0 of the timed edge leaves about 1.2 ns after its reference edge; a run stops past
+# ph8 of that edge
+launch_ns=$(awk -v k=$timed_edge 'BEGIN { print 1.2 + 6.25 * (k - 1) }')
+# a point is dropped where the line passes too few pulses or D passes 1.5 periods
 delay_limit_ns=9.375
 interp_limit_ps=5
 
-# charge sweeps: phase step and span in ps
+# charge sweeps: phase step and span in ps; the lock rows take the dense step near zero
 charge_step=10
+charge_dense_step=2.5
+charge_dense_span=50
 charge_span_lock=400
 charge_span_end=200
 charge_span_bypass_preset=100
@@ -49,6 +57,7 @@ if [ $# -gt 0 ]; then
 fi
 
 source "$root/benches/comparator.sh"
+source "$root/benches/model_bias.sh"
 source "$root/benches/jobs.sh"
 
 rm -rf "$tables"
@@ -95,8 +104,8 @@ line_deck_start() {
   echo "destroy all"
 }
 
-# one timed point of a line deck, the third edge from ph0 to ph8 in ns (-1 where ph8
-# passes no third pulse)
+# one timed point of a line deck, the timed edge from ph0 to ph8 in ns (-1 where ph8
+# passes too few pulses)
 timed_point() {
   local band=$1 value=$2 step=$3
   echo "alter vvc dc = $value"
@@ -105,14 +114,19 @@ timed_point() {
   echo "let npts = length(time)"
   echo "let high = v(ph8) gt \$vhalf"
   echo "let rises = mean(high[1,npts-1]*(1 - high[0,npts-2]))*(npts - 1)"
-  echo "if rises > 2.5"
-  echo "  meas tran dl trig v(ph0) val=\$vhalf rise=3 targ v(ph8) val=\$vhalf rise=3"
+  echo "if rises > $timed_edge - 0.5"
+  echo "  meas tran dl trig v(ph0) val=\$vhalf rise=$timed_edge targ v(ph8) val=\$vhalf rise=$timed_edge"
   echo "end"
   echo "set dval = \"\$&dl\""
   echo "setplot const"
   echo "destroy all"
   echo "let dnow = \$dval*1e9"
   echo "echo line_point $band $value \$&dnow"
+}
+
+# the first run of a deck stops past the slowest point kept
+first_stop() {
+  awk -v a=$launch_ns -v d=$delay_limit_ns 'BEGIN { printf "%.4ge-9", a + 1.1 * d }'
 }
 
 # line deck for a list of "band:vctrl" points, one short transient each
@@ -124,7 +138,7 @@ line_deck() {
   [ "$step" = 20p ] && stop_margin="1.1*\$dval + 0.5e-9"
   {
     line_deck_start "line delay, points $*"
-    echo "let tstop = 24e-9"
+    echo "let tstop = $(first_stop)"
     for point in "$@"; do
       band=${point%%:*}
       value=${point#*:}
@@ -133,9 +147,9 @@ line_deck() {
       echo "alter vb2 dc = $(awk -v v="$vdd" -v b=$(( (band >> 2) & 1 )) 'BEGIN { print v * b }')"
       timed_point "$band" "$value" "$step"
       # the next run stops past this edge by a margin for the next vctrl step down
-      echo "let tstop = 24e-9"
+      echo "let tstop = $(first_stop)"
       echo "if dnow > 0"
-      echo "  let tstop = 13.7e-9 + $stop_margin"
+      echo "  let tstop = ${launch_ns}e-9 + $stop_margin"
       echo "end"
     done
     echo ".endc"
@@ -149,7 +163,6 @@ line_rows() {
 }
 
 # the first edges after the line has been idle, in one run from the operating point
-start_edges=8
 line_start_deck() {
   local band=$1 value=$2 k
   {
@@ -192,6 +205,54 @@ write_line_start() {
   } > "$tables/line_start.tbl"
 }
 
+# response of the running line to a small vctrl step at the lock point, from a stiff
+# source ramped over 0.6 ns up to the reference edge of edge bias_edge + 1. Edge
+# bias_edge is in flight during the step, so the two edges before it give the delay
+# before the step, and edges bias_settled to bias_settled + 2 after it the settled delay.
+bias_edge=10
+bias_settled=7
+bias_step_mv=10
+bias_deck() {
+  local band=$1 value=$2 ramp_end
+  ramp_end=$(awk -v k=$bias_edge 'BEGIN { print 0.2 + 6.25 * k }')
+  {
+    deck_head "line bias step, band $band, vctrl $value V"
+    circuit "$root/benches/line.sp" | awk -v band="$band" -v value="$value" -v vdd="$vdd" -v t2="$ramp_end" -v dv=$bias_step_mv '
+      { key = tolower($1) }
+      key == "vvc" {
+        print $1, "vlock", $3, value
+        printf "vstep %s vlock pwl(0 0 %gn 0 %gn %gm)\n", $2, t2 - 0.6, t2, dv
+        next
+      }
+      key ~ /^vb[012]$/ { printf "%s %s %s %g\n", $1, $2, $3, vdd * (int(band / 2 ^ substr(key, 3, 1)) % 2); next }
+      { print }'
+    echo ".control"
+    echo "set first_edge = $((bias_edge - 2))"
+    echo "set last_edge = $((bias_edge + bias_settled + 2))"
+    echo "set lead_edge = $((bias_edge + 1))"
+    echo "set step_mid = $(awk -v t="$ramp_end" 'BEGIN { print t - 0.3 }')e-9"
+    cat "$root/benches/model_bias.control"
+    echo ".endc"
+    echo ".end"
+  } > "$work/bias.sp"
+}
+
+write_bias_table() {
+  local figures
+  figures=$(bias_figures "$work/bias.log" $bias_edge $bias_settled) || exit 1
+  set -- "$1" "$2" $figures
+  {
+    echo "# bias.tbl from bias.sp (benches/line.sp circuit, band $1, vctrl $2 V, +$bias_step_mv mV step) at $corner"
+    echo "# tau_ns: 6.25 ns over ln(left2/left3), the shares still missing on the second and third edges"
+    echo "# measured_share $3 is the share of the step's delay change still missing on the first edge launched after it,"
+    echo "# with the step's middle $5 ns ahead of that edge's ph0; the step moved the delay by $6 ps"
+    echo "# first_share: the measured share referred to a step at ph0, where the pump's charge arrives in the loop,"
+    echo "# as measured_share * exp(lead / tau_ns)"
+    awk -v f="$3" -v t="$4" -v l="$5" 'BEGIN { printf "first_share %.4f\n", f * exp(l / t) }'
+    echo "tau_ns $4"
+  } > "$tables/bias.tbl"
+}
+
 # "band:vctrl" points from high to low in a band
 grid_points() {
   local band=$1 top=$2 bottom=$3 step=$4 anchor=$5
@@ -201,7 +262,7 @@ grid_points() {
 
 # charge sweep deck
 charge_deck() {
-  local name=$1 mode=$2 vc=$3 span=$4
+  local name=$1 mode=$2 vc=$3 span=$4 step=${5:-$charge_step} maxstep=${6:-20p}
   {
     deck_head "detector, reshaper and pump, bypass $mode, vctrl $vc V"
     circuit "$root/benches/pdcp.sp"
@@ -209,25 +270,61 @@ charge_deck() {
     echo "set mode = $mode"
     echo "set vc = $vc"
     echo "set span = $span"
-    echo "set pstep = $charge_step"
+    echo "set pstep = $step"
+    echo "set maxstep = $maxstep"
     cat "$root/benches/model_charge.control"
     echo ".endc"
     echo ".end"
   } > "$work/$name.sp"
 }
 
-charge_rows() {
+# a lock row's two decks side by side
+# The dense deck takes time steps of at most 10 ps, because 20 ps ones leave about 0.2 fC
+# from cycle to cycle, as much as a 2.5 ps phase step moves. The 10 ps deck keeps 20 ps,
+# since at 10 ps its long tt run stopped on a time step too small at node rup.
+lock_charge_decks() {
+  local name=$1 mode=$2 vc=$3 span=$4
+  charge_deck "$name" "$mode" "$vc" "$span"
+  charge_deck "${name}_dense" "$mode" "$vc" $charge_dense_span $charge_dense_step 10p
+}
+
+deck_rows() {
   awk '$1 == "charge_row" { print $2, $3, $4 }' "$work/$1.log"
 }
 
-# a swept curve must give UP at the negative end and DN at the positive end
+# rows of a curve: a lock row takes the dense deck within its span in place of the
+# 10 ps points there
+charge_rows() {
+  case $1 in
+    *_lock)
+      deck_rows "$1_dense"
+      deck_rows "$1" | awk -v h=$charge_dense_span '$2 > h + 1e-6 || $2 < -h - 1e-6' ;;
+    *)
+      deck_rows "$1" ;;
+  esac
+}
+
+# a curve must run from -span to +span in its steps, with one charge a phase, and give
+# UP at the negative end and DN at the positive end
 charge_check() {
-  local name=$1 span=$2
-  charge_rows "$name" | awk -v name="$name" -v want=$((2 * span / charge_step + 1)) '
-    { n++; q[$2] = $3; if (n == 1 || $2 < lo) lo = $2; if (n == 1 || $2 > hi) hi = $2 }
+  local name=$1 span=$2 dense=0
+  [[ $name == *_lock ]] && dense=$charge_dense_span
+  charge_rows "$name" | sort -k2,2g | awk -v name="$name" -v span="$span" -v dense="$dense" -v fine=$charge_dense_step -v coarse=$charge_step '
+    function number(x) { return x ~ /^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/ }
+    function fail(text) { printf "error: %s %s\n", name, text > "/dev/stderr"; bad = 1; exit 1 }
+    {
+      if (NF != 3 || !number($2) || !number($3)) fail("gave the charge row \"" $0 "\"")
+      n++; p[n] = $2; q[n] = $3
+    }
     END {
-      if (n != want) { printf "error: %s gave %d of %d charge points\n", name, n, want > "/dev/stderr"; exit 1 }
-      if (!(q[lo] > 0 && q[hi] < 0)) { printf "error: %s charge has the wrong sign (%g fC at %g ps, %g fC at %g ps)\n", name, q[lo], lo, q[hi], hi > "/dev/stderr"; exit 1 }
+      if (bad) exit 1
+      if (n < 3) fail("gave " n " charge points")
+      if ((p[1] + span) ^ 2 > 1e-12 || (p[n] - span) ^ 2 > 1e-12) fail(sprintf("runs from %g to %g ps, not over +-%g ps", p[1], p[n], span))
+      for (k = 2; k <= n; k++) {
+        want = (p[k - 1] >= -dense - 1e-6 && p[k] <= dense + 1e-6) ? fine : coarse
+        if ((p[k] - p[k - 1] - want) ^ 2 > 1e-12) fail(sprintf("steps from %g to %g ps, not by %g ps", p[k - 1], p[k], want))
+      }
+      if (!(q[1] > 0 && q[n] < 0)) fail(sprintf("charge has the wrong sign (%g fC at %g ps, %g fC at %g ps)", q[1], p[1], q[n], p[n]))
     }'
 }
 
@@ -273,7 +370,7 @@ write_line_table() {
   local rows=$1 bands=$2 half=$3
   {
     echo "# line.tbl from line_*.sp (benches/line.sp circuit, one transient a point, bands $bands) at $corner"
-    echo "# delay_ns: ph0 to ph8, third rising edge at vdd/2 from a settled operating point; bands on a"
+    echo "# delay_ns: ph0 to ph8 at vdd/2, rising edge $timed_edge after the line starts from its operating point; bands on a"
     echo "# $coarse_step V grid through vdd/2, the selected band on $(awk -v s=$fine_step 'BEGIN { print 2 * s }') V within $half V of its lock point"
     echo "# band vctrl_v delay_ns"
     sort -k1,1n -k2,2g "$rows"
@@ -289,11 +386,20 @@ fine_split() {
 write_charge_table() {
   local mode=$1 file=$2
   shift 2
+  local decks=() name
+  for name in "$@"; do
+    decks+=("$name.sp")
+    [[ $name == *_lock ]] && decks+=("${name}_dense.sp")
+  done
+  for name in "$@"; do charge_rows "$name"; done | sort -k1,1g -k2,2g > "$work/$file.rows"
+  awk '$1 == v && $2 == p { printf "error: %s holds phase %s ps twice at %s V\n", f, $2, $1 > "/dev/stderr"; exit 1 } { v = $1; p = $2 }' \
+    f="$file" "$work/$file.rows" || exit 1
   {
-    echo "# $file from $(printf '%s.sp ' "$@")(benches/pdcp.sp circuit) at $corner"
+    echo "# $file from ${decks[*]} (benches/pdcp.sp circuit) at $corner"
     echo "# phase_ps = t(ph0 edge n+1) - t(ph8 edge n); charge into vctrl per reference cycle, positive raises vctrl"
+    echo "# lock row in $charge_dense_step ps steps within $charge_dense_span ps of zero phase, every other row in $charge_step ps steps"
     echo "# vctrl_v phase_ps charge_fc"
-    for name in "$@"; do charge_rows "$name"; done | sort -k1,1g -k2,2g
+    cat "$work/$file.rows"
   } > "$tables/$file"
 }
 
@@ -322,13 +428,15 @@ if [ $preset = yes ]; then
   # stays at or below 0.1 V under it, as the model checks
   centre=$(awk -v v="$preset_vlock" 'BEGIN { printf "%.4f", int(v * 1e4) / 1e4 }')
   line_deck line_fine 20p $(fine_points "$preset_band" "$centre" $preset_half_range)
-  charge_deck charge_on_lock 0 "$preset_vlock" $charge_span_lock
+  lock_charge_decks charge_on_lock 0 "$preset_vlock" $charge_span_lock
   start_deck "$preset_vlock"
   line_start_deck "$preset_band" "$preset_vlock"
+  bias_deck "$preset_band" "$preset_vlock"
   # the loop bench presets its bypassed run from this curve's zero crossing
-  charge_deck charge_bypass_lock 1 "$preset_vlock" $charge_span_bypass_preset
-  run_decks line_fine charge_on_lock start line_start charge_bypass_lock
+  lock_charge_decks charge_bypass_lock 1 "$preset_vlock" $charge_span_bypass_preset
+  run_decks line_fine bias charge_on_lock charge_on_lock_dense start line_start charge_bypass_lock charge_bypass_lock_dense
   write_line_start "$preset_band" "$preset_vlock"
+  write_bias_table "$preset_band" "$preset_vlock"
 
   fine_tables "$preset_band" 5
   write_line_table "$work/line_fine_table.rows" "$preset_band" $preset_half_range
@@ -430,7 +538,7 @@ line_sweep_deck() {
     for bit in 0 1 2; do
       echo "alter vb$bit dc = $(awk -v v="$vdd" -v b=$(( (band >> bit) & 1 )) 'BEGIN { print v * b }')"
     done
-    echo "let tstop = 24e-9"
+    echo "let tstop = $(first_stop)"
     echo "let remaining = 99"
     for value in $(grid_points "$band" "$vtop" $coarse_low $coarse_step "$vmid" | sed "s/$band://g"); do
       known=$(awk -v b="$band" -v v="$value" '$1 == b && ($2 - v) ^ 2 < 1e-10 { print $3; exit }' "$work/line_points.all")
@@ -440,9 +548,9 @@ line_sweep_deck() {
       else
         timed_point "$band" "$value" 100p
       fi
-      echo "let tstop = 24e-9"
+      echo "let tstop = $(first_stop)"
       echo "if dnow > 0"
-      echo "  let tstop = 13.7e-9 + 1.3e-9*dnow + 2e-9"
+      echo "  let tstop = ${launch_ns}e-9 + 1.3e-9*dnow + 2e-9"
       echo "end"
       echo "if remaining < 99"
       echo "  let remaining = remaining - 1"
@@ -504,19 +612,22 @@ echo "vctrl_coarse_v = $vlock"
 # the selected band near its lock point, detector curves there and the loop capacitor node;
 # the detector curves are taken at the coarse grid's lock point, within about 20 mV of the fine one
 line_deck line_fine 20p $(fine_points "$band" "$vlock" $fine_half_range)
-charge_deck charge_on_lock 0 "$vlock" $charge_span_lock
-charge_deck charge_bypass_lock 1 "$vlock" $charge_span_lock
+lock_charge_decks charge_on_lock 0 "$vlock" $charge_span_lock
+lock_charge_decks charge_bypass_lock 1 "$vlock" $charge_span_lock
 start_deck "$vlock"
 line_start_deck "$band" "$vlock"
-run_decks line_fine charge_on_lock charge_bypass_lock start line_start
+bias_deck "$band" "$vlock"
+run_decks line_fine bias charge_on_lock charge_bypass_lock charge_on_lock_dense charge_bypass_lock_dense start line_start
 write_line_start "$band" "$vlock"
+write_bias_table "$band" "$vlock"
+awk '$1 == "#" && $2 == "measured_share" { print "bias_measured_share =", $3 } $1 == "first_share" { print "bias_first_share =", $2 } $1 == "tau_ns" { print "bias_tau_ns =", $2; printf "bias_pole_mhz = %.2f\n", 1e3 / (2 * 3.14159265 * $2) }' "$tables/bias.tbl"
 
 fine_tables "$band" 7
 awk -v b="$band" -v v="$vlock" -v h=$fine_half_range '!($1 == b && $2 > v - h - 0.01 && $2 < v + h + 0.01)' "$work/line_coarse.rows" > "$work/line.rows"
 cat "$work/line_fine_table.rows" >> "$work/line.rows"
 {
   echo "# line.tbl from line_*.sp (benches/line.sp circuit, one transient a point) at $corner"
-  echo "# delay_ns: ph0 to ph8, third rising edge at vdd/2 from a settled operating point; bands $swept on a"
+  echo "# delay_ns: ph0 to ph8 at vdd/2, rising edge $timed_edge after the line starts from its operating point; bands $swept on a"
   echo "# $coarse_step V grid from the top down past their lock points, the others at $vgrid and $vmid V only,"
   echo "# the selected band on $(awk -v s=$fine_step 'BEGIN { print 2 * s }') V within $fine_half_range V of its lock point"
   echo "# band vctrl_v delay_ns"
