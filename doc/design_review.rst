@@ -107,3 +107,43 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - medium
      - Two more crossing corners, ss at -40 C and 1.71 V with resistors and capacitors low and ff at 105 C and 1.71 V with them high, each at the supply and temperature of its process's crossing, and the range's fast end (ff, 105 C, 1.89 V). The comparator bias diode is 8/2 um and its enable switch 4/0.15 um, so the bias pin sits near 0.74 V and ``icomp`` matches the other outputs.
      - ``make crossings`` (every block's shortest bench at the four crossings and the range's fast end, and the reference at both temperature ends of tt, ss and ff), in ``doc/crossings.md``. A figure still missed there is listed in ``signoff/pending``.
+   * - DR-17
+     - The reshaper-on charge curve is S-shaped, steepest 15 to 25 ps either side of its zero, but the bandwidth row took a 15 ps step about its flat centre. A lock point moved 15 to 20 ps by the detector's offset sits on the shoulder, where the loop is about 50 % faster than the row read.
+     - high
+     - The row reads the loop at the steepest small-signal gain over phase errors within 40 ps of the detector's zero in each mode, from charge tables with 2.5 ps steps within 50 ps of zero, as below (DR-25).
+     - ``model`` bench (``bandwidth_mhz``, ``beta_on``, ``beta_bypass`` at every corner), the model's test table with a flat centre and steep shoulders in both orders, and ``make model-crossings``.
+   * - DR-19
+     - ``model_error_pct`` compared two settling times taken from t = 0, which carry about 13 ns before the first compared pair, the reference buffer and input stage on transistors alone, and whole cycles. Counted from the first compared pair, ss settled in 4 cycles on transistors and 5 in the model.
+     - medium
+     - The model runs from the same preset and is compared pair by pair with the transistor lock run, as below (DR-26).
+     - ``loop`` bench (``model_error_pct``, ``model_error_pair``, both first errors), model test cases on the tt and ss transistor sequences.
+   * - DR-25
+     - With the line's bias pole and at the reshaper's steepest gain the loop gain reached 0.6 a cycle at ff, about 23 to 26 MHz of closed-loop bandwidth, and about 0.4 and 17 MHz at tt, while the row read 14.5 MHz.
+     - high
+     - ``bandwidth_mhz`` is the closed-loop -3 dB frequency of the sampled loop with the measured bias lag, at the steepest gain, worst of both modes, with ``peaking_db`` beside it. The pump runs at 12.5 uA (was 30 uA) with its switches scaled to the current, because half the current with full-size switches moved the detector's offset under mismatch to 45 ps at ss (``doc/failures.md``, loop bandwidth on the reshaper's shoulder).
+     - ``model`` bench at every corner, ``make model-crossings`` (the five crossings, ff at 105 C and 1.71 V among them, in ``doc/crossings.md``), the model's closed-loop test (a known loop gain with and without the lag against a time-domain run).
+   * - DR-26
+     - Neither the model nor the fitted line had the bias pole, the line table was timed on the third edge after an idle start (26 to 31 ps short) with the start offsets added again, and ``model_error_pct`` could not fail: the model on ss tables with 1.5 to 2.5 times the reshaper-on charge still read under 20 %.
+     - high
+     - The model bench measures the line's response to a 10 mV ``vctrl`` step at the corner's lock point (``bias.tbl``: the share still missing on the first edge and the time constant), the model applies it as a lag between ``vctrl`` and the line delay, and the fitted line puts the same lag before its delay table. Every line table point is timed on the eighth edge. ``model_agreement`` is the worst difference of the two phase-error sequences over the first ten compared pairs, over the transistors' first error.
+     - ``model`` bench (``bias_first_share``, ``bias_tau_ns``), the model's lag test (a step leaves the first share on the first edge and its decay on the next), the bias step checker's known and broken logs, ``loop`` bench, and the model test in which a charge table scaled by 1.5 must fail the row.
+   * - DR-27
+     - ``spe`` came from the settling run on the fitted line, 3.0 to 3.8 ps more positive at every corner than the all-transistor lock run read to its end.
+     - medium
+     - ``spe`` is the mean of the lock run's last 20 pairs over all its segments, and the bench fails if they start before the run has settled. The settling run keeps ``spe_bypass`` and the lock flag.
+     - ``loop`` bench (``spe_ps`` and ``lock_run`` name it), and the loop meter's case that refuses a run settling inside its averaged pairs.
+   * - DR-28
+     - The lock point search timed the second edge after an idle start with 100 ps steps, 53 to 102 ps short, so lock points printed 9 to 18 mV low, and at tt the loop bench preset band 3 while the controller's search selects band 2.
+     - medium
+     - The search times a settled edge with steps of at most 10 ps, and decides each band on settled delays against the mid threshold, as the controller does.
+     - ``line``, ``range``, ``loop`` and ``noise`` benches, the drawn line's ``line`` bench, ``make range`` (in ``doc/crossings.md``).
+   * - DR-29
+     - ``make loop``, run in a fresh clone, built the code and stopped because the line had not been drawn, and ``make model`` did the same.
+     - medium
+     - Every command of the README's table depends on what it needs (the build, the drawn line, the packages).
+     - A fresh-clone run of every command in the README's table, with a copy of shared/ beside it and an empty HOME.
+   * - DR-30
+     - No document said what ``rj_ps`` measures, the input cell's bias noise was taken as independent of the cells' although it comes from the same devices, the loop's high-pass and its peaking were not applied to the cells' own noise, and the tap-7 path left out its buffer, pulse generator and tree.
+     - low
+     - ``rj_ps`` is documented as the absolute jitter of the worse output edge (the falling one, from tap 8) against a noiseless reference edge, one sample a reference cycle, from 10 kHz to 80 MHz. The bias lines' cross-spectrum is read from the noise of their difference, the cells' and input stage's noise pass the loop's transfer with the measured lag, and tap 7's tail is kicked. The RC filter on the floor mirror that would lower the bias share is inside the drawn line and is not built (``signoff/pending``).
+     - ``noise`` bench at ss, the noise meter's known-answer and broken-input cases.

@@ -217,3 +217,14 @@ With these steps the clean-clone `.ci/run` of 337ed43 exited 0 after 2588 s and 
 ## Controller route stuck at the core edge
 
 The first route of `edge_comb_ctrl` with the stock 1 um core margin left one or two violations through 30 detailed-route iterations and took 868 s of wall time, because the via stack of the last met4 power stripe sat against the met3 pins on the right edge (VSS against `startb` and `band[0]`). A 4 um core margin gives the pins room, and the route is clean after its fourth pass (`signoff sim` of the flow bench).
+
+## Loop bandwidth on the reshaper's shoulder
+
+The reshaper-on charge curve is S-shaped: at the lock point it is steepest 15 to 25 ps either side of its zero, not at the zero. With 2.5 ps steps and a 10 ps least-squares slope, the 30 uA pump gave 0.189 fC/ps at tt and 0.214 fC/ps at ff there, and with the line's slope (4.30 and 5.23 ns/V) and the loop node's capacitance (1.97 and 1.77 pF) a loop gain of 0.41 and 0.63 a cycle. With the line's bias pole that is about 17 and 26 MHz of closed-loop bandwidth, against the 16 MHz row, where the old row read 6.7 and 14.5 MHz from a 15 ps step on the flat centre (model bench tables of commit 8d860a0 at tt and ff, and charge sweeps at their lock points on scratch copies of the detector and pump). The design was mended, not the figure, in four attempts, each checked with the charge sweep at the tt and ff lock points and the `pdcp` bench with its ten mismatch samples at ss, where the detector offset is largest.
+
+1. The pump's output mirrors at half size (15 uA) gave the wanted loop gain, but `spe_mismatch` at ss rose from 24.7 to 45.6 ps, because the switches' charge injection and its mismatch do not fall with the current.
+2. Mask capacitors of 6 x 6, 7 x 7 and 8 x 8 um in the reshaper in place of 4 x 4 um flattened the tt curve (0.092 fC/ps at 6 x 6), but at ff they moved the shoulder outward to 45 to 50 ps from zero and kept it steep (0.28 fC/ps at 6 x 6), and at 8 x 8 the centre gain fell to the bypassed one.
+3. The pump at 0.6 times with the switches at half size held `spe_mismatch` at ss to 32.0 ps, and at half the current with half-size switches it read 31.4 ps, so the switches scaled with the current keep the offset. The ff loop gain was still 0.41 and 0.35.
+4. The pump at 12.5 uA (10.8 to 13.9 uA over the corners, `pdcp` bench) with the switches at 0.42 times gives 0.107 fC/ps at the ff shoulder, a loop gain of 0.32, and 0.085 fC/ps at tt. `spe_mismatch` reads 18.2, 32.3 and 17.3 ps at tt, ss and ff, and `reshaper_gain` 2.44, 3.13 and 1.86 (`signoff sim` of the `pdcp` bench on the mended pump). This is the design now.
+
+The lower pump current slows the loop far from lock at ss, where a 150 ps error is corrected at a few ps a cycle, so the lock run grew to settle inside its length at every corner.
