@@ -7,8 +7,10 @@
 ifloor vdd ifloor 10u
 
 * the row reads only vctrl_v, so the loop bench's short band search stands in for the sweep
-* of every band. It keeps the sweep's band rule and its 0.1 v interpolation, and came within
-* 4 mv of the sweep's lock point at tt, ss and ff, in the same band
+* of every band. It tries the band bits as the controller does, which gives the sweep's band
+* while the bands are ordered, and both time the seventh edge and interpolate over 0.1 v.
+* On the line bench's circuit and extracted netlist it came within 0.3 mv of the line
+* bench's lock point at tt, ss and ff, in the same band (signoff sim of the line bench)
 .include "$ROOT/benches/lock_point.control"
 
 .end

@@ -78,11 +78,12 @@ run_point() {
     echo ".include \"$SIGNOFF_NETLIST\""
     awk -v root="$root" -f "$root/benches/circuit.awk" "$root/benches/line.sp"
     awk -v mid="$mid" -v band="$band_given" '
-      $1 == "let" && $2 == "vmid" { print "let vmid = " mid; next }
-      $1 == "let" && $2 == "band" && band >= 0 { print "let band = " band; next }
-      $1 == "let" && $2 == "band_fixed" && band >= 0 { print "let band_fixed = 1"; next }
-      { print }' "$root/benches/lock_point.control"
-  } > "$dir/line.sp"
+      $0 == "let vmid = $vhalf" { print "let vmid = " mid; n++; next }
+      $0 == "let band = 4" { print "let band = " (band >= 0 ? band : 4); n++; next }
+      $0 == "let trial = 4" { print "let trial = " (band >= 0 ? 0 : 4); n++; next }
+      { print }
+      END { if (n != 3) { printf "error: %d of 3 search settings found in lock_point.control\n", n > "/dev/stderr"; exit 1 } }' "$root/benches/lock_point.control"
+  } > "$dir/line.sp" || return 1
   (cd "$dir" && ngspice -b line.sp > line.log 2>&1) && clean_log "$dir/line.log" \
     || { echo "error: the lock point run at $name failed, see $dir/line.log" >&2; return 1; }
   if read_lock_point "$dir/line.log" "$vdd" 2> "$dir/lock_point.err"; then
