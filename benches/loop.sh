@@ -9,13 +9,17 @@ meas=$root/build/meas/loopmeas
 tref=6.25e-9
 # The whole loop took over 30 CPU-minutes a corner, so it runs as the specification's two
 # runs. The settling run has the line fitted to its tables at the corner and every other
-# block as transistors; it gives the static phase error and the lock flag, and its bypassed
-# twin gives spe_bypass. The lock run is all transistors from the lock point preset: x4
-# until the first select edge, then one controller cycle each at x2 and x1 and six
-# reference cycles at x0.5. It gives lock and settling times, the output figures, the
-# edge counts and the sign of the correction.
-settle_stop=0.25e-6
-lock_x4_end=0.12e-6
+# block as transistors; it gives the lock flag, and its bypassed twin gives spe_bypass.
+# The lock run is all transistors from the lock point preset: x4 until the first select
+# edge, then one controller cycle each at x2 and x1 and the rest at x0.5. It gives the
+# static phase error, lock and settling times, the model comparison, the output figures
+# and the edge counts.
+settle_stop=0.3e-6
+# The output figures read the last x4 cycles and the static phase error the last 20 pairs
+# of the whole run, whatever their ratio, since the feedback is always ph8. Both must lie
+# after lock, and the bench fails where they do not.
+lock_x4_end=0.2e-6
+lock_x05_cycles=5
 output_cycles=8
 bypass_cycles=60
 
@@ -23,14 +27,31 @@ clean_log() {
   ! grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1"
 }
 
-# band and lock point: the line bench's circuit, timed only where the search needs it
+# comparator thresholds, since the controller's band search reads the mid comparator
+source "$root/benches/comparator.sh"
+{
+  echo "* vctrl comparators at $SIGNOFF_CORNER"
+  echo ".include \"$SIGNOFF_HEADER\""
+  echo ".include \"$SIGNOFF_NETLIST\""
+  awk 'NR > 1' benches/model_comp.sp
+} > "$work/comp.sp"
+(cd "$work" && ngspice -b comp.sp > comp.log 2>&1) || { echo "error: the comparator run failed, see $work/comp.log" >&2; exit 1; }
+clean_log "$work/comp.log" || { echo "error: ngspice reported an error in the comparator run, see $work/comp.log" >&2; exit 1; }
+comparator_rows "$work/comp.dat" "$SIGNOFF_VDD" > "$work/comp.rows" || { echo "error: no comparator thresholds, see $work/comp.dat" >&2; exit 1; }
+awk '$3 != 1 { bad = 1; printf "error: comparator %s reads the wrong sense\n", $1 > "/dev/stderr" } END { exit bad }' "$work/comp.rows" || exit 1
+vmid=$(awk '$1 == "mid" { print $2 }' "$work/comp.rows")
+echo "comparator_mid_v = $vmid"
+
+# band and lock point: the line bench's circuit, timed only where the search needs it,
+# with the band bits tried at the mid threshold
 {
   echo "* lock point at $SIGNOFF_CORNER"
   echo ".include \"$SIGNOFF_HEADER\""
   echo ".include \"$SIGNOFF_NETLIST\""
   awk -v root="$root" -f benches/circuit.awk benches/line.sp
-  cat benches/lock_point.control
-} > "$work/line.sp"
+  awk -v mid="$vmid" '$0 == "let vmid = $vhalf" { print "let vmid = " mid; n++; next } { print }
+    END { if (n != 1) { print "error: lock_point.control sets no vmid to replace" > "/dev/stderr"; exit 1 } }' benches/lock_point.control
+} > "$work/line.sp" || exit 1
 (cd "$work" && ngspice -b line.sp > line.log 2>&1) || { echo "error: the lock point run failed, see $work/line.log" >&2; exit 1; }
 clean_log "$work/line.log" || { echo "error: ngspice reported an error in the lock point run, see $work/line.log" >&2; exit 1; }
 
@@ -40,9 +61,12 @@ echo "line_band = $band"
 echo "line_vctrl_v = $vlock"
 echo "line_k_ns_per_v = $slope"
 
-# vctrl is preset at its lock point. The start-up preset pulls it up by about 35 mV while
-# startb is released, which gives the starting phase error (first_error_ps).
-vpreset=$vlock
+# vctrl is preset 25 mV under its lock point. The start-up preset pulls it up by about
+# 35 mV while startb is released, so the loop starts about 10 mV above its lock point, on
+# top of the idle line's fast first edges (first_error_ps). From the full 35 mV the 12.5 uA
+# pump took over 30 cycles to pull the error in at tt, far from the detector's boosted region.
+preset_offset_mv=25
+vpreset=$(awk -v v="$vlock" -v d=$preset_offset_mv 'BEGIN { printf "%.5f", v - d / 1000 }')
 echo "preset_vctrl_v = $vpreset"
 
 # the ratio writes go in four reference cycles before each nominal segment end, so the
@@ -51,7 +75,7 @@ echo "preset_vctrl_v = $vpreset"
 t1=$lock_x4_end
 t2=$(awk -v a="$t1" -v t=$tref 'BEGIN { printf "%.6e", a + 4 * t }')
 t3=$(awk -v a="$t2" -v t=$tref 'BEGIN { printf "%.6e", a + 4 * t }')
-t4=$(awk -v a="$t3" -v t=$tref 'BEGIN { printf "%.6e", a + 5 * t }')
+t4=$(awk -v a="$t3" -v n=$lock_x05_cycles -v t=$tref 'BEGIN { printf "%.6e", a + n * t }')
 write_ns() { awk -v a="$1" -v t=$tref 'BEGIN { printf "%.4f", (a - 4 * t) * 1e9 }'; }
 tbypass=$(awk -v n=$bypass_cycles -v t=$tref 'BEGIN { printf "%.6e", n * t }')
 
@@ -197,7 +221,7 @@ run() {
 }
 run loop_lock & lock_job=$!
 
-bash benches/model.sh --preset-tables "$band" "$vlock" > "$work/model_tables.log" 2>&1 & tables_job=$!
+bash benches/model.sh --preset-tables "$band" "$vpreset" > "$work/model_tables.log" 2>&1 & tables_job=$!
 
 status=0
 wait $tables_job || { echo "error: the model's tables failed, see $work/model_tables.log" >&2; status=1; }
@@ -229,10 +253,10 @@ wait $lock_job || { echo "error: the lock run failed, see $work/loop_lock.log" >
 vdd=$SIGNOFF_VDD
 vth=$vhalf
 
-# settling run: spe, the controller's flag and the band it held
+# settling run: its own phase error, the controller's flag and the band it held
 "$meas" "$work/loop_settle.raw" --series --settle --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --tref $tref \
   --segment "4:0:$settle_stop" > "$work/meas_settle.txt" || { echo "error: loopmeas could not measure the settling run" >&2; exit 1; }
-grep -v '^#' "$work/meas_settle.txt" | sed 's/^lock_ns/settling_run_lock_ns/; s/^settle_ns/settling_run_settle_ns/'
+grep -v '^#' "$work/meas_settle.txt" | sed 's/^/settling_run_/'
 awk '$1 == "#" && $2 == "pair" && $3 == 0 { print "settling_run_first_error_ps = " $5 }' "$work/meas_settle.txt"
 
 "$meas" "$work/loop_settle.raw" --vth "$vth" --flag 'v(lock)' > "$work/lock_flag.txt" 2> "$work/lock_flag.err" \
@@ -272,21 +296,25 @@ awk -v a="$s1" -v b="$s2" -v c="$s3" 'BEGIN { printf "select_x2_ns = %.3f\nselec
   > "$work/meas_lock.txt" || { echo "error: loopmeas could not measure the lock run" >&2; exit 1; }
 grep -v '^#' "$work/meas_lock.txt"
 
-# lock run phase error at x4: lock and settling against the mean of the last four cycles,
-# which stands in for the settled mean since the bands that lock_ns and settle_ns read
-# (10 ps, and 10 % of the first error) are far wider than the few ps that the error
-# still moves there. The error must move from its first value toward zero.
-"$meas" "$work/loop_lock.raw" --series --settle --averaged-pairs 4 --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' \
-  --tref $tref --segment "4:0:$s1" > "$work/meas_lock_phase.txt" \
-  || { echo "error: loopmeas could not time the lock run's phase error, or it settles inside its last four x4 cycles" >&2; exit 1; }
-awk '$1 == "lock_ns" || $1 == "settle_ns" { print }
-  $1 == "spe_signed_ps" { print "lock_run_last_error_ps = " $3; last = $3 }
-  $1 == "#" && $2 == "pair" { if ($3 == 0) first = $5; n++ }
+# lock run phase error over the whole run: static phase error, lock and settling times
+# against the mean of the last 20 pairs, which loopmeas refuses when the loop is still
+# settling inside them. The settled error must be under half of the first.
+"$meas" "$work/loop_lock.raw" --series --settle --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' \
+  --tref $tref --segment "4:0:$t4" > "$work/meas_lock_phase.txt" \
+  || { echo "error: loopmeas could not time the lock run's phase error, or it settles inside its last 20 pairs" >&2; exit 1; }
+awk '$1 ~ /^(spe_ps|spe_signed_ps|lock_ns|settle_ns)$/ { print }
+  $1 == "spe_signed_ps" { last = $3 }
+  $1 == "lock_ns" { lock = $3 }
+  $1 == "#" && $2 == "pair" { if ($3 == 0) first = $5; ref[n++] = $4 }
   END {
-    printf "first_error_ps = %s\nlock_run_cycles = %d\n", first, n
-    exit !(first * first > 4 * last * last)
+    for (locked = 0; locked < n && ref[locked] < lock - 0.001; locked++);
+    printf "first_error_ps = %s\nlock_run_pairs = %d\nlock_run_margin_pairs = %d\n", first, n, n - 20 - locked
+    exit !(last != "" && first * first > 4 * last * last)
   }' "$work/meas_lock_phase.txt" \
   || { echo "error: the lock run shows no correction toward zero phase error" >&2; status=1; }
+awk -v from="$counted" '$1 == "lock_ns" { printf "lock_run_output_margin_ns = %.3f\n", from * 1e9 - $3; late = from * 1e9 < $3 }
+  END { exit late }' "$work/meas_lock_phase.txt" \
+  || { echo "error: the x4 output figures start before the lock run has locked" >&2; status=1; }
 
 # bypassed: static phase error only. A run that has not settled gives no spe_bypass, and
 # since that row is a stretch row it does not void the figures above.
@@ -302,20 +330,28 @@ else
   exit 1
 fi
 
-# the model from the same preset, and its settling against the lock run's
-"$root/build/model/loopmodel" --tables "$work/tables" --preset-band "$band" --preset-vctrl "$vlock" --preset-only \
-  --check-line "$work/tables/line_check.txt" > "$work/model.txt" \
-  || { echo "error: the loop model failed on the preset tables" >&2; exit 1; }
-cat "$work/model.txt"
-awk '$1 == "settle_ns" && FILENAME ~ /meas_lock_phase/ { t = $3 } $1 == "model_settle_ns" && FILENAME ~ /model/ { m = $3 }
-  END { if (t == "" || m == "" || t <= 0) exit 1; d = m - t; if (d < 0) d = -d; printf "model_error_pct = %.2f\n", 100 * d / t }' \
-  "$work/meas_lock_phase.txt" "$work/model.txt" || { echo "error: the lock run or the model printed no settling time" >&2; exit 1; }
+# the model from the same preset, pair by pair against the lock run
+awk '$1 == "#" && $2 == "pair"' "$work/meas_lock_phase.txt" > "$work/lock_series.txt"
+"$root/build/model/loopmodel" --tables "$work/tables" --preset-band "$band" --preset-vctrl "$vpreset" --preset-only \
+  --check-line "$work/tables/line_check.txt" --compare "$work/lock_series.txt" > "$work/model.txt" \
+  || { echo "error: the loop model failed on the preset tables or on the lock run's series, see $work/model.txt" >&2; exit 1; }
+grep -v '^#' "$work/model.txt"
+{
+  echo "# lock run against the model from the same preset, at $SIGNOFF_CORNER: pair, transistor ph0 edge (ns),"
+  echo "# transistor error (ps), model ph8 edge (ns), model error (ps); written by benches/loop.sh"
+  awk '$1 == "#" && $2 == "pair" { ref[$3] = $4; error[$3] = $5; n = $3 + 1 }
+    $1 == "#" && $2 == "model_pair" { ph8[$3] = $4; model[$3] = $5 }
+    END { for (i = 0; i < n; i++) printf "%d %s %s %s %s\n", i, ref[i], error[i], (i in ph8) ? ph8[i] : "-", (i in ph8) ? model[i] : "-" }' \
+    "$work/lock_series.txt" "$work/model.txt"
+} > "$work/lock_compare.txt"
+grep -q '^0 [0-9.-]* [0-9.-]* [0-9.]' "$work/lock_compare.txt" \
+  || { echo "error: the model printed no pair series to set beside the lock run's, see $work/model.txt" >&2; exit 1; }
 
 echo "run_lock_s = $(cat "$work/loop_lock.seconds")"
 echo "run_settle_s = $(cat "$work/loop_settle.seconds")"
 echo "run_bypass_s = $(cat "$work/loop_bypass.seconds")"
-echo "settling_run = spe_ps lock_flag_ns settling_run_*, and spe_bypass_ps from its bypassed twin: line fitted to this corner's tables, every other block as transistors"
-echo "lock_run = lock_ns settle_ns first_error_ps model_error_pct duty_pct pp_jitter_ps period_* tap* power_mw ratio_errors lock_run_*: every block as transistors, from the lock point preset"
+echo "settling_run = lock_flag_ns lock_wrong_codes cal_fail settling_run_*, and spe_bypass_ps from its bypassed twin: line fitted to this corner's tables, every other block as transistors"
+echo "lock_run = spe_ps spe_signed_ps lock_ns settle_ns first_error_ps model_* transistor_first_error_ps duty_pct pp_jitter_ps period_* tap* power_mw ratio_errors select_* lock_run_*: every block as transistors, from the lock point preset"
 
 # the flag must rise after a few clean codes and stay high to the end of the settling run
 awk '$1 == "flag_falls" && $3 == 0 { ok = 1 } END { exit !ok }' "$work/lock_flag.txt" \

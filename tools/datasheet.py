@@ -31,7 +31,7 @@ ANALOG_SOURCE = "extracted line"
 
 # figures of the loop bench's settling run, which has the line fitted to the extracted
 # line's tables; its other figures come from the all-transistor lock run
-SETTLING_FIGURES = {"loop.spe_ps", "loop.spe_bypass_ps"}
+SETTLING_FIGURES = {"loop.spe_bypass_ps"}
 SETTLING_SOURCE = "settling run: line fitted to the extracted line's tables, other blocks schematic"
 
 # macro pins that do not meet the controller
