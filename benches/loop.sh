@@ -14,11 +14,11 @@ tref=6.25e-9
 # edge, then one controller cycle each at x2 and x1 and the rest at x0.5. It gives the
 # static phase error, lock and settling times, the model comparison, the output figures
 # and the edge counts.
-settle_stop=0.3e-6
+settle_stop=0.4e-6
 # The output figures read the last x4 cycles and the static phase error the last 20 pairs
 # of the whole run, whatever their ratio, since the feedback is always ph8. Both must lie
 # after lock, and the bench fails where they do not.
-lock_x4_end=0.2e-6
+lock_x4_end=0.3e-6
 lock_x05_cycles=5
 output_cycles=8
 bypass_cycles=60
@@ -61,12 +61,9 @@ echo "line_band = $band"
 echo "line_vctrl_v = $vlock"
 echo "line_k_ns_per_v = $slope"
 
-# vctrl is preset 25 mV under its lock point. The start-up preset pulls it up by about
-# 35 mV while startb is released, so the loop starts about 10 mV above its lock point, on
-# top of the idle line's fast first edges (first_error_ps). From the full 35 mV the 12.5 uA
-# pump took over 30 cycles to pull the error in at tt, far from the detector's boosted region.
-preset_offset_mv=25
-vpreset=$(awk -v v="$vlock" -v d=$preset_offset_mv 'BEGIN { printf "%.5f", v - d / 1000 }')
+# vctrl is preset at its lock point. The start-up preset pulls it up by about 35 mV while
+# startb is released, which gives the starting phase error (first_error_ps).
+vpreset=$vlock
 echo "preset_vctrl_v = $vpreset"
 
 # the ratio writes go in four reference cycles before each nominal segment end, so the
@@ -221,7 +218,7 @@ run() {
 }
 run loop_lock & lock_job=$!
 
-bash benches/model.sh --preset-tables "$band" "$vpreset" > "$work/model_tables.log" 2>&1 & tables_job=$!
+bash benches/model.sh --preset-tables "$band" "$vlock" > "$work/model_tables.log" 2>&1 & tables_job=$!
 
 status=0
 wait $tables_job || { echo "error: the model's tables failed, see $work/model_tables.log" >&2; status=1; }
@@ -332,7 +329,7 @@ fi
 
 # the model from the same preset, pair by pair against the lock run
 awk '$1 == "#" && $2 == "pair"' "$work/meas_lock_phase.txt" > "$work/lock_series.txt"
-"$root/build/model/loopmodel" --tables "$work/tables" --preset-band "$band" --preset-vctrl "$vpreset" --preset-only \
+"$root/build/model/loopmodel" --tables "$work/tables" --preset-band "$band" --preset-vctrl "$vlock" --preset-only \
   --check-line "$work/tables/line_check.txt" --compare "$work/lock_series.txt" > "$work/model.txt" \
   || { echo "error: the loop model failed on the preset tables or on the lock run's series, see $work/model.txt" >&2; exit 1; }
 grep -v '^#' "$work/model.txt"
