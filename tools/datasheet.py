@@ -31,7 +31,7 @@ ANALOG_SOURCE = "extracted line"
 
 # figures of the loop bench's settling run, which has the line fitted to the extracted
 # line's tables; its other figures come from the all-transistor lock run
-SETTLING_FIGURES = {"loop.spe_bypass_ps"}
+SETTLING_FIGURES = {"loop.spe_bypass_ps", "loop.lock_fb6_ns", "loop.spe_fb6_ps"}
 SETTLING_SOURCE = "settling run: line fitted to the extracted line's tables, other blocks schematic"
 
 # macro pins that do not meet the controller
@@ -395,6 +395,10 @@ def judge_rows(config, outputs, corners, analog):
             source = SETTLING_SOURCE
         elif bench in MODELS_SOURCES:
             source = MODELS_SOURCES[bench]
+        elif (row["name"] in failed_items and "pending" in failed_items[row["name"]]
+              and not outputs["values"].get(row["name"])):
+            # a row whose bench is not built yet: failed, pending and with no figure
+            source = "bench not built yet"
         else:
             raise Failure(f"the bench {bench} of row {row['name']} has no source in the generator's table")
         if not analog and "extracted" in source and not drawn:

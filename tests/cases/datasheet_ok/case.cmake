@@ -10,4 +10,5 @@ set(expected
   "| `line_vctrl_drawn` | Vctrl at which the drawn line spans 6.25 ns (extracted line) | 0.4 to 1.4 V | 0.889 V | 0.916 V | 0.849 V | line | extracted line |"
   "| edge_comb | spec | `random_jitter` | fail | missing | the noise estimate is not built yet |"
   "| `band[2:0]` | input | 3 | delay line band (controller `band`) |"
+  "| `clock_stop` | Extra or missing output pulses across a stop and restart (bench not built) | at most 0 pulses | missing | missing | missing | comb_stop | bench not built yet |"
   "covers 9730 um2 and carries 1371 fF")

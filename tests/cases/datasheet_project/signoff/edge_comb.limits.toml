@@ -76,3 +76,10 @@ unit = "checks"
 corners = ["tt"]
 reason = "the bench runs the RTL, which no corner bears on"
 about = "Failed checks of the logic bench"
+
+[[spec]]
+name = "clock_stop"
+figure = "comb_stop.glitches"
+max = 0
+unit = "pulses"
+about = "Extra or missing output pulses across a stop and restart (bench not built)"

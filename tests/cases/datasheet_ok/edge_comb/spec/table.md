@@ -7,3 +7,4 @@
 | Random jitter, estimate (schematic) | at most 10 |  | ps |  |  |  | not measured |
 | Failed checks of the logic bench | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | vctrl below the supply after the preset (start-up bench) | at most 10 | 0.002 | mV | ss | 0.001 | 0.002 | met |
+| Extra or missing output pulses across a stop and restart (bench not built) | at most 0 |  | pulses |  |  |  | not measured |
