@@ -1,10 +1,14 @@
 #!/usr/bin/env bash
-# Generator of doc/tuning_tt.png and doc/lock_tt.png. It runs the line bench at tt, and reads
-# the lock transient from a loop bench run at tt: the folder given, else the last 'make loop'.
+# Generator of doc/tuning_tt.png and doc/lock_tt.png. It runs the line bench at tt on the
+# extracted line, and reads the lock run from a loop bench run at tt: the folder given, else
+# the last 'make loop'. Each plot names the commit of the tree that made it ("+changes" when
+# the tree differed from that commit).
 set -euo pipefail
 command -v gnuplot > /dev/null || { echo "error: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 1; }
 out=build/plots
 mkdir -p "$out"
+commit=$(git rev-parse --short HEAD)
+git diff --quiet HEAD -- || commit="$commit+changes"
 
 # tuning curves
 signoff sim signoff/edge_comb.toml line --corner tt > "$out/line.txt"
@@ -14,7 +18,7 @@ awk '$1 == "band" && $3 == "vctrl" && $5 == "delay_ns" && $6 > 0 { print $2, $4,
 gnuplot <<PLOT
 set terminal pngcairo size 640,420 font ",10"
 set output "doc/tuning_tt.png"
-set title "Delay line tuning, every band, tt (line bench, schematic)"
+set title "Delay line tuning, every band, tt (line bench, extracted line, $commit)"
 set xlabel "vctrl (V)"
 set ylabel "ph0 to ph8 delay (ns)"
 set grid
@@ -23,13 +27,15 @@ set arrow from graph 0, first 6.25 to graph 1, first 6.25 nohead dashtype 2
 plot for [band=0:7] "$out/tuning.dat" using (\$1 == band ? \$2 : 1/0):3 with linespoints pointsize 0.5 title sprintf("band %d", band)
 PLOT
 
-# lock transient
+# lock run: vctrl, and the phase error of the transistors and of the model from the same preset
 run=${1:-build/signoff/edge_comb.sim.loop/spec/loop/tt}
-[ -f "$run/loop_settle.raw" ] && [ -f "$run/meas_settle.txt" ] || { echo "error: no loop run at tt in $run (make loop)" >&2; exit 1; }
+[ -f "$run/loop_lock.raw" ] && [ -f "$run/lock_compare.txt" ] || { echo "error: no loop run at tt in $run (make loop)" >&2; exit 1; }
+run_commit=$commit
+[ $# -ge 2 ] && run_commit=$2
 cat > "$out/vctrl.sp" <<DECK
-* vctrl from the settling run of the loop bench
+* vctrl from the lock run of the loop bench
 .control
-load $(realpath "$run")/loop_settle.raw
+load $(realpath "$run")/loop_lock.raw
 wrdata $PWD/$out/vctrl.dat v(xip.vctrl)
 .endc
 .end
@@ -38,18 +44,24 @@ DECK
 rm -f "$out/vctrl.dat"
 ngspice -b "$out/vctrl.sp" > "$out/vctrl.log" 2>&1 || true
 [ -s "$out/vctrl.dat" ] || { echo "error: no vctrl data, see $out/vctrl.log" >&2; exit 1; }
-awk '$1 == "#" && $2 == "pair" { print $4, $5 }' "$run/meas_settle.txt" > "$out/phase.dat"
+# lock_compare.txt: pair, transistor ph0 edge (ns), transistor error (ps), model ph8 edge (ns), model error (ps)
+awk '$1 !~ /^#/ && NF == 5 { print $2, $3 }' "$run/lock_compare.txt" > "$out/phase.dat"
+awk '$1 !~ /^#/ && NF == 5 && $4 != "-" { print $4, $5 }' "$run/lock_compare.txt" > "$out/model.dat"
+[ -s "$out/phase.dat" ] && [ -s "$out/model.dat" ] || { echo "error: no pair series in $run/lock_compare.txt" >&2; exit 1; }
 gnuplot <<PLOT
-set terminal pngcairo size 640,480 font ",10"
+set terminal pngcairo size 640,520 font ",10"
 set output "doc/lock_tt.png"
-set multiplot layout 2,1 title "Lock from preset, reshaper on, tt (loop bench, schematic)"
+set multiplot layout 2,1 title "Lock from preset, reshaper on, tt (loop bench lock run, extracted line, $run_commit)"
 set grid
 set ylabel "vctrl (V)"
 unset xlabel
+set xrange [0:*]
 plot "$out/vctrl.dat" every 20 using (\$1*1e9):2 with lines notitle
 set ylabel "phase error (ps)"
 set xlabel "time (ns)"
-plot "$out/phase.dat" using 1:2 with linespoints pointsize 0.4 notitle
+set key top right
+plot "$out/phase.dat" using 1:2 with linespoints pointsize 0.4 title "transistors", \
+     "$out/model.dat" using 1:2 with linespoints pointsize 0.4 dashtype 2 title "model, same preset"
 unset multiplot
 PLOT
 echo "wrote doc/tuning_tt.png and doc/lock_tt.png"
