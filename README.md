@@ -16,69 +16,71 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit dafade0 on 22 December 2026, in which `signoff/delay_line.toml` and `signoff/edge_comb.toml` both ended in SIGNOFF PASS. The run of 337ed43, before two commits that only move repeated lines of the model bench's deck writer into functions, gave the same figure in every row. `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase errors come from its settling run, on a line fitted to the extracted line's tables, and its other figures from an all-transistor lock run. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 6b15582 on 22 December 2026, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 64.3 ns | 45.7 ns | 51.7 ns | loop (lock run), extracted line |
-| Static phase error, reshaper on (`spe`) | at most 40 ps | 2.9 ps | 11.8 ps | 5.6 ps | loop (settling run), line fitted to the extracted line's tables |
-| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 0.56 ps | 48.7 ps, missed | 15.4 ps | loop (settling run), line fitted to the extracted line's tables |
-| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.23 | 3.08 | 1.81 | pdcp, schematic (no line) |
-| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 21.0 ps | 24.7 ps | 17.7 ps | pdcp, schematic (no line) |
-| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.7 % | 50.3 % | 49.1 % | loop (lock run), extracted line |
-| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 12.8 ps | 14.0 ps | 22.4 ps | loop (lock run), extracted line |
-| Random jitter at 640 MHz, 10 kHz to 80 MHz (`random_jitter`) | at most 10 ps | | 6.42 ps | | noise, estimate on the schematic line |
+| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 195.5 ns | 170.7 ns | 189.2 ns | loop (lock run), extracted line |
+| Static phase error, reshaper on (`spe`) | at most 40 ps | 3.2 ps | 21.5 ps | 1.1 ps | loop (lock run, last 20 pairs), extracted line |
+| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 19.0 ps | 61.1 ps, missed | 1.1 ps | loop (bypassed settling run), line fitted to the extracted line's tables |
+| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.44 | 3.13 | 1.86 | pdcp, schematic (no line) |
+| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 18.2 ps | 32.3 ps | 17.3 ps | pdcp, schematic (no line) |
+| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.7 % | 49.5 % | 49.1 % | loop (lock run), extracted line |
+| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 9.4 ps | 26.8 ps | 12.2 ps | loop (lock run), extracted line |
+| Random jitter at 640 MHz, 10 kHz to 80 MHz (`random_jitter`) | at most 10 ps | | 6.14 ps | | noise, estimate on the schematic line |
 | Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop (lock run), extracted line |
-| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.74 mW | | | loop (lock run), extracted line |
-| Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.898 V (band 3) | 1.018 V (band 0) | 0.767 V (band 7) | line, extracted line |
-| Lock point of the drawn line alone (`line_vctrl_drawn`) | 0.4 to 1.4 V | 0.893 V (band 3) | 0.913 V (band 0) | 0.849 V (band 7) | line on `benches/line_alone.sp` (short band search), extracted line |
+| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.70 mW | | | loop (lock run), extracted line |
+| Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.854 V (band 2) | 1.033 V (band 0) | 0.785 V (band 7) | line, extracted line |
+| Lock point of the drawn line alone (`line_vctrl_drawn`) | 0.4 to 1.4 V | 0.846 V (band 2) | 0.931 V (band 0) | 0.866 V (band 7) | line on `benches/line_alone.sp` (short band search), extracted line |
 | Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 92.2 % | 90.0 % | 93.7 % | line, extracted line |
 | Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 16.4 ps | 21.5 ps | 14.1 ps | spacing, extracted line |
-| Loop bandwidth, higher mode (`bandwidth`) | at most 16 MHz | 6.73 MHz | 3.11 MHz | 14.46 MHz | model, extracted line tables |
+| Closed-loop bandwidth with the bias pole, worse mode (`bandwidth`) | at most 16 MHz | 7.37 MHz | 1.99 MHz | 14.98 MHz | model, extracted line tables |
 | Lock from reset, band search included (`lock_time`) | at most 10 us | | 6.13 us | | model, extracted line tables |
 | Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model, extracted line tables |
-| Settling, model against transistors (`model_agreement`) | at most 20 % | 14.5 % | 12.3 % | 2.9 % | loop (lock run), model and extracted line |
+| Phase error, model against transistors, worst of the first ten pairs (`model_agreement`) | at most 20 % | 17.2 % | 16.8 % | 18.7 % | loop (lock run) and the model on its tables |
 | Logic testbench failed checks (`logic_bench`), 36 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
 | Controller routed with no violation (`route`) | 0 | 0 | | | flow, routed netlist |
 | Setup and hold slack at the kit's slow corner, 5 % derate (`setup_slow`, `hold_slow`) | at least 0 ns | 1.367 and 0.455 ns | | | flow, routed netlist |
 | Setup and hold slack at the kit's fast corner, 5 % derate (`setup_fast`, `hold_fast`) | at least 0 ns | 1.801 and 0.097 ns | | | flow, routed netlist |
 | Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup, extracted line |
-| Least margin of the selected band's lock point to the comparator thresholds at the range's ends (`range`) | project row, at least 100 mV | 186.6 mV (at ss, -40 C, 1.71 V to the high threshold) | | | range, extracted line |
+| Least margin of the selected band's lock point to the comparator thresholds at the range's ends (`range`) | project row, at least 100 mV | 176.2 mV (at ss, -40 C, 1.71 V to the high threshold) | | | range, extracted line |
+| The ten feedback-6 rows (`lock_fb6` to `clock_stop`) | | not built | not built | not built | `signoff/pending` |
 
 The drawn line measures 247.4 by 39.3 um (9730 um2) and carries 1371 fF of extracted wiring capacitance (`delay_line.area_um2` and `delay_line.wiring_fF`, same run). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its 308 devices and 26 ports match the schematic in netgen.
 
-The faults were each caught: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `range` (at ss, -40 C band 0 then stays slower than a period up to 1.56 V, so the margin to the high threshold is at most -341 mV; `signoff sim` of the range bench on a patched copy), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length) and `early_band_sample` by the logic bench (50 failed checks).
+The faults were each caught in the same run: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `range` (at ss, -40 C band 0 then stays slower than a period up to the supply, so the margin to the high threshold is at most -341.2 mV; the range bench on a patched copy), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length) and `early_band_sample` by the logic bench (50 failed checks).
 
 The two `line` figures differ by up to 102 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`, which gives 8.5 uA at ss and 11.6 uA at ff. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
 
-The loop bench printed delay slopes of 3.84, 2.60 and 5.11 ns/V at its lock point. In the lock run the starting phase errors were 260, 157 and 303 ps and the settling times 51.7, 39.4 and 39.1 ns, against the model's 44.2, 44.2 and 38.0 ns at tt, ss and ff; at ff the lock run's mean over its last four x4 cycles (-0.5 ps) stands where the earlier 0.25 us run averaged 20 cycles (-2.8 ps), which moves the 10 % band and the settling time from 45.4 to 39.1 ns. The settling run's controller raised its lock flag at 188.5, 188.6 and 188.4 ns, kept it high, and its detector counted no wrong code. The bypassed settling run started from its own lock point, where the bypassed detector's charge crosses zero at -0.5, 41.7 and -14.5 ps. The line bench's slope at its lock point is 3.56, 2.60 and 4.92 ns/V and its largest band step 0.091, 0.156 and 0.068 V. At tt the lock point lies at 0.900 V, on mid-supply, so the search can end in band 2 or 3: the loop bench's search took band 3 and the model's coarse table band 2. In the model bench the line table's interpolation error was 2.7, 3.1 and 1.8 ps, and the cold start locked in 5.50, 6.13 and 3.78 us. The bypassed bandwidth is 2.19, 1.02 and 4.93 MHz. The range bench's least margin, 186.6 mV, lies at ss, -40 C and 1.71 V, where band 0 locks 187 mV under the high threshold, and at its other points the lock point keeps 240 and 280 mV to the low threshold (`doc/crossings.md`).
+The pump runs at 12.4, 10.8 and 13.9 uA (pdcp bench, same run), under the plan's 25 to 40 uA, because at 30 uA the loop gain on the reshaper's shoulder at ff reached 0.6 a cycle, which with the line's bias pole gives about 26 MHz of closed-loop bandwidth (`doc/failures.md`, "Loop bandwidth on the reshaper's shoulder"). The model bench reads the loop gain at the steepest point within 40 ps of the detector's zero: 0.185, 0.067 and 0.318 a cycle with the reshaper on at tt, ss and ff (0.046, 0.017 and 0.085 bypassed), with the bias lag measured at the lock point (0.68, 0.70 and 0.61 of a `vctrl` step left on the first edge, 0.85, 0.89 and 0.79 referred to a step at the ph0 edge, time constant 6.7, 7.1 and 5.3 ns). That gives 7.37, 1.99 and 14.98 MHz with the reshaper on, 1.29, 0.46 and 2.54 MHz bypassed, and 0.026 dB of peaking at ff, none elsewhere. At the crossing corner ss, -40 C, 1.71 V with resistors and capacitors low the same bench reads 18.9 MHz (`doc/crossings.md`, `signoff/pending`).
 
-The current reference is now a Vgs/R source whose outputs fall 0 to 5 % from -40 to 105 C, where the beta multiplier before it rose about 2600 ppm/K. The loop's lock points moved up with it at ss and ff (1.02 and 0.77 V against 0.88 and 0.82 V), because the floor current at ss (105 C) and ff (-40 C) is now 8.5 and 11.6 uA against 10.5 uA for both, and `random_jitter` fell from 9.33 to 6.42 ps, almost all of it in the line bias's share (5.6 against 8.9 ps in a `signoff sim` of the noise bench at ss before the last change to the reference's follower). Which part of the new reference or bias point causes that was not separated. The pump runs at 28.0, 25.2 and 31.4 uA (pdcp bench, same run).
+The loop bench found the lock point at 0.854, 1.033 and 0.785 V with slopes of 4.23, 2.68 and 5.08 ns/V, in the bands that the controller's search selects (2, 0 and 7), and the model bench's search took the same bands. The lock run started from phase errors of 322, 197 and 389 ps and settled (within 10 % of its first distance from the mean of its last 20 pairs) at 151.7, 126.9 and 145.4 ns, against the model's 125.5, 156.7 and 119.2 ns from the same preset. The model's first pair reads 377, 230 and 462 ps, so `model_agreement`, the worst difference over the first ten pairs, falls on pair 0 at every corner: the start offsets of an idle line, which the model takes from its line start table, set most of it (`doc/lock_tt.png`). The last 20 pairs of the lock run begin 10, 14 and 11 pairs after `lock_ns`, and the eight x4 output cycles 40, 65 and 46 ns after it. In the settling runs on the fitted line the controller raised its lock flag at 188.5, 188.6 and 188.4 ns, kept it high and counted no wrong code; they settle at 0.3, 16.2 and 2.9 ps against the lock run's 3.2, 21.5 and 1.1 ps. At ss two of the eight x4 periods by position are about 20 ps longer than the others (1575.8 and 1578.8 ps against 1554 to 1559 ps), about the static phase error there, and they set `pp_jitter`.
 
-The drawn line's wiring roughly doubled the load on each cell's starved node, so the starving pair and the input switches were doubled (`doc/failures.md`). The wiring is a load that no band switches, so the bands span a narrower range: ss locks in band 0 and ff in band 7, and at ss the lock point lies above mid-supply, where the search ends in band 0 by clearing every bit. The bandwidth at ff has 10 % margin. `spe_bypass`, a reported row, is missed at ss, where the bypassed detector's own zero lies at 41.7 ps and the loop settles at 44.9 ps, while the reshaper holds 15.0 ps.
+`spe_bypass` is a reported row. The bypassed settling run starts at its own lock point, where the bypassed detector's charge crosses zero at 3.5, 39.2 and -5.8 ps, and with the 12.5 uA pump the bypassed loop takes only 5, 2 and 9 % of the error a cycle. In 60 cycles the tt run falls to 15.2 ps and is still falling by about 0.3 ps a cycle, so its 19.0 ps is the mean of a run that has not reached its zero; at ss it reads 61.1 ps and still creeps down by about 0.07 ps a cycle, above the 40 ps of the row (`signoff/pending`, `spe_bypass_ss`).
 
-The plots are made by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band) from a `signoff sim` of the line bench at tt on commit 9f18d39, and `doc/lock_tt.png` (`vctrl` and phase error from the preset) from the tt loop run of the CI run of commit f597cdb. Both show the schematic line and were not redrawn for the extracted one. `doc/delay_line_layout.png` is drawn by `tools/layout_png.py` from the GDS of `make layout`. The start-up release in every band and the runs at the crossing corners are in `doc/crossings.md`. The range bench, the crossings with passives against transistors and the drift after calibration are there too.
+The range bench's least margin, 176.2 mV, lies at ss, -40 C and 1.71 V, where band 0 locks at 1.041 V, 176 mV under the high threshold; at ff and 105 C band 7 locks at 0.728 V (1.71 V) and 0.735 V (1.89 V), 300 and 264 mV above the low threshold (`doc/crossings.md`).
+
+The plots are drawn by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vctrl` for every band, extracted line) and `doc/lock_tt.png` (`vctrl` and the phase error of the lock run, with the model's pairs from the same preset beside the transistors'), each naming its run in its title. `doc/delay_line_layout.png` is drawn by `tools/layout_png.py` from the GDS of `make layout`. The start-up release in every band and the runs at the crossing corners are in `doc/crossings.md`. The range bench, the crossings with passives against transistors and the drift after calibration are there too.
 
 ### CI time
 
-The `.ci/run` of commit dafade0 on a clean clone, with nothing else on the machine, exited 0 after 2074 s and used 248 CPU-minutes (14749 s user and 130 s system time of every process, from `/usr/bin/time`). In the loop's configuration the rows took 1875 s of wall time and the three faults 165 s, and in the delay line's configuration the rows took 86 s. That of f77cce4, where `loopmeas` times the lock run's phase error, took 2130 s and 246 CPU-minutes with the same figures. The run of 337ed43 an hour earlier, equally alone on the machine and with the same figures, took 2588 s and 296 CPU-minutes. Both are still over the 200 CPU-minute budget on this machine, against 359 CPU-minutes for commit d13db0a and 405 for 161267f (`doc/failures.md`). CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once: the lock run at ff took 1116 s of wall time in the CI run of 337ed43. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
-
-This round took out work that no row reads. The loop bench runs the specification's two runs, a settling run on a fitted line and a short all-transistor lock run, in place of 0.44 us and 48 cycles of the whole transistor loop. The model bench sweeps only the bands that its band search can reach. The drawn line's bench runs the short band search. The `band_cap_unswitched` fault is caught by the range bench in one run instead of the line bench at three corners. The spacing samples start from the line's rest state, and the nominal `pdcp` sweeps span the 100 ps that the gain reads. Every deck built on the line bench's circuit starts its operating points from the line's rest state, so the line bench at ff needs no gmin stepping, and neither does the spacing bench, with the combiner's select latch nodes at 1 V.
+The `.ci/run` of commit 6b15582 on a clean clone, with an empty HOME and nothing else on the machine, exited 0 after 1496 s and used 168 CPU-minutes (9968 s user and 116 s system time of every process, from `/usr/bin/time`), under the 200 CPU-minute budget. In the loop's configuration the rows took 1274 s of wall time and the three faults 197 s, and in the delay line's configuration the rows took 131 s. The earlier clean-clone runs of 337ed43 and dafade0 used 296 and 248 CPU-minutes on a machine of the same kind; how much of the difference comes from the changes since then and how much from the machines was not separated. On a machine with only two cores the same work would take at least 84 minutes, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured for this commit. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
-| `line`, extracted | 505 | `signoff sim`, commit 30e425b | 45 |
+| `line`, extracted | 367 | `signoff sim`, commit de7e527, beside other benches | 45 |
 | `line` of the drawn line's configuration | 56 to 67 | `signoff sim` of its deck on the work tree of 63391cb | 10 |
 | `startup`, extracted | 107 | `signoff sim`, commit 30e425b | 10 |
 | `comb` | 108 | `signoff sim`, commit 8c3bbbc | 10 |
 | `support` | 130 | `signoff sim`, commit 8c3bbbc | 10 |
-| `pdcp` | 108 for the nominal run and about 43 a mismatch sample | `signoff sim` of the deck of 337ed43 | 45 |
+| `pdcp` | 305 with its 10 mismatch samples | `signoff sim`, commit de7e527 | 45 |
 | `spacing`, one sample | about 92 | `signoff sim` of the deck of 337ed43, two samples | 50 |
-| `model`, extracted | 910 to 968 | `signoff sim` of the script of 9f11052 | 80 |
-| `loop`, extracted | 1628 | `signoff sim`, commit 4597318, beside the model bench | 110 |
-| `range` | 223 (no corners) | `signoff sim`, commit 440a9d4 | 30 |
-| `noise`, schematic line, at ss | 589 | `signoff sim`, commit 1e51a29 | 65 |
+| `model`, extracted | 852 | `signoff sim`, commit de7e527, beside other benches | 80 |
+| `loop`, extracted | 1036 | `signoff sim`, commit de7e527, beside other benches | 110 |
+| `range` | 190 (no corners) | `signoff sim`, commit de7e527 | 30 |
+| `noise`, schematic line, at ss | 290 | `signoff sim`, commit de7e527 | 65 |
+| `bias_step`, extracted (outside CI) | 123 | `signoff sim`, commit de7e527 | 20 |
 | `flow` | 322 with the flow on two threads | `signoff sim` of the flow bench | 65 |
 | `logic` | 61 | `signoff sim` | 15 |
 
@@ -90,7 +92,7 @@ This round took out work that no row reads. The loop bench runs the specificatio
 | `startup` | line enable set by the ungated reference's falling edge, reference enable set by the falling edge of ph0, matched NAND gates on ph0 and ph8, 8/0.5 um preset PMOS | 49 |
 | `pfd` | NAND-based three-state detector with a slow-slew reset path, overlap 147, 196 and 103 ps at tt, ss and ff | 40 |
 | `reshaper` | slow-slew NAND mask and NAND on each path, the bypass input holding the mask high | 26 |
-| `cp` | current-steering pump with transmission-gate switches (LVT NMOS), about 30 uA at tt, and a two-stage `vrep` buffer (complementary folded cascode and an NMOS output stage, Miller compensated) that follows `vctrl` within 0.4 mV from 0.3 to 1.5 V | 33 |
+| `cp` | current-steering pump with transmission-gate switches (LVT NMOS) scaled with its current, about 12.5 uA at tt (below the plan's 25 to 40 uA, for the loop bandwidth), and a two-stage `vrep` buffer (complementary folded cascode and an NMOS output stage, Miller compensated) that follows `vctrl` within 0.4 mV from 0.3 to 1.5 V | 33 |
 | `loop_cap` | one `cap_mim_m3_1`, 30 x 30 um | 0 |
 | `edge_combiner` | NAND pulse generators with a `res_high_po` RC delay, a NAND-NOR-NAND tree, a 9-MOSFET TSPC toggle, pulsed-latch select retiming | 149 |
 | `out_buffer` | four tapered inverters into 100 fF | 8 |
@@ -134,13 +136,14 @@ The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8
 
 | Table | Measured by |
 |---|---|
-| line delay for every band against `vctrl` | one short transient a point on the line bench's circuit: every band at vdd/2 and at the top of a 150 mV grid through vdd/2, the bands that the band search can reach (a lock point within 30 mV of vdd/2 or of the mid threshold counts both ways) on that grid from the top to one or two points past their lock points, and the selected band every 50 mV within 0.15 V of its lock point, checked at the points halfway between (`line_interp_error_ps`, at most 5 ps) |
-| charge per cycle against phase error, both reshaper modes | the `pdcp` circuit at 0.4 V, at the lock point and at 1.4 V, 10 ps a cycle |
+| line delay for every band against `vctrl` | one short transient a point on the line bench's circuit, timed on the eighth edge after the idle start, where the delay has settled, so that the start offsets are counted once (DR-26): every band at vdd/2 and at the top of a 150 mV grid through vdd/2, the bands that the band search can reach (a lock point within 30 mV of vdd/2 or of the mid threshold counts both ways) on that grid from the top to one or two points past their lock points, and the selected band every 50 mV within 0.15 V of its lock point, checked at the points halfway between (`line_interp_error_ps`, at most 5 ps) |
+| charge per cycle against phase error, both reshaper modes | the `pdcp` circuit at 0.4 V, at the lock point and at 1.4 V, 10 ps a cycle, and at the lock point 2.5 ps a cycle within 50 ps of zero |
 | comparator thresholds and sense | `vctrl_comp` clocked at 40 MHz on slow `vrep` ramps both ways |
 | loop capacitance, preset level and time constant, pull-up at release | the loop capacitor node with every block that hangs on it |
 | the first edges after an idle line starts, against the settled delay | one run of eight edges at the lock point |
+| the lag of the line's bias lines behind `vctrl` (`bias.tbl`) | a 10 mV `vctrl` step at the lock point: the share of the step left on the first edge after it, referred to a step at that edge's ph0, and the time constant of the rest |
 
-The bench prints `bandwidth_mhz` (the higher of the two modes, from the decay of a 15 ps phase step inside the reshaper's boosted region), `lock_us` (cold start from reset, band search included), `ratio_glitches` (every change between the four ratios at 16 phases of the controller clock against ph8) and the band that the search chose beside the one that the table puts the lock point in. The `loop` bench runs the same script in a reduced form (the preset band's fine points, the reshaper-on charge at the lock point and the start-up node) beside its transistor loops, runs the model from the same preset, and prints `model_error_pct`, the difference of the two settling times (to within 10 % of the starting error) over the transistors'.
+The bench prints `bandwidth_mhz`, the closed-loop -3 dB frequency of the sampled loop with the bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, the higher of the two modes (DR-17, DR-25), with `peaking_db` and the loop gains `beta_on` and `beta_bypass` beside it; `lock_us` (cold start from reset, band search included); `ratio_glitches` (every change between the four ratios at 16 phases of the controller clock against ph8); and the band that the search chose beside the one that the table puts the lock point in. The `loop` bench runs the same script in a reduced form (the preset band's fine points, the charge at the lock point, the start-up node, the line's first edges and the bias step) beside its lock run, runs the model from the same preset and compares the two pair by pair (`model_error_pct`, see Loop bench). `model/README.md` gives the model's equations, its bandwidth and its tests. `make model-crossings` runs the bench at the five crossing corners (`doc/crossings.md`).
 
 The line table is not taken on one `vctrl` staircase a band, as first planned. After a step the line needs several reference cycles before its delay settles (in a hand run of a 50 mV staircase in band 3 at tt, the second edge after a step was 14 ps short at mid-range and up to 84 ps short near 0.4 V), so a staircase that holds 5 ps needs about four cycles a level, and one with 25 mV levels took 36 CPU-minutes at tt (a `signoff sim` of that first form of the bench). Single-level runs start from a settled operating point and cost about 2 s a point at tt.
 
@@ -150,24 +153,26 @@ The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from
 
 ## Loop bench
 
-The `loop` bench (`benches/loop.sh`) first finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies. It times the line at vdd/2 from band 7 down, and the first band that is faster than one period there is the one that the band search selects (the highest band whose lock point lies below vdd/2, or band 0 when no band is, as at ss on the extracted line). In that band it brackets the lock point in 0.1 V steps and interpolates between two points 0.1 V apart around it, as the line bench does. This takes 8 or fewer short transients in place of the line bench's 49. `vctrl` is preset at the lock point.
+The `loop` bench (`benches/loop.sh`) first measures the comparator thresholds at the corner (`benches/model_comp.sp`), because the controller's band search reads the mid comparator, not vdd/2. It then finds the band and the lock point on the line bench's circuit, through the cell netlist that signoff supplies, with the short search of `benches/lock_point.control`: the band bits are tried from the most significant down, at the measured mid threshold, as the controller tries them, and the last points around the lock point are timed on the seventh edge after the line starts, where the delay has settled, with time steps of at most 10 ps (DR-28). This takes a few short transients in place of the line bench's sweep of every band. `vctrl` is preset at the lock point.
 
-The whole transistor loop took over 30 CPU-minutes a corner (a 0.44 us reshaper-on run and a 48-cycle bypassed run, about 1900 CPU-seconds at ff beside the tables), so the bench runs the specification's two runs in its place, and every figure names its run (`settling_run` and `lock_run` in its output):
+The whole transistor loop took over 30 CPU-minutes a corner, so the bench runs the specification's two runs in its place, and every figure names its run (`settling_run` and `lock_run` in its output):
 
 | Run | Circuit | Length | Figures |
 |---|---|---|---|
-| settling | the line fitted to this corner's tables (`benches/fitted_line.sh`), every other block as transistors, controller in `d_cosim` | 0.25 us at x4 from the preset | `spe_ps`, `lock_flag_ns`, `settling_run_*` |
+| lock | every block as transistors, controller in `d_cosim` | from the lock point preset, x4 to 0.3 us, then one controller cycle each at x2 and x1 and five reference cycles at x0.5 (59 compared pairs) | `spe_ps` (last 20 pairs), `lock_ns`, `settle_ns`, `first_error_ps`, the model comparison, duty, period jitter, taps, power, edge counts, and the correction |
+| settling | the line fitted to this corner's tables (`benches/fitted_line.sh`) with the bias lag, every other block as transistors, controller in `d_cosim` | 0.4 us at x4 from the preset | `lock_flag_ns`, `lock_flag_falls`, `lock_wrong_codes`, `settling_run_*` |
 | settling, bypassed | as above, reshaper bypassed, fixed levels through kit buffers, x0.5 | 60 reference cycles from its own lock point: the lock point less the release pull-up of the tables' start-up run, moved by the bypassed detector's zero crossing over the delay slope | `spe_bypass_ps` |
-| lock | every block as transistors, controller in `d_cosim` | from the preset, x4 to the first select edge (about 18 reference cycles), then one controller cycle each at x2 and x1 and six reference cycles at x0.5 | `lock_ns`, `settle_ns`, `first_error_ps`, the model comparison, duty, period jitter, taps, power, edge counts, and the correction |
-| model tables | | the preset band every 50 mV within 0.1 V of the lock point with check points between, the reshaper-on charge at the lock point, the bypassed charge within 100 ps of zero there, the start-up node and the line's first edges | |
+| model tables | | the preset band every 50 mV within 0.1 V of the lock point with check points between, on a settled edge, the reshaper-on charge at the lock point, the bypassed charge within 100 ps of zero there, the start-up node, the line's first edges and the bias step | |
 
-The fitted line keeps the schematic's bias section, so `vctrl` and `ifloor` carry their real loads, and replaces the nine stages by ramps whose rate follows the tables: the delay against `vctrl` (every fine and check point of the band, interpolated linearly) and, for the first pulses after an idle start, the line start table's offsets, counted on the ph0 edges. The ramps add 2.05 ps a stage, which the fit takes off; on the tt tables the fitted line then times within 1 ps of the table at its points. It holds the preset band alone, so the bench fails if the controller moves the band in the settling run. It leaves out the cells' switching kicks on the bias lines and the bias pole, both of which the lock run keeps. Those kicks move the static phase error by a few ps: `signoff sim` of the loop bench gave 2.9, 11.8 and 5.6 ps at tt, ss and ff from the settling run, where the last all-transistor loop (the CI run of d13db0a, 0.25 us at x4) gave 0.9, 15.0 and 2.8 ps, and at ss the lock run's last four x4 cycles read 12.8 ps, still rising. The combiner and the output buffer are left out of the settling runs.
+The static phase error is the magnitude of the mean phase error over the lock run's last 20 pairs (DR-27). The feedback is always ph8, so those pairs count whatever ratio the output has by then. `lock_ns` is the first time after which the phase error stays within 10 ps of that mean, and `settle_ns` the first from which it stays within 10 % of its first distance from it. `loopmeas` refuses a run that is still settling inside its last 20 pairs, and the bench prints how many pairs lie between `lock_ns` and those 20 (`lock_run_margin_pairs`) and how long after `lock_ns` the output figures' eight x4 cycles begin (`lock_run_output_margin_ns`); it fails when the output cycles begin before lock. The run must also show the correction: the settled error must be under half of the first (`first_error_ps`).
 
-In both reshaper-on runs the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises (`doc/lock_tt.png`). In the lock run the ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The settling run makes no writes. The bench prints when the controller's lock flag rises in the settling run (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). The lock run must show the correction: its phase error over the last four x4 cycles (`lock_run_last_error_ps`) must be under half of the first (`lock_run_first_error_ps`), or the bench fails. ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so every deck sets `xtrtol=7`. The lock run and the model tables run side by side, one thread a run, and the two settling runs follow the tables, since the fit needs them.
+The model then runs from the same preset on the tables of this corner, with the bias lag that the tables' step measured, and `loopmodel --compare` sets its pairs beside the lock run's. `model_error_pct` is the worst difference of the two phase errors over the first ten pairs, over the transistors' first error, and both first errors are printed beside it (`transistor_first_error_ps`, `model_first_error_ps`). The bench writes both series to `lock_compare.txt` in its run folder, from which `doc/lock_tt.png` is drawn. An idle line runs its first edges fast (the first edge about 200 ps short at tt), which sets most of the starting error; the model takes those offsets from its line start table, and they set the worst pair, pair 0, at every corner.
 
-The model then runs from the same preset and `model_error_pct` compares its settling time with the lock run's (`settle_ns`, the time from which the phase error stays within 10 % of its first distance from the settled mean). An idle line runs its first edges fast (the first edge about 200 ps short at tt), which sets most of the starting error, so the model takes those offsets from its line start table, as the fitted line does.
+The fitted line keeps the schematic's bias section, so `vctrl` and `ifloor` carry their real loads, and replaces the nine stages by ramps whose rate follows the tables: the delay against `vctrl`, read through the same lag of the bias lines behind `vctrl` that the model applies (DR-26), and, for the first pulses after an idle start, the line start table's offsets, counted on the ph0 edges. The ramps add 2.05 ps a stage, which the fit takes off. It holds the preset band alone, so the bench fails if the controller moves the band in the settling run. It leaves out the cells' switching kicks on the bias lines, which the lock run keeps; they move the static phase error by a few ps (0.3, 16.2 and 2.9 ps in the settling run against 3.2, 21.5 and 1.1 ps in the lock run of the CI run of 6b15582). The combiner and the output buffer are left out of the settling runs.
 
-`loopmeas` reads the raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. The static phase error is the magnitude of its mean over the last 20 cycles of the settling run (the signed mean is printed beside it). In the lock run `lock_ns` is the first time after which the phase error stays within 10 ps of its mean over the last four x4 cycles, which stands in for the settled mean, and `settle_ns` takes the same mean; both bands are much wider than the few ps that the error still moves there. A run that settles only inside the averaged cycles (20 in the settling run, 4 in the lock run) gives no figure and fails the bench, so both lengths are checked at every corner. A shorter run would need a shorter lock hold, and with a 60 ns hold the sampler's first code (0000, from a line that holds no pulse yet) reached the lock detector after the hold and the flag never rose at tt. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 8 x4 cycles of the lock run, and ratio errors count the output edges in every reference cycle from those 8 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed transistor run at tt.
+In both reshaper-on runs the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises. In the lock run the ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The settling run makes no writes. The bench prints when the controller's lock flag rises in the settling run (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so every deck sets `xtrtol=7`. The lock run and the model tables run side by side, one thread a run, and the two settling runs follow the tables, since the fit needs them.
+
+`loopmeas` reads the raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 8 x4 cycles of the lock run, and ratio errors count the output edges in every reference cycle from those 8 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed transistor run at tt.
 
 ## Detector bench
 
@@ -183,28 +188,29 @@ The `range` bench (`benches/range.sh`, no corners) checks that the band that the
 
 ## Noise bench
 
-The `noise` bench (`benches/noise.sh`) estimates the random jitter of the 640 MHz output at ss from simulated impulse sensitivities and `.noise` device noise on the schematic. ngspice has no periodic noise analysis and its devices are silent in a transient, so `rj_ps` is an estimate of this kind, never the jitter of a noiseless transient. The line is the schematic (`blocks/delay_line.sp`, included by the script, which is why `delay_line` is left out of the bench's cell list), as the row reads, and every other block comes from signoff's netlist.
+The `noise` bench (`benches/noise.sh`) estimates the random jitter of the 640 MHz output at ss from simulated impulse sensitivities and `.noise` device noise on the schematic. `rj_ps` is the absolute jitter of an output edge against a noiseless reference edge, one sample a reference cycle, integrated from 10 kHz to 80 MHz, for the worse of the two output edges; period jitter and the phase noise of the whole clock are smaller. ngspice has no periodic noise analysis and its devices are silent in a transient, so `rj_ps` is an estimate of this kind, never the jitter of a noiseless transient. The line is the schematic (`blocks/delay_line.sp`, included by the script, which is why `delay_line` is left out of the bench's cell list), as the row reads, and every other block comes from signoff's netlist.
 
-The bench finds the band and the lock point of the corner with the loop bench's short search, holds `vctrl` there by a source, takes the line's floor current from `iref`, runs the combiner at x4 with the output buffer into 100 fF and loads the taps as the top level does (`benches/noise_path.sp`). An unkicked run times every node of the two latest output edges: tap 8, which passes the input gate, the input cell and eight cells and gives the falling output edge, and tap 7, which gives the rising one. Cell 4 stands for every cell up to the tap, because every chain node carries the same gates, band bank and load. In one transient every kicked node takes 20 small charge kicks, one a reference edge, spread over its own transition, and its sensitivity is the change of its stage delay over the kick's charge. Each kick is sized to move its stage by about 1 ps. A half-size kick moved its stage by 0.48 to 0.55 of the full kick's shift on the line and 0.43 to 0.53 on most combiner and output nodes. Four toggle and output-buffer nodes, whose shifts lie closest to the floor of 0.06 ps, gave 0.21 to 0.62.
+The bench finds the band and the lock point of the corner with the loop bench's short search, holds `vctrl` there by a source, takes the line's floor current from `iref`, runs the combiner at x4 with the output buffer into 100 fF and loads the taps as the top level does (`benches/noise_path.sp`). An unkicked run times every node of the two latest output edges: tap 8, which passes the input gate, the input cell and eight cells and gives the falling output edge, and tap 7, which passes the input cell and seven cells and its own tap buffer, pulse generator and tree and gives the rising one. Cell 4 stands for every cell up to the tap, because every chain node carries the same gates, band bank and load. In one transient every kicked node takes 20 small charge kicks, one a reference edge, spread over its own transition, and its sensitivity is the change of its stage delay over the kick's charge. Each kick is sized to move its stage by about 1 ps.
 
-Device noise comes from `.noise` (Sparse solver, since KLU breaks `.noise`) at three bias points across each node's transition, with the node held by a source at its value in the unkicked run, from 10 kHz to 1 GHz. The value at 1 GHz is taken as white and the rest as flicker. White noise enters as (S/2) times the integral of the squared sensitivity, spread evenly from 0 to 80 MHz, and flicker as the square of the integral of the sensitivity times the root of S. The pump's noise with both switches on (for the 259 ps that both are on at zero phase), its share from `iref`, and the comparators' noise through `vrep` reach `vctrl` as charge each cycle and pass the loop's transfer, e[n+1] = (1 - beta) e[n] + K q[n] / C, with beta = K G / C from the line's slope K, the detector-pump gain G on the pdcp circuit at the lock point and the loop capacitance C. The noise of the line's bias lines moves every stage together and is counted through the line's slope over the gain from `vctrl` to the bias line, with no credit for the loop. Sources add as powers, and `rj_ps` is the worse of the two edges. `meas/noisemeas.md` gives the arithmetic.
+Device noise comes from `.noise` (Sparse solver, since KLU breaks `.noise`) at three bias points across each node's transition, with the node held by a source at its value in the unkicked run, from 10 kHz to 1 GHz. The value at 1 GHz is taken as white and the rest as flicker. The loop enters with its measured bias lag: beta = K G / C from the line's slope K, the detector-pump gain G on the pdcp circuit at the lock point and the loop capacitance C, and the share and time constant of a `vctrl` step on the line. A cell's own noise passes the loop's high-pass, with its peaking; the noise of the bias lines, which the input cell shares with the cells, passes the loop's correction of both; the pump's noise with both switches on, its share from `iref` and the comparators' noise through `vrep` reach `vctrl` as charge each cycle; nodes outside the loop count whole. Sources add as powers. `meas/noisemeas.md` gives the transfers and the arithmetic.
 
 The estimate leaves out the reference's own jitter, supply and substrate noise, the timing noise of the detector and the reshaper, the start-up block, the sampler and the clock divider, mismatch, the extracted line's wiring and every corner but ss. It takes the bias noise as fully correlated between the cells and reads the white level at 1 GHz, where the spectra are flat or rising, so both lean high.
 
 | Source | ss |
 |---|---|
-| `rj_ps`, worst edge (tap 8, falling) | 6.42 ps |
-| line: input gate and cells | 2.67 ps |
-| tap buffer and combiner | 0.42 ps |
+| `rj_ps`, worst edge (tap 8, falling) | 6.14 ps |
+| input gate and input cell | 0.77 ps |
+| cells | 2.53 ps |
+| tap buffer and combiner | 0.43 ps |
 | output buffer | 0.17 ps |
-| line bias (V-to-I stage, floor current from `iref`) | 5.81 ps |
-| line bias after the loop's correction (not counted in `rj_ps`) | 5.39 ps |
-| `vctrl`: pump | 0.35 ps |
-| `vctrl`: reference through the pump | 0.02 ps |
-| `vctrl`: comparators | 0.03 ps |
-| tap 7 edge (rising), whole | 5.78 ps |
+| line bias (V-to-I stage, floor current from `iref`), in the loop | 5.51 ps |
+| line bias without the loop (not counted in `rj_ps`) | 5.57 ps |
+| `vctrl`: pump | 0.37 ps |
+| `vctrl`: reference through the pump | 0.01 ps |
+| `vctrl`: comparators | 0.02 ps |
+| tap 7 edge (rising), whole | 5.52 ps |
 
-These figures come from the noise bench at ss in the CI run of commit ed13feb, on the schematic line. The lock point was 0.725 V in band 7 with K = 3.89 ns/V, G = 0.097 fC/ps and beta = 0.171. The line's bias still dominates, now with 36 % margin to the row: with the earlier reference it gave 8.92 of 9.33 ps (CI run of commit 161267f, lock point 0.563 V). Filtering the bias lines would lower its share, but a capacitor there also lowers the bias pole that the loop sees (`make bias-step`, `doc/crossings.md`), so none was added. `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the noise bench's folder in the CI run of commit ed13feb) shows the phase noise at 640 MHz by source. The bench took 589 s of CPU in a `signoff sim` at ss shortly before that run. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which would double that.
+These figures come from the noise bench at ss in the CI run of commit 6b15582, on the schematic line. The lock point was 0.742 V in band 7 with K = 3.89 ns/V, G = 0.037 fC/ps (the 12.5 uA pump) and beta = 0.065; the bias step left 0.71 of itself on the first edge with a time constant of 5.9 ns, and the loop's high-pass peaks at 1.087 at 10.0 MHz. The loop corrects little of the bias noise at this beta, so the line's bias dominates, with 39 % margin to the row. An RC filter on the floor mirror's gate would lower `rj_ps` to about 4.6 ps (hand runs of the bench's bias deck at ss, which gave 6.34 ps without it); it is not built (`signoff/pending`, `noise_bias_filter`). `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the noise bench's folder in the CI run of commit ed13feb, before the pump and the loop transfers changed) shows the phase noise at 640 MHz by source. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which doubles the bench's time.
 
 ## Use
 
@@ -214,8 +220,8 @@ Every command below does its own set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the measurement code and the model, and runs the closed transistor loop at the typical corner, printing its figures |
-| `make model` | the model bench at the typical corner: block tables, then the loop model |
+| `make loop` | builds the measurement code and the model, draws the line, and runs the loop bench at the typical corner, printing its figures |
+| `make model` | builds the model, draws the line, and runs the model bench at the typical corner: block tables, then the loop model |
 | `make logic` | the controller's Verilator testbench around the model and the Icarus reset test |
 | `make layout` | draws the delay line with Magic (`layout/delay_line.tcl`) into `build/layout/delay_line.gds` |
 | `make datasheet` | writes `doc/datasheet.md` with `tools/datasheet.py` from the reports, tables and values that `make test` leaves in `build/signoff/`; the file must not be edited by hand |
@@ -223,9 +229,11 @@ Every command below does its own set-up on a fresh machine:
 | `make startup-bands` | the start-up release in every band at tt, ss and ff (outside CI, about 20 CPU-minutes) |
 | `make crossings` | the block benches at the crossings, with passives against transistors, and at the range's fast end, and the reference at both temperature ends of tt, ss and ff (outside CI, about 40 CPU-minutes) |
 | `make range` | the range bench's three points with 10 mismatch samples each, and the drift after calibration at either temperature end at tt, ss and ff and both supply ends (outside CI, about 110 CPU-minutes) |
-| `make bias-step` | the line's delay after a 10 mV `vctrl` step at its lock point, at tt, ss, ff and ff at 105 C and 1.71 V (outside CI) |
+| `make bias-step` | the line's delay after a 10 mV `vctrl` step at its lock point, at tt, ss, ff and ff at 105 C and 1.71 V (outside CI, about 12 CPU-minutes) |
+| `make model-crossings` | the model bench at the five crossing corners of `dev/crossings.toml`, for the bandwidth with the bias pole (outside CI, about 60 CPU-minutes) |
+| `make plots` | runs the line bench at tt and draws `doc/tuning_tt.png` from it and `doc/lock_tt.png` from the last `make loop` (installs gnuplot where it is missing) |
 
-`.ci/run` calls `make test`. ngspice, Magic, Verilator, Icarus, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch) are installed by `tools/setup.sh` where they are missing.
+`.ci/run` calls `make test`. ngspice, Magic, Verilator, Icarus, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch, python3, time, and gnuplot for the plots) are installed by `tools/setup.sh` where they are missing.
 
 ## Repository
 

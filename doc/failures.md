@@ -214,6 +214,8 @@ On this machine the clean-clone `.ci/run` of 161267f used 405 CPU-minutes, and t
 
 With these steps the clean-clone `.ci/run` of 337ed43 exited 0 after 2588 s and used 296 CPU-minutes, and that of dafade0, with the same figures, 2074 s and 248 CPU-minutes, still over the 200 CPU-minute budget on this machine. The largest costs left are the spacing samples (about 92 CPU-seconds each at ff, 30 in all), the three loop benches (about 1600 CPU-seconds at ff), the model bench and the line bench at three corners.
 
+The clean-clone `.ci/run` of 6b15582, with the pump at 12.5 uA and the lock run at 0.3 us of x4, exited 0 after 1496 s and used 168 CPU-minutes, under the budget. Which of the changes since dafade0 took the 80 CPU-minutes off, and how much the machine differed, was not separated. On two cores this is still at least 84 minutes of the 120-minute stop.
+
 ## Controller route stuck at the core edge
 
 The first route of `edge_comb_ctrl` with the stock 1 um core margin left one or two violations through 30 detailed-route iterations and took 868 s of wall time, because the via stack of the last met4 power stripe sat against the met3 pins on the right edge (VSS against `startb` and `band[0]`). A 4 um core margin gives the pins room, and the route is clean after its fourth pass (`signoff sim` of the flow bench).
