@@ -529,10 +529,12 @@ reachable_bands() {
 # one band from the top of the grid down, skipping the points already run
 # The model reads a band from the supply down to a few mV under its lock point, and the
 # curve there rests on the next point below. The sweep therefore stops one point past the
-# first point slower than a period, or two if that one is within past_margin_ns of it.
+# first point slower than a period, or two if that one is within past_margin_ns of it. A band
+# already slower than a period at the top of the grid (band 6 and 7 at ss, -40 C, 1.71 V)
+# holds no lock point, and two more points give it the three that the table needs.
 past_margin_ns=0.2
 line_sweep_deck() {
-  local name=$1 band=$2 bit value known
+  local name=$1 band=$2 bit value known top
   {
     line_deck_start "line delay, band $band from the top of the grid"
     for bit in 0 1 2; do
@@ -540,6 +542,7 @@ line_sweep_deck() {
     done
     echo "let tstop = $(first_stop)"
     echo "let remaining = 99"
+    top=yes
     for value in $(grid_points "$band" "$vtop" $coarse_low $coarse_step "$vmid" | sed "s/$band://g"); do
       known=$(awk -v b="$band" -v v="$value" '$1 == b && ($2 - v) ^ 2 < 1e-10 { print $3; exit }' "$work/line_points.all")
       echo "if remaining > 0"
@@ -557,12 +560,17 @@ line_sweep_deck() {
       echo "else"
       echo "  if dnow > 6.25 or dnow <= 0"
       echo "    let remaining = 1"
-      echo "    if dnow > 0 and dnow < $(awk -v m=$past_margin_ns 'BEGIN { print 6.25 + m }')"
-      echo "      let remaining = 2"
-      echo "    end"
+      if [ $top = yes ]; then
+        echo "    let remaining = 2"
+      else
+        echo "    if dnow > 0 and dnow < $(awk -v m=$past_margin_ns 'BEGIN { print 6.25 + m }')"
+        echo "      let remaining = 2"
+        echo "    end"
+      fi
       echo "  end"
       echo "end"
       echo "end"
+      top=no
     done
     echo ".endc"
     echo ".end"

@@ -242,8 +242,15 @@ while band < nbands
 
     setplot const
     destroy all
+    * a band slower than a period runs longer to show that vctrl settles, and so does a band
+    * just short of one, where the 12.5 uA pump pulls vctrl down by less than 20 mV in 120 ns
+    * (16 mV for band 4 at ss, 38 ps short)
     let rerun = 0
     if runs eq 0 & $r_delay gt 6.25
+      let run_stop = tstop_railed
+      let rerun = 1
+    end
+    if runs eq 0 & $r_delay lt 6.25 & $r_drop lt 20
       let run_stop = tstop_railed
       let rerun = 1
     end

@@ -10,8 +10,11 @@ mkdir -p "$out"
 commit=$(git rev-parse --short HEAD)
 git diff --quiet HEAD -- || commit="$commit+changes"
 
-# tuning curves
-signoff sim signoff/edge_comb.toml line --corner tt > "$out/line.txt"
+# tuning curves. signoff sim exits 1 while a row of the line bench is not met or not built
+# yet (the feedback-6 rows), which the plot does not judge; it needs only the bench's points.
+status=0
+signoff sim signoff/edge_comb.toml line --corner tt > "$out/line.txt" || status=$?
+[ $status -le 1 ] || { cat "$out/line.txt"; echo "error: signoff sim of the line bench exited with $status" >&2; exit 1; }
 log=build/signoff/edge_comb.sim.line/spec/line/tt/run.log
 awk '$1 == "band" && $3 == "vctrl" && $5 == "delay_ns" && $6 > 0 { print $2, $4, $6 }' "$log" | sort -k1,1n -k2,2g > "$out/tuning.dat"
 [ -s "$out/tuning.dat" ] || { echo "error: no tuning points in $log" >&2; exit 1; }

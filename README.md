@@ -233,6 +233,8 @@ Every command below does its own set-up on a fresh machine:
 | `make model-crossings` | the model bench at the five crossing corners of `dev/crossings.toml`, for the bandwidth with the bias pole (outside CI, about 60 CPU-minutes) |
 | `make plots` | runs the line bench at tt and draws `doc/tuning_tt.png` from it and `doc/lock_tt.png` from the last `make loop` (installs gnuplot where it is missing) |
 
+`make loop` and `make model` print every figure and row of their bench and exit with the status of `signoff sim`, which is 1 while any of the bench's rows is not met; today that is the feedback-6 rows, which give no figure because they are not built yet (`signoff/pending`). `make datasheet` needs the outputs of `make test` and stops with an error without them. `make plots` takes the line bench's points whatever the status of its rows.
+
 `.ci/run` calls `make test`. ngspice, Magic, Verilator, Icarus, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch, python3, time, and gnuplot for the plots) are installed by `tools/setup.sh` where they are missing.
 
 ## Repository
