@@ -1,6 +1,6 @@
 # Range, crossings and start-up in every band
 
-Beyond the three signoff corners the loop must calibrate and hold lock at every point of the specification's ranges (tt, ss and ff, 1.71 to 1.89 V, -40 to 105 C), and each block must keep working where its process corner meets the other end of temperature, supply or passives. CI runs only the `range` bench. Everything else on this page comes from make targets outside CI, run on the extracted line with the blocks of commit 1e51a29, which the later commits did not change. The tables below set the figures beside the limits and the plan's budgets.
+Beyond the three signoff corners the loop must calibrate and hold lock at every point of the specification's ranges (tt, ss and ff, 1.71 to 1.89 V, -40 to 105 C), and each block must keep working where its process corner meets the other end of temperature, supply or passives. CI runs only the `range` bench. Everything else on this page comes from make targets outside CI, each run on a fresh clone of commit de7e527 with the extracted line, unless a section names another run. The tables below set the figures beside the limits and the plan's budgets.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors | Why |
 |---|---|---|---|---|---|
@@ -17,38 +17,33 @@ The corners are in `dev/crossings.toml`, a configuration of kind models that CI 
 | `make crossings` | `support`, `iref_start`, `startup`, `comb`, `line` and `pdcp` at the five corners (`tools/crossings.sh`), and `support` at both temperature ends of tt, ss and ff |
 | `make range` | the `range` bench's three points with 10 mismatch seeds each (`range_samples`), and the drift runs (`range_drift`) |
 | `make bias-step` | the line's delay after a 10 mV `vctrl` step at tt, ss, ff and `ff_hot` |
+| `make model-crossings` | the `model` bench at the five corners: the loop's bandwidth with the bias pole, and the cold start |
 | `make startup-bands` | the start-up release in every band at tt, ss and ff |
 
 ## Range
 
-The `range` bench moves signoff's header to each of its three points, measures the comparator thresholds there, finds the band with the loop bench's short search (the band rule read at the measured mid threshold) and prints the lock point's margin to both thresholds. In the CI run of commit ed13feb it gave a least margin of 186.6 mV, at ss, -40 C and 1.71 V, where band 0 locks at 1.031 V, 187 mV under the high threshold. At ff and 105 C band 7 locks at 0.712 V (1.89 V) and 0.708 V (1.71 V), 240 and 280 mV above the low threshold.
+The `range` bench moves signoff's header to each of its three points, measures the comparator thresholds there, finds the band with the loop bench's short search (the band rule read at the measured mid threshold, the last points timed on the seventh edge after the start with time steps of at most 10 ps) and prints the lock point's margin to both thresholds. In the CI run of commit 6b15582 it gave a least margin of 176.2 mV, at ss, -40 C and 1.71 V, where band 0 locks at 1.041 V, 176 mV under the high threshold. At ff and 105 C band 7 locks at 0.735 V (1.89 V) and 0.728 V (1.71 V), 264 and 300 mV above the low threshold. Before the lock points were timed on a settled edge (DR-28) the same bench read 186.6 mV (CI run of ed13feb): the second edge after an idle start ran short, so its lock points lay 9 to 18 mV low.
 
-`make range` gave the following with 10 mismatch seeds at each point (`range_samples`). The comparator thresholds are measured in the same sample, so their mismatch is counted too.
+`make range` on a fresh clone of de7e527 gave the following with 10 mismatch seeds at each point (`range_samples`). The comparator thresholds are measured in the same sample, so their mismatch is counted too.
 
 | Point | Band | Lock point, mean and sigma | Least low margin | Least high margin | Least margin |
 |---|---|---|---|---|---|
-| ff, 105 C, 1.89 V (10 samples) | 7 | 0.707 V, 19 mV | 200 mV | 608 mV | 200 mV |
-| ff, 105 C, 1.71 V (10 samples) | 7 | 0.703 V, 19 mV | 239 mV | 481 mV | 239 mV |
-| ss, -40 C, 1.71 V (10 samples) | 0 | 1.024 V, 29 mV | 543 mV | 135 mV | 135 mV |
+| ff, 105 C, 1.89 V (10 samples) | 7 | 0.729 V, 20 mV | 221 mV | 584 mV | 221 mV |
+| ff, 105 C, 1.71 V (10 samples) | 7 | 0.723 V, 20 mV | 258 mV | 460 mV | 258 mV |
+| ss, -40 C, 1.71 V (10 samples) | 0 | 1.035 V, 31 mV | 555 mV | 126 mV | 126 mV |
 
-The drift runs (`range_drift`) calibrate at one temperature end, that is, take the band that the search selects there, and then hold that band at the other end of temperature, at each process and supply end. Margins are to the thresholds measured at the end where the band is held.
+The drift runs (`range_drift`) calibrate at one temperature end, that is, take the band that the search selects there, and then hold that band at the other end of temperature, at each process and supply end. In this run the search selected the same band at both ends of every process and supply, so the band held at the other end is that end's own row. Margins are to the thresholds measured at each end.
 
-| Process, supply | Calibrated at | Band | Lock point there | Lock point at the other end | Drift | Low margin there | High margin there |
-|---|---|---|---|---|---|---|---|
-| tt, 1.71 V | -40 C | 1 | 0.836 V | 0.793 V | -43 mV | 368 mV | 427 mV |
-| tt, 1.71 V | 105 C | 2 | 0.847 V | 0.894 V | +47 mV | 469 mV | 324 mV |
-| tt, 1.89 V | -40 C | 3 | 0.909 V | 0.883 V | -26 mV | 413 mV | 466 mV |
-| tt, 1.89 V | 105 C | 3 | 0.883 V | 0.909 V | +26 mV | 440 mV | 440 mV |
-| ss, 1.71 V | -40 C | 0 | 1.031 V | 1.016 V | -15 mV | 591 mV | 201 mV |
-| ss, 1.71 V | 105 C | 0 | 1.016 V | 1.031 V | +15 mV | 605 mV | 187 mV |
-| ss, 1.89 V | -40 C | 0 | 0.964 V | 0.941 V | -23 mV | 471 mV | 408 mV |
-| ss, 1.89 V | 105 C | 0 | 0.941 V | 0.964 V | +23 mV | 495 mV | 383 mV |
-| ff, 1.71 V | -40 C | 7 | 0.796 V | 0.708 V | -88 mV | 280 mV | 510 mV |
-| ff, 1.71 V | 105 C | 7 | 0.708 V | 0.796 V | +88 mV | 370 mV | 423 mV |
-| ff, 1.89 V | -40 C | 7 | 0.766 V | 0.712 V | -55 mV | 240 mV | 638 mV |
-| ff, 1.89 V | 105 C | 7 | 0.712 V | 0.766 V | +55 mV | 297 mV | 581 mV |
+| Process, supply | Band | Lock point at -40 C | at 105 C | Drift | Low, high margin at -40 C | Low, high margin at 105 C |
+|---|---|---|---|---|---|---|
+| tt, 1.71 V | 1 | 0.851 V | 0.810 V | -41 mV | 426, 367 mV | 385, 409 mV |
+| tt, 1.89 V | 3 | 0.927 V | 0.902 V | -25 mV | 458, 422 mV | 432, 446 mV |
+| ss, 1.71 V | 0 | 1.041 V | 1.033 V | -8 mV | 616, 176 mV | 608, 184 mV |
+| ss, 1.89 V | 0 | 0.977 V | 0.961 V | -16 mV | 508, 370 mV | 491, 388 mV |
+| ff, 1.71 V | 7 | 0.808 V | 0.728 V | -80 mV | 382, 411 mV | 300, 491 mV |
+| ff, 1.89 V | 7 | 0.785 V | 0.735 V | -50 mV | 317, 562 mV | 264, 614 mV |
 
-The lock point moves by less than 0.1 V over the whole temperature range at every process and supply, against the 0.3 V that the drift budget allows with a 0.1 V band step, so the band chosen at either end holds lock at the other with at least 186 mV to the nearer threshold. Before the reference was changed, the same point at ff and 1.89 V moved from 0.823 V to 0.456 V and left the window (`doc/failures.md`). ff selects band 7 and ss band 0 at every point, so the ends of the band range, not the band step, set the margins there.
+The lock point moves by less than 0.1 V over the whole temperature range at every process and supply, against the 0.3 V that the drift budget allows with a 0.1 V band step, so the band chosen at either end holds lock at the other with at least 176 mV to the nearer threshold. Before the reference was changed, the same point at ff and 1.89 V moved from 0.823 V to 0.456 V and left the window (`doc/failures.md`). ff selects band 7 and ss band 0 at every point, so the ends of the band range, not the band step, set the margins there.
 
 ## Current reference over temperature
 
@@ -111,33 +106,52 @@ The shortest pulse is 150.1 ps at `ff_hot_high` and 150.4 ps at `ff_hot`, just a
 | Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
 |---|---|---|---|---|---|---|
 | `band_sel` |  | 0 | 7 | 2 | 0 | 7 |
-| `vctrl_v` | 0.4 to 1.4 V (line_vctrl) | 1.031 | 0.706 | 0.811 | 0.756 | 0.711 |
+| `vctrl_v` | 0.4 to 1.4 V (line_vctrl) | 1.041 | 0.727 | 0.820 | 0.781 | 0.735 |
 | `overlap_pct` | at least 10 % (band_overlap) | 90.0 | 94.0 | 93.3 | 91.5 | 94.5 |
-| `band_step_v` | at most 0.35 V | 0.131 | 0.069 | 0.073 | 0.127 | 0.067 |
-| `k_ns_per_v` | 2.5 to 5.5 ns/V | 3.90 | 3.58 | 4.10 | 3.75 | 4.12 |
+| `band_step_v` | at most 0.35 V | 0.129 | 0.066 | 0.067 | 0.125 | 0.063 |
+| `k_ns_per_v` | 2.5 to 5.5 ns/V | 3.97 | 3.92 | 4.38 | 4.24 | 4.37 |
 | `band0_full_ns` | under 6.25 ns at the slow corner | 4.80 | 3.87 | 4.12 | 4.29 | 3.45 |
 | `dropped` |  | 3 | 0 | 0 | 0 | 0 |
 
-`dropped` counts the points of the coarse grid where the line passes no pulse at 160 MHz (slow bands at low `vctrl`). `band_overlap` and `line_vctrl` hold at every corner.
+`dropped` counts the points of the coarse grid where the line passes no pulse at 160 MHz (slow bands at low `vctrl`). `band_overlap` and `line_vctrl` hold at every corner. The lock points now come from a settled edge (DR-28), 9 to 25 mV above the earlier second-edge search at the same corners.
 
 ### pdcp
 
 | Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
 |---|---|---|---|---|---|---|
-| `gain_ratio` | at least 1.5 (plan 1.5 to 2) | 3.56 | 2.38 | 2.60 | 2.46 | 2.19 |
-| `overlap_ps` | 120 to 200 ps | 169.3 | 153.7 | 164.7 | 157.0 | 140.3 |
-| `mask_ps` |  | 108.5 | 91.6 | 91.8 | 108.3 | 90.3 |
-| `icp_ua` | 25 to 40 uA | 26.94 | 32.04 | 37.34 | 21.59 | 31.96 |
-| `icp_up_ua` |  | 27.23 | 32.59 | 37.27 | 22.50 | 32.38 |
-| `icp_dn_ua` |  | 26.64 | 31.49 | 37.41 | 20.68 | 31.54 |
-| `offset_ps` | at most 40 ps | 14.58 | 9.04 | 15.41 | 18.00 | 13.59 |
-| `offset_bypass_ps` | 40 ps (spe_bypass) | 80.92 | 2.97 | 74.45 | 1.99 | 10.31 |
+| `gain_ratio` | at least 1.5 (plan 1.5 to 2) | 4.02 | 2.48 | 2.97 | 2.54 | 2.24 |
+| `overlap_ps` | 120 to 200 ps | 169.3 | 153.7 | 164.7 | 157.0 | 140.2 |
+| `mask_ps` |  | 108.5 | 91.6 | 91.9 | 108.3 | 90.3 |
+| `icp_ua` | 25 to 40 uA | 11.50 | 14.17 | 16.00 | 9.58 | 14.11 |
+| `icp_up_ua` |  | 11.58 | 14.19 | 15.88 | 9.74 | 14.20 |
+| `icp_dn_ua` |  | 11.42 | 14.15 | 16.12 | 9.42 | 14.01 |
+| `offset_ps` | at most 40 ps | 14.95 | 6.18 | 16.10 | 11.40 | 8.40 |
+| `offset_bypass_ps` | 40 ps (spe_bypass) | 74.70 | 11.96 | 73.04 | 9.35 | 2.17 |
 
-The pump runs at three times `icp` and follows the reference's resistor corner. With resistors high at ff it falls to 21.6 uA, below the plan's 25 to 40 uA, and UP and DN differ by 8 %. The bypassed detector's zero lies 74 to 81 ps from zero at the ss crossings, where the reshaper holds it to 15 ps. Both are listed in `signoff/pending`.
+The pump runs at 1.25 times `icp` and follows the reference's resistor corner: 9.6 to 16.0 uA at the crossings and 10.8 to 13.9 uA at the signoff corners, all below the plan's 25 to 40 uA, because at 30 uA the loop's bandwidth on the reshaper's shoulder passed 16 MHz at ff (`doc/failures.md`). UP and DN differ by at most 3.4 % (`ff_hot_rchigh`). The bypassed detector's zero lies 73 and 75 ps from zero at the ss crossings, where the reshaper holds it to 16 ps. Both are listed in `signoff/pending`.
+
+## Loop bandwidth at the crossings
+
+`make model-crossings` runs the `model` bench at the five corners: the line's tables, the charge curves with 2.5 ps steps within 50 ps of zero, the bias step at the lock point and the loop model on them. The bandwidth is the closed-loop -3 dB frequency of the sampled loop with the measured bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, in the worse mode (`model/README.md`). On the fresh clone of de7e527 the run stopped at `ss_cold` (band 6 kept too few line points, `doc/failures.md`); that column comes from `signoff sim` at `ss_cold` of the model bench as committed in d4cb0f9, which mends it. The signoff corners are from the CI run of 6b15582.
+
+| Figure | Limit | tt | ss | ff | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
+|---|---|---|---|---|---|---|---|---|---|
+| `bandwidth_mhz` | at most 16 MHz | 7.37 | 1.99 | 14.98 | 19.76, missed | 9.53 | 18.90, missed | 3.80 | 11.24 |
+| `bandwidth_bypass_mhz` | | 1.29 | 0.46 | 2.54 | 0.75 | 1.32 | 2.90 | 0.77 | 1.56 |
+| `peaking_db` | | 0 | 0 | 0.026 | 0.561 | 0 | 0.679 | 0 | 0.003 |
+| `beta_on` | | 0.185 | 0.067 | 0.318 | 0.406 | 0.214 | 0.404 | 0.110 | 0.243 |
+| steepest gain, reshaper on (fC/ps) at phase (ps) | | 0.086 at 32.4 | 0.055 at 50.5 | 0.110 at -19.9 | 0.227 at 39.9 | 0.098 at -30.0 | 0.161 at 27.4 | 0.058 at -40.9 | 0.100 at -32.5 |
+| detector zero, reshaper on (ps) | | 1.2 | 10.5 | -0.9 | 8.2 | 0.0 | 7.9 | -0.9 | -3.5 |
+| band, lock point (V) | | 2, 0.853 | 0, 1.031 | 7, 0.784 | 0, 1.039 | 7, 0.726 | 2, 0.818 | 0, 0.780 | 7, 0.734 |
+| K (ns/V), C (pF) | | 4.24, 1.97 | 2.68, 2.19 | 5.10, 1.77 | 3.93, 2.20 | 3.86, 1.76 | 4.46, 1.78 | 4.18, 2.19 | 4.30, 1.76 |
+| bias pole (MHz), first share | | 23.9, 0.85 | 22.5, 0.89 | 29.8, 0.79 | 33.0, 0.77 | 21.7, 0.92 | 28.1, 0.76 | 19.4, 0.94 | 21.7, 0.91 |
+| `lock_us` | at most 10 us at ss | 5.83 | 6.13 | 4.40 | 6.13 | 4.78 | 5.75 | 6.13 | 4.55 |
+
+At ff, 105 C and 1.71 V (`ff_hot`, bias pole 21.7 MHz) the bandwidth is 9.53 MHz. Both ss crossings at -40 C miss the row. There the reshaper's boosted region ends in a cliff: at `ss_cold` the charge falls by 0.78 fC between 40 and 42.5 ps of phase error, and the 5 ps chord over it reads 0.227 fC/ps, four to five times the slope at the centre. With the passives low (`ss_cold_rclow`) the reference, and the pump with it, runs about 40 % higher than at `ss_cold` (`icp_ua` 12.44 against 8.81 uA, support bench below) and C is a fifth lower, and the shoulder at 27 ps reads 0.161 fC/ps. A lower pump would slow ss at 105 C, whose loop gain is already 0.067, so the mend is a boost whose edge is no steeper than its centre. It is not built; `signoff/pending` lists it (`bandwidth_crossing`).
 
 ## Bias settling
 
-The `bias_step` bench finds the line's lock point as the loop bench does, starts the line from idle, steps `vctrl` by +10 mV as a 0.6 ns ramp (the pump's slew into the loop capacitor) at reference edge 12 and back at edge 22, and times the delay of every edge. "Left" is the share of the delay change still to come on the first three edges launched after the step, and the pole comes from the decay of the later edges. The up and down steps settle alike within 0.2 ps.
+The `bias_step` bench finds the line's lock point with the line bench's earlier search, timed on the second edge after an idle start, so at tt it steps band 3 at 0.900 V, where the loop locks in band 2 at 0.854 V; the model bench's own bias step at the loop's lock point gives the lag that the model and the fitted line use (`bias_first_share` and `bias_tau_ns` in the table above). The bench starts the line from idle, steps `vctrl` by +10 mV as a 0.6 ns ramp (the pump's slew into the loop capacitor) at reference edge 12 and back at edge 22, and times the delay of every edge. "Left" is the share of the delay change still to come on the first three edges launched after the step, and the pole comes from the decay of the later edges. The up and down steps settle alike within 0.2 ps.
 
 | Corner | Band, lock point | Delay change for 10 mV | Left on edges 1, 2, 3 | Pole | `vbn`, `vbp` -3 dB when idle | First four edges after idle |
 |---|---|---|---|---|---|---|
@@ -146,7 +160,7 @@ The `bias_step` bench finds the line's lock point as the loop bench does, starts
 | ff | 7, 0.764 V | -51.6 ps | 0.60, 0.19, 0.06 | 29.4 MHz | 31.9, 23.8 MHz | -275, -84, -26, -8 ps |
 | ff_hot | 7, 0.707 V | -39.0 ps | 0.75, 0.33, 0.14 | 21.6 MHz | 21.4, 16.7 MHz | -224, -102, -42, -18 ps |
 
-The bias lines set a pole at 21 to 30 MHz, within a factor of three of the 16 MHz bandwidth limit, though 1.5 to 5 times the bandwidths that the model reads. The first edges after an idle start run short for the same reason: the cells' first switching lifts the mean of `vbn` by 12 to 19 mV over the first cycle, which decays with the same time constant, and with the bias lines held at their running means the first edge came within 8 ps of the settled delay. A MIM capacitor on the bias lines would lower the pole, so none was added (`doc/failures.md`).
+`make bias-step` on the fresh clone of de7e527 gave these figures again to the digits shown. The bias lines set a pole at 21 to 30 MHz, within a factor of three of the 16 MHz bandwidth limit; the model and the fitted line now carry it (DR-26), and the bandwidth row reads the loop with it. The first edges after an idle start run short for the same reason: the cells' first switching lifts the mean of `vbn` by 12 to 19 mV over the first cycle, which decays with the same time constant, and with the bias lines held at their running means the first edge came within 8 ps of the settled delay. A MIM capacitor on the bias lines would lower the pole, so none was added (`doc/failures.md`).
 
 ## Start-up release in every band
 
@@ -243,10 +257,11 @@ Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag
 
 ## Not mended
 
-- The pump current at `ff_hot_rchigh` is 21.6 uA, under the plan's 25 uA. It scales with the reference, which follows the resistor corner by about 14 %, so a reference on the kit's resistor cannot hold the pump inside 25 to 40 uA at both passive crossings while the pump is three times the reference.
-- The bypassed detector's zero at the ss crossings (74 and 81 ps) and at ss (the `spe_bypass_ss` item) comes from the pump's UP against DN mismatch.
-- The line's bias pole (21 to 29 MHz) lies within a factor of three of the 16 MHz bandwidth limit.
+- The loop's bandwidth at ss and -40 C, 19.76 MHz with the passives high and 18.90 MHz with them low, over the 16 MHz row, from the cliff at the edge of the reshaper's boosted region (Loop bandwidth at the crossings, `bandwidth_crossing` in `signoff/pending`).
+- The pump runs at 9.6 to 16.0 uA over the crossings, under the plan's 25 to 40 uA, by design since the bandwidth mend; it follows the reference's resistor corner.
+- The bypassed detector's zero lies at 74.7 and 73.0 ps at the ss crossings and at 39 to 43 ps at ss (`spe_bypass_ss`), while UP and DN differ by under 2 % at the crossings and by 3 % at ss, so the pump's current mismatch alone does not explain it; the cause was not separated.
+- The `bias_step` bench still finds its lock point on the second edge after an idle start (Bias settling); the lag that the model uses comes from the model bench's own step.
 
 ## CPU time
 
-The runs on this page shared the machine with a CI run and with each other, so their wall times say little, and their CPU time was not taken. Single runs timed with `/usr/bin/time` on an otherwise lightly loaded machine gave, in CPU seconds: `range` 223 (three points), `line` at ff 505, `startup` at ff 107, `pdcp` at ff 303 for the nominal run and about 65 a mismatch sample, `noise` at ss 589, and the `loop` bench 2199 at ff and 2024 at ss.
+The make targets on this page ran on fresh clones side by side, about ten jobs on eight cores, so their CPU times lean high. From `/usr/bin/time` of each make command, in CPU seconds (user and system): `make crossings` 2010 (2170 s of wall time), `make model-crossings` 2385 for the four corners it finished before it stopped at `ss_cold`, and 522 for the `ss_cold` run on its own, `make range` 2901 (1334 s of wall time), `make bias-step` 539 and `make startup-bands` 982 up to its stop at ss. Single `signoff sim` runs at ff of the benches that CI runs are in the README (CI time).

@@ -230,3 +230,23 @@ The reshaper-on charge curve is S-shaped: at the lock point it is steepest 15 to
 4. The pump at 12.5 uA (10.8 to 13.9 uA over the corners, `pdcp` bench) with the switches at 0.42 times gives 0.107 fC/ps at the ff shoulder, a loop gain of 0.32, and 0.085 fC/ps at tt. `spe_mismatch` reads 18.2, 32.3 and 17.3 ps at tt, ss and ff, and `reshaper_gain` 2.44, 3.13 and 1.86 (`signoff sim` of the `pdcp` bench on the mended pump). This is the design now.
 
 The lower pump current slows the loop far from lock at ss, where a 150 ps error is corrected at a few ps a cycle, so the lock run grew to settle inside its length at every corner.
+
+## Loop bandwidth at the cold slow crossings
+
+With the 12.5 uA pump the model bench reads 19.76 MHz at ss, -40 C, 1.71 V with resistors and capacitors high (`ss_cold`, 0.56 dB of peaking) and 18.90 MHz with them low (`ss_cold_rclow`, 0.68 dB), over the 16 MHz row, against 7.37, 1.99 and 14.98 MHz at tt, ss and ff (`make model-crossings` on a fresh clone of de7e527, and `signoff sim` at `ss_cold` of the model bench as committed in d4cb0f9). At -40 C the reshaper's boosted region ends in a cliff: at `ss_cold` the charge at the lock point falls from -2.15 to -2.93 fC between 40 and 42.5 ps of phase error, a slope of 0.31 fC/ps where the centre has about 0.05 fC/ps, and the steepest 5 ps chord within 40 ps of the zero (at +8 ps) reads 0.227 fC/ps, a loop gain of 0.41 a cycle. At `ss_cold_rclow` the low resistors raise the reference and the pump about 40 % over `ss_cold` and the low capacitors take a fifth off C, and the shoulder at +27 ps gives 0.161 fC/ps and a loop gain of 0.40. A lower pump current would take ss, 105 C toward the lock run's length and the ss lock time, so the mend belongs to the reshaper: a boost whose edge is not steeper than its centre. Not mended yet (`signoff/pending`, `bandwidth_crossing`).
+
+## Model bench stopped at ss, -40 C
+
+The model bench at `ss_cold` stopped with 'band 6 kept fewer than 3 coarse points' (`make model-crossings` on a fresh clone of de7e527). There bands 5 to 7 pass no pulse at vdd/2 within the 9.375 ns that a point may take, so the bench sweeps them from the top of the grid, and the sweep stopped one point past the first point slower than a period. Band 6 is already slower than a period at the top (6.69 ns at 1.605 V), so it kept two points. A sweep whose first point is slower than a period now takes two more points; at tt, ss and ff no swept band starts slower than a period except band 4 at ss, which was already within the 0.2 ns margin that gives it two, so their tables are unchanged.
+
+## Start-up band just short of a period at ss
+
+`make startup-bands` failed at ss on a fresh clone of de7e527: band 4 starts 38 ps short of a period, and with the 12.5 uA pump `vctrl` fell 16 mV in the 120 ns run, under the 20 mV that the bench takes as the pull-down a short line must show. A band short of a period that falls less than 20 mV in 120 ns now runs 320 ns, as a band slower than a period does.
+
+## The make targets after the feedback-6 rows
+
+With the ten feedback-6 rows in the limits, `signoff sim` of the loop, model and line benches exits 1, because those rows give no figure. `make plots` ran the line bench under `set -e` and stopped there (fresh clone of de7e527). It now takes the line bench's points whatever the status of its rows and fails only on another exit status or on no points. `make loop` and `make model` pass the status of `signoff sim` on, and the README says so.
+
+## Datasheet stopped on a row with no bench
+
+The clean-clone `.ci/run` of 958e760 failed after 1445 s in its last step: the datasheet generator refused the row `clock_stop`, whose bench `comb_stop` is not built and so has no source in its table. A row whose bench is not built yet, failed, pending and with no figure, is now given the source 'bench not built yet', and a built bench missing from the table still stops the generator (datasheet cases `datasheet_ok` and `datasheet_unsourced`).
