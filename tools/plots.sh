@@ -7,6 +7,11 @@ set -euo pipefail
 command -v gnuplot > /dev/null || { echo "error: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 1; }
 out=build/plots
 mkdir -p "$out"
+# gnuplot stops with a segmentation fault when HOME is empty, so it then gets a scratch one
+plot_home=${HOME:-}
+[ -n "$plot_home" ] || plot_home=$PWD/$out/home
+mkdir -p "$plot_home"
+plot() { HOME=$plot_home gnuplot; }
 commit=$(git rev-parse --short HEAD)
 git diff --quiet HEAD -- || commit="$commit+changes"
 
@@ -18,7 +23,7 @@ signoff sim signoff/edge_comb.toml line --corner tt > "$out/line.txt" || status=
 log=build/signoff/edge_comb.sim.line/spec/line/tt/run.log
 awk '$1 == "band" && $3 == "vctrl" && $5 == "delay_ns" && $6 > 0 { print $2, $4, $6 }' "$log" | sort -k1,1n -k2,2g > "$out/tuning.dat"
 [ -s "$out/tuning.dat" ] || { echo "error: no tuning points in $log" >&2; exit 1; }
-gnuplot <<PLOT
+plot <<PLOT
 set terminal pngcairo size 640,420 font ",10"
 set output "doc/tuning_tt.png"
 set title "Delay line tuning, every band, tt (line bench, extracted line, $commit)"
@@ -51,7 +56,7 @@ ngspice -b "$out/vctrl.sp" > "$out/vctrl.log" 2>&1 || true
 awk '$1 !~ /^#/ && NF == 5 { print $2, $3 }' "$run/lock_compare.txt" > "$out/phase.dat"
 awk '$1 !~ /^#/ && NF == 5 && $4 != "-" { print $4, $5 }' "$run/lock_compare.txt" > "$out/model.dat"
 [ -s "$out/phase.dat" ] && [ -s "$out/model.dat" ] || { echo "error: no pair series in $run/lock_compare.txt" >&2; exit 1; }
-gnuplot <<PLOT
+plot <<PLOT
 set terminal pngcairo size 640,520 font ",10"
 set output "doc/lock_tt.png"
 set multiplot layout 2,1 title "Lock from preset, reshaper on, tt (loop bench lock run, extracted line, $run_commit)"

@@ -53,7 +53,7 @@ The faults were each caught in the same run: `tap_cut` by LVS in the delay line'
 
 The two `line` figures differ by up to 102 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`, which gives 8.5 uA at ss and 11.6 uA at ff. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
 
-The pump runs at 12.4, 10.8 and 13.9 uA (pdcp bench, same run), under the plan's 25 to 40 uA, because at 30 uA the loop gain on the reshaper's shoulder at ff reached 0.6 a cycle, which with the line's bias pole gives about 26 MHz of closed-loop bandwidth (`doc/failures.md`, "Loop bandwidth on the reshaper's shoulder"). The model bench reads the loop gain at the steepest point within 40 ps of the detector's zero: 0.185, 0.067 and 0.318 a cycle with the reshaper on at tt, ss and ff (0.046, 0.017 and 0.085 bypassed), with the bias lag measured at the lock point (0.68, 0.70 and 0.61 of a `vctrl` step left on the first edge, 0.85, 0.89 and 0.79 referred to a step at the ph0 edge, time constant 6.7, 7.1 and 5.3 ns). That gives 7.37, 1.99 and 14.98 MHz with the reshaper on, 1.29, 0.46 and 2.54 MHz bypassed, and 0.026 dB of peaking at ff, none elsewhere. At the crossing corner ss, -40 C, 1.71 V with resistors and capacitors low the same bench reads 18.9 MHz (`doc/crossings.md`, `signoff/pending`).
+The pump runs at 12.4, 10.8 and 13.9 uA (pdcp bench, same run), under the plan's 25 to 40 uA, because at 30 uA the loop gain on the reshaper's shoulder at ff reached 0.6 a cycle, which with the line's bias pole gives about 26 MHz of closed-loop bandwidth (`doc/failures.md`, "Loop bandwidth on the reshaper's shoulder"). The model bench reads the loop gain at the steepest point within 40 ps of the detector's zero: 0.185, 0.067 and 0.318 a cycle with the reshaper on at tt, ss and ff (0.046, 0.017 and 0.085 bypassed), with the bias lag measured at the lock point (0.68, 0.70 and 0.61 of a `vctrl` step left on the first edge, 0.85, 0.89 and 0.79 referred to a step at the ph0 edge, time constant 6.7, 7.1 and 5.3 ns). That gives 7.37, 1.99 and 14.98 MHz with the reshaper on, 1.29, 0.46 and 2.54 MHz bypassed, and 0.026 dB of peaking at ff, none elsewhere. At ss, -40 C and 1.71 V, a point of the range that no signoff corner covers, the same bench reads 19.8 MHz with resistors and capacitors high and 18.9 MHz with them low, over the row, because the reshaper's boosted region ends in a steep cliff there (`doc/crossings.md`, `signoff/pending`, `bandwidth_crossing`).
 
 The loop bench found the lock point at 0.854, 1.033 and 0.785 V with slopes of 4.23, 2.68 and 5.08 ns/V, in the bands that the controller's search selects (2, 0 and 7), and the model bench's search took the same bands. The lock run started from phase errors of 322, 197 and 389 ps and settled (within 10 % of its first distance from the mean of its last 20 pairs) at 151.7, 126.9 and 145.4 ns, against the model's 125.5, 156.7 and 119.2 ns from the same preset. The model's first pair reads 377, 230 and 462 ps, so `model_agreement`, the worst difference over the first ten pairs, falls on pair 0 at every corner: the start offsets of an idle line, which the model takes from its line start table, set most of it (`doc/lock_tt.png`). The last 20 pairs of the lock run begin 10, 14 and 11 pairs after `lock_ns`, and the eight x4 output cycles 40, 65 and 46 ns after it. In the settling runs on the fitted line the controller raised its lock flag at 188.5, 188.6 and 188.4 ns, kept it high and counted no wrong code; they settle at 0.3, 16.2 and 2.9 ps against the lock run's 3.2, 21.5 and 1.1 ps. At ss two of the eight x4 periods by position are about 20 ps longer than the others (1575.8 and 1578.8 ps against 1554 to 1559 ps), about the static phase error there, and they set `pp_jitter`.
 
@@ -210,7 +210,7 @@ The estimate leaves out the reference's own jitter, supply and substrate noise, 
 | `vctrl`: comparators | 0.02 ps |
 | tap 7 edge (rising), whole | 5.52 ps |
 
-These figures come from the noise bench at ss in the CI run of commit 6b15582, on the schematic line. The lock point was 0.742 V in band 7 with K = 3.89 ns/V, G = 0.037 fC/ps (the 12.5 uA pump) and beta = 0.065; the bias step left 0.71 of itself on the first edge with a time constant of 5.9 ns, and the loop's high-pass peaks at 1.087 at 10.0 MHz. The loop corrects little of the bias noise at this beta, so the line's bias dominates, with 39 % margin to the row. An RC filter on the floor mirror's gate would lower `rj_ps` to about 4.6 ps (hand runs of the bench's bias deck at ss, which gave 6.34 ps without it); it is not built (`signoff/pending`, `noise_bias_filter`). `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the noise bench's folder in the CI run of commit ed13feb, before the pump and the loop transfers changed) shows the phase noise at 640 MHz by source. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which doubles the bench's time.
+These figures come from the noise bench at ss in the CI run of commit 6b15582, on the schematic line. The lock point was 0.742 V in band 7 with K = 3.89 ns/V, G = 0.037 fC/ps (the 12.5 uA pump) and beta = 0.065; the bias step left 0.71 of itself on the first edge with a time constant of 5.9 ns, and the loop's high-pass peaks at 1.087 at 10.0 MHz. The loop corrects little of the bias noise at this beta, so the line's bias dominates, with 39 % margin to the row. An RC filter on the floor mirror's gate would lower `rj_ps` to about 4.6 ps (hand runs of the bench's bias deck at ss, which gave 6.34 ps without it); it is not built (`signoff/pending`, `noise_bias_filter`). `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the noise bench's folder in the CI run of commit 6b15582) shows the phase noise at 640 MHz by source. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which doubles the bench's time.
 
 ## Use
 

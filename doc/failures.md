@@ -250,3 +250,7 @@ With the ten feedback-6 rows in the limits, `signoff sim` of the loop, model and
 ## Datasheet stopped on a row with no bench
 
 The clean-clone `.ci/run` of 958e760 failed after 1445 s in its last step: the datasheet generator refused the row `clock_stop`, whose bench `comb_stop` is not built and so has no source in its table. A row whose bench is not built yet, failed, pending and with no figure, is now given the source 'bench not built yet', and a built bench missing from the table still stops the generator (datasheet cases `datasheet_ok` and `datasheet_unsourced`).
+
+## gnuplot with an empty HOME
+
+`make plots` on a fresh clone with an empty HOME stopped when gnuplot died with a segmentation fault on its first plot; the same script with HOME set drew both plots. The plot scripts now hand gnuplot a scratch HOME when HOME is empty.
