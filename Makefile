@@ -41,7 +41,7 @@ model: setup meas layout
 logic: setup
 	signoff sim $(CONFIG) logic
 
-# start-up release in every band at tt, ss and ff, outside CI (about 20 CPU-minutes)
+# start-up release in every band at tt, ss and ff, outside CI (about 22 CPU-minutes)
 startup-bands: setup layout
 	for corner in tt ss ff; do \
 	  signoff sim $(CONFIG) startup_bands --corner $$corner --out build/signoff/startup_bands-$$corner || exit 1; \
@@ -54,12 +54,12 @@ crossings: setup layout
 	bash tools/crossings.sh
 
 # the model bench at the five crossings, for the bandwidth with the bias pole, outside CI
-# (about 60 CPU-minutes)
+# (about 45 CPU-minutes)
 model-crossings: setup meas layout
 	bash tools/crossings.sh model
 
 # the range bench's points with ten mismatch seeds, and the drift after calibration at either
-# temperature end, outside CI (about 110 CPU-minutes); a bench with no corners runs at every
+# temperature end, outside CI (about 50 CPU-minutes); a bench with no corners runs at every
 # corner of its configuration, so one corner is named, and the bench sets its own points
 range: setup layout
 	mkdir -p build/signoff

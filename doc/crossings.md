@@ -132,7 +132,7 @@ The pump runs at 1.25 times `icp` and follows the reference's resistor corner: 9
 
 ## Loop bandwidth at the crossings
 
-`make model-crossings` runs the `model` bench at the five corners: the line's tables, the charge curves with 2.5 ps steps within 50 ps of zero, the bias step at the lock point and the loop model on them. The bandwidth is the closed-loop -3 dB frequency of the sampled loop with the measured bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, in the worse mode (`model/README.md`). On the fresh clone of de7e527 the run stopped at `ss_cold` (band 6 kept too few line points, `doc/failures.md`); that column comes from `signoff sim` at `ss_cold` of the model bench as committed in d4cb0f9, which mends it. The signoff corners are from the CI run of 6b15582.
+`make model-crossings` runs the `model` bench at the five corners: the line's tables, the charge curves with 2.5 ps steps within 50 ps of zero, the bias step at the lock point and the loop model on them. The bandwidth is the closed-loop -3 dB frequency of the sampled loop with the measured bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, in the worse mode (`model/README.md`). On a fresh clone of de7e527 the run stopped at `ss_cold` (band 6 kept too few line points, `doc/failures.md`); on a fresh clone of b6e98ce, with that mended, it ran all five corners, and the crossing columns come from that run. The signoff corners are from the CI run of 6b15582.
 
 | Figure | Limit | tt | ss | ff | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
 |---|---|---|---|---|---|---|---|---|---|
@@ -164,65 +164,65 @@ The `bias_step` bench finds the line's lock point with the line bench's earlier 
 
 ## Start-up release in every band
 
-These runs (`make startup-bands`, and the same bench at `ss_cold` and `ff_hot`) used the blocks of commit 08887cf, with the schematic line and the earlier beta-multiplier reference, and were not run again after the line was drawn or the reference changed.
+The results at tt, ss and ff come from `make startup-bands` on a fresh clone of b6e98ce, on the extracted line with the 12.5 uA pump and the Vgs/R reference. The runs at `ss_cold` and `ff_hot` used the blocks of commit 08887cf, with the schematic line, the earlier beta-multiplier reference and the 30 uA pump, and were not run again.
 
-The `startup_bands` bench (`benches/startup_bands.sp`) closes the loop around the start-up block: the delay line, `startup`, `pfd`, `reshaper` (on), `cp`, `loop_cap` and `iref`, with the top level's tap loads and wire loads. No `.ic` is needed, because the preset PMOS holds `vctrl` at the supply in the operating point. For each band 0 to 7, set with `alter` on the band sources, `startb` rises at 25 ns, late in a low half of the reference as in the `startup` bench, and the run lasts 120 ns (about 14 detector comparisons). A band whose first edge takes longer than a period is run again for 320 ns, so that `vctrl` can settle.
+The `startup_bands` bench (`benches/startup_bands.sp`) closes the loop around the start-up block: the delay line, `startup`, `pfd`, `reshaper` (on), `cp`, `loop_cap` and `iref`, with the top level's tap loads and wire loads. No `.ic` is needed, because the preset PMOS holds `vctrl` at the supply in the operating point. For each band 0 to 7, set with `alter` on the band sources, `startb` rises at 25 ns, late in a low half of the reference as in the `startup` bench, and the run lasts 120 ns (about 14 detector comparisons). A band whose first edge takes longer than a period is run again for 320 ns, so that `vctrl` can settle, and so is a band whose first edge is shorter than a period but whose `vctrl` fell less than 20 mV in 120 ns, which the 12.5 uA pump leaves for a band just short of a period.
 
 Each band prints the `startup` bench's flags (`line_started`, `pairing_ok`, `truncated`) and `direction_ok`. A line shorter than a period passes when `vctrl` has fallen by more than 20 mV at the end. A longer line passes when `vctrl` has settled (under 0.5 mV a cycle over the last four cycles) above the high comparator threshold (20/28 of the supply), where the band search reads it as high. The least delay is the ph0 to ph8 time of the first edge, which is the edge that the detector compares first. The worst case over the bands is printed under the `startup` bench's flag names, with `start_lag_max_ns`, `ref_lag_max_ps`, `fb_lag_max_ps`, `pulse_ratio_min`, `railed_bands`, `railed_drop_max_mv`, `railed_rate_max_mv` and `period_margin_min_ps`.
 
 ### Results by corner
 
-Every band at every corner passes all four flags. No corner starts the loop the wrong way: the bands whose first edge is shorter than a period pull `vctrl` down, and at ss the three bands whose first edge exceeds a period (5, 6 and 7) hold `vctrl` 33 to 35 mV below the supply, settled, and 454 mV above the high comparator threshold. The nearest band to the boundary is band 4 at ss, 175 ps short of a period, which still pulls `vctrl` down by 80.7 mV in 120 ns.
+Every band at every corner passes all four flags. No corner starts the loop the wrong way: the bands whose first edge is shorter than a period pull `vctrl` down, and at ss the three bands whose first edge exceeds a period (5, 6 and 7) hold `vctrl` about 15 mV below the supply, settled, and about 474 mV above the high comparator threshold. The nearest band to the boundary is band 4 at ss, 38 ps short of a period, which pulls `vctrl` down by 26.3 mV in its 320 ns run (16 mV in the first 120 ns).
 
 #### tt
 
 | Band | Least delay (ns) | Line starts | Pairing | Truncated | Direction | vctrl drop at end (mV) | Fall, last 4 cycles (mV a cycle) | Run (ns) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 3.10 | 1 | 1 | 0 | 1 | 431.2 | 19.28 | 120 |
-| 1 | 3.40 | 1 | 1 | 0 | 1 | 389.0 | 17.36 | 120 |
-| 2 | 3.71 | 1 | 1 | 0 | 1 | 346.3 | 15.36 | 120 |
-| 3 | 4.01 | 1 | 1 | 0 | 1 | 305.7 | 13.58 | 120 |
-| 4 | 4.33 | 1 | 1 | 0 | 1 | 264.9 | 11.95 | 120 |
-| 5 | 4.62 | 1 | 1 | 0 | 1 | 234.8 | 11.67 | 120 |
-| 6 | 4.93 | 1 | 1 | 0 | 1 | 197.7 | 9.30 | 120 |
-| 7 | 5.22 | 1 | 1 | 0 | 1 | 162.6 | 7.69 | 120 |
+| 0 | 3.84 | 1 | 1 | 0 | 1 | 145.2 | 7.94 | 120 |
+| 1 | 4.03 | 1 | 1 | 0 | 1 | 134.4 | 7.39 | 120 |
+| 2 | 4.15 | 1 | 1 | 0 | 1 | 127.3 | 7.04 | 120 |
+| 3 | 4.30 | 1 | 1 | 0 | 1 | 119.0 | 6.64 | 120 |
+| 4 | 4.50 | 1 | 1 | 0 | 1 | 108.6 | 6.17 | 120 |
+| 5 | 4.67 | 1 | 1 | 0 | 1 | 100.8 | 5.89 | 120 |
+| 6 | 4.76 | 1 | 1 | 0 | 1 | 95.2 | 5.59 | 120 |
+| 7 | 4.89 | 1 | 1 | 0 | 1 | 87.9 | 5.17 | 120 |
 
-Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.10, ref_lag_max_ps 169.2, fb_lag_max_ps 169.4, pulse_ratio_min 1.021, railed_bands 0, railed_drop_max_mv 0.0, railed_rate_max_mv 0.000, period_margin_min_ps 1028.
+Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.28, ref_lag_max_ps 171.8, fb_lag_max_ps 172.0, pulse_ratio_min 0.999, railed_bands 0, railed_drop_max_mv 0.0, railed_rate_max_mv 0.000, period_margin_min_ps 1358.
 
 #### ss
 
 | Band | Least delay (ns) | Line starts | Pairing | Truncated | Direction | vctrl drop at end (mV) | Fall, last 4 cycles (mV a cycle) | Run (ns) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 4.19 | 1 | 1 | 0 | 1 | 282.9 | 13.80 | 120 |
-| 1 | 4.66 | 1 | 1 | 0 | 1 | 237.5 | 11.98 | 120 |
-| 2 | 5.13 | 1 | 1 | 0 | 1 | 184.1 | 9.26 | 120 |
-| 3 | 5.59 | 1 | 1 | 0 | 1 | 134.0 | 6.82 | 120 |
-| 4 | 6.07 | 1 | 1 | 0 | 1 | 80.7 | 4.37 | 120 |
-| 5 | 6.54 | 1 | 1 | 0 | 1 | 34.7 | 0.02 | 320 |
-| 6 | 6.99 | 1 | 1 | 0 | 1 | 33.5 | 0.01 | 320 |
-| 7 | 7.44 | 1 | 1 | 0 | 1 | 33.3 | 0.01 | 320 |
+| 0 | 5.19 | 1 | 1 | 0 | 1 | 64.8 | 3.97 | 120 |
+| 1 | 5.47 | 1 | 1 | 0 | 1 | 53.0 | 3.34 | 120 |
+| 2 | 5.68 | 1 | 1 | 0 | 1 | 44.3 | 2.88 | 120 |
+| 3 | 5.91 | 1 | 1 | 0 | 1 | 33.7 | 2.33 | 120 |
+| 4 | 6.21 | 1 | 1 | 0 | 1 | 26.3 | 0.08 | 320 |
+| 5 | 6.47 | 1 | 1 | 0 | 1 | 14.6 | 0.06 | 320 |
+| 6 | 6.64 | 1 | 1 | 0 | 1 | 14.7 | 0.04 | 320 |
+| 7 | 6.84 | 1 | 1 | 0 | 1 | 14.6 | 0.02 | 320 |
 
-Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.43, ref_lag_max_ps 216.8, fb_lag_max_ps 217.1, pulse_ratio_min 1.027, railed_bands 3, railed_drop_max_mv 34.7, railed_rate_max_mv 0.016, period_margin_min_ps 175.
+Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.66, ref_lag_max_ps 220.6, fb_lag_max_ps 221.0, pulse_ratio_min 1.007, railed_bands 3, railed_drop_max_mv 14.7, railed_rate_max_mv 0.059, period_margin_min_ps 38.
 
 #### ff
 
 | Band | Least delay (ns) | Line starts | Pairing | Truncated | Direction | vctrl drop at end (mV) | Fall, last 4 cycles (mV a cycle) | Run (ns) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2.36 | 1 | 1 | 0 | 1 | 576.2 | 24.40 | 120 |
-| 1 | 2.55 | 1 | 1 | 0 | 1 | 545.0 | 22.98 | 120 |
-| 2 | 2.75 | 1 | 1 | 0 | 1 | 513.0 | 21.56 | 120 |
-| 3 | 2.95 | 1 | 1 | 0 | 1 | 482.7 | 20.18 | 120 |
-| 4 | 3.15 | 1 | 1 | 0 | 1 | 450.2 | 18.74 | 120 |
-| 5 | 3.34 | 1 | 1 | 0 | 1 | 420.9 | 17.47 | 120 |
-| 6 | 3.54 | 1 | 1 | 0 | 1 | 390.8 | 16.12 | 120 |
-| 7 | 3.72 | 1 | 1 | 0 | 1 | 361.9 | 14.86 | 120 |
+| 0 | 2.85 | 1 | 1 | 0 | 1 | 260.9 | 13.91 | 120 |
+| 1 | 2.97 | 1 | 1 | 0 | 1 | 251.1 | 13.41 | 120 |
+| 2 | 3.04 | 1 | 1 | 0 | 1 | 245.1 | 13.05 | 120 |
+| 3 | 3.13 | 1 | 1 | 0 | 1 | 237.7 | 12.69 | 120 |
+| 4 | 3.26 | 1 | 1 | 0 | 1 | 227.0 | 12.09 | 120 |
+| 5 | 3.37 | 1 | 1 | 0 | 1 | 218.5 | 11.61 | 120 |
+| 6 | 3.42 | 1 | 1 | 0 | 1 | 214.5 | 11.41 | 120 |
+| 7 | 3.49 | 1 | 1 | 0 | 1 | 208.4 | 11.09 | 120 |
 
-Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 7.88, ref_lag_max_ps 143.0, fb_lag_max_ps 143.2, pulse_ratio_min 1.008, railed_bands 0, railed_drop_max_mv 0.0, railed_rate_max_mv 0.000, period_margin_min_ps 2526.
+Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.04, ref_lag_max_ps 144.2, fb_lag_max_ps 144.4, pulse_ratio_min 0.988, railed_bands 0, railed_drop_max_mv 0.0, railed_rate_max_mv 0.000, period_margin_min_ps 2757.
 
 
 ### At the crossings
 
-The bench is declared in `dev/crossings.toml` as well, and was run at both crossing corners. Every flag holds. At ss_cold bands 4 to 7 have a first edge longer than a period (band 4 by only 78 ps) and settle 17 to 23 mV below the supply, 466 mV or more above the high comparator threshold.
+The bench is declared in `dev/crossings.toml` as well, and was run at both crossing corners on the blocks of 08887cf. Every flag held. At ss_cold bands 4 to 7 have a first edge longer than a period (band 4 by only 78 ps) and settle 17 to 23 mV below the supply, 466 mV or more above the high comparator threshold.
 
 #### ss_cold
 
@@ -264,4 +264,4 @@ Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag
 
 ## CPU time
 
-The make targets on this page ran on fresh clones side by side, about ten jobs on eight cores, so their CPU times lean high. From `/usr/bin/time` of each make command, in CPU seconds (user and system): `make crossings` 2010 (2170 s of wall time), `make model-crossings` 2385 for the four corners it finished before it stopped at `ss_cold`, and 522 for the `ss_cold` run on its own, `make range` 2901 (1334 s of wall time), `make bias-step` 539 and `make startup-bands` 982 up to its stop at ss. Single `signoff sim` runs at ff of the benches that CI runs are in the README (CI time).
+The make targets on this page ran on fresh clones side by side, about ten jobs on eight cores, so their CPU times lean high. From `/usr/bin/time` of each make command, in CPU seconds (user and system): `make crossings` 2010 (2170 s of wall time), `make range` 2901 (1334 s) and `make bias-step` 539 (780 s) on de7e527, and `make model-crossings` 2643 (1173 s, five corners) and `make startup-bands` 1324 (1361 s, three corners) on b6e98ce. Single `signoff sim` runs at ff of the benches that CI runs are in the README (CI time).

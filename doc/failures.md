@@ -233,7 +233,7 @@ The lower pump current slows the loop far from lock at ss, where a 150 ps error 
 
 ## Loop bandwidth at the cold slow crossings
 
-With the 12.5 uA pump the model bench reads 19.76 MHz at ss, -40 C, 1.71 V with resistors and capacitors high (`ss_cold`, 0.56 dB of peaking) and 18.90 MHz with them low (`ss_cold_rclow`, 0.68 dB), over the 16 MHz row, against 7.37, 1.99 and 14.98 MHz at tt, ss and ff (`make model-crossings` on a fresh clone of de7e527, and `signoff sim` at `ss_cold` of the model bench as committed in d4cb0f9). At -40 C the reshaper's boosted region ends in a cliff: at `ss_cold` the charge at the lock point falls from -2.15 to -2.93 fC between 40 and 42.5 ps of phase error, a slope of 0.31 fC/ps where the centre has about 0.05 fC/ps, and the steepest 5 ps chord within 40 ps of the zero (at +8 ps) reads 0.227 fC/ps, a loop gain of 0.41 a cycle. At `ss_cold_rclow` the low resistors raise the reference and the pump about 40 % over `ss_cold` and the low capacitors take a fifth off C, and the shoulder at +27 ps gives 0.161 fC/ps and a loop gain of 0.40. A lower pump current would take ss, 105 C toward the lock run's length and the ss lock time, so the mend belongs to the reshaper: a boost whose edge is not steeper than its centre. Not mended yet (`signoff/pending`, `bandwidth_crossing`).
+With the 12.5 uA pump the model bench reads 19.76 MHz at ss, -40 C, 1.71 V with resistors and capacitors high (`ss_cold`, 0.56 dB of peaking) and 18.90 MHz with them low (`ss_cold_rclow`, 0.68 dB), over the 16 MHz row, against 7.37, 1.99 and 14.98 MHz at tt, ss and ff (`make model-crossings` on a fresh clone of b6e98ce). At -40 C the reshaper's boosted region ends in a cliff: at `ss_cold` the charge at the lock point falls from -2.15 to -2.93 fC between 40 and 42.5 ps of phase error, a slope of 0.31 fC/ps where the centre has about 0.05 fC/ps, and the steepest 5 ps chord within 40 ps of the zero (at +8 ps) reads 0.227 fC/ps, a loop gain of 0.41 a cycle. At `ss_cold_rclow` the low resistors raise the reference and the pump about 40 % over `ss_cold` and the low capacitors take a fifth off C, and the shoulder at +27 ps gives 0.161 fC/ps and a loop gain of 0.40. A lower pump current would take ss, 105 C toward the lock run's length and the ss lock time, so the mend belongs to the reshaper: a boost whose edge is not steeper than its centre. Not mended yet (`signoff/pending`, `bandwidth_crossing`).
 
 ## Model bench stopped at ss, -40 C
 
