@@ -16,7 +16,7 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 6b15582 on 22 December 2026, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). `doc/datasheet.md`, which `make datasheet` generates from that run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 6b15582 on 22 December 2026, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). The clean-clone run of 301b318, after the mends of the make targets and the model bench's sweep at a corner that CI does not run, gave the same table to the last digit, and `doc/datasheet.md`, which `make datasheet` generates from that later run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The plots are drawn by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vct
 
 ### CI time
 
-The `.ci/run` of commit 6b15582 on a clean clone, with an empty HOME and nothing else on the machine, exited 0 after 1496 s and used 168 CPU-minutes (9968 s user and 116 s system time of every process, from `/usr/bin/time`), under the 200 CPU-minute budget. In the loop's configuration the rows took 1274 s of wall time and the three faults 197 s, and in the delay line's configuration the rows took 131 s. The earlier clean-clone runs of 337ed43 and dafade0 used 296 and 248 CPU-minutes on a machine of the same kind; how much of the difference comes from the changes since then and how much from the machines was not separated. On a machine with only two cores the same work would take at least 84 minutes, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured for this commit. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
+The `.ci/run` of commit 301b318 on a clean clone, with an empty HOME and nothing else on the machine, exited 0 after 1429 s and used 161 CPU-minutes (9526 s user and 107 s system time of every process, from `/usr/bin/time`), under the 200 CPU-minute budget. In the loop's configuration the rows took 1217 s of wall time and the three faults 193 s, and in the delay line's configuration the rows took 142 s. That of 6b15582, with the same figures, took 1496 s and 168 CPU-minutes. The earlier clean-clone runs of 337ed43 and dafade0 used 296 and 248 CPU-minutes on a machine of the same kind; how much of the difference comes from the changes since then and how much from the machines was not separated. On a machine with only two cores the same work would take at least 80 minutes, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured for this commit. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
@@ -233,7 +233,7 @@ Every command below does its own set-up on a fresh machine:
 | `make model-crossings` | the model bench at the five crossing corners of `dev/crossings.toml`, for the bandwidth with the bias pole (outside CI, about 45 CPU-minutes) |
 | `make plots` | runs the line bench at tt and draws `doc/tuning_tt.png` from it and `doc/lock_tt.png` from the last `make loop` (installs gnuplot where it is missing) |
 
-`make loop` and `make model` print every figure and row of their bench and exit with the status of `signoff sim`, which is 1 while any of the bench's rows is not met; today that is the feedback-6 rows, which give no figure because they are not built yet (`signoff/pending`). `make datasheet` needs the outputs of `make test` and stops with an error without them. `make plots` takes the line bench's points whatever the status of its rows.
+`make loop` and `make model` print every figure and row of their bench and fail as `signoff sim` does (make exits with 2) while any of the bench's rows is not met; today that is the feedback-6 rows, which give no figure because they are not built yet (`signoff/pending`). `make datasheet` needs the outputs of `make test` and stops with an error without them. `make plots` takes the line bench's points whatever the status of its rows.
 
 `.ci/run` calls `make test`. ngspice, Magic, Verilator, Icarus, signoff and the SKY130 kit under `$PDK_ROOT` come with the machine. The Debian packages that the build uses (cmake, g++, make, gawk, patch, python3, time, and gnuplot for the plots) are installed by `tools/setup.sh` where they are missing.
 
