@@ -46,6 +46,12 @@ xcf vin vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * the wide switch and the 8/2 diode hold the pin near 0.75 v, which keeps the reference output
 * saturated at ss, -40 c, 1.71 v
 xen icomp comp_en vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stopped, icomp flows into a matched dummy diode, so the reference output keeps its drain
+* voltage and no step reaches the reference's other outputs
+xenb comp_enb comp_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenbp comp_enb comp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdis icomp comp_enb vdum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdd vdum vdum vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 8/2 like the nmos tails, so each tail copies icomp 1:1
 xbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

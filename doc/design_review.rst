@@ -112,6 +112,11 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - high
      - The row reads the loop at the steepest small-signal gain over phase errors within 40 ps of the detector's zero in each mode, from charge tables with 2.5 ps steps within 50 ps of zero, as below (DR-25).
      - ``model`` bench (``bandwidth_mhz``, ``beta_on``, ``beta_bypass`` at every corner), the model's test table with a flat centre and steep shoulders in both orders, and ``make model-crossings``.
+   * - DR-18
+     - ``comp_en`` stayed high in lock, so the three clocked comparators latched on ``vrep`` every controller cycle and each latch moved charge into the loop through the pump's idle branch: the locked phase error repeated a four-cycle pattern, 5.8 ps peak to peak at ss on the extracted line, a 40 MHz spur.
+     - medium
+     - The comparators run in the band search and whenever lock is low with detection enabled, and in lock only from four cycles before each window check to the edge after it (``rtl/edge_comb_lock.sv``, ``rtl/edge_comb_seq.sv``). Stopped, ``vctrl_comp`` steers its bias current into a matched dummy diode, because cutting it kicked the loop by 52 to 125 ps (``doc/failures.md``).
+     - ``logic`` bench: at every controller edge of every case, comparators running while their reading is used, stopped in lock away from a check and running four cycles before each check; ``window_check_wake`` and ``loss_codes_stale_window``. ``loop`` bench, whose runs stop the comparators when lock rises. The loop bench's measurement of the four-cycle ripple with a window check inside the run is not built yet (``signoff/pending``, ``comparator_ripple``).
    * - DR-19
      - ``model_error_pct`` compared two settling times taken from t = 0, which carry about 13 ns before the first compared pair, the reference buffer and input stage on transistors alone, and whole cycles. Counted from the first compared pair, ss settled in 4 cycles on transistors and 5 in the model.
      - medium

@@ -218,6 +218,7 @@ public:
     void on_clock(std::function<void(const Loop&)> observer) { observer_ = std::move(observer); }
     void on_step(std::function<void(const Cycle&)> observer) { step_observer_ = std::move(observer); }
     Vedge_comb_ctrl& controller() { return *controller_; }
+    const Vedge_comb_ctrl& controller() const { return *controller_; }
     long clock_edges() const { return clock_edges_; }
     // last rising edge of the controller clock
     double clock_ns() const { return clock_ns_; }

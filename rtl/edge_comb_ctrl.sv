@@ -33,6 +33,7 @@ module edge_comb_ctrl (
   logic       detect_enable;
   logic       cal_done;
   logic       lost;
+  logic       check_soon;
 
   edge_comb_reset_sync reset_sync (
     .clk(clk),
@@ -87,6 +88,7 @@ module edge_comb_ctrl (
     .vc_mid_sync(vc_mid_sync),
     .in_window(in_window),
     .lock(lock),
+    .check_soon(check_soon),
     .startb(startb),
     .band(band),
     .comp_en(comp_en),
@@ -102,7 +104,8 @@ module edge_comb_ctrl (
     .code_sync(code_sync),
     .in_window(in_window),
     .lock(lock),
-    .lost(lost)
+    .lost(lost),
+    .check_soon(check_soon)
   );
 
 endmodule

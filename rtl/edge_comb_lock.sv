@@ -7,10 +7,16 @@ module edge_comb_lock (
   input  logic [3:0] code_sync,
   input  logic       in_window,
   output logic       lock,
-  output logic       lost
+  output logic       lost,
+  output logic       check_soon
 );
 
   localparam logic [3:0] LOCK_CODE = 4'b1100;
+
+  // the comparators, stopped in lock, run from four cycles before each window check: one
+  // cycle for their bias to start, one for the latch and two for the synchroniser, so the
+  // check reads the window as it is (DR-18)
+  localparam logic [7:0] WAKE_CYCLES = 8'd4;
 
   logic       code_clean;
   logic [5:0] clean_count;
@@ -18,6 +24,7 @@ module edge_comb_lock (
   logic [7:0] check_count;
 
   assign code_clean = code_sync == LOCK_CODE;
+  assign check_soon = lock && check_count >= 8'd255 - WAKE_CYCLES;
   assign lost = enable && lock
       && ((!code_clean && wrong_count == 2'd3) || (check_count == 8'd255 && !in_window));
 

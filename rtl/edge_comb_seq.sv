@@ -10,6 +10,7 @@ module edge_comb_seq (
   input  logic       vc_mid_sync,
   input  logic       in_window,
   input  logic       lock,
+  input  logic       check_soon,
   output logic       startb,
   output logic [2:0] band,
   output logic       comp_en,
@@ -54,7 +55,10 @@ module edge_comb_seq (
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
-      comp_en <= 1'b1;
+      // the comparators kick the loop through vrep each time they latch, so they run only
+      // while their reading is used: in the band search, while lock is low with detection
+      // enabled, and in lock from a few cycles before each window check (DR-18)
+      comp_en <= state == PRESET || state == RELEASE || (detect_enable && (!lock || check_soon));
 
       if (start) begin
         state <= PRESET;

@@ -12,6 +12,9 @@
 #include <vector>
 
 #include "loop_model.h"
+#include "Vedge_comb_ctrl.h"
+#include "verilated.h"
+#include "verilated_syms.h"
 
 namespace {
 
@@ -63,6 +66,38 @@ int select_of(int ratio)
             bits |= 1 << tap;
     return bits;
 }
+
+// a flop of the Verilated controller, found once by its RTL hierarchy
+class Probe {
+public:
+    Probe(const Loop& loop, const std::string& scope_name, const char* variable)
+    {
+        std::string full = "TOP.edge_comb_ctrl" + scope_name;
+        const VerilatedScope* scope = loop.controller().contextp()->scopeFind(full.c_str());
+        if (!scope)
+            throw std::runtime_error("no scope " + full);
+        VerilatedVar* var = scope->varFind(variable);
+        if (!var)
+            throw std::runtime_error("no signal " + full + "." + variable);
+        if (var->vltype() != VLVT_UINT8)
+            throw std::runtime_error(full + "." + variable + " is wider than 8 bits");
+        data_ = static_cast<const CData*>(var->datap());
+    }
+
+    int value() const { return *data_; }
+
+private:
+    const CData* data_;
+};
+
+// the comparators run in the four controller cycles before a window check (DR-18)
+constexpr int CHECK_WAKE_CYCLES = 4;
+
+// sequencer states, as in rtl/edge_comb_seq.sv
+constexpr int SEQ_PRESET = 0;
+constexpr int SEQ_RELEASE = 1;
+constexpr int SEQ_ACQUIRE = 2;
+constexpr int SEQ_DONE = 3;
 
 struct Shape {
     std::string name;
@@ -145,11 +180,22 @@ public:
     long lock_rises = 0;
     long lock_falls = 0;
     long wrong_codes_in_lock = 0;
+    // DR-18: comparators stopped while the controller reads them, running in steady lock
+    // away from a window check, or started too late for one
+    std::vector<std::string> stale_window;
+    std::vector<std::string> noisy_lock;
+    std::vector<std::string> late_wake;
+    long window_checks = 0;
+    long check_losses = 0;
 
 private:
     void clock(const Loop& loop)
     {
         long edge = loop.clock_edges();
+        if (edge != comparator_edge_) {
+            comparators(loop, edge);
+            comparator_edge_ = edge;
+        }
         if (loop.startb() && !last_startb_) {
             release_edge_ = edge;
             releases.push_back({edge, loop.band()});
@@ -183,7 +229,56 @@ private:
         last_lock_ = loop.lock();
     }
 
+    // comp_en is a flop, so it follows what the controller held after the edge before
+    void comparators(const Loop& loop, long edge)
+    {
+        if (!state_) {
+            state_ = std::make_unique<Probe>(loop, ".sequencer", "state");
+            check_count_ = std::make_unique<Probe>(loop, ".lock_detect", "check_count");
+            reset_ = std::make_unique<Probe>(loop, ".reset_sync", "rst_sync_n");
+        }
+        int state = state_->value();
+        bool detecting = state == SEQ_ACQUIRE || state == SEQ_DONE;
+        bool searching = state == SEQ_PRESET || state == SEQ_RELEASE;
+        int count = check_count_->value();
+        bool on = loop.comp_en();
+        // a reset clears comp_en at once, which is no stop of a reading
+        if (!reset_->value()) {
+            was_reading_ = false;
+            was_locked_ = false;
+            awake_run_ = 0;
+            last_count_ = count;
+            return;
+        }
+        if (was_reading_ && !on && stale_window.size() < 4)
+            stale_window.push_back(format("comparators stopped at edge %ld while their reading is used", edge));
+        // in steady lock they run only from the wake before a check to the edge after it
+        bool wake = count > 255 - CHECK_WAKE_CYCLES || count == 0;
+        if (was_locked_ && loop.lock() && on && !wake && noisy_lock.size() < 4)
+            noisy_lock.push_back(format("comparators running in lock at edge %ld, check count %d", edge, count));
+        // a window check took place at this edge when the count stood at 255 before it
+        if (was_locked_ && last_count_ == 255) {
+            ++window_checks;
+            if (!loop.lock())
+                ++check_losses;
+            if (awake_run_ < CHECK_WAKE_CYCLES && late_wake.size() < 4)
+                late_wake.push_back(format("window check at edge %ld after %ld running cycles", edge, awake_run_));
+        }
+        awake_run_ = on ? awake_run_ + 1 : 0;
+        was_reading_ = searching || (detecting && !loop.lock());
+        was_locked_ = loop.lock() && detecting;
+        last_count_ = count;
+    }
+
     double mid_;
+    std::unique_ptr<Probe> state_;
+    std::unique_ptr<Probe> check_count_;
+    std::unique_ptr<Probe> reset_;
+    long comparator_edge_ = -1;
+    bool was_reading_ = false;
+    bool was_locked_ = false;
+    long awake_run_ = 0;
+    int last_count_ = 0;
     long clean_run_ = 0;
     std::vector<long> recent_runs_;
     long settle_cycles_ = 40;
@@ -309,6 +404,9 @@ private:
 
 void check_watch(Case& test, const Watch& watch, const std::string& label = "")
 {
+    test.check(watch.stale_window.empty(), label + (watch.stale_window.empty() ? "" : watch.stale_window[0]));
+    test.check(watch.noisy_lock.empty(), label + (watch.noisy_lock.empty() ? "" : watch.noisy_lock[0]));
+    test.check(watch.late_wake.empty(), label + (watch.late_wake.empty() ? "" : watch.late_wake[0]));
     test.check(watch.early_clears.empty(),
                label + "trial bit cleared early, " + (watch.early_clears.empty() ? "" : watch.early_clears[0]));
     test.check(watch.short_locks.empty(), label + (watch.short_locks.empty() ? "" : watch.short_locks[0]));
@@ -566,6 +664,63 @@ void case_loss_pump(Bench& bench, const Shape& shape, double charge_fc)
     });
 }
 
+// DR-18: in lock the comparators are stopped between window checks, so a line shift that
+// takes vctrl out of the window with clean codes is seen only at the next check; it must be
+// seen at the first check after the shift, whose comparators start four cycles before it
+void case_check_wake(Bench& bench, const Shape& shape)
+{
+    bench.run("window_check_wake", [&](Case& test) {
+        int band = shape.expected_band(1);
+        double scale = std::max(shape.scale_for(band, shape.high + 0.05), 1.33);
+        Run run(shape);
+        if (!test.check(run.wait_lock(), "no first lock"))
+            return;
+        run.loop->run(8);
+        ramp_line(run, 1, scale, 400);
+        run.loop->run(40);
+        double vctrl = run.loop->vctrl();
+        test.check(vctrl > shape.high, format("vctrl %.3f V still inside the window after the shift", vctrl));
+        test.check(run.loop->lock() && run.watch->window_checks == 0,
+                   format("lock lost or a window check passed during the shift (%ld checks)", run.watch->window_checks));
+        bool lost = run.loop->run_until([](const Loop& seen) { return !seen.lock(); }, 4 * 300);
+        std::printf("  %s: lock lost at window check %ld\n", test.name.c_str(), run.watch->window_checks);
+        test.check(lost, "lock held with vctrl outside the window");
+        test.check(run.watch->window_checks == 1 && run.watch->check_losses == 1,
+                   format("%ld window checks and %ld losses at a check, where the first check must lose lock",
+                          run.watch->window_checks, run.watch->check_losses));
+        check_watch(test, *run.watch);
+    });
+}
+
+// DR-18: lock lost on wrong codes while the comparators are stopped and vctrl has left the
+// window since the last check; the comparators start again at once, so lock must not
+// return on the stale in-window reading
+void case_stale_window(Bench& bench, const Shape& shape)
+{
+    bench.run("loss_codes_stale_window", [&](Case& test) {
+        int band = shape.expected_band(1);
+        double scale = std::max(shape.scale_for(band, shape.high + 0.05), 1.33);
+        Run run(shape);
+        if (!test.check(run.wait_lock(), "no first lock"))
+            return;
+        run.loop->run(8);
+        ramp_line(run, 1, scale, 400);
+        run.loop->run(40);
+        test.check(run.loop->lock() && run.watch->window_checks == 0, "lock lost or a window check passed during the shift");
+        run.loop->force_code(0b1110, 4);
+        run.loop->run(4 * 8);
+        test.check(run.watch->lock_falls == 1, format("%ld losses of lock after four wrong codes", run.watch->lock_falls));
+        long rises = run.watch->lock_rises;
+        run.loop->run(4 * 600);
+        double vctrl = run.loop->vctrl();
+        test.check(vctrl > shape.high, format("vctrl %.3f V back inside the window", vctrl));
+        test.check(run.watch->lock_rises == rises, "lock declared again with vctrl outside the window");
+        ramp_line(run, scale, 1, 400);
+        check_sticky(test, run);
+        check_watch(test, *run.watch);
+    });
+}
+
 // four wrong codes drop lock; when the code turns clean right after them, lock must
 // still wait for 64 clean codes
 void case_loss_brief(Bench& bench, const Shape& shape)
@@ -771,6 +926,8 @@ int main(int argc, char** argv)
     case_loss_pump(bench, tt, 15);
     case_loss_pump(bench, tt, -15);
     case_loss_brief(bench, tt);
+    case_check_wake(bench, tt);
+    case_stale_window(bench, tt);
     case_phase_jump(bench, tt);
 
     case_late_crossing(bench, tt);

@@ -38,7 +38,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | Lock from reset, band search included (`lock_time`) | at most 10 us | | 6.13 us | | model, extracted line tables |
 | Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model, extracted line tables |
 | Phase error, model against transistors, worst of the first ten pairs (`model_agreement`) | at most 20 % | 17.2 % | 16.8 % | 18.7 % | loop (lock run) and the model on its tables |
-| Logic testbench failed checks (`logic_bench`), 36 cases | 0 | 0 | | | logic, RTL and model |
+| Logic testbench failed checks (`logic_bench`), 38 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
 | Controller routed with no violation (`route`) | 0 | 0 | | | flow, routed netlist |
 | Setup and hold slack at the kit's slow corner, 5 % derate (`setup_slow`, `hold_slow`) | at least 0 ns | 1.367 and 0.455 ns | | | flow, routed netlist |
@@ -97,11 +97,11 @@ The `.ci/run` of commit 301b318 on a clean clone, with an empty HOME and nothing
 | `edge_combiner` | NAND pulse generators with a `res_high_po` RC delay, a NAND-NOR-NAND tree, a 9-MOSFET TSPC toggle, pulsed-latch select retiming | 149 |
 | `out_buffer` | four tapered inverters into 100 fF | 8 |
 | `iref` | Vgs/R source on about 80 kohm of `res_high_po`, its LVT 4/7 um device run above its zero-tempco point so the outputs fall only 0 to 5 % from -40 to 105 C, LVT 48/3 um mirrors, its own start-up, three 10 uA outputs | 10 |
-| `vctrl_comp` | three clocked comparators on a `res_high_po` divider (about 0.45 V, vdd/2 and 1.29 V at tt), tails mirrored 1:1 from an 8/2 um bias diode that holds the bias pin near 0.75 V | 49 |
+| `vctrl_comp` | three clocked comparators on a `res_high_po` divider (about 0.45 V, vdd/2 and 1.29 V at tt), tails mirrored 1:1 from an 8/2 um bias diode that holds the bias pin near 0.75 V; stopped by `comp_en`, which steers the bias current into a matched dummy diode so that the reference's outputs see no step | 53 |
 | `lock_sampler` | four TSPC flip-flops on ph1, ph3, ph5 and ph7, clocked by ph0 | 44 |
 | `clock_div` | reference buffer and two TSPC toggle stages | 28 |
 
-The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks. The delay line's own wiring comes from its extraction. No top-level load stood for wiring inside the line, so the estimates from the line's ports to the other blocks all stay. The top level also buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 683 MOSFETs (`python3 tools/count_mosfets.py edge_comb blocks/*.sp`).
+The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks. The delay line's own wiring comes from its extraction. No top-level load stood for wiring inside the line, so the estimates from the line's ports to the other blocks all stay. The top level also buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 687 MOSFETs (`python3 tools/count_mosfets.py edge_comb blocks/*.sp`).
 
 The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-up block lets one whole reference pulse into the line on the next falling reference edge, and opens the detector's reference input on the falling edge of the first ph0 pulse. The pairing is set by counting edges, so no band or corner can start the loop toward a harmonic.
 
@@ -115,7 +115,7 @@ In `signoff/edge_comb.toml` the line takes the same layout key, so the `line`, `
 
 ## Controller
 
-`edge_comb_ctrl` (SystemVerilog in `rtl/`, one module a file) runs on `clk_div4`, the reference divided by four (40 MHz). After reset it holds `startb` low, which presets the loop, and finds the band by a binary search from the most significant bit. Each trial presets the loop for 4 cycles, releases it and reads `vc_mid` after the settle count. A low reading keeps the bit at once, because `vctrl` only falls after a preset, and a high reading clears it only when the count has ended. After the last bit the loop is preset and released once more in the chosen band. Lock is declared after 64 consecutive cycles of code 1100 with `vctrl` inside the comparator window. Four consecutive wrong codes, or a window miss at the check every 256 cycles, clear lock and set the sticky loss-of-lock flag. Calibration fails when `vctrl` is outside the window after the final settle, or when lock is not reached within 256 cycles. The comparator outputs and the code pass through two-flop synchronisers, and the reset is asserted asynchronously and released through a synchroniser. `rtl/README.md` gives the ports, the sequence and every reset value.
+`edge_comb_ctrl` (SystemVerilog in `rtl/`, one module a file) runs on `clk_div4`, the reference divided by four (40 MHz). After reset it holds `startb` low, which presets the loop, and finds the band by a binary search from the most significant bit. Each trial presets the loop for 4 cycles, releases it and reads `vc_mid` after the settle count. A low reading keeps the bit at once, because `vctrl` only falls after a preset, and a high reading clears it only when the count has ended. After the last bit the loop is preset and released once more in the chosen band. Lock is declared after 64 consecutive cycles of code 1100 with `vctrl` inside the comparator window. Four consecutive wrong codes, or a window miss at the check every 256 cycles, clear lock and set the sticky loss-of-lock flag. Calibration fails when `vctrl` is outside the window after the final settle, or when lock is not reached within 256 cycles. The comparators run (`comp_en`) while the controller reads them: in the search, and while lock is low with detection enabled; in lock they stop, because each latch kicks `vrep` and so the loop, and start again four cycles before each window check (DR-18). The comparator outputs and the code pass through two-flop synchronisers, and the reset is asserted asynchronously and released through a synchroniser. `rtl/README.md` gives the ports, the sequence and every reset value.
 
 | Register | Address | Fields | Reset |
 |---|---|---|---|
@@ -149,7 +149,7 @@ The line table is not taken on one `vctrl` staircase a band, as first planned. A
 
 ## Logic bench
 
-The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from `rtl/` and `model/` inside its own run folder, so a patched copy of the RTL is what it tests, and closes the controller's loops around the model on the table sets in `tests/cases/model_tt`, `model_ss` and `model_ff`. Those tables are generated by `tests/cases/make_model_tables.py` from the line and detector figures that the schematic benches gave, and say so. Its cases cover lock at each shape, a reference beyond the slowest and the fastest band (calibration fails, `cal_fail` set, lock never declared), lock points at mid-supply and at every band edge, reset in a search, recalibration, manual band, loss of lock from line shifts that leave the window, from a stuck pump and from exactly four wrong codes (after which lock must wait for 64 clean codes again), a reference phase jump through which lock holds, the late crossing of DR-14 (the exact band, and no trial bit cleared before its count ends), and all 12 ratio changes at 8 clock phases. It prints `failures` (failed checks) and `cases`, then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which asserts reset at seven points of a calibration and prints `reset_unknowns`.
+The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from `rtl/` and `model/` inside its own run folder, so a patched copy of the RTL is what it tests, and closes the controller's loops around the model on the table sets in `tests/cases/model_tt`, `model_ss` and `model_ff`. Those tables are generated by `tests/cases/make_model_tables.py` from the line and detector figures that the schematic benches gave, and say so. Its cases cover lock at each shape, a reference beyond the slowest and the fastest band (calibration fails, `cal_fail` set, lock never declared), lock points at mid-supply and at every band edge, reset in a search, recalibration, manual band, loss of lock from line shifts that leave the window, from a stuck pump and from exactly four wrong codes (after which lock must wait for 64 clean codes again), a reference phase jump through which lock holds, the late crossing of DR-14 (the exact band, and no trial bit cleared before its count ends), all 12 ratio changes at 8 clock phases, a line shift out of the window with clean codes that the first window check after it must see (`window_check_wake`), and a loss on wrong codes after such a shift, after which lock must not return on the stale window (`loss_codes_stale_window`). In every case the bench checks at each controller edge that the comparators run whenever their reading is used, are stopped in lock away from a check, and have run four cycles before each check. It prints `failures` (failed checks) and `cases`, then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which asserts reset at seven points of a calibration and prints `reset_unknowns`.
 
 ## Loop bench
 

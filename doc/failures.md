@@ -255,6 +255,8 @@ The clean-clone `.ci/run` of 958e760 failed after 1445 s in its last step: the d
 
 `make plots` on a fresh clone with an empty HOME stopped when gnuplot died with a segmentation fault on its first plot; the same script with HOME set drew both plots. The plot scripts now hand gnuplot a scratch HOME when HOME is empty.
 
-## Comparators stopped in lock kick the loop (first attempt at DR-18, not landed)
+## Comparators stopped in lock kick the loop (DR-18)
 
 The controller was changed to drive `comp_en` low in lock except from four cycles before each window check, as DR-18 asks, with logic-bench checks at every controller edge and two new cases (a line shift seen at the first check after it, and no relock on a stale window after a loss on wrong codes); the 38 cases passed, and the bench caught comparators left running in lock, a wake of three or two cycles, and comparators not restarted after a loss. On transistors it made things far worse: in the loop bench's lock run the first fall of `comp_en` after lock moved the phase error from +1 to -107 ps at tt, from +26 to -52 ps at ss and from +2 to -125 ps at ff within three reference cycles (`signoff sim` of the loop bench at tt, ss and ff on the changed tree of 9c5849d), so `pp_jitter` read 124 ps at tt and the run no longer settled inside its last 20 pairs. `vctrl_comp` stops by starving its tails, and that step reaches `vctrl`, through `vrep` and the pump's idle branch or through the shared reference, with a charge of tens of fC, against the 5.8 ps ripple that it was to remove, and it would come again at every window check. The change was taken back. Stopping the comparators needs a stop that leaves their bias and `vrep` load unchanged (the clock gated with the tails kept on, or `vrep` isolated from the latches) before the controller may use it.
+
+In the second attempt `vctrl_comp` steers `icomp` into a matched 8/2 um dummy diode while `comp_en` is low, so the reference output keeps its drain voltage, and the controller change of the first attempt stands again. The lock run at tt then went on from +7.0 to +6.2 ps across the fall of `comp_en` and read `spe` 3.14 ps, `pp_jitter` 9.36 ps and `model_agreement` 17.16 %, and at ff 1.09 ps, 12.13 ps and 18.78 % (`signoff sim` of the loop bench on the changed tree). This is the design now.

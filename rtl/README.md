@@ -27,7 +27,7 @@ The controller runs on `clk_div4` (40 MHz, the reference divided by four). After
 | `band` | out | 3 | delay line band |
 | `sel` | out | 7 (7:1) | combiner tap enables, tap 8 is always on |
 | `bypass` | out | 1 | reshaper bypass |
-| `comp_en` | out | 1 | comparator enable |
+| `comp_en` | out | 1 | comparator enable: high while the controller reads the comparators, low in lock between window checks |
 | `lock` | out | 1 | lock flag |
 | `cal_fail` | out | 1 | calibration failed |
 
@@ -68,7 +68,7 @@ After reset `startb` is low and `band` holds the first trial code (4). Every tri
 4. After bit 0 the loop is preset and released once more in the chosen band and the settle count is waited.
 5. If `vctrl` is then outside the window (`vc_low` = 0 or `vc_high` = 1), calibration fails. Otherwise lock detection starts, and calibration fails if lock is not declared within 256 cycles.
 
-With `band_manual` set the search is skipped and the calibration starts at step 4 in the BAND register's band. A SETTLE of 0 still waits the 3 ignored cycles. `recal` restarts the calibration from the beginning and clears cal_done and cal_fail. `comp_en` rises at the first clock edge after reset and stays high.
+With `band_manual` set the search is skipped and the calibration starts at step 4 in the BAND register's band. A SETTLE of 0 still waits the 3 ignored cycles. `recal` restarts the calibration from the beginning and clears cal_done and cal_fail. `comp_en` rises at the first clock edge after reset and stays high through the search, the final settle and lock detection while `lock` is low, so a reading is never stale while it is used. Each time the comparators latch they kick `vrep`, where the pump's idle branch sits, so in lock `comp_en` is low except from four cycles before each window check (one for the comparator bias to start, one for the latch, two for the synchroniser) to the edge after it: it is high while the check count reads 252 to 255 and 0. A loss of lock raises it again at the next edge. After a failed calibration it is low (DR-18).
 
 On a failure cal_fail and cal_done are set, `lock` stays low, and the loop is left released in the chosen band. The controller does not retry. A failure is expected when the reference lies beyond the range of every band.
 
