@@ -16,7 +16,7 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 6b15582 on 22 December 2026, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). The clean-clone run of 301b318, after the mends of the make targets and the model bench's sweep at a corner that CI does not run, gave the same table to the last digit, and `doc/datasheet.md`, which `make datasheet` generates from that later run's outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 6b15582 on 22 December 2026, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). The clean-clone run of 301b318, after the mends of the make targets and the model bench's sweep at a corner that CI does not run, gave the same table to the last digit. That of b83f1c8, in which the comparators stop in lock (DR-18), moved only the lock run's figures and the controller's slack, by at most 0.1 ps, 0.06 ps of period jitter, 0.07 points of `model_agreement` and 4 ps of slack; the table below gives that run where they differ, and `doc/datasheet.md`, which `make datasheet` generates from its outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -26,10 +26,10 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.44 | 3.13 | 1.86 | pdcp, schematic (no line) |
 | Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 18.2 ps | 32.3 ps | 17.3 ps | pdcp, schematic (no line) |
 | Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.7 % | 49.5 % | 49.1 % | loop (lock run), extracted line |
-| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 9.4 ps | 26.8 ps | 12.2 ps | loop (lock run), extracted line |
+| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 9.4 ps | 26.9 ps | 12.1 ps | loop (lock run), extracted line |
 | Random jitter at 640 MHz, 10 kHz to 80 MHz (`random_jitter`) | at most 10 ps | | 6.14 ps | | noise, estimate on the schematic line |
 | Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop (lock run), extracted line |
-| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.70 mW | | | loop (lock run), extracted line |
+| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.69 mW | | | loop (lock run), extracted line |
 | Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.854 V (band 2) | 1.033 V (band 0) | 0.785 V (band 7) | line, extracted line |
 | Lock point of the drawn line alone (`line_vctrl_drawn`) | 0.4 to 1.4 V | 0.846 V (band 2) | 0.931 V (band 0) | 0.866 V (band 7) | line on `benches/line_alone.sp` (short band search), extracted line |
 | Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 92.2 % | 90.0 % | 93.7 % | line, extracted line |
@@ -37,12 +37,12 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | Closed-loop bandwidth with the bias pole, worse mode (`bandwidth`) | at most 16 MHz | 7.37 MHz | 1.99 MHz | 14.98 MHz | model, extracted line tables |
 | Lock from reset, band search included (`lock_time`) | at most 10 us | | 6.13 us | | model, extracted line tables |
 | Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model, extracted line tables |
-| Phase error, model against transistors, worst of the first ten pairs (`model_agreement`) | at most 20 % | 17.2 % | 16.8 % | 18.7 % | loop (lock run) and the model on its tables |
+| Phase error, model against transistors, worst of the first ten pairs (`model_agreement`) | at most 20 % | 17.2 % | 16.8 % | 18.8 % | loop (lock run) and the model on its tables |
 | Logic testbench failed checks (`logic_bench`), 38 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
 | Controller routed with no violation (`route`) | 0 | 0 | | | flow, routed netlist |
-| Setup and hold slack at the kit's slow corner, 5 % derate (`setup_slow`, `hold_slow`) | at least 0 ns | 1.367 and 0.455 ns | | | flow, routed netlist |
-| Setup and hold slack at the kit's fast corner, 5 % derate (`setup_fast`, `hold_fast`) | at least 0 ns | 1.801 and 0.097 ns | | | flow, routed netlist |
+| Setup and hold slack at the kit's slow corner, 5 % derate (`setup_slow`, `hold_slow`) | at least 0 ns | 1.370 and 0.457 ns | | | flow, routed netlist |
+| Setup and hold slack at the kit's fast corner, 5 % derate (`setup_fast`, `hold_fast`) | at least 0 ns | 1.803 and 0.101 ns | | | flow, routed netlist |
 | Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup, extracted line |
 | Least margin of the selected band's lock point to the comparator thresholds at the range's ends (`range`) | project row, at least 100 mV | 176.2 mV (at ss, -40 C, 1.71 V to the high threshold) | | | range, extracted line |
 | The ten feedback-6 rows (`lock_fb6` to `clock_stop`) | | not built | not built | not built | `signoff/pending` |
@@ -65,7 +65,7 @@ The plots are drawn by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vct
 
 ### CI time
 
-The `.ci/run` of commit 301b318 on a clean clone, with an empty HOME and nothing else on the machine, exited 0 after 1429 s and used 161 CPU-minutes (9526 s user and 107 s system time of every process, from `/usr/bin/time`), under the 200 CPU-minute budget. In the loop's configuration the rows took 1217 s of wall time and the three faults 193 s, and in the delay line's configuration the rows took 142 s. That of 6b15582, with the same figures, took 1496 s and 168 CPU-minutes. The earlier clean-clone runs of 337ed43 and dafade0 used 296 and 248 CPU-minutes on a machine of the same kind; how much of the difference comes from the changes since then and how much from the machines was not separated. On a machine with only two cores the same work would take at least 80 minutes, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured for this commit. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
+The `.ci/run` of commit b83f1c8 on a clean clone, with an empty HOME and nothing else on the machine, exited 0 after 1509 s and used 167 CPU-minutes (9902 s user and 114 s system time of every process, from `/usr/bin/time`), under the 200 CPU-minute budget; that of 301b318 took 1429 s and 161 CPU-minutes. In the loop's configuration the rows took 1280 s of wall time and the three faults 209 s, and in the delay line's configuration the rows took 126 s. That of 6b15582, with the figures of 301b318, took 1496 s and 168 CPU-minutes. The earlier clean-clone runs of 337ed43 and dafade0 used 296 and 248 CPU-minutes on a machine of the same kind; how much of the difference comes from the changes since then and how much from the machines was not separated. On a machine with only two cores the same work would take at least 84 minutes, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured for this commit. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
