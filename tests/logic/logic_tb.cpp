@@ -667,21 +667,30 @@ void case_loss_pump(Bench& bench, const Shape& shape, double charge_fc)
 // DR-18: in lock the comparators are stopped between window checks, so a line shift that
 // takes vctrl out of the window with clean codes is seen only at the next check; it must be
 // seen at the first check after the shift, whose comparators start four cycles before it
+// lock, then a line shift that takes vctrl above the window with clean codes, ended before
+// the first window check; returns the line scale, or 0 when the loop did not lock
+double shift_out_of_window(Case& test, const Shape& shape, Run& run)
+{
+    int band = shape.expected_band(1);
+    double scale = std::max(shape.scale_for(band, shape.high + 0.05), 1.33);
+    if (!test.check(run.wait_lock(), "no first lock"))
+        return 0;
+    run.loop->run(8);
+    ramp_line(run, 1, scale, 400);
+    run.loop->run(40);
+    double vctrl = run.loop->vctrl();
+    test.check(vctrl > shape.high, format("vctrl %.3f V still inside the window after the shift", vctrl));
+    test.check(run.loop->lock() && run.watch->window_checks == 0,
+               format("lock lost or a window check passed during the shift (%ld checks)", run.watch->window_checks));
+    return scale;
+}
+
 void case_check_wake(Bench& bench, const Shape& shape)
 {
     bench.run("window_check_wake", [&](Case& test) {
-        int band = shape.expected_band(1);
-        double scale = std::max(shape.scale_for(band, shape.high + 0.05), 1.33);
         Run run(shape);
-        if (!test.check(run.wait_lock(), "no first lock"))
+        if (shift_out_of_window(test, shape, run) == 0)
             return;
-        run.loop->run(8);
-        ramp_line(run, 1, scale, 400);
-        run.loop->run(40);
-        double vctrl = run.loop->vctrl();
-        test.check(vctrl > shape.high, format("vctrl %.3f V still inside the window after the shift", vctrl));
-        test.check(run.loop->lock() && run.watch->window_checks == 0,
-                   format("lock lost or a window check passed during the shift (%ld checks)", run.watch->window_checks));
         bool lost = run.loop->run_until([](const Loop& seen) { return !seen.lock(); }, 4 * 300);
         std::printf("  %s: lock lost at window check %ld\n", test.name.c_str(), run.watch->window_checks);
         test.check(lost, "lock held with vctrl outside the window");
@@ -698,15 +707,10 @@ void case_check_wake(Bench& bench, const Shape& shape)
 void case_stale_window(Bench& bench, const Shape& shape)
 {
     bench.run("loss_codes_stale_window", [&](Case& test) {
-        int band = shape.expected_band(1);
-        double scale = std::max(shape.scale_for(band, shape.high + 0.05), 1.33);
         Run run(shape);
-        if (!test.check(run.wait_lock(), "no first lock"))
+        double scale = shift_out_of_window(test, shape, run);
+        if (scale == 0)
             return;
-        run.loop->run(8);
-        ramp_line(run, 1, scale, 400);
-        run.loop->run(40);
-        test.check(run.loop->lock() && run.watch->window_checks == 0, "lock lost or a window check passed during the shift");
         run.loop->force_code(0b1110, 4);
         run.loop->run(4 * 8);
         test.check(run.watch->lock_falls == 1, format("%ld losses of lock after four wrong codes", run.watch->lock_falls));
