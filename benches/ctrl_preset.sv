@@ -12,6 +12,12 @@
 `define LOCK_HOLD_NS 0
 `endif
 
+// controller edges from the edge on which lock first rises to the window check; 0 keeps
+// the controller's own count of 256
+`ifndef CHECK_AFTER
+`define CHECK_AFTER 0
+`endif
+
 // one vector each way, because d_cosim maps ports by position (first node is the top bit)
 module ctrl_preset (
   input  logic [7:0]  bench_in,   // clk vc_low vc_mid vc_high code[3:0]
@@ -62,8 +68,10 @@ module ctrl_preset (
 
   // preset codes: manual band, x4, loop released and the lock detector counting
   initial begin
-    if (`PRESET_BAND < 0 || `PRESET_BAND > 7 || `LOCK_SHORT < 1 || `LOCK_SHORT > LOCK_CODES - 1)
-      $fatal(1, "ctrl_preset: PRESET_BAND %0d or LOCK_SHORT %0d out of range", `PRESET_BAND, `LOCK_SHORT);
+    if (`PRESET_BAND < 0 || `PRESET_BAND > 7 || `LOCK_SHORT < 1 || `LOCK_SHORT > LOCK_CODES - 1
+        || `CHECK_AFTER < 0 || `CHECK_AFTER > 256)
+      $fatal(1, "ctrl_preset: PRESET_BAND %0d, LOCK_SHORT %0d or CHECK_AFTER %0d out of range",
+             `PRESET_BAND, `LOCK_SHORT, `CHECK_AFTER);
 
     dut.reset_sync.stage = 1'b1;
     dut.reset_sync.rst_sync_n = 1'b1;
@@ -105,6 +113,16 @@ module ctrl_preset (
       force dut.lock_detect.clean_count = CLEAN_START;
       #(`LOCK_HOLD_NS);
       release dut.lock_detect.clean_count;
+    end
+  end
+
+  // one window check inside a short run: the check counter, which stays at 0 on the edge on
+  // which lock rises and counts from the next, is preset there so that the check reads the
+  // window CHECK_AFTER edges later, and the comparators wake four edges before it (DR-18)
+  initial begin
+    if (`CHECK_AFTER > 0) begin
+      @(posedge dut.lock_detect.lock);
+      dut.lock_detect.check_count = 8'(256 - `CHECK_AFTER);
     end
   end
 

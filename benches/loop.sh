@@ -19,7 +19,12 @@ settle_stop=0.4e-6
 # of the whole run, whatever their ratio, since the feedback is always ph8. Both must lie
 # after lock, and the bench fails where they do not.
 lock_x4_end=0.3e-6
-lock_x05_cycles=5
+# The lock flag rises near 188 ns, the comparators stop one controller edge later, wake
+# check_after - 4 edges after the flag and stop again one edge after the window check, so
+# with 9 the quiet cycles run from about 213 to 313 ns and the check's from 313 to 438 ns;
+# 19 cycles of x0.5 carry the run to 469 ns, one controller cycle past the last stop (DR-18).
+check_after=9
+lock_x05_cycles=19
 output_cycles=8
 bypass_cycles=60
 
@@ -93,9 +98,9 @@ controller() {
     -o "$work/$name.vvp" rtl/*.sv benches/ctrl_preset.sv > "$work/$name.iverilog.log" 2>&1 \
     || { echo "error: the controller did not compile, see $work/$name.iverilog.log" >&2; exit 1; }
 }
-controller ctrl_lock -DRATIO2_NS=$(write_ns "$t1") -DRATIO1_NS=$(write_ns "$t2") -DRATIO0_NS=$(write_ns "$t3")
+controller ctrl_lock -DRATIO2_NS=$(write_ns "$t1") -DRATIO1_NS=$(write_ns "$t2") -DRATIO0_NS=$(write_ns "$t3") -DCHECK_AFTER=$check_after
 controller ctrl_settle
-echo "controller_start = preset codes: manual band $band, x4, released, lock count 4 short and held to $lock_hold_ns ns"
+echo "controller_start = preset codes: manual band $band, x4, released, lock count 4 short and held to $lock_hold_ns ns; in the lock run the window check $check_after controller edges after lock"
 
 # the settling runs' top level: the fitted line in place of the drawn one, and no
 # combiner or output buffer, whose figures come from the lock run
@@ -206,7 +211,7 @@ write_bypass_deck() {
 
 taps=v\(xip.cph1\),v\(xip.cph2\),v\(xip.cph3\),v\(xip.cph4\),v\(xip.cph5\),v\(xip.cph6\),v\(xip.cph7\),v\(xip.cph8\)
 write_on_deck loop_lock "lock run, reshaper on, transistors" "$root/blocks/edge_comb.sp" edge_comb ctrl_lock "$vpreset" "$t4" \
-  " v(clk_out) ${taps//,/ } v(sel1) v(sel2) v(sel4)"
+  " v(clk_out) ${taps//,/ } v(sel1) v(sel2) v(sel4) v(comp_en) v(lock)"
 
 # one thread a run: the lock run beside the model's tables, then the two settling runs
 run() {
@@ -313,6 +318,37 @@ awk -v from="$counted" '$1 == "lock_ns" { printf "lock_run_output_margin_ns = %.
   END { exit late }' "$work/meas_lock_phase.txt" \
   || { echo "error: the x4 output figures start before the lock run has locked" >&2; status=1; }
 
+# the comparators' four-cycle ripple (DR-18): the lock flag must rise and hold through the
+# window check, and the comparators stop after it, wake for the check and stop again. The
+# quiet cycles run from the first stop to the wake, the check's from the wake to one
+# controller cycle past the second stop.
+"$meas" "$work/loop_lock.raw" --vth "$vth" --list-edges 'v(lock)' --list-edges 'v(comp_en)' > "$work/comparators.txt" \
+  || { echo "error: loopmeas could not read the lock run's lock flag and comparator enable" >&2; exit 1; }
+read -r lock_rise stop1 wake stop2 < <(awk '$2 == "edge" { name = tolower($3); t[name, $4, ++n[name, $4]] = $5 }
+  END {
+    if (n["v(lock)", "rise"] != 1 || n["v(lock)", "fall"] > 0) { print "none"; exit }
+    rise = t["v(lock)", "rise", 1]
+    for (i = 1; i <= n["v(comp_en)", "fall"]; i++) if (t["v(comp_en)", "fall", i] > rise) { s1 = t["v(comp_en)", "fall", i]; break }
+    for (i = 1; i <= n["v(comp_en)", "rise"]; i++) if (s1 && t["v(comp_en)", "rise", i] > s1) { w = t["v(comp_en)", "rise", i]; break }
+    for (i = 1; i <= n["v(comp_en)", "fall"]; i++) if (w && t["v(comp_en)", "fall", i] > w) { s2 = t["v(comp_en)", "fall", i]; break }
+    if (s1 && w && s2) print rise, s1, w, s2; else print "none"
+  }' "$work/comparators.txt")
+[ "$lock_rise" != none ] && [ -n "${stop2:-}" ] \
+  || { echo "error: in the lock run the lock flag did not rise once and hold, or the comparators did not stop, wake and stop again after it, see $work/comparators.txt" >&2; exit 1; }
+check_end=$(awk -v s="$stop2" -v t=$tref 'BEGIN { printf "%.6e", s + 4 * t }')
+awk -v e="$check_end" -v d="$t4" 'BEGIN { exit !(e <= d) }' \
+  || { echo "error: the lock run ends at $t4 s, before one controller cycle past the comparators' stop after the check ($stop2 s)" >&2; exit 1; }
+awk -v r="$lock_rise" -v a="$stop1" -v b="$wake" -v c="$stop2" \
+  'BEGIN { printf "comp_lock_flag_ns = %.3f\ncomp_stop_ns = %.3f\ncomp_wake_ns = %.3f\ncomp_stop_after_check_ns = %.3f\n", r * 1e9, a * 1e9, b * 1e9, c * 1e9 }'
+ripple() {
+  "$meas" "$work/loop_lock.raw" --vth "$vth" --ref 'v(xip.ph0)' --fb 'v(xip.ph8)' --tref $tref \
+    --segment "4:0:$t4" --ripple "$2:$3" > "$work/ripple_$1.txt" \
+    || { echo "error: loopmeas could not take the four-cycle ripple of the lock run from $2 to $3 s" >&2; exit 1; }
+  awk -v name="$1" '$1 == "ripple_ps" || $1 == "ripple_pairs" { sub(/^ripple/, name, $1); print }' "$work/ripple_$1.txt"
+}
+ripple ripple "$stop1" "$wake"
+ripple ripple_check "$wake" "$check_end"
+
 # bypassed: static phase error only. A run that has not settled gives no spe_bypass, and
 # since that row is a stretch row it does not void the figures above.
 bypass_status=0
@@ -348,7 +384,7 @@ echo "run_lock_s = $(cat "$work/loop_lock.seconds")"
 echo "run_settle_s = $(cat "$work/loop_settle.seconds")"
 echo "run_bypass_s = $(cat "$work/loop_bypass.seconds")"
 echo "settling_run = lock_flag_ns lock_wrong_codes cal_fail settling_run_*, and spe_bypass_ps from its bypassed twin: line fitted to this corner's tables, every other block as transistors"
-echo "lock_run = spe_ps spe_signed_ps lock_ns settle_ns first_error_ps model_* transistor_first_error_ps duty_pct pp_jitter_ps period_* tap* power_mw ratio_errors select_* lock_run_*: every block as transistors, from the lock point preset"
+echo "lock_run = spe_ps spe_signed_ps lock_ns settle_ns first_error_ps model_* transistor_first_error_ps duty_pct pp_jitter_ps period_* tap* power_mw ratio_errors select_* lock_run_* comp_* ripple_*: every block as transistors, from the lock point preset"
 
 # the flag must rise after a few clean codes and stay high to the end of the settling run
 awk '$1 == "flag_falls" && $3 == 0 { ok = 1 } END { exit !ok }' "$work/lock_flag.txt" \

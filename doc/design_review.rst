@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - ``comp_en`` stayed high in lock, so the three clocked comparators latched on ``vrep`` every controller cycle and each latch moved charge into the loop through the pump's idle branch: the locked phase error repeated a four-cycle pattern, 5.8 ps peak to peak at ss on the extracted line, a 40 MHz spur.
      - medium
      - The comparators run in the band search and whenever lock is low with detection enabled, and in lock only from four cycles before each window check to the edge after it (``rtl/edge_comb_lock.sv``, ``rtl/edge_comb_seq.sv``). Stopped, ``vctrl_comp`` steers its bias current into a matched dummy diode, because cutting it kicked the loop by 52 to 125 ps (``doc/failures.md``).
-     - ``logic`` bench: at every controller edge of every case, comparators running while their reading is used, stopped in lock away from a check and running four cycles before each check; ``window_check_wake`` and ``loss_codes_stale_window``. ``loop`` bench, whose runs stop the comparators when lock rises. The loop bench's measurement of the four-cycle ripple with a window check inside the run is not built yet (``signoff/pending``, ``comparator_ripple``).
+     - ``logic`` bench: at every controller edge of every case, comparators running while their reading is used, stopped in lock away from a check and running four cycles before each check; ``window_check_wake`` and ``loss_codes_stale_window``. ``loop`` bench: its lock run holds one window check, nine controller edges after lock, and prints the four-cycle ripple of the phase error on the quiet cycles before it (``ripple_ps``, project row ``ripple``, under 2 ps at every corner) and around it (``ripple_check_ps``); ``loopmeas`` cases ``ripple``, ``ripple_trend`` and ``ripple_missing``. At tt the row reads 0.14 ps and the check's cycles 0.05 ps (``signoff sim`` of the loop bench at tt on the change).
    * - DR-19
      - ``model_error_pct`` compared two settling times taken from t = 0, which carry about 13 ns before the first compared pair, the reference buffer and input stage on transistors alone, and whole cycles. Counted from the first compared pair, ss settled in 4 cycles on transistors and 5 in the model.
      - medium

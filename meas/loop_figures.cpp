@@ -120,6 +120,45 @@ Figure settleTime(const std::vector<PhasePair>& series, int averagedPairs)
     return {"settle_ns", (first.referenceTime - first.error) * 1e9};
 }
 
+std::vector<Figure> ripple(const std::vector<PhasePair>& series, double start, double stop,
+                           double referencePeriod, int cycles)
+{
+    std::vector<PhasePair> inside;
+    for (const PhasePair& pair : series)
+        if (pair.referenceTime >= start && pair.referenceTime < stop)
+            inside.push_back(pair);
+    size_t patterns = inside.size() / cycles;
+    if (patterns < 3)
+        throw MeasError("the ripple needs three whole patterns of " + std::to_string(cycles) + " pairs from " +
+                        nanoseconds(start) + " to " + nanoseconds(stop) + ", found " +
+                        std::to_string(inside.size()) + " pairs");
+    inside.resize(patterns * cycles);
+    for (size_t index = 1; index < inside.size(); ++index) {
+        double step = inside[index].referenceTime - inside[index - 1].referenceTime;
+        if (step < 0.5 * referencePeriod || step > 1.5 * referencePeriod)
+            throw MeasError("a phase pair is missing before " + nanoseconds(inside[index].referenceTime) +
+                            ", so the ripple's positions would slip");
+    }
+
+    // least-squares line over the pair index
+    double count = static_cast<double>(inside.size());
+    double sumX = 0, sumY = 0, sumXX = 0, sumXY = 0;
+    for (size_t index = 0; index < inside.size(); ++index) {
+        double x = static_cast<double>(index);
+        sumX += x;
+        sumY += inside[index].error;
+        sumXX += x * x;
+        sumXY += x * inside[index].error;
+    }
+    double slope = (count * sumXY - sumX * sumY) / (count * sumXX - sumX * sumX);
+    double offset = (sumY - slope * sumX) / count;
+
+    std::vector<double> pattern(cycles, 0.0);
+    for (size_t index = 0; index < inside.size(); ++index)
+        pattern[index % cycles] += (inside[index].error - offset - slope * static_cast<double>(index)) / patterns;
+    return {{"ripple_ps", spread(pattern) * 1e12}, {"ripple_pairs", count}};
+}
+
 std::vector<Figure> flagFigures(const Edges& flag)
 {
     if (flag.rising.empty())

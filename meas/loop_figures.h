@@ -36,6 +36,14 @@ Figure lockTime(const std::vector<PhasePair>& series, int averagedPairs);
 // time from which e stays within 10 % of its first deviation from the settled mean
 Figure settleTime(const std::vector<PhasePair>& series, int averagedPairs);
 
+// the controller's four-cycle pattern in the phase error: the pairs whose reference edge
+// lies in [start, stop), cut to whole patterns of `cycles` pairs from the first, less the
+// straight line fitted to them (the loop may still be settling); the peak-to-peak of the
+// mean over the patterns of each position. ripple_ps and ripple_pairs; at least three
+// whole patterns, and no pair may be missing between them.
+std::vector<Figure> ripple(const std::vector<PhasePair>& series, double start, double stop,
+                           double referencePeriod, int cycles = 4);
+
 // first rise of a flag and the falls after it
 std::vector<Figure> flagFigures(const Edges& flag);
 

@@ -9,6 +9,7 @@
 #include <iostream>
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 using namespace meas;
@@ -27,6 +28,9 @@ signals and thresholds
   --fb NAME              feedback tap (ph8): spe_signed_ps, spe_ps, lock_ns
   --settle               with --fb: settle_ns, the time from which the phase error stays
                          within 10 % of its first deviation from the settled mean
+  --ripple T0:T1         with --fb: ripple_ps, the peak-to-peak of the four-cycle pattern
+                         of the phase error over the pairs from T0 to T1 seconds, less a
+                         fitted line, and ripple_pairs
   --taps NAME,NAME,...   combiner taps 1..N: tapK_ps, tap_spacing_err_ps
   --out NAME             clock output: pp_jitter_ps, period_rK_ps, period_fK_ps,
                          duty_pct (x4 segment), ratio_errors (every segment)
@@ -71,6 +75,7 @@ struct Options {
     int averagedPairs = 20;
     bool series = false;
     bool settle = false;
+    std::optional<std::pair<double, double>> ripple;
     std::vector<std::string> listed;
 };
 
@@ -143,7 +148,15 @@ Options parseOptions(int argc, char** argv)
             options.ratioFrom = parseNumber(value(), argument);
         else if (argument == "--settle")
             options.settle = true;
-        else if (argument == "--series")
+        else if (argument == "--ripple") {
+            std::string text = value();
+            std::vector<std::string> parts = split(text, ':');
+            if (parts.size() != 2)
+                throw MeasError("--ripple '" + text + "': expected START:STOP");
+            options.ripple = {parseNumber(parts[0], "--ripple start"), parseNumber(parts[1], "--ripple stop")};
+            if (!(options.ripple->second > options.ripple->first))
+                throw MeasError("--ripple '" + text + "': stop must come after start");
+        } else if (argument == "--series")
             options.series = true;
         else if (argument == "--list-edges")
             options.listed.push_back(value());
@@ -178,6 +191,8 @@ Options parseOptions(int argc, char** argv)
         throw MeasError("--tref must be positive");
     if (options.settle && options.feedback.empty())
         throw MeasError("--settle needs --fb");
+    if (options.ripple && options.feedback.empty())
+        throw MeasError("--ripple needs --fb");
     if (!options.supply.empty() && !options.vdd)
         throw MeasError("--supply needs --vdd");
     return options;
@@ -268,6 +283,13 @@ int main(int argc, char** argv)
     if (options.settle)
         attempt("settling", [&] {
             print(settleTime(phaseErrorSeries(reference, edgesOf(options.feedback), options.segments.front()), options.averagedPairs));
+        });
+
+    if (options.ripple)
+        attempt("ripple", [&] {
+            std::vector<PhasePair> series = phaseErrorSeries(reference, edgesOf(options.feedback), options.segments.front());
+            for (const Figure& figure : ripple(series, options.ripple->first, options.ripple->second, *options.referencePeriod))
+                print(figure);
         });
 
     if (!options.taps.empty())

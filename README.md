@@ -159,12 +159,14 @@ The whole transistor loop took over 30 CPU-minutes a corner, so the bench runs t
 
 | Run | Circuit | Length | Figures |
 |---|---|---|---|
-| lock | every block as transistors, controller in `d_cosim` | from the lock point preset, x4 to 0.3 us, then one controller cycle each at x2 and x1 and five reference cycles at x0.5 (59 compared pairs) | `spe_ps` (last 20 pairs), `lock_ns`, `settle_ns`, `first_error_ps`, the model comparison, duty, period jitter, taps, power, edge counts, and the correction |
+| lock | every block as transistors, controller in `d_cosim` | from the lock point preset, x4 to 0.3 us, then one controller cycle each at x2 and x1 and 19 reference cycles at x0.5 (73 compared pairs), with one window check | `spe_ps` (last 20 pairs), `lock_ns`, `settle_ns`, `first_error_ps`, the model comparison, duty, period jitter, taps, power, edge counts, the correction, and the comparators' ripple |
 | settling | the line fitted to this corner's tables (`benches/fitted_line.sh`) with the bias lag, every other block as transistors, controller in `d_cosim` | 0.4 us at x4 from the preset | `lock_flag_ns`, `lock_flag_falls`, `lock_wrong_codes`, `settling_run_*` |
 | settling, bypassed | as above, reshaper bypassed, fixed levels through kit buffers, x0.5 | 60 reference cycles from its own lock point: the lock point less the release pull-up of the tables' start-up run, moved by the bypassed detector's zero crossing over the delay slope | `spe_bypass_ps` |
 | model tables | | the preset band every 50 mV within 0.1 V of the lock point with check points between, on a settled edge, the reshaper-on charge at the lock point, the bypassed charge within 100 ps of zero there, the start-up node, the line's first edges and the bias step | |
 
 The static phase error is the magnitude of the mean phase error over the lock run's last 20 pairs (DR-27). The feedback is always ph8, so those pairs count whatever ratio the output has by then. `lock_ns` is the first time after which the phase error stays within 10 ps of that mean, and `settle_ns` the first from which it stays within 10 % of its first distance from it. `loopmeas` refuses a run that is still settling inside its last 20 pairs, and the bench prints how many pairs lie between `lock_ns` and those 20 (`lock_run_margin_pairs`) and how long after `lock_ns` the output figures' eight x4 cycles begin (`lock_run_output_margin_ns`); it fails when the output cycles begin before lock. The run must also show the correction: the settled error must be under half of the first (`first_error_ps`).
+
+The lock run also holds one window check, so that the comparators' kick on the loop can be seen (DR-18). The wrapper presets the lock detector's check counter on the edge on which lock rises, so that the check reads the window nine controller edges later instead of 256. The comparators then stop one edge after lock (about 213 ns), wake four edges before the check (about 313 ns) and stop again one edge after it (about 438 ns). `ripple_ps` is the peak-to-peak of the four-cycle pattern of the phase error over the quiet cycles from the first stop to the wake: the pairs are cut to whole controller cycles, a straight line fitted to them is taken out because the loop may still be settling (at ss it still falls about 0.3 ps a pair there), and the pattern is the mean over the cycles of each of the four positions. `ripple_check_ps` is the same over the cycles from the wake to one controller cycle past the second stop. The project row `ripple` holds `ripple_ps` under 2 ps at every corner. The bench fails if lock does not rise once and hold through the check, or if the comparators do not stop, wake and stop again inside the run. The lock run of the CI run of 301b318, before the comparators were stopped in lock, gives 0.14, 0.04 and 0.15 ps at tt, ss and ff by the same measure over its cycles after 214 ns, so the comparators' kick was already small on this loop, against the 5.8 ps of the design review.
 
 The model then runs from the same preset on the tables of this corner, with the bias lag that the tables' step measured, and `loopmodel --compare` sets its pairs beside the lock run's. `model_error_pct` is the worst difference of the two phase errors over the first ten pairs, over the transistors' first error, and both first errors are printed beside it (`transistor_first_error_ps`, `model_first_error_ps`). The bench writes both series to `lock_compare.txt` in its run folder, from which `doc/lock_tt.png` is drawn. An idle line runs its first edges fast (the first edge about 200 ps short at tt), which sets most of the starting error; the model takes those offsets from its line start table, and they set the worst pair, pair 0, at every corner.
 

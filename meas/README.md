@@ -31,6 +31,7 @@ loopmeas FILE.raw --vth 0.9 --ref v(ph0) --fb v(ph8) --out v(clk_out) \
 | `--supply NAME` | supply source current, with `--vdd V` |
 | `--flag NAME` | a logic flag brought out as a voltage, such as the controller's `lock` |
 | `--settle` | with `--fb`, also the settling time `settle_ns` |
+| `--ripple T0:T1` | with `--fb`, the controller's four-cycle pattern over the pairs whose reference edge lies from T0 to T1 seconds |
 | `--tref S` | nominal reference period |
 | `--segment R:T0:T1` | a run at ratio R (0.5, 1, 2 or 4) from T0 to T1 in seconds, given once for each segment. The first segment is the lock segment. |
 | `--settle-cycles N` | the x4 output figures use the last N whole reference cycles of the x4 segment instead of every whole cycle after the first two |
@@ -50,6 +51,8 @@ A whole reference cycle runs from one rising edge of the reference to the next, 
 | `spe_ps` | ps | magnitude of `spe_signed_ps`, taken after averaging |
 | `lock_ns` | ns | time of the reference edge of the first pair from which every e stays within 10 ps of `spe_signed_ps`, 0 when every pair does; a loop that settles only inside the last 20 pairs is an error, since their mean is then no static phase error |
 | `settle_ns` | ns | time of the feedback edge of the first pair from which every e stays within 10 % of the first pair's distance from `spe_signed_ps`; the same definition as the loop model's `model_settle_ns` |
+| `ripple_ps` | ps | peak-to-peak over the four positions of the mean of e at each position, on the pairs of the `--ripple` window cut to whole patterns of four from the first, after the least-squares line over the pair index is taken out; at least three whole patterns, and a missing pair between them is an error |
+| `ripple_pairs` | count | pairs that `ripple_ps` used |
 | `flag_rise_ns` | ns | first rising edge of the flag |
 | `flag_falls` | count | falling edges of the flag after its first rise |
 | `tapK_ps` | ps | tap K rising edge less the reference edge, for the last whole cycle of the lock segment |
@@ -98,6 +101,7 @@ A figure that cannot be made is never printed as zero.
 | `phase_alternating` | errors of +20 and -40 ps give -10 ps signed and 10 ps magnitude, and no lock |
 | `phase_unsettled` | a late jump in the last pair never settles, and 15 pairs are too few |
 | `phase_late_settle` | an error that settles inside the 20 averaged pairs gives no lock time |
+| `ripple`, `ripple_trend`, `ripple_missing` | a pattern of +1, -1, -1, +1 ps on a falling error gives 2 ps and two patterns are too few, a falling error alone gives 0, and a dropped feedback edge is refused |
 | `taps`, `taps_swapped`, `taps_wrap`, `taps_order` | tap times and spacing error, two swapped taps, an error only in tap 8 to the next tap 1, and unequal errors in both orders |
 | `output_clean`, `output_positions` | periods and duty of a clean output, and a late second edge in every cycle, which shows only in positions 1 and 2 |
 | `output_duty` | 30 % duty, and 70 % with the edges swapped |
