@@ -4,7 +4,7 @@
 # Usage: bash tools/crossings.sh [BENCH...]
 set -euo pipefail
 config=dev/crossings.toml
-benches=${*:-support iref_start startup comb line pdcp}
+benches=${*:-support iref_start startup comb line pdcp cp_match}
 corners="ss_cold ff_hot ss_cold_rclow ff_hot_rchigh ff_hot_high"
 mkdir -p build/signoff
 

@@ -260,3 +260,13 @@ The clean-clone `.ci/run` of 958e760 failed after 1445 s in its last step: the d
 The controller was changed to drive `comp_en` low in lock except from four cycles before each window check, as DR-18 asks, with logic-bench checks at every controller edge and two new cases (a line shift seen at the first check after it, and no relock on a stale window after a loss on wrong codes); the 38 cases passed, and the bench caught comparators left running in lock, a wake of three or two cycles, and comparators not restarted after a loss. On transistors it made things far worse: in the loop bench's lock run the first fall of `comp_en` after lock moved the phase error from +1 to -107 ps at tt, from +26 to -52 ps at ss and from +2 to -125 ps at ff within three reference cycles (`signoff sim` of the loop bench at tt, ss and ff on the changed tree of 9c5849d), so `pp_jitter` read 124 ps at tt and the run no longer settled inside its last 20 pairs. `vctrl_comp` stops by starving its tails, and that step reaches `vctrl`, through `vrep` and the pump's idle branch or through the shared reference, with a charge of tens of fC, against the 5.8 ps ripple that it was to remove, and it would come again at every window check. The change was taken back. Stopping the comparators needs a stop that leaves their bias and `vrep` load unchanged (the clock gated with the tails kept on, or `vrep` isolated from the latches) before the controller may use it.
 
 In the second attempt `vctrl_comp` steers `icomp` into a matched 8/2 um dummy diode while `comp_en` is low, so the reference output keeps its drain voltage, and the controller change of the first attempt stands again. The lock run at tt then went on from +7.0 to +6.2 ps across the fall of `comp_en` and read `spe` 3.14 ps, `pp_jitter` 9.36 ps and `model_agreement` 17.16 %, and at ff 1.09 ps, 12.13 ps and 18.78 % (`signoff sim` of the loop bench on the changed tree). This is the design now.
+
+## Bypassed detector offset at the slow corners (DR-24)
+
+The bypassed detector-pump charge crossed zero at -42.9 ps at ss and near -74 ps at both ss crossings at -40 C, although UP and DN differed by only 3 %, so the pump's current mismatch gave about a tenth of it. Split by branch over the zero-phase cycle at ss, UP delivered 3.83 fC and DN 2.97 fC, 351 and 274 ps of effective width against a 360 ps drive. The 7 x 7 um MIM on the sink node, which had been added to centre the reshaper-on offset between the ends of the `vctrl` range, held the sink node back after each pulse and cost DN about 80 ps. Without it the ss zero moved to -15.7 ps, and with it moved to the source node to +0.7 ps. The rest came from the reshaper's complement drives. `rupb` and `rdnb` were taken from `rup` and `rdn` through one loaded inverter and lagged them by 27 to 33 ps at ff, and the switch nodes turned that skew into an offset of 17 to 28 ps at tt and ff. Driven by exact complements the zero lay within 5.3 ps at tt, ss and ff, and with ideal steep drives within 0.9 ps. A leading DN complement (+46, +18 and +39 ps at tt, ss and ff), standard-Vt UP NMOS switches (-9, -42 and +33 ps), a stronger output stage alone (+22 ps at ff), a cross-coupled latch (+30 to +38 ps at ff) and an always-on transmission gate as a delay match (+19 ps at ff) did worse. Current mismatch, the detector's own timing (UP and DN edges within 0.1 ps at zero phase) and the `vrep` error during a pulse (2.6 mV) were ruled out.
+
+Each reshaper path now drives its true output through three inverters and its complement through two, the complement's first stage 0.5/1 um so that both cross mid-supply together, and the sink MIM is gone. The pump runs at 31 uA with switches 2.5 times as wide, and the loop capacitor grew 3.37 times (three 30 x 30 um MIMs and one 30 x 11 um), because the reshaper-on detector gain grew 3.27 to 3.35 times at tt, ss and ff, so the loop gain is unchanged within 3 %. The bypassed zero reads +2.4, +5.0 and +2.5 ps at tt, ss and ff, and -11.5 and -12.6 ps at the two ss crossings. UP and DN differ by at most 8.2 % over `vctrl` from 0.4 to 1.4 V at 1.71 V at every corner and crossing (the new `cp_match` bench), `spe_mismatch` reads 12.6, 22.4 and 15.1 ps and `reshaper_gain` 3.01, 3.80 and 2.45 (`signoff sim` of the `pdcp` and `cp_match` benches on the changed blocks at tt, ss, ff and the five crossings of `dev/crossings.toml`).
+
+With the larger loop capacitor the `pdcp` bench's hold resistor (w = 2 um) gave an RC of about 2.7 ns, so about 8 % of each cycle's charge spilled into the next cycle's window, and `icp_dn_ua` read 12 % low at ss. The resistor is now 6.6 um wide, which keeps the RC near 0.8 ns.
+
+The pump current still misses its 25 to 40 uA at two crossings: 42.1 uA at ss, -40 C with the passives low and 24.5 uA at ff, 105 C, 1.71 V with them high (`cp_match`). The reference's output spreads 1.71 times over the passives corners, wider than the 1.6 times of the window, so no mirror ratio fits both ends. A reference with less dependence on its resistor is needed (`signoff/pending`, `pump_current_crossing`).
