@@ -93,7 +93,7 @@ The `.ci/run` of commit b83f1c8 on a clean clone, with an empty HOME and nothing
 | `pfd` | NAND-based three-state detector with a slow-slew reset path, overlap 147, 196 and 103 ps at tt, ss and ff | 40 |
 | `reshaper` | slow-slew NAND mask and NAND on each path, the bypass input holding the mask high, then three inverters to each switch drive and two to its complement, timed to cross mid-supply together | 38 |
 | `cp` | current-steering pump with transmission-gate switches (LVT NMOS) scaled with its current, about 31 uA at tt (27 to 39 uA at the corners), no capacitor on its switch nodes, and a two-stage `vrep` buffer (complementary folded cascode and an NMOS output stage, Miller compensated) that follows `vctrl` within 0.4 mV from 0.3 to 1.5 V | 33 |
-| `loop_cap` | three `cap_mim_m3_1` of 30 x 30 um and one of 30 x 11 um, 3.37 times the single plate, grown with the pump's gain so that the loop gain holds | 0 |
+| `loop_cap` | five `cap_mim_m3_1` of 30 x 30 um in parallel, grown with the detector-pump gain so that the loop gain holds | 0 |
 | `edge_combiner` | NAND pulse generators with a `res_high_po` RC delay, a NAND-NOR-NAND tree, a 9-MOSFET TSPC toggle, pulsed-latch select retiming | 149 |
 | `out_buffer` | four tapered inverters into 100 fF | 8 |
 | `iref` | Vgs/R source on about 80 kohm of `res_high_po`, its LVT 4/7 um device run above its zero-tempco point so the outputs fall only 0 to 5 % from -40 to 105 C, LVT 48/3 um mirrors, its own start-up, three 10 uA outputs | 10 |
