@@ -75,6 +75,7 @@ The `.ci/run` of commit b83f1c8 on a clean clone, with an empty HOME and nothing
 | `comb` | 108 | `signoff sim`, commit 8c3bbbc | 10 |
 | `support` | 130 | `signoff sim`, commit 8c3bbbc | 10 |
 | `pdcp` | 305 with its 10 mismatch samples | `signoff sim`, commit de7e527 | 45 |
+| `cp_match` | 4.4 | `signoff sim`, commit 0a0048f | 10 |
 | `spacing`, one sample | about 92 | `signoff sim` of the deck of 337ed43, two samples | 50 |
 | `model`, extracted | 852 | `signoff sim`, commit de7e527, beside other benches | 80 |
 | `loop`, extracted | 1036 | `signoff sim`, commit de7e527, beside other benches | 110 |
