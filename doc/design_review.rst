@@ -123,10 +123,10 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - The model runs from the same preset and is compared pair by pair with the transistor lock run, as below (DR-26).
      - ``loop`` bench (``model_error_pct``, ``model_error_pair``, both first errors), model test cases on the tt and ss transistor sequences.
    * - DR-24
-     - The bypassed detector-pump charge crossed zero at -42.9 ps at ss and near -74 ps at both ss crossings at -40 C, and the pump ran at 9.6 to 16.0 uA, under its 25 to 40 uA. UP and DN differed by only 3 %, so the offset came from elsewhere: the sink node's MIM held the node back after each pulse and cost DN about 80 ps of effective width, and the reshaper's complement drives lagged the true ones by one loaded inverter.
+     - The bypassed detector-pump charge crosses zero at -42.9 ps at ss and near -74 ps at both ss crossings at -40 C, and the pump runs at 9.5 to 16.1 uA, under its 25 to 40 uA. UP and DN differ by at most 6.5 %, so the offset comes from elsewhere: the sink node's MIM holds the node back after each pulse and costs DN about 80 ps of effective width, and the reshaper's complement drives lag the true ones by one loaded inverter.
      - medium
-     - Each reshaper path drives its true output through three inverters and its complement through two, timed to cross mid-supply together, and the sink MIM is gone. The pump runs at 31 uA with its switches scaled to it, and the loop capacitor grew five times, as the steepest detector gain within 40 ps of zero did, so the loop gain holds (``doc/failures.md``, bypassed detector offset at the slow corners).
-     - ``cp_match`` bench (project rows ``pump_match``, ``pump_current_low``, ``pump_current_high`` and ``pump_saturation`` at tt, ss and ff, at 1.71 V), the fault ``pump_sink_narrow``, the ``pdcp`` bench (project row ``bypass_zero``, within 10 ps at tt, ss and ff), the ``spe_bypass`` row, and ``make crossings`` (``doc/crossings.md``). At two crossings the pump current misses 25 to 40 uA (``signoff/pending``, ``pump_current_crossing``).
+     - Not landed. A first attempt (timed complement drives, no sink MIM, a 31 uA pump and a five-plate loop capacitor, SETTLE 14) met the pump rows and the bypassed zero at every corner, but took CI from 167 to 218 CPU-minutes and was taken back (``doc/failures.md``). UP and DN are matched within 10 % at every corner and crossing today.
+     - ``cp_match`` bench (project rows ``pump_match``, ``pump_current_low``, ``pump_current_high`` and ``pump_saturation`` at tt, ss and ff, at 1.71 V), the fault ``pump_sink_narrow``, the ``pdcp`` bench (project row ``bypass_zero``, within 10 ps), and the ``spe_bypass`` row. ``pump_current_low`` and ``bypass_zero`` are missed (``signoff/pending``).
    * - DR-25
      - With the line's bias pole and at the reshaper's steepest gain the loop gain reached 0.6 a cycle at ff, about 23 to 26 MHz of closed-loop bandwidth, and about 0.4 and 17 MHz at tt, while the row read 14.5 MHz.
      - high

@@ -75,7 +75,7 @@ The `.ci/run` of commit b83f1c8 on a clean clone, with an empty HOME and nothing
 | `comb` | 108 | `signoff sim`, commit 8c3bbbc | 10 |
 | `support` | 130 | `signoff sim`, commit 8c3bbbc | 10 |
 | `pdcp` | 305 with its 10 mismatch samples | `signoff sim`, commit de7e527 | 45 |
-| `cp_match` | 4.4 | `signoff sim`, commit 0a0048f | 10 |
+| `cp_match` | 5.3 | `signoff sim` of the tree that went back to the 12.5 uA pump after 1b18001 | 10 |
 | `spacing`, one sample | about 92 | `signoff sim` of the deck of 337ed43, two samples | 50 |
 | `model`, extracted | 852 | `signoff sim`, commit de7e527, beside other benches | 80 |
 | `loop`, extracted | 1036 | `signoff sim`, commit de7e527, beside other benches | 110 |
@@ -92,9 +92,9 @@ The `.ci/run` of commit b83f1c8 on a clean clone, with an empty HOME and nothing
 | `delay_line` | AND-gated input cell, eight current-starved cells (starving pair 12/1 um P and 8/2 um N, sized for the drawn cell's wiring) with a 1, 2, 4 unit MIM band bank on the starved node, a full dummy cell with a tap buffer input on ph8, a V-to-I bias with a floor current and a separate bias copy for the input cell and the dummy, and on every node one 1.5/3 um input inverter that feeds a service and a combiner output inverter. The only block that is drawn (`layout/`) | 217 |
 | `startup` | line enable set by the ungated reference's falling edge, reference enable set by the falling edge of ph0, matched NAND gates on ph0 and ph8, 8/0.5 um preset PMOS | 49 |
 | `pfd` | NAND-based three-state detector with a slow-slew reset path, overlap 147, 196 and 103 ps at tt, ss and ff | 40 |
-| `reshaper` | slow-slew NAND mask and NAND on each path, the bypass input holding the mask high, then three inverters to each switch drive and two to its complement, timed to cross mid-supply together | 38 |
-| `cp` | current-steering pump with transmission-gate switches (LVT NMOS) scaled with its current, about 31 uA at tt (27 to 39 uA at the corners), no capacitor on its switch nodes, and a two-stage `vrep` buffer (complementary folded cascode and an NMOS output stage, Miller compensated) that follows `vctrl` within 0.4 mV from 0.3 to 1.5 V | 33 |
-| `loop_cap` | five `cap_mim_m3_1` of 30 x 30 um in parallel, grown with the detector-pump gain so that the loop gain holds | 0 |
+| `reshaper` | slow-slew NAND mask and NAND on each path, the bypass input holding the mask high | 26 |
+| `cp` | current-steering pump with transmission-gate switches (LVT NMOS) scaled with its current, about 12.5 uA at tt (below the plan's 25 to 40 uA, for the loop bandwidth), and a two-stage `vrep` buffer (complementary folded cascode and an NMOS output stage, Miller compensated) that follows `vctrl` within 0.4 mV from 0.3 to 1.5 V | 33 |
+| `loop_cap` | one `cap_mim_m3_1`, 30 x 30 um | 0 |
 | `edge_combiner` | NAND pulse generators with a `res_high_po` RC delay, a NAND-NOR-NAND tree, a 9-MOSFET TSPC toggle, pulsed-latch select retiming | 149 |
 | `out_buffer` | four tapered inverters into 100 fF | 8 |
 | `iref` | Vgs/R source on about 80 kohm of `res_high_po`, its LVT 4/7 um device run above its zero-tempco point so the outputs fall only 0 to 5 % from -40 to 105 C, LVT 48/3 um mirrors, its own start-up, three 10 uA outputs | 10 |
@@ -102,7 +102,7 @@ The `.ci/run` of commit b83f1c8 on a clean clone, with an empty HOME and nothing
 | `lock_sampler` | four TSPC flip-flops on ph1, ph3, ph5 and ph7, clocked by ph0 | 44 |
 | `clock_div` | reference buffer and two TSPC toggle stages | 28 |
 
-The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks. The delay line's own wiring comes from its extraction. No top-level load stood for wiring inside the line, so the estimates from the line's ports to the other blocks all stay. The top level also buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 699 MOSFETs (`python3 tools/count_mosfets.py edge_comb blocks/*.sp`).
+The top level `blocks/edge_comb.sp` adds estimated wire loads (0.2 fF/um) on the nets between blocks. The delay line's own wiring comes from its extraction. No top-level load stood for wiring inside the line, so the estimates from the line's ports to the other blocks all stay. The top level also buffers the sampler clock from ph0 and the select retime clock from ph8 with a dummy buffer on the other tap, so ph0 and ph8 carry equal loads into the detector. The whole loop holds 687 MOSFETs (`python3 tools/count_mosfets.py edge_comb blocks/*.sp`).
 
 The PFD compares ph8 edge n with ph0 edge n+1. After `startb` rises, the start-up block lets one whole reference pulse into the line on the next falling reference edge, and opens the detector's reference input on the falling edge of the first ph0 pulse. The pairing is set by counting edges, so no band or corner can start the loop toward a harmonic.
 
@@ -179,13 +179,13 @@ In both reshaper-on runs the controller RTL drives `startb`, `band`, `sel`, `byp
 
 ## Detector bench
 
-The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edges, with `vctrl` held through a small `res_high_po` from a source (an RC of about 0.8 ns with the loop capacitor, so each cycle's charge has passed before the next cycle's window), and moves the feedback one 5 ps step a cycle, so one transient gives the net charge of every cycle against phase error. The nominal run sweeps -100 to 100 ps at vdd/2 in both modes, the span that the gain reads, and -60 to 60 ps at 0.4 and 1.4 V with the reshaper on. The pump current comes from four short bypassed runs at -400, -200, 200 and 400 ps, each after three cycles of sweep, which put them within 0.001 fC of a sweep from -400 ps at ff. Against the earlier -400 to 400 ps sweeps the gain ratio moved by at most 0.11 % and the offsets by at most 0.025 ps at tt, ss and ff, and the nominal run took 108 CPU-seconds at ff against 287 (`signoff sim` of both decks side by side). `offset_bypass_ps` is printed when the bypassed curve crosses zero within 100 ps. `offset_ps` is the worst zero crossing of the three reshaper-on curves. A mismatch sample runs only the three narrow reshaper-on sweeps (at 0.4 V, vdd/2 and 1.4 V), because `spe_mismatch` reads nothing else. An offset beyond 60 ps leaves a curve with no zero crossing, so the run prints no offset and the row fails. With sweeps of -100 to 100 ps the narrow sweep at vdd/2 put the zero crossing at -12.090 ps against -12.088 ps from the full sweep (hand runs of the bench deck with the tt header), and the narrower sweeps gave the same worst ss sample, 26.104 ps against 26.107 ps (`signoff sim` of the pdcp bench at ss). Time steps are at most 20 ps. On tt mismatch sample 1, 15 ps steps moved the three zero crossings by at most 1.3 ps and 50 ps steps by up to 9 ps, and 10 ps steps stopped with a time step too small in the pump at 151 ns, so 20 ps stays.
+The `pdcp` bench drives the PFD, the reshaper and the pump with kit-buffered edges, with `vctrl` held through a small `res_high_po` from a source (an RC of about 0.9 ns with the loop capacitor, so each cycle's charge has passed before the next cycle's window), and moves the feedback one 5 ps step a cycle, so one transient gives the net charge of every cycle against phase error. The nominal run sweeps -100 to 100 ps at vdd/2 in both modes, the span that the gain reads, and -60 to 60 ps at 0.4 and 1.4 V with the reshaper on. The pump current comes from four short bypassed runs at -400, -200, 200 and 400 ps, each after three cycles of sweep, which put them within 0.001 fC of a sweep from -400 ps at ff. Against the earlier -400 to 400 ps sweeps the gain ratio moved by at most 0.11 % and the offsets by at most 0.025 ps at tt, ss and ff, and the nominal run took 108 CPU-seconds at ff against 287 (`signoff sim` of both decks side by side). `offset_bypass_ps` is printed when the bypassed curve crosses zero within 100 ps. `offset_ps` is the worst zero crossing of the three reshaper-on curves. A mismatch sample runs only the three narrow reshaper-on sweeps (at 0.4 V, vdd/2 and 1.4 V), because `spe_mismatch` reads nothing else. An offset beyond 60 ps leaves a curve with no zero crossing, so the run prints no offset and the row fails. With sweeps of -100 to 100 ps the narrow sweep at vdd/2 put the zero crossing at -12.090 ps against -12.088 ps from the full sweep (hand runs of the bench deck with the tt header), and the narrower sweeps gave the same worst ss sample, 26.104 ps against 26.107 ps (`signoff sim` of the pdcp bench at ss). Time steps are at most 20 ps. On tt mismatch sample 1, 15 ps steps moved the three zero crossings by at most 1.3 ps and 50 ps steps by up to 9 ps, and 10 ps steps stopped with a time step too small in the pump at 151 ns, so 20 ps stays.
 
 The PFD's reset overlap is 147, 196 and 103 ps at tt, ss and ff, and the reshaper's mask window about 0.7 of it at every corner (pdcp bench runs of the three corners on commit 4ea3f9a). The overlap at ff lies below the plan's 120 to 200 ps, because the reset path's ss to ff ratio stays near 1.9 with these stages, and ss was brought inside 200 ps first. The reshaper-on curve at ff shows no dead zone beyond the cycle-to-cycle noise of the sweep.
 
 ## Pump bench
 
-The `cp_match` bench holds UP or DN on through kit buffers and sweeps `vctrl` from 0.4 to 1.4 V in 50 mV steps (DC) at 1.71 V, the lowest supply, with the pump biased from `iref`. It prints the worst difference of UP and DN over their mean (`up_dn_mismatch_pct`), the least and largest current (`icp_min_ua`, `icp_max_ua`), each current's change over the sweep, and the least margin of the source and sink devices' drain-source voltage over their vdsat at the operating point (`sat_margin_mv`). The project rows `pump_match` (at most 10 %), `pump_current_low` and `pump_current_high` (25 to 40 uA) and `pump_saturation` (at least 0 mV) hold them at every corner, and `bypass_zero` holds the pdcp bench's bypassed zero crossing within 10 ps (DR-24). The fault `pump_sink_narrow` leaves the sink mirror at its width for the earlier 12.5 uA pump and is caught by `pump_match`.
+The `cp_match` bench holds UP or DN on through kit buffers and sweeps `vctrl` from 0.4 to 1.4 V in 50 mV steps (DC) at 1.71 V, the lowest supply, with the pump biased from `iref`. It prints the worst difference of UP and DN over their mean (`up_dn_mismatch_pct`), the least and largest current (`icp_min_ua`, `icp_max_ua`), each current's change over the sweep, and the least margin of the source and sink devices' drain-source voltage over their vdsat at the operating point (`sat_margin_mv`). The project rows `pump_match` (at most 10 %), `pump_current_low` and `pump_current_high` (25 to 40 uA) and `pump_saturation` (at least 0 mV) hold them at every corner, and `bypass_zero` holds the pdcp bench's bypassed zero crossing within 10 ps (DR-24). The fault `pump_sink_narrow` draws the sink mirror 16 um wide instead of 20 um, so DN carries about a fifth less than UP, and is caught by `pump_match` at every corner. Today `pump_current_low` and `bypass_zero` are missed and listed in `signoff/pending`: the pump runs at 12.5 uA for the loop bandwidth, and the bypassed zero lies at 42.9 ps at ss.
 
 ## Range bench
 

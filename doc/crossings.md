@@ -14,7 +14,7 @@ The corners are in `dev/crossings.toml`, a configuration of kind models that CI 
 
 | Target | What it runs |
 |---|---|
-| `make crossings` | `support`, `iref_start`, `startup`, `comb`, `line` and `pdcp` at the five corners (`tools/crossings.sh`), and `support` at both temperature ends of tt, ss and ff |
+| `make crossings` | `support`, `iref_start`, `startup`, `comb`, `line`, `pdcp` and `cp_match` at the five corners (`tools/crossings.sh`), and `support` at both temperature ends of tt, ss and ff |
 | `make range` | the `range` bench's three points with 10 mismatch seeds each (`range_samples`), and the drift runs (`range_drift`) |
 | `make bias-step` | the line's delay after a 10 mV `vctrl` step at tt, ss, ff and `ff_hot` |
 | `make model-crossings` | the `model` bench at the five corners: the loop's bandwidth with the bias pole, and the cold start |
@@ -129,6 +129,17 @@ The shortest pulse is 150.1 ps at `ff_hot_high` and 150.4 ps at `ff_hot`, just a
 | `offset_bypass_ps` | 40 ps (spe_bypass) | 74.70 | 11.96 | 73.04 | 9.35 | 2.17 |
 
 The pump runs at 1.25 times `icp` and follows the reference's resistor corner: 9.6 to 16.0 uA at the crossings and 10.8 to 13.9 uA at the signoff corners, all below the plan's 25 to 40 uA, because at 30 uA the loop's bandwidth on the reshaper's shoulder passed 16 MHz at ff (`doc/failures.md`). UP and DN differ by at most 3.4 % (`ff_hot_rchigh`). The bypassed detector's zero lies 73 and 75 ps from zero at the ss crossings, where the reshaper holds it to 16 ps. Both are listed in `signoff/pending`.
+
+### cp_match
+
+The pump bench was run alone at the five corners (`signoff sim` of `dev/crossings.toml` on the tree that went back to the 12.5 uA pump after 1b18001). It sweeps `vctrl` from 0.4 to 1.4 V at 1.71 V, so `ff_hot_high` repeats `ff_hot`.
+
+| Figure | Limit | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
+|---|---|---|---|---|---|---|
+| `up_dn_mismatch_pct` | at most 10 % | 5.39 | 5.64 | 5.88 | 6.51 | 5.64 |
+| `icp_min_ua` | at least 25 uA | 10.84 | 13.87 | 15.14 | 9.47 | 13.87 |
+| `icp_max_ua` | at most 40 uA | 11.44 | 14.79 | 16.06 | 10.11 | 14.79 |
+| `sat_margin_mv` | at least 0 mV | 131.9 | 33.8 | 95.0 | 79.9 | 33.8 |
 
 ## Loop bandwidth at the crossings
 

@@ -265,10 +265,17 @@ In the second attempt `vctrl_comp` steers `icomp` into a matched 8/2 um dummy di
 
 The bypassed detector-pump charge crossed zero at -42.9 ps at ss and near -74 ps at both ss crossings at -40 C, although UP and DN differed by only 3 %, so the pump's current mismatch gave about a tenth of it. Split by branch over the zero-phase cycle at ss, UP delivered 3.83 fC and DN 2.97 fC, 351 and 274 ps of effective width against a 360 ps drive. The 7 x 7 um MIM on the sink node, which had been added to centre the reshaper-on offset between the ends of the `vctrl` range, held the sink node back after each pulse and cost DN about 80 ps. Without it the ss zero moved to -15.7 ps, and with it moved to the source node to +0.7 ps. The rest came from the reshaper's complement drives. `rupb` and `rdnb` were taken from `rup` and `rdn` through one loaded inverter and lagged them by 27 to 33 ps at ff, and the switch nodes turned that skew into an offset of 17 to 28 ps at tt and ff. Driven by exact complements the zero lay within 5.3 ps at tt, ss and ff, and with ideal steep drives within 0.9 ps. A leading DN complement (+46, +18 and +39 ps at tt, ss and ff), standard-Vt UP NMOS switches (-9, -42 and +33 ps), a stronger output stage alone (+22 ps at ff), a cross-coupled latch (+30 to +38 ps at ff) and an always-on transmission gate as a delay match (+19 ps at ff) did worse. Current mismatch, the detector's own timing (UP and DN edges within 0.1 ps at zero phase) and the `vrep` error during a pulse (2.6 mV) were ruled out.
 
-Each reshaper path now drives its true output through three inverters and its complement through two, the complement's first stage 0.5/1 um so that both cross mid-supply together, and the sink MIM is gone. The pump runs at 31 uA with switches 2.5 times as wide, and the loop capacitor grew 3.37 times at first (three 30 x 30 um MIMs and one 30 x 11 um), because the reshaper-on detector gain, a least-squares slope over 100 ps either side of zero, grew 3.27 to 3.35 times at tt, ss and ff. The bypassed zero reads +2.4, +5.0 and +2.5 ps at tt, ss and ff, and -11.5 and -12.6 ps at the two ss crossings. UP and DN differ by at most 8.2 % over `vctrl` from 0.4 to 1.4 V at 1.71 V at every corner and crossing (the new `cp_match` bench), `spe_mismatch` reads 12.6, 22.4 and 15.1 ps and `reshaper_gain` 3.01, 3.80 and 2.45 (`signoff sim` of the `pdcp` and `cp_match` benches on the changed blocks at tt, ss, ff and the five crossings of `dev/crossings.toml`).
+In the first attempt each reshaper path drove its true output through three inverters and its complement through two, the complement's first stage 0.5/1 um so that both crossed mid-supply together, and the sink MIM was removed. The pump ran at 31 uA with switches 2.5 times as wide, and the loop capacitor grew 3.37 times at first (three 30 x 30 um MIMs and one 30 x 11 um), because the reshaper-on detector gain, a least-squares slope over 100 ps either side of zero, grew 3.27 to 3.35 times at tt, ss and ff. The bypassed zero read +2.4, +5.0 and +2.5 ps at tt, ss and ff, and -11.5 and -12.6 ps at the two ss crossings. UP and DN differed by at most 8.2 % over `vctrl` from 0.4 to 1.4 V at 1.71 V at every corner and crossing (the new `cp_match` bench), `spe_mismatch` read 12.6, 22.4 and 15.1 ps and `reshaper_gain` 3.01, 3.80 and 2.45 (`signoff sim` of the `pdcp` and `cp_match` benches on the changed blocks at tt, ss, ff and the five crossings of `dev/crossings.toml`).
 
-That did not hold the loop gain. The timed drives also moved the edge of the reshaper's boosted region inward: at tt the charge at the lock point now falls by 0.41 fC (scaled to the old capacitor) between +32.5 and +35 ps, so the steepest gain within 40 ps of zero, which the bandwidth row reads, rose about 1.5 times more than the slope. The model bench read 13.36 MHz at tt (beta 0.287 against 0.185) and 21.7 MHz at ff (beta 0.455, 1.46 dB of peaking), over the 16 MHz row (`signoff sim` of the model bench at tt and ff). With five 30 x 30 um plates ff reads 14.54 MHz and beta 0.311 (against 14.98 MHz and 0.318 before), and `lock_us` 5.23 us (`signoff sim` of the model bench at ff on a copy with five plates). The loop capacitor is now five plates.
+That did not hold the loop gain. The timed drives also moved the edge of the reshaper's boosted region inward: at tt the charge at the lock point now falls by 0.41 fC (scaled to the old capacitor) between +32.5 and +35 ps, so the steepest gain within 40 ps of zero, which the bandwidth row reads, rose about 1.5 times more than the slope. The model bench read 13.36 MHz at tt (beta 0.287 against 0.185) and 21.7 MHz at ff (beta 0.455, 1.46 dB of peaking), over the 16 MHz row (`signoff sim` of the model bench at tt and ff). With five 30 x 30 um plates ff read 14.54 MHz and beta 0.311 (against 14.98 MHz and 0.318 before), and `lock_us` 5.23 us (`signoff sim` of the model bench at ff on a copy with five plates), so the loop capacitor went to five plates.
 
-With the larger loop capacitor the `pdcp` bench's hold resistor (w = 2 um) gave an RC of about 2.7 ns, so about 8 % of each cycle's charge spilled into the next cycle's window, and `icp_dn_ua` read 12 % low at ss. The resistor is now 10 um wide, which keeps the RC near 0.8 ns with five plates.
+With the larger loop capacitor the `pdcp` bench's hold resistor (w = 2 um) gave an RC of about 2.7 ns, so about 8 % of each cycle's charge spilled into the next cycle's window, and `icp_dn_ua` read 12 % low at ss. A 10 um wide resistor kept the RC near 0.8 ns with five plates.
 
-The pump current still misses its 25 to 40 uA at two crossings: 42.1 uA at ss, -40 C with the passives low and 24.5 uA at ff, 105 C, 1.71 V with them high (`cp_match`). The reference's output spreads 1.71 times over the passives corners, wider than the 1.6 times of the window, so no mirror ratio fits both ends. A reference with less dependence on its resistor is needed (`signoff/pending`, `pump_current_crossing`).
+Even so the pump current missed its 25 to 40 uA at two crossings: 42.1 uA at ss, -40 C with the passives low and 24.5 uA at ff, 105 C, 1.71 V with them high (`cp_match` in `make crossings` on a fresh clone of 0a0048f). The reference's output spreads 1.71 times over the passives corners, wider than the 1.6 times of the window, so no mirror ratio fits both ends, and a reference with less dependence on its resistor is needed. There the loop bandwidth at ss, -40 C with the passives low read 21.5 MHz (`make model-crossings` on the same commit), because the pump follows the low resistors to about 40 uA.
+
+## Band search too short for the slower slew, and the first DR-24 attempt taken back
+
+The clean-clone `.ci/run` of 1b18001 failed `lock_time`: at ss the model's cold start ended with `cal_fail` and printed the 60 us run length, and at tt its search chose band 0 against the table's band 2, so the model bench stopped. With the 31 uA pump and the five-plate loop capacitor, `vctrl` slews about half as fast as with the 12.5 uA pump and one plate (3.4 against 6.9 uA/pF), and with a settle count of 1 us (SETTLE 10) `vctrl` had not come down from the preset to the lock point when the controller read it. The loop gain near lock was kept, so the loop cannot slew faster without a reshaper whose boosted edge is no steeper than its centre. A settle count of 14 (1.4 us) mended it: on the CI run's own tables the model locks in the table's band at every corner with SETTLE 12, 14 and 16 (6.93, 7.73 and 8.53 us at ss), and with 14 at all five crossings (at most 7.73 us, `make model-crossings` tables of 0a0048f), with the loop model rebuilt with each default.
+
+The same run used 218 CPU-minutes and 1946 s of wall time (12941 s user and 135 s system time, `/usr/bin/time`), against 167 CPU-minutes for b83f1c8. The lock run took 941, 884 and 1194 s at tt, ss and ff against 632, 592 and 750 s, about a quarter of it from the run's window check and the rest from the new blocks, and the model bench's tables took 828, 787 and 1279 CPU-seconds against 607, 575 and 959. On a machine with two cores that would come near the 120-minute stop. The first attempt at DR-24 was therefore taken back whole: the pump is again at 12.5 uA with its sink MIM, the reshaper drives its complements from the true outputs, the loop capacitor is one plate and SETTLE stays 10. The `cp_match` bench, its rows and the fault stay, and `pump_current_low` and `bypass_zero` are listed in `signoff/pending`. A second attempt needs a reshaper whose boosted edge is no steeper than its centre, so that the loop capacitor need not grow five times and the loop can slew, and a way to keep its simulation cost near today's.
+
