@@ -19,6 +19,7 @@ MODELS_SOURCES = {
     "startup": "extracted line, other blocks schematic",
     "startup_bands": "extracted line, other blocks schematic",
     "pdcp": "schematic",
+    "cp_match": "schematic",
     "comb": "schematic",
     "support": "schematic",
     "model": "model on tables from extracted-line benches",
