@@ -3,14 +3,15 @@
 .param upon=1
 
 * the lowest supply, where the source and sink have the least headroom
-Vdd vdd 0 {min(vdd, 1.71)}
+.param supply={min(vdd, 1.71)}
+Vdd vdd 0 {supply}
 Vss vss 0 0
 
 * switches held by kit buffers, up or dn on and the other branch idle
-Vupsrc upsrc vss {upon*vdd}
-Vupbsrc upbsrc vss {(1-upon)*vdd}
-Vdnsrc dnsrc vss {(1-upon)*vdd}
-Vdnbsrc dnbsrc vss {upon*vdd}
+Vupsrc upsrc vss {upon*supply}
+Vupbsrc upbsrc vss {(1-upon)*supply}
+Vdnsrc dnsrc vss {(1-upon)*supply}
+Vdnbsrc dnbsrc vss {upon*supply}
 Xupbuf upsrc vss vss vdd vdd rup sky130_fd_sc_hd__buf_1
 Xupbbuf upbsrc vss vss vdd vdd rupb sky130_fd_sc_hd__buf_1
 Xdnbuf dnsrc vss vss vdd vdd rdn sky130_fd_sc_hd__buf_1

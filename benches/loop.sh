@@ -276,8 +276,9 @@ awk '$2 == "edge" && $3 ~ /band/ && $5 > 1e-9 { moved = 1 } END { exit moved }' 
 
 # lock run: the select edges that the controller made, then the output figures on the
 # last x4 cycles and the edge counts of every segment from there on
-"$meas" "$work/loop_lock.raw" --vth "$vth" --list-edges 'v(sel1)' --list-edges 'v(sel2)' --list-edges 'v(sel4)' > "$work/selects.txt" \
-  || { echo "error: loopmeas could not read the selects of the lock run" >&2; exit 1; }
+"$meas" "$work/loop_lock.raw" --vth "$vth" --list-edges 'v(sel1)' --list-edges 'v(sel2)' --list-edges 'v(sel4)' \
+  --list-edges 'v(lock)' --list-edges 'v(comp_en)' > "$work/selects.txt" \
+  || { echo "error: loopmeas could not read the selects, the lock flag and the comparator enable of the lock run" >&2; exit 1; }
 # the first fall after the write, since the selects dip for a few ps at time zero, where
 # their operating point levels give way to the bridges
 select_fall() {
@@ -322,8 +323,6 @@ awk -v from="$counted" '$1 == "lock_ns" { printf "lock_run_output_margin_ns = %.
 # window check, and the comparators stop after it, wake for the check and stop again. The
 # quiet cycles run from the first stop to the wake, the check's from the wake to one
 # controller cycle past the second stop.
-"$meas" "$work/loop_lock.raw" --vth "$vth" --list-edges 'v(lock)' --list-edges 'v(comp_en)' > "$work/comparators.txt" \
-  || { echo "error: loopmeas could not read the lock run's lock flag and comparator enable" >&2; exit 1; }
 read -r lock_rise stop1 wake stop2 < <(awk '$2 == "edge" { name = tolower($3); t[name, $4, ++n[name, $4]] = $5 }
   END {
     if (n["v(lock)", "rise"] != 1 || n["v(lock)", "fall"] > 0) { print "none"; exit }
@@ -332,9 +331,9 @@ read -r lock_rise stop1 wake stop2 < <(awk '$2 == "edge" { name = tolower($3); t
     for (i = 1; i <= n["v(comp_en)", "rise"]; i++) if (s1 && t["v(comp_en)", "rise", i] > s1) { w = t["v(comp_en)", "rise", i]; break }
     for (i = 1; i <= n["v(comp_en)", "fall"]; i++) if (w && t["v(comp_en)", "fall", i] > w) { s2 = t["v(comp_en)", "fall", i]; break }
     if (s1 && w && s2) print rise, s1, w, s2; else print "none"
-  }' "$work/comparators.txt")
+  }' "$work/selects.txt")
 [ "$lock_rise" != none ] && [ -n "${stop2:-}" ] \
-  || { echo "error: in the lock run the lock flag did not rise once and hold, or the comparators did not stop, wake and stop again after it, see $work/comparators.txt" >&2; exit 1; }
+  || { echo "error: in the lock run the lock flag did not rise once and hold, or the comparators did not stop, wake and stop again after it, see $work/selects.txt" >&2; exit 1; }
 check_end=$(awk -v s="$stop2" -v t=$tref 'BEGIN { printf "%.6e", s + 4 * t }')
 awk -v e="$check_end" -v d="$t4" 'BEGIN { exit !(e <= d) }' \
   || { echo "error: the lock run ends at $t4 s, before one controller cycle past the comparators' stop after the check ($stop2 s)" >&2; exit 1; }
