@@ -70,7 +70,7 @@ The plots are drawn by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vct
 
 ### CI time
 
-The `.ci/run` of commit ceaa09b on a clean clone, with an empty HOME and nothing else on the machine, ran every check in 1538 s and used 174 CPU-minutes (10315 s user and 113 s system time, `/usr/bin/time`), and its lock runs took 769, 735 and 820 s at tt, ss and ff. It stopped after the sign-off, with both configurations as below, because the datasheet generator had no source for the new `cp_match` bench. The clean-clone `.ci/run` of c739034, which mends that, exited 0 after 1585 s and used 174 CPU-minutes (10301 s user and 111 s system time) with the same figures, and `doc/datasheet.md` names that run. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). The `.ci/run` of commit b83f1c8 on a clean clone, with an empty HOME and nothing else on the machine, exited 0 after 1509 s and used 167 CPU-minutes (9902 s user and 114 s system time of every process, from `/usr/bin/time`), under the 200 CPU-minute budget; that of 301b318 took 1429 s and 161 CPU-minutes. In the loop's configuration the rows took 1280 s of wall time and the three faults 209 s, and in the delay line's configuration the rows took 126 s. That of 6b15582, with the figures of 301b318, took 1496 s and 168 CPU-minutes. The earlier clean-clone runs of 337ed43 and dafade0 used 296 and 248 CPU-minutes on a machine of the same kind; how much of the difference comes from the changes since then and how much from the machines was not separated. On a machine with only two cores the work of b83f1c8 would take at least 84 minutes and that of c739034 about 88, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured for this commit. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
+The `.ci/run` of commit ceaa09b on a clean clone, with an empty HOME and nothing else on the machine, ran every check in 1538 s and used 174 CPU-minutes (10315 s user and 113 s system time, `/usr/bin/time`), and its lock runs took 769, 735 and 820 s at tt, ss and ff. It stopped after the sign-off, with both configurations as below, because the datasheet generator had no source for the new `cp_match` bench. The clean-clone `.ci/run` of c739034, which mends that, exited 0 after 1585 s and used 174 CPU-minutes (10301 s user and 111 s system time) with the same figures. That of e010eae, which reads the lock run's raw file once less, exited 0 after 1483 s and used 166 CPU-minutes (9830 s user and 112 s system time) with the same figures again, and `doc/datasheet.md` names that run. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). The `.ci/run` of commit b83f1c8 on a clean clone, with an empty HOME and nothing else on the machine, exited 0 after 1509 s and used 167 CPU-minutes (9902 s user and 114 s system time of every process, from `/usr/bin/time`), under the 200 CPU-minute budget; that of 301b318 took 1429 s and 161 CPU-minutes. In the loop's configuration the rows took 1280 s of wall time and the three faults 209 s, and in the delay line's configuration the rows took 126 s. That of 6b15582, with the figures of 301b318, took 1496 s and 168 CPU-minutes. The earlier clean-clone runs of 337ed43 and dafade0 used 296 and 248 CPU-minutes on a machine of the same kind; how much of the difference comes from the changes since then and how much from the machines was not separated. On a machine with only two cores the work of b83f1c8 would take at least 84 minutes and that of c739034 about 88, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured for this commit. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
