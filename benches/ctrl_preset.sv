@@ -88,7 +88,7 @@ module ctrl_preset (
     dut.regs.band_manual = 1'b1;
     dut.regs.recal = 1'b0;
     dut.regs.manual_band = BAND;
-    dut.regs.settle = 8'd10;
+    dut.regs.settle = 8'd14;
     dut.regs.loss_of_lock = 1'b0;
 
     dut.sequencer.state = dut.sequencer.ACQUIRE;

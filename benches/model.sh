@@ -350,7 +350,7 @@ write_loop_table() {
   pullup=$(start_figure pullup_mv)
   pullup_drift=$(start_figure pullup_drift_mv)
   awk -v c="$cap" -v p="$preset_v" -v t="$tau" -v d="$drift" -v u="$pullup" -v e="$pullup_drift" -v vdd="$vdd" \
-    'BEGIN { exit !(c > 1 && c < 3 && p > vdd - 0.1 && p <= vdd && t > 0 && d < 1 && u >= 0 && e < 0.2) }' \
+    'BEGIN { exit !(c > 4 && c < 14 && p > vdd - 0.1 && p <= vdd && t > 0 && d < 1 && u >= 0 && e < 0.2) }' \
     || { echo "error: the start run gave cap $cap pF, preset $preset_v V (moved $drift mV), tau $tau ns, pull-up $pullup mV (moved $pullup_drift mV)" >&2; exit 1; }
   {
     echo "# loop.tbl from start.sp (benches/model_start.sp) at $corner"

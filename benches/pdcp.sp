@@ -29,8 +29,10 @@ Xcomp_load icomp icomp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 Xfloor_load ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pump output held through the loop capacitor and a short rc
+* hold resistor widened in step with the loop capacitor to keep the rc near 0.8 ns. at w=2 a
+* 3.37 times larger capacitor spilled 8 % of each cycle's charge into the next, and icp_dn read 12 % low at ss
 Vvc vhold vss {vc}
-XRhold vhold vctrl vss sky130_fd_pr__res_high_po w=2 l=1
+XRhold vhold vctrl vss sky130_fd_pr__res_high_po w=10 l=1
 
 * comparator input estimated
 Xcomp vrep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -1,17 +1,17 @@
 * cp: current-steering charge pump with a replica buffer
 .subckt cp rup rupb rdn rdnb ibias vctrl vrep vdd vss
 
-* mirrors, 10 uA in, 12.5 uA out
+* mirrors, 10 uA in, 31 uA out
 * long and wide for low channel-length modulation
-* 12.5 ua out, because at 30 ua the loop gain on the reshaper's shoulder reached 0.6 a cycle at
-* ff, which with the line's bias pole is over 16 mhz
+* 31 ua centres the 1.43 times spread of the pump over the corners and crossings in 25 to 40 ua
+* the source is 2 % narrower than the mirror ratio gives, which balances up and dn at vctrl 0.9 v
 XNbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNsink sink ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNsink sink ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XNmir pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* at vctrl 1.4 v and a 1.71 v supply the lvt source has 0.27 v across it, only 63 mv
-* above vdsat at ss, and up is 4 % below its value at vctrl 0.9 v
+* at vctrl 1.4 v and a 1.71 v supply the lvt source is only 81 mv above vdsat at ss and 34 mv
+* at ff and 105 c, where up is 5 % below its value at vctrl 0.9 v
 XPbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XPsrc source pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53.3 l=4 ad=15.46 as=15.46 pd=107.18 ps=107.18
+XPsrc source pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=130.5 l=4 ad=37.85 as=37.85 pd=261.58 ps=261.58
 
 * steering switches
 * transmission gates, because neither device alone conducts from 0.3 to 1.5 V
@@ -19,14 +19,16 @@ XPsrc source pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53.3 l=4 ad=15.46 as=15
 * current with full-size switches the detector offset under mismatch reached 45 ps at ss
 * lvt nmos, because near mid-supply at ss up conducts mostly through its pmos and dn through
 * its nmos, and the slow switch nodes then leave twice the charge at zero phase
-XPup vctrl rupb source vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.1 ps=4.1
-XNup vctrl rup source vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-XPupidle vrep rup source vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.1 ps=4.1
-XNupidle vrep rupb source vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-XNdn vctrl rdn sink vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-XPdn vctrl rdnb sink vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.1 ps=4.1
-XNdnidle vrep rdnb sink vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-XPdnidle vrep rdn sink vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.1 ps=4.1
+* no capacitor on either switch node, because a 98 ff mim on the sink alone moved the
+* bypassed zero by 13 to 26 ps
+XPup vctrl rupb source vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=9.16 ps=9.16
+XNup vctrl rup source vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.96 ps=4.96
+XPupidle vrep rup source vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=9.16 ps=9.16
+XNupidle vrep rupb source vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.96 ps=4.96
+XNdn vctrl rdn sink vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.96 ps=4.96
+XPdn vctrl rdnb sink vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=9.16 ps=9.16
+XNdnidle vrep rdnb sink vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.96 ps=4.96
+XPdnidle vrep rdn sink vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=9.16 ps=9.16
 
 * replica buffer input stage, folded cascode with complementary pairs
 * vrep drives the non-inverting side because the output stage inverts
@@ -62,10 +64,6 @@ XNout vrep amp vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.
 * near 1/gm of the output device to cancel the right-half-plane zero
 XCc amp ccz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRz ccz vrep vss sky130_fd_pr__res_high_po_0p69 l=4
-
-* extra sink capacitance centres the switching offset of the pump
-* between the low and high ends of the vctrl range
-XCsink sink vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * holds vrep while a pulse unbalances the idle branch
 XCrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -125,8 +125,8 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
    * - DR-24
      - The bypassed detector-pump charge crosses zero at -42.9 ps at ss and near -74 ps at both ss crossings at -40 C, and the pump runs at 9.5 to 16.1 uA, under its 25 to 40 uA. UP and DN differ by at most 6.5 %, so the offset comes from elsewhere: the sink node's MIM holds the node back after each pulse and costs DN about 80 ps of effective width, and the reshaper's complement drives lag the true ones by one loaded inverter.
      - medium
-     - Not landed. A first attempt (timed complement drives, no sink MIM, a 31 uA pump and a five-plate loop capacitor, SETTLE 14) met the pump rows and the bypassed zero at every corner, but took CI from 167 to 218 CPU-minutes and was taken back (``doc/failures.md``). UP and DN are matched within 10 % at every corner and crossing today.
-     - ``cp_match`` bench (project rows ``pump_match``, ``pump_current_low``, ``pump_current_high`` and ``pump_saturation`` at tt, ss and ff, at 1.71 V), the fault ``pump_sink_narrow``, the ``pdcp`` bench (project row ``bypass_zero``, within 10 ps), and the ``spe_bypass`` row. ``pump_current_low`` and ``bypass_zero`` are missed (``signoff/pending``).
+     - The pump's bias comes from a bandgap-derived core of its own inside ``iref``, so that only the resistors' sheet spread is left (1.35 times over the corners and crossings against 1.67), and the pump runs at 31 uA at tt. The reshaper drives each complement through two inverters and each true output through three, timed to cross together, the sink MIM is gone, the switches are 2.5 times as wide, the loop capacitor has five plates and SETTLE is 14 (``doc/failures.md``). A first attempt without the new reference missed the pump window at two crossings and was taken back.
+     - ``cp_match`` bench (project rows ``pump_match``, ``pump_current_low``, ``pump_current_high`` and ``pump_saturation`` at tt, ss and ff, at 1.71 V, and at the crossings in ``make crossings``), the fault ``pump_sink_narrow``, the ``pdcp`` bench (project row ``bypass_zero``, within 10 ps), and the ``spe_bypass`` row.
    * - DR-25
      - With the line's bias pole and at the reshaper's steepest gain the loop gain reached 0.6 a cycle at ff, about 23 to 26 MHz of closed-loop bandwidth, and about 0.4 and 17 MHz at tt, while the row read 14.5 MHz.
      - high

@@ -56,7 +56,7 @@ void apply_controller_preset(VerilatedContext& context, int band)
     load(context, ".regs", "bypass", 0);
     load(context, ".regs", "band_manual", 1);
     load(context, ".regs", "manual_band", band);
-    load(context, ".regs", "settle", 10);
+    load(context, ".regs", "settle", 14);
     load(context, ".regs", "recal", 0);
     load(context, ".regs", "loss_of_lock", 0);
 

@@ -26,7 +26,7 @@ module edge_comb_regs (
   localparam logic [2:0] STATUS = 3'd3;
 
   localparam logic [1:0] RATIO_X4 = 2'd3;
-  localparam logic [7:0] SETTLE_DEFAULT = 8'd10;
+  localparam logic [7:0] SETTLE_DEFAULT = 8'd14;
 
   logic [1:0] ratio;
   logic       loss_of_lock;

@@ -97,12 +97,12 @@ The `.ci/run` of commit ceaa09b on a clean clone, with an empty HOME and nothing
 | `delay_line` | AND-gated input cell, eight current-starved cells (starving pair 12/1 um P and 8/2 um N, sized for the drawn cell's wiring) with a 1, 2, 4 unit MIM band bank on the starved node, a full dummy cell with a tap buffer input on ph8, a V-to-I bias with a floor current and a separate bias copy for the input cell and the dummy, and on every node one 1.5/3 um input inverter that feeds a service and a combiner output inverter. The only block that is drawn (`layout/`) | 217 |
 | `startup` | line enable set by the ungated reference's falling edge, reference enable set by the falling edge of ph0, matched NAND gates on ph0 and ph8, 8/0.5 um preset PMOS | 49 |
 | `pfd` | NAND-based three-state detector with a slow-slew reset path, overlap 147, 196 and 103 ps at tt, ss and ff | 40 |
-| `reshaper` | slow-slew NAND mask and NAND on each path, the bypass input holding the mask high | 26 |
-| `cp` | current-steering pump with transmission-gate switches (LVT NMOS) scaled with its current, about 12.5 uA at tt (below the plan's 25 to 40 uA, for the loop bandwidth), and a two-stage `vrep` buffer (complementary folded cascode and an NMOS output stage, Miller compensated) that follows `vctrl` within 0.4 mV from 0.3 to 1.5 V | 33 |
-| `loop_cap` | one `cap_mim_m3_1`, 30 x 30 um | 0 |
+| `reshaper` | slow-slew NAND mask and NAND on each path, the bypass input holding the mask high, each NAND into three inverters to the true output and two to the complement, timed to cross together | 38 |
+| `cp` | current-steering pump with transmission-gate switches (LVT NMOS) scaled with its current, 31 uA at tt, and a two-stage `vrep` buffer (complementary folded cascode and an NMOS output stage, Miller compensated) that follows `vctrl` within 0.4 mV from 0.3 to 1.5 V | 33 |
+| `loop_cap` | five `cap_mim_m3_1`, 30 x 30 um each (about 9 pF) | 0 |
 | `edge_combiner` | NAND pulse generators with a `res_high_po` RC delay, a NAND-NOR-NAND tree, a 9-MOSFET TSPC toggle, pulsed-latch select retiming | 149 |
 | `out_buffer` | four tapered inverters into 100 fF | 8 |
-| `iref` | Vgs/R source on about 80 kohm of `res_high_po`, its LVT 4/7 um device run above its zero-tempco point so the outputs fall only 0 to 5 % from -40 to 105 C, LVT 48/3 um mirrors, its own start-up, three 10 uA outputs | 10 |
+| `iref` | Vgs/R source on about 80 kohm of `res_high_po`, its LVT 4/7 um device run above its zero-tempco point so the floor and comparator outputs fall only 0 to 5 % from -40 to 105 C, LVT 48/3 um mirrors and its own start-up; the pump output from a bandgap-derived core of its own (a 1:8 pair of vertical PNPs, Vbe/R plus VT ln 8/R on `res_high_po`, an NMOS-input amplifier and a start-up that compares its current with the first core's), flat with temperature so that only the resistors' sheet spread is left; three 10 uA outputs | 24 and 9 PNPs |
 | `vctrl_comp` | three clocked comparators on a `res_high_po` divider (about 0.45 V, vdd/2 and 1.29 V at tt), tails mirrored 1:1 from an 8/2 um bias diode that holds the bias pin near 0.75 V; stopped by `comp_en`, which steers the bias current into a matched dummy diode so that the reference's outputs see no step | 53 |
 | `lock_sampler` | four TSPC flip-flops on ph1, ph3, ph5 and ph7, clocked by ph0 | 44 |
 | `clock_div` | reference buffer and two TSPC toggle stages | 28 |
@@ -127,7 +127,7 @@ In `signoff/edge_comb.toml` the line takes the same layout key, so the `line`, `
 |---|---|---|---|
 | CTRL | 0 | ratio[1:0] (0: x0.5, 1: x1, 2: x2, 3: x4), bypass[2], band_manual[3], recal[4] (clears itself) | x4, reshaper on, search |
 | BAND | 1 | manual band[2:0] | 0 |
-| SETTLE | 2 | settle count per trial in units of 4 cycles | 10 (1 us) |
+| SETTLE | 2 | settle count per trial in units of 4 cycles | 14 (1.4 us) |
 | STATUS | 3 | lock[0], cal_done[1], cal_fail[2], loss_of_lock[3] (write 1 to clear), band in use[6:4] | 0x40 |
 
 The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8 for x2, and every tap for x4. They are flops loaded by the CTRL write, and the combiner retimes them on ph8, so a ratio change never relocks the loop. Writes in the first two controller cycles after reset are lost in the reset synchroniser.

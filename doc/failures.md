@@ -279,3 +279,11 @@ The clean-clone `.ci/run` of 1b18001 failed `lock_time`: at ss the model's cold 
 
 The same run used 218 CPU-minutes and 1946 s of wall time (12941 s user and 135 s system time, `/usr/bin/time`), against 167 CPU-minutes for b83f1c8. The lock run took 941, 884 and 1194 s at tt, ss and ff against 632, 592 and 750 s, about a quarter of it from the run's window check and the rest from the new blocks, and the model bench's tables took 828, 787 and 1279 CPU-seconds against 607, 575 and 959. On a machine with two cores that would come near the 120-minute stop. The first attempt at DR-24 was therefore taken back whole: the pump is again at 12.5 uA with its sink MIM, the reshaper drives its complements from the true outputs, the loop capacitor is one plate and SETTLE stays 10. The `cp_match` bench, its rows and the fault stay, and `pump_current_low` and `bypass_zero` are listed in `signoff/pending`. A second attempt needs a reshaper whose boosted edge is no steeper than its centre, so that the loop capacitor need not grow five times and the loop can slew, and a way to keep its simulation cost near today's.
 
+
+## Pump current over the passives corners, and the second DR-24 attempt
+
+The pump follows `iref`, whose Vgs/R core spread 1.67 times over tt, ss, ff and the five crossings (7.40 uA at ff, 105 C, 1.71 V with the passives high, 12.37 uA at ss, -40 C with them low). Its resistor string alone moved from 67.5 to 100.1 kohm there, 1.48 times (the kit's sheet corner of `res_high_po` is 13.8 % either way, plus its tempco), and the Vgs of its 4/7 um device moved the wrong way at both crossings (0.835 V where the resistors are low at ss, 0.741 V where they are high at ff), because ss raises and ff lowers Vgs at a given current (an operating point of the `cp_match` deck at each point with a 0 V source in the string). No mirror ratio put that spread inside 25 to 40 uA.
+
+`icp` now comes from a bandgap-derived core of its own inside `iref`: two 20 uA branches over a 1:8 pair of the kit's vertical PNPs, each carrying Vbe/R2 + VT ln 8/R0, with R2/R0 chosen so that the current rises with temperature as fast as the resistors do. Only the sheet spread is left, and `icp` reads 8.67 to 11.68 uA, 1.35 times, flat within 0.3 % from -40 to 105 C and within 0.01 uA from 1.71 to 1.89 V. `icomp` and `ifloor` still come from the old core and did not move. Sensing the core's own node for start-up was not enough: in mismatch samples up to 30 % settled at 0.3 to 0.55 of the current with both PNPs nearly off. The start-up therefore compares a copy of the new core's current with 0.7 of the old core's. Strips of 0.69 um gave 1.374 times, because the kit's poly width corner adds 1.6 % between ss and ff, so the strips are 1.41 and 2.85 um wide (operating points and supply ramps of an `iref_start`-style deck at the eight points, 30 mismatch samples at each).
+
+The second attempt keeps the first attempt's timed reshaper drives, no sink MIM, switches 2.5 times as wide and the five-plate loop capacitor, with the pump mirror set to 31 uA at tt. Over `vctrl` from 0.4 to 1.4 V at 1.71 V the pump reads 26.4 to 37.9 uA and UP and DN differ by at most 8.2 % at tt, ss, ff and the crossings, with at least 32 mV of saturation margin (`cp_match` by `signoff sim` at each point). The bypassed zero reads 2.5, 5.4 and 2.7 ps at tt, ss and ff (`pdcp` by `signoff sim`). The model bench reads 7.79, 3.84 and 14.54 MHz of bandwidth and locks from start-up in 7.55, 7.73 and 5.63 us at tt, ss and ff with SETTLE 14 (`signoff sim` of the model bench, ff on the old reference's pump).

@@ -40,7 +40,7 @@ The controller runs on `clk_div4` (40 MHz, the reference divided by four). After
 | | | 3 | band_manual | 0 | read/write |
 | | | 4 | recal | 0 | write 1, clears itself after one cycle |
 | BAND | 1 | 2:0 | manual band | 0 | read/write |
-| SETTLE | 2 | 7:0 | settle count per trial in units of 4 cycles | 10 (40 cycles, 1 us) | read/write |
+| SETTLE | 2 | 7:0 | settle count per trial in units of 4 cycles | 14 (56 cycles, 1.4 us) | read/write |
 | STATUS | 3 | 0 | lock | 0 | read |
 | | | 1 | cal_done | 0 | read |
 | | | 2 | cal_fail | 0 | read |
@@ -64,7 +64,7 @@ After reset `startb` is low and `band` holds the first trial code (4). Every tri
 
 1. The search tries bits 2, 1 and 0 in turn, each trial code being the bits kept so far plus the bit under trial.
 2. A synchronised `vc_mid` of 0 (`vctrl` below mid-supply) keeps the bit at once, because after a preset `vctrl` only falls. Readings in the first 3 cycles after release are ignored, since they were sampled during the preset.
-3. A `vc_mid` of 1 clears the bit only when the settle count has ended. With SETTLE = 10, `band` drops the bit at the 41st controller edge after the edge that raised `startb`.
+3. A `vc_mid` of 1 clears the bit only when the settle count has ended. With SETTLE = 14, `band` drops the bit at the 57th controller edge after the edge that raised `startb`.
 4. After bit 0 the loop is preset and released once more in the chosen band and the settle count is waited.
 5. If `vctrl` is then outside the window (`vc_low` = 0 or `vc_high` = 1), calibration fails. Otherwise lock detection starts, and calibration fails if lock is not declared within 256 cycles.
 
@@ -96,7 +96,7 @@ One or two wrong codes, such as a reference phase jump gives, do not drop lock. 
 | `comp_en` | 0 |
 | `lock` | 0 |
 | `cal_fail` | 0 |
-| `reg_rdata` | CTRL 0x03, BAND 0x00, SETTLE 0x0a, STATUS 0x40 |
+| `reg_rdata` | CTRL 0x03, BAND 0x00, SETTLE 0x0e, STATUS 0x40 |
 
 The reset test `tests/logic/reset_tb.sv` drives the controller from a behavioural loop stand-in. It asserts reset before the first clock edge, in a preset, in the search, in the final settle, while locked, during a register write and after a failed calibration in a manual band, and checks every output and `reg_rdata` at every address for x or z. It prints `reset_unknowns = N`.
 
@@ -111,7 +111,7 @@ The transistor loop bench runs the controller in ngspice through `d_cosim` with 
 | `reset_sync.stage`, `reset_sync.rst_sync_n` | 1 |
 | `comp_synchroniser` both stages (`vc_low vc_mid vc_high`) | `100` |
 | `code_synchroniser` both stages | `1100` |
-| `regs`: ratio, sel, bypass, band_manual, manual_band, settle | 3, `1111111`, 0, 1, band, 10 |
+| `regs`: ratio, sel, bypass, band_manual, manual_band, settle | 3, `1111111`, 0, 1, band, 14 |
 | `regs`: recal, loss_of_lock | 0 |
 | `sequencer`: state, trial, band, count | ACQUIRE, 0, band, 0 |
 | `sequencer`: startb, comp_en, cal_done, cal_fail | 1, 1, 0, 0 |
