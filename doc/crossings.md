@@ -47,23 +47,27 @@ The lock point moves by less than 0.1 V over the whole temperature range at ever
 
 ## Current reference over temperature
 
-`iref` is a Vgs/R source. `make crossings` runs the support bench at both temperature ends of each signoff corner, which gives the reference's outputs into diode loads like their receivers', the comparator thresholds and offset, the sampler code and the divider:
+`iref` gives the floor and comparator currents from a Vgs/R source and the pump's bias `icp` from a bandgap-derived core of its own. `make crossings` runs the support bench at both temperature ends of each signoff corner, which gives the reference's outputs into diode loads like their receivers', the comparator thresholds and offset, the sampler code and the divider:
 
-| Corner | Supply | `icp_ua` at -40 C | at 105 C | 105 C over -40 C | `vth_low_v`, `vth_high_v` at -40 C | `comp_offset_mv`, worse end |
+| Corner | Supply | `icp_ua` at -40 C, 105 C | `ifloor_ua` at -40 C, 105 C | `ifloor_ua` 105 C over -40 C | `vth_low_v`, `vth_high_v` at -40 C | `comp_offset_mv`, worse end |
 |---|---|---|---|---|---|---|
-| tt | 1.8 V | 9.93 uA | 9.65 uA | 0.972 | 0.446, 1.286 V | 7.8 mV |
-| ss | 1.71 V | 8.81 uA | 8.48 uA | 0.963 | 0.426, 1.220 V | 6.6 mV |
-| ff | 1.89 V | 11.58 uA | 11.46 uA | 0.990 | 0.466, 1.348 V | 8.1 mV |
+| tt | 1.8 V | 9.89, 9.90 uA | 9.91, 9.64 uA | 0.972 | 0.446, 1.286 V | 7.8 mV |
+| ss | 1.71 V | 8.74, 8.73 uA | 8.79, 8.47 uA | 0.963 | 0.426, 1.220 V | 6.6 mV |
+| ff | 1.89 V | 11.54, 11.58 uA | 11.56, 11.44 uA | 0.990 | 0.466, 1.348 V | 9.4 mV |
 
-The `iref_start` bench ramps the supply from 0 to vdd in 1 us and in 100 us from a dead start. At all five corners every output settled within 0.002 % of its operating point value, in 0.82 to 1.12 us after the 1 us ramp, and the start-up device's gate rests at 0.9 to 2.3 mV, so it is off in operation.
+`icp` moves by at most 0.4 % over the temperature range, and from 8.65 to 11.68 uA over the five crossings, 1.35 times, where `ifloor` spreads 1.62 times (7.64 to 12.42 uA), because the pump core leaves only the resistors' sheet spread.
+
+The `iref_start` bench ramps the supply from 0 to vdd in 1 us and in 100 us from a dead start. At all five corners every output settled within 0.002 % of its operating point value, in 0.78 to 1.20 us after the 1 us ramp, and the start-up device's gate rests at 0.9 to 2.3 mV, so it is off in operation.
 
 ## Block benches at the crossings
+
+The block benches at the crossings and the support bench at the temperature ends come from `make crossings` on a fresh clone of 27dad9b (2690 s of wall time, 2828 CPU-seconds).
 
 ### support
 
 | Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
 |---|---|---|---|---|---|---|
-| `icp_ua` | 10 uA within 30 % | 8.81 | 11.32 | 12.44 | 7.65 | 11.46 |
+| `icp_ua` | 10 uA within 30 % | 8.74 | 11.58 | 11.66 | 8.65 | 11.58 |
 | `ifloor_ua` | 10 uA within 30 % | 8.79 | 11.30 | 12.42 | 7.64 | 11.44 |
 | `icomp_ua` | 10 uA within 30 % | 8.81 | 11.33 | 12.44 | 7.66 | 11.47 |
 | `vth_low_v` | window edges inside 0.4 to 1.4 V | 0.4259 | 0.4302 | 0.4308 | 0.4281 | 0.4730 |
@@ -79,7 +83,7 @@ The comparator bias pin now sits near 0.74 V at `ss_cold` (1.64 V before the bia
 
 | Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
 |---|---|---|---|---|---|---|
-| `preset_mv` | at most 10 | 0.004 | 0.001 | 0.002 | 0.003 | 0.001 |
+| `preset_mv` | at most 10 | 0.714 | 0.012 | 0.040 | 0.193 | 0.003 |
 | `line_started` | 1 | 1 | 1 | 1 | 1 | 1 |
 | `pairing_ok` | 1 | 1 | 1 | 1 | 1 | 1 |
 | `truncated` | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -119,27 +123,27 @@ The shortest pulse is 150.1 ps at `ff_hot_high` and 150.4 ps at `ff_hot`, just a
 
 | Figure | Limit or budget | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
 |---|---|---|---|---|---|---|
-| `gain_ratio` | at least 1.5 (plan 1.5 to 2) | 4.02 | 2.48 | 2.97 | 2.54 | 2.24 |
-| `overlap_ps` | 120 to 200 ps | 169.3 | 153.7 | 164.7 | 157.0 | 140.2 |
-| `mask_ps` |  | 108.5 | 91.6 | 91.9 | 108.3 | 90.3 |
-| `icp_ua` | 25 to 40 uA | 11.50 | 14.17 | 16.00 | 9.58 | 14.11 |
-| `icp_up_ua` |  | 11.58 | 14.19 | 15.88 | 9.74 | 14.20 |
-| `icp_dn_ua` |  | 11.42 | 14.15 | 16.12 | 9.42 | 14.01 |
-| `offset_ps` | at most 40 ps | 14.95 | 6.18 | 16.10 | 11.40 | 8.40 |
-| `offset_bypass_ps` | 40 ps (spe_bypass) | 74.70 | 11.96 | 73.04 | 9.35 | 2.17 |
+| `gain_ratio` | at least 1.5 (plan 1.5 to 2) | 4.63 | 2.81 | 3.01 | 2.99 | 2.64 |
+| `overlap_ps` | 120 to 200 ps | 168.9 | 153.3 | 164.2 | 156.6 | 139.7 |
+| `mask_ps` |  | 108.6 | 91.8 | 91.9 | 108.4 | 90.4 |
+| `icp_ua` | 25 to 40 uA | 26.95 | 34.47 | 35.73 | 25.88 | 35.14 |
+| `icp_up_ua` |  | 26.90 | 35.12 | 35.52 | 26.48 | 35.87 |
+| `icp_dn_ua` |  | 26.99 | 33.83 | 35.95 | 25.29 | 34.42 |
+| `offset_ps` | at most 40 ps | 4.48 | 5.22 | 3.21 | 5.40 | 6.59 |
+| `offset_bypass_ps` | at most 10 ps (bypass_zero) | 11.36 | 2.82 | 12.37 | 4.75 | 4.77 |
 
-The pump runs at 1.25 times `icp` and follows the reference's resistor corner: 9.6 to 16.0 uA at the crossings and 10.8 to 13.9 uA at the signoff corners, all below the plan's 25 to 40 uA, because at 30 uA the loop's bandwidth on the reshaper's shoulder passed 16 MHz at ff (`doc/failures.md`). UP and DN differ by at most 3.4 % (`ff_hot_rchigh`). The bypassed detector's zero lies 73 and 75 ps from zero at the ss crossings, where the reshaper holds it to 16 ps. Both are listed in `signoff/pending`.
+The pump runs at 3.1 times `icp`, 25.9 to 35.7 uA at the crossings in these short bypassed runs, inside the plan's 25 to 40 uA. The bypassed detector's zero lies within 5 ps of zero at the signoff corners' temperatures and 11.4 and 12.4 ps from it at the two ss crossings at -40 C, just outside the 10 ps of `bypass_zero`, a row that is judged at tt, ss and ff. There the reshaper holds it to 4.5 and 3.2 ps.
 
 ### cp_match
 
-The pump bench was run alone at the five corners (`signoff sim` of `dev/crossings.toml` on the tree that went back to the 12.5 uA pump after 1b18001). It sweeps `vctrl` from 0.4 to 1.4 V at 1.71 V, so `ff_hot_high` repeats `ff_hot`.
+The pump bench sweeps `vctrl` from 0.4 to 1.4 V at 1.71 V, so `ff_hot_high` repeats `ff_hot`. Every figure is inside its project row at every crossing.
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
 |---|---|---|---|---|---|---|
-| `up_dn_mismatch_pct` | at most 10 % | 5.39 | 5.64 | 5.88 | 6.51 | 5.64 |
-| `icp_min_ua` | at least 25 uA | 10.84 | 13.87 | 15.14 | 9.47 | 13.87 |
-| `icp_max_ua` | at most 40 uA | 11.44 | 14.79 | 16.06 | 10.11 | 14.79 |
-| `sat_margin_mv` | at least 0 mV | 131.9 | 33.8 | 95.0 | 79.9 | 33.8 |
+| `up_dn_mismatch_pct` | at most 10 % | 7.96 | 6.91 | 8.24 | 5.32 | 6.91 |
+| `icp_min_ua` | at least 25 uA | 26.41 | 34.70 | 34.93 | 26.45 | 34.70 |
+| `icp_max_ua` | at most 40 uA | 28.60 | 37.18 | 37.93 | 27.90 | 37.18 |
+| `sat_margin_mv` | at least 0 mV | 134.9 | 32.2 | 105.5 | 67.5 | 32.2 |
 
 ## Loop bandwidth at the crossings
 
@@ -268,9 +272,8 @@ Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag
 
 ## Not mended
 
-- The loop's bandwidth at ss and -40 C, 19.76 MHz with the passives high and 18.90 MHz with them low, over the 16 MHz row, from the cliff at the edge of the reshaper's boosted region (Loop bandwidth at the crossings, `bandwidth_crossing` in `signoff/pending`).
-- The pump runs at 9.6 to 16.0 uA over the crossings, under the plan's 25 to 40 uA, by design since the bandwidth mend; it follows the reference's resistor corner.
-- The bypassed detector's zero lies at 74.7 and 73.0 ps at the ss crossings and at 39 to 43 ps at ss (`spe_bypass_ss`), while UP and DN differ by under 2 % at the crossings and by 3 % at ss, so the pump's current mismatch alone does not explain it; the cause was not separated.
+- The loop's bandwidth at ss, -40 C with the passives low, 20.78 MHz with 1.2 dB of peaking, over the 16 MHz row, from the cliff at the edge of the reshaper's boosted region 20 ps from zero (Loop bandwidth at the crossings, `bandwidth_crossing` in `signoff/pending`).
+- The bypassed detector's zero lies 11.4 and 12.4 ps from zero at the two ss crossings at -40 C, over the 10 ps that `bypass_zero` holds at tt, ss and ff (`crossings` in `signoff/pending`).
 - The `bias_step` bench still finds its lock point on the second edge after an idle start (Bias settling); the lag that the model uses comes from the model bench's own step.
 
 ## CPU time
