@@ -16,53 +16,53 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 6b15582 on 22 December 2026, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). The clean-clone run of 301b318, after the mends of the make targets and the model bench's sweep at a corner that CI does not run, gave the same table to the last digit. That of b83f1c8, in which the comparators stop in lock (DR-18), moved only the lock run's figures and the controller's slack, by at most 0.1 ps, 0.06 ps of period jitter, 0.07 points of `model_agreement` and 4 ps of slack; that of ceaa09b, whose lock run is 88 ns longer and holds one window check (DR-18), moved the static phase error and the lock time at ss, because the last 20 pairs lie later, and added the ripple and pump rows, of which `pump_current_low` and `bypass_zero` are open items there beside the feedback-6 rows. The table below gives the latest of these runs where they differ, and `doc/datasheet.md`, which `make datasheet` generates from its outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 830d044 on 23 December 2026, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). `doc/datasheet.md`, which `make datasheet` generates from its outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 195.5 ns | 189.4 ns | 189.2 ns | loop (lock run), extracted line |
-| Static phase error, reshaper on (`spe`) | at most 40 ps | 2.4 ps | 19.4 ps | 1.0 ps | loop (lock run, last 20 pairs), extracted line |
-| Four-cycle ripple of the locked phase error, comparators stopped (`ripple`) | project row, at most 2 ps | 0.14 ps | 0.04 ps | 0.11 ps | loop (lock run), extracted line |
-| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 19.0 ps | 61.1 ps, missed | 1.1 ps | loop (bypassed settling run), line fitted to the extracted line's tables |
-| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 2.44 | 3.13 | 1.86 | pdcp, schematic (no line) |
-| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 18.2 ps | 32.3 ps | 17.3 ps | pdcp, schematic (no line) |
-| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.7 % | 49.5 % | 49.1 % | loop (lock run), extracted line |
-| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 9.4 ps | 26.9 ps | 12.1 ps | loop (lock run), extracted line |
-| Random jitter at 640 MHz, 10 kHz to 80 MHz (`random_jitter`) | at most 10 ps | | 6.14 ps | | noise, estimate on the schematic line |
+| Lock from preset (`lock_tt`, `lock`) | at most 1000 ns | 108.0 ns | 101.9 ns | 76.7 ns | loop (lock run), extracted line |
+| Static phase error, reshaper on (`spe`) | at most 40 ps | 0.9 ps | 0.2 ps | 2.7 ps | loop (lock run, last 20 pairs), extracted line |
+| Four-cycle ripple of the locked phase error, comparators stopped (`ripple`) | project row, at most 2 ps | 0.06 ps | 0.05 ps | 0.09 ps | loop (lock run), extracted line |
+| Static phase error, bypassed (`spe_bypass`, reported) | 40 ps | 2.9 ps | 0.7 ps | 7.0 ps | loop (bypassed settling run), line fitted to the extracted line's tables |
+| Detector-pump gain near zero, on over bypassed (`reshaper_gain`) | at least 1.5 | 3.01 | 3.81 | 2.45 | pdcp, schematic (no line) |
+| Detector offset, worst of 10 mismatch samples (`spe_mismatch`) | at most 40 ps | 12.5 ps | 22.4 ps | 15.3 ps | pdcp, schematic (no line) |
+| Duty at 640 MHz, worst cycle (`duty`) | 47 to 53 % | 49.8 % | 50.3 % | 49.1 % | loop (lock run), extracted line |
+| Peak-to-peak period jitter at 640 MHz (`pp_jitter`) | at most 60 ps | 11.2 ps | 5.6 ps | 13.4 ps | loop (lock run), extracted line |
+| Random jitter at 640 MHz, 10 kHz to 80 MHz (`random_jitter`) | at most 10 ps | | 6.16 ps | | noise, estimate on the schematic line |
 | Output edges off ratio (`ratios`) | 0 | 0 | 0 | 0 | loop (lock run), extracted line |
-| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.69 mW | | | loop (lock run), extracted line |
+| Power at 640 MHz into 100 fF (`power`) | at most 6 mW | 2.83 mW | | | loop (lock run), extracted line |
 | Lock point in the selected band (`line_vctrl`) | 0.4 to 1.4 V | 0.854 V (band 2) | 1.033 V (band 0) | 0.785 V (band 7) | line, extracted line |
 | Lock point of the drawn line alone (`line_vctrl_drawn`) | 0.4 to 1.4 V | 0.846 V (band 2) | 0.931 V (band 0) | 0.866 V (band 7) | line on `benches/line_alone.sp` (short band search), extracted line |
 | Least overlap of adjacent bands (`band_overlap`) | at least 10 % | 92.2 % | 90.0 % | 93.7 % | line, extracted line |
-| Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 16.4 ps | 21.5 ps | 14.1 ps | spacing, extracted line |
-| Closed-loop bandwidth with the bias pole, worse mode (`bandwidth`) | at most 16 MHz | 7.37 MHz | 1.99 MHz | 14.98 MHz | model, extracted line tables |
-| Lock from reset, band search included (`lock_time`) | at most 10 us | | 6.13 us | | model, extracted line tables |
+| Worst tap spacing error, 10 mismatch samples (`spacing`) | at most 40 ps | 14.7 ps | 18.5 ps | 13.4 ps | spacing, extracted line |
+| Closed-loop bandwidth with the bias pole, worse mode (`bandwidth`) | at most 16 MHz | 7.79 MHz | 3.84 MHz | 13.93 MHz | model, extracted line tables |
+| Lock from reset, band search included (`lock_time`) | at most 10 us | | 7.73 us | | model, extracted line tables |
 | Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model, extracted line tables |
-| Phase error, model against transistors, worst of the first ten pairs (`model_agreement`) | at most 20 % | 17.2 % | 16.8 % | 18.8 % | loop (lock run) and the model on its tables |
+| Phase error, model against transistors, worst of the first ten pairs (`model_agreement`) | at most 20 % | 6.1 % | 5.9 % | 6.3 % | loop (lock run) and the model on its tables |
 | Logic testbench failed checks (`logic_bench`), 38 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
 | Controller routed with no violation (`route`) | 0 | 0 | | | flow, routed netlist |
-| Setup and hold slack at the kit's slow corner, 5 % derate (`setup_slow`, `hold_slow`) | at least 0 ns | 1.370 and 0.457 ns | | | flow, routed netlist |
-| Setup and hold slack at the kit's fast corner, 5 % derate (`setup_fast`, `hold_fast`) | at least 0 ns | 1.803 and 0.101 ns | | | flow, routed netlist |
+| Setup and hold slack at the kit's slow corner, 5 % derate (`setup_slow`, `hold_slow`) | at least 0 ns | 1.371 and 0.314 ns | | | flow, routed netlist |
+| Setup and hold slack at the kit's fast corner, 5 % derate (`setup_fast`, `hold_fast`) | at least 0 ns | 1.803 and 0.095 ns | | | flow, routed netlist |
 | Start-up: preset, line start, edge pairing, whole first pulse | project rows | met | met | met | startup, extracted line |
-| UP against DN over `vctrl` 0.4 to 1.4 V at 1.71 V (`pump_match`) | project row, at most 10 % | 5.3 % | 5.5 % | 5.2 % | cp_match, schematic |
-| Least and largest pump current there (`pump_current_low`, `pump_current_high`) | project rows, 25 to 40 uA | 12.1 to 12.8 uA, missed | 10.5 to 11.1 uA, missed | 14.1 to 14.8 uA, missed | cp_match, schematic |
-| Source and sink margin over vdsat there (`pump_saturation`) | project row, at least 0 mV | 89.6 mV | 81.0 mV | 96.1 mV | cp_match, schematic |
-| Bypassed detector-pump zero at `vctrl` 0.9 V (`bypass_zero`) | project row, at most 10 ps | 8.7 ps | 42.9 ps, missed | 2.5 ps | pdcp, schematic |
+| UP against DN over `vctrl` 0.4 to 1.4 V at 1.71 V (`pump_match`) | project row, at most 10 % | 6.7 % | 6.3 % | 7.0 % | cp_match, schematic |
+| Least and largest pump current there (`pump_current_low`, `pump_current_high`) | project rows, 25 to 40 uA | 30.2 to 32.3 uA | 26.6 to 28.3 uA | 34.8 to 37.3 uA | cp_match, schematic |
+| Source and sink margin over vdsat there (`pump_saturation`) | project row, at least 0 mV | 89.6 mV | 79.5 mV | 97.1 mV | cp_match, schematic |
+| Bypassed detector-pump zero at `vctrl` 0.9 V (`bypass_zero`) | project row, at most 10 ps | 2.5 ps | 5.4 ps | 2.7 ps | pdcp, schematic |
 | Least margin of the selected band's lock point to the comparator thresholds at the range's ends (`range`) | project row, at least 100 mV | 176.2 mV (at ss, -40 C, 1.71 V to the high threshold) | | | range, extracted line |
 | The ten feedback-6 rows (`lock_fb6` to `clock_stop`) | | not built | not built | not built | `signoff/pending` |
 
 The drawn line measures 247.4 by 39.3 um (9730 um2) and carries 1371 fF of extracted wiring capacitance (`delay_line.area_um2` and `delay_line.wiring_fF`, same run). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its 308 devices and 26 ports match the schematic in netgen.
 
-The faults were each caught in the same run: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `range` (at ss, -40 C band 0 then stays slower than a period up to the supply, so the margin to the high threshold is at most -341.2 mV; the range bench on a patched copy), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length), `early_band_sample` by the logic bench (50 failed checks) and `pump_sink_narrow` by `pump_match` (27.5 % at tt in a `signoff sim` of the patched tree).
+The faults were each caught in the same run: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `range` (at ss, -40 C band 0 then stays slower than a period up to the supply, so the margin to the high threshold is at most -341.2 mV; the range bench on a patched copy), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length), `early_band_sample` by the logic bench (52 failed checks) and `pump_sink_narrow` by `pump_match` (25.1 % at ss).
 
 The two `line` figures differ by up to 102 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`, which gives 8.5 uA at ss and 11.6 uA at ff. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
 
-The pump runs at 12.4, 10.8 and 13.9 uA (pdcp bench, same run), under the plan's 25 to 40 uA, because at 30 uA the loop gain on the reshaper's shoulder at ff reached 0.6 a cycle, which with the line's bias pole gives about 26 MHz of closed-loop bandwidth (`doc/failures.md`, "Loop bandwidth on the reshaper's shoulder"). The model bench reads the loop gain at the steepest point within 40 ps of the detector's zero: 0.185, 0.067 and 0.318 a cycle with the reshaper on at tt, ss and ff (0.046, 0.017 and 0.085 bypassed), with the bias lag measured at the lock point (0.68, 0.70 and 0.61 of a `vctrl` step left on the first edge, 0.85, 0.89 and 0.79 referred to a step at the ph0 edge, time constant 6.7, 7.1 and 5.3 ns). That gives 7.37, 1.99 and 14.98 MHz with the reshaper on, 1.29, 0.46 and 2.54 MHz bypassed, and 0.026 dB of peaking at ff, none elsewhere. At ss, -40 C and 1.71 V, a point of the range that no signoff corner covers, the same bench reads 19.8 MHz with resistors and capacitors high and 18.9 MHz with them low, over the row, because the reshaper's boosted region ends in a steep cliff there (`doc/crossings.md`, `signoff/pending`, `bandwidth_crossing`).
+The pump runs at 29.5, 26.8 and 34.4 uA in the pdcp bench's bypassed runs, inside the plan's 25 to 40 uA, and its bias comes from its own bandgap-derived core in `iref`, so that it spreads only with the resistors' sheet corner (26.4 to 37.9 uA over the corners and the crossings, `doc/crossings.md`). The loop capacitor holds five 30 x 30 um plates (9.2 pF at tt), so the loop gain stays where it was with a 12.5 uA pump and one plate. The model bench reads the loop gain at the steepest point within 40 ps of the detector's zero: 0.192, 0.114 and 0.300 a cycle with the reshaper on at tt, ss and ff (0.028, 0.011 and 0.043 bypassed), with the bias lag measured at the lock point (0.68, 0.70 and 0.61 of a `vctrl` step left on the first edge, 0.85, 0.89 and 0.79 referred to a step at the ph0 edge, time constant 6.7, 7.1 and 5.3 ns). That gives 7.79, 3.84 and 13.93 MHz with the reshaper on, 0.75, 0.28 and 1.18 MHz bypassed, and no peaking. At ss, -40 C and 1.71 V with resistors and capacitors low, a point of the range that no signoff corner covers, the same bench reads 20.8 MHz, over the row, because the reshaper's boosted region ends in a steep cliff 20 ps from zero there (`doc/crossings.md`, `signoff/pending`, `bandwidth_crossing`). The slower slew of `vctrl` (3.4 against 6.9 uA/pF) needs a settle count of 1.4 us in the band search (SETTLE 14), and the model locks from reset in 7.55, 7.73 and 5.73 us.
 
-The loop bench found the lock point at 0.854, 1.033 and 0.785 V with slopes of 4.23, 2.68 and 5.08 ns/V, in the bands that the controller's search selects (2, 0 and 7), and the model bench's search took the same bands. The lock run started from phase errors of 322, 197 and 389 ps and settled (within 10 % of its first distance from the mean of its last 20 pairs) at 151.7, 126.9 and 145.4 ns, against the model's 125.5, 156.7 and 119.2 ns from the same preset. The model's first pair reads 377, 230 and 462 ps, so `model_agreement`, the worst difference over the first ten pairs, falls on pair 0 at every corner: the start offsets of an idle line, which the model takes from its line start table, set most of it (`doc/lock_tt.png`). In the CI run of ceaa09b the last 20 pairs of the longer lock run begin 24, 25 and 25 pairs after `lock_ns`, and the eight x4 output cycles 40, 46 and 46 ns after it. In the settling runs on the fitted line the controller raised its lock flag at 188.5, 188.6 and 188.4 ns, kept it high and counted no wrong code; they settle at 0.4, 16.2 and 2.9 ps against the lock run's 2.4, 19.4 and 1.0 ps. In the lock run the comparators stopped at 213.7, 213.8 and 213.5 ns, woke at 313.6, 313.8 and 313.5 ns for the window check and stopped again at 438.7, 438.8 and 438.5 ns, and lock held through the check; the four-cycle ripple reads 0.14, 0.04 and 0.11 ps on the quiet cycles and 0.05, 0.08 and 0.08 ps around the check. At ss two of the eight x4 periods by position are about 20 ps longer than the others (1575.8 and 1578.8 ps against 1554 to 1559 ps), about the static phase error there, and they set `pp_jitter`.
+The loop bench found the lock point at 0.854, 1.033 and 0.785 V with slopes of 4.23, 2.68 and 5.05 ns/V, in the bands that the controller's search selects (2, 0 and 7), and the model bench's search took the same bands. The lock run started from phase errors of 251, 156 and 288 ps and settled (within 10 % of its first distance from the mean of its last 20 pairs) at 45.5, 58.2 and 45.4 ns, against the model's 44.2, 44.2 and 38.0 ns from the same preset. The model's first pair reads 266, 166 and 306 ps, and `model_agreement`, the worst difference over the first ten pairs, falls on pair 0 at every corner (`doc/lock_tt.png`). In the settling runs on the fitted line the controller raised its lock flag at 188.5, 188.6 and 188.4 ns, kept it high and counted no wrong code; they settle at 4.0, 3.5 and 0.2 ps against the lock run's 0.9, 0.2 and 2.7 ps. In the lock run the comparators stopped at 213.7, 213.8 and 213.5 ns and woke at 313.6, 313.8 and 313.5 ns for the window check, and lock held through the check; the four-cycle ripple reads 0.06, 0.05 and 0.09 ps on the quiet cycles and 0.18, 0.13 and 0.24 ps around the check.
 
-`spe_bypass` is a reported row. The bypassed settling run starts at its own lock point, where the bypassed detector's charge crosses zero at 3.5, 39.2 and -5.8 ps, and with the 12.5 uA pump the bypassed loop takes only 5, 2 and 9 % of the error a cycle. In 60 cycles the tt run falls to 15.2 ps and is still falling by about 0.3 ps a cycle, so its 19.0 ps is the mean of a run that has not reached its zero; at ss it reads 61.1 ps and still creeps down by about 0.07 ps a cycle, above the 40 ps of the row (`signoff/pending`, `spe_bypass_ss`).
+`spe_bypass` is a reported row. The bypassed settling run starts at its own lock point, where the bypassed detector's charge crosses zero at -1.1, -4.3 and -0.9 ps, and after its 60 cycles it reads 2.9, 0.7 and 7.0 ps. Before the pump got its own reference, its 12.5 uA left the bypassed loop taking 2 % of the error a cycle at ss, and the sink MIM and the reshaper's lagging complement drives put the zero at 39 ps, so ss read 61.1 ps (`doc/failures.md`, DR-24).
 
 The range bench's least margin, 176.2 mV, lies at ss, -40 C and 1.71 V, where band 0 locks at 1.041 V, 176 mV under the high threshold; at ff and 105 C band 7 locks at 0.728 V (1.71 V) and 0.735 V (1.89 V), 300 and 264 mV above the low threshold (`doc/crossings.md`).
 
@@ -70,7 +70,7 @@ The plots are drawn by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vct
 
 ### CI time
 
-The `.ci/run` of commit ceaa09b on a clean clone, with an empty HOME and nothing else on the machine, ran every check in 1538 s and used 174 CPU-minutes (10315 s user and 113 s system time, `/usr/bin/time`), and its lock runs took 769, 735 and 820 s at tt, ss and ff. It stopped after the sign-off, with both configurations as below, because the datasheet generator had no source for the new `cp_match` bench. The clean-clone `.ci/run` of c739034, which mends that, exited 0 after 1585 s and used 174 CPU-minutes (10301 s user and 111 s system time) with the same figures. That of e010eae, which reads the lock run's raw file once less, exited 0 after 1483 s and used 166 CPU-minutes (9830 s user and 112 s system time) with the same figures again, and `doc/datasheet.md` names that run. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). The `.ci/run` of commit b83f1c8 on a clean clone, with an empty HOME and nothing else on the machine, exited 0 after 1509 s and used 167 CPU-minutes (9902 s user and 114 s system time of every process, from `/usr/bin/time`), under the 200 CPU-minute budget; that of 301b318 took 1429 s and 161 CPU-minutes. In the loop's configuration the rows took 1280 s of wall time and the three faults 209 s, and in the delay line's configuration the rows took 126 s. That of 6b15582, with the figures of 301b318, took 1496 s and 168 CPU-minutes. The earlier clean-clone runs of 337ed43 and dafade0 used 296 and 248 CPU-minutes on a machine of the same kind; how much of the difference comes from the changes since then and how much from the machines was not separated. On a machine with only two cores the work of b83f1c8 would take at least 84 minutes and that of c739034 about 88, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured for this commit. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
+The `.ci/run` of commit 830d044 on a clean clone, with an empty HOME, exited 0 after 2219 s and used 216 CPU-minutes (12852 s user and 119 s system time, `/usr/bin/time`), with other simulations running on the machine (a `make startup-bands` and two benches of scratch trees), so both lean high: its lock runs took 1224, 1185 and 1204 s at tt, ss and ff, against 571 and 567 s at tt and ff in `signoff sim` runs of the loop bench on the same blocks with less beside them, and its model tables 656, 640 and 1030 CPU-seconds. The last run with nothing else on the machine, that of e010eae with the 12.5 uA pump and one plate, exited 0 after 1483 s and used 166 CPU-minutes (9830 s user and 112 s system time), and its lock runs took 708 s at tt. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). On a machine with only two cores the work of e010eae would take about 85 minutes, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
@@ -190,7 +190,7 @@ The PFD's reset overlap is 147, 196 and 103 ps at tt, ss and ff, and the reshape
 
 ## Pump bench
 
-The `cp_match` bench holds UP or DN on through kit buffers and sweeps `vctrl` from 0.4 to 1.4 V in 50 mV steps (DC) at 1.71 V, the lowest supply, with the pump biased from `iref`. It prints the worst difference of UP and DN over their mean (`up_dn_mismatch_pct`), the least and largest current (`icp_min_ua`, `icp_max_ua`), each current's change over the sweep, and the least margin of the source and sink devices' drain-source voltage over their vdsat at the operating point (`sat_margin_mv`). The project rows `pump_match` (at most 10 %), `pump_current_low` and `pump_current_high` (25 to 40 uA) and `pump_saturation` (at least 0 mV) hold them at every corner, and `bypass_zero` holds the pdcp bench's bypassed zero crossing within 10 ps (DR-24). The fault `pump_sink_narrow` draws the sink mirror 16 um wide instead of 20 um, so DN carries about a fifth less than UP, and is caught by `pump_match` at every corner. Today `pump_current_low` and `bypass_zero` are missed and listed in `signoff/pending`: the pump runs at 12.5 uA for the loop bandwidth, and the bypassed zero lies at 42.9 ps at ss.
+The `cp_match` bench holds UP or DN on through kit buffers and sweeps `vctrl` from 0.4 to 1.4 V in 50 mV steps (DC) at 1.71 V, the lowest supply, with the pump biased from `iref`. It prints the worst difference of UP and DN over their mean (`up_dn_mismatch_pct`), the least and largest current (`icp_min_ua`, `icp_max_ua`), each current's change over the sweep, and the least margin of the source and sink devices' drain-source voltage over their vdsat at the operating point (`sat_margin_mv`). The project rows `pump_match` (at most 10 %), `pump_current_low` and `pump_current_high` (25 to 40 uA) and `pump_saturation` (at least 0 mV) hold them at every corner, and `bypass_zero` holds the pdcp bench's bypassed zero crossing within 10 ps (DR-24). The fault `pump_sink_narrow` draws the sink mirror 40 um wide instead of 50 um, so DN carries about a fifth less than UP, and is caught by `pump_match` at every corner. Every row is met at tt, ss and ff, and `make crossings` runs the bench at the five crossings (`doc/crossings.md`).
 
 ## Range bench
 
@@ -210,19 +210,19 @@ The estimate leaves out the reference's own jitter, supply and substrate noise, 
 
 | Source | ss |
 |---|---|
-| `rj_ps`, worst edge (tap 8, falling) | 6.14 ps |
+| `rj_ps`, worst edge (tap 8, falling) | 6.16 ps |
 | input gate and input cell | 0.77 ps |
-| cells | 2.53 ps |
+| cells | 2.52 ps |
 | tap buffer and combiner | 0.43 ps |
 | output buffer | 0.17 ps |
-| line bias (V-to-I stage, floor current from `iref`), in the loop | 5.51 ps |
-| line bias without the loop (not counted in `rj_ps`) | 5.57 ps |
-| `vctrl`: pump | 0.37 ps |
+| line bias (V-to-I stage, floor current from `iref`), in the loop | 5.55 ps |
+| line bias without the loop (not counted in `rj_ps`) | 5.62 ps |
+| `vctrl`: pump | 0.10 ps |
 | `vctrl`: reference through the pump | 0.01 ps |
-| `vctrl`: comparators | 0.02 ps |
-| tap 7 edge (rising), whole | 5.52 ps |
+| `vctrl`: comparators | 0.004 ps |
+| tap 7 edge (rising), whole | 5.54 ps |
 
-These figures come from the noise bench at ss in the CI run of commit 6b15582, on the schematic line. The lock point was 0.742 V in band 7 with K = 3.89 ns/V, G = 0.037 fC/ps (the 12.5 uA pump) and beta = 0.065; the bias step left 0.71 of itself on the first edge with a time constant of 5.9 ns, and the loop's high-pass peaks at 1.087 at 10.0 MHz. The loop corrects little of the bias noise at this beta, so the line's bias dominates, with 39 % margin to the row. An RC filter on the floor mirror's gate would lower `rj_ps` to about 4.6 ps (hand runs of the bench's bias deck at ss, which gave 6.34 ps without it); it is not built (`signoff/pending`, `noise_bias_filter`). `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the noise bench's folder in the CI run of commit 6b15582) shows the phase noise at 640 MHz by source. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which doubles the bench's time.
+These figures come from the noise bench at ss in the CI run of commit 830d044, on the schematic line, with beta = 0.050 (G = 0.132 fC/ps with the 31 uA pump and the five-plate capacitor) and 0.71 of a bias step left on the first edge. The loop corrects little of the bias noise at this beta, so the line's bias dominates, with 39 % margin to the row. An RC filter on the floor mirror's gate would lower `rj_ps` to about 4.6 ps (hand runs of the bench's bias deck at ss, which gave 6.34 ps without it); it is not built (`signoff/pending`, `noise_bias_filter`). `doc/phase_noise_ss.png` (drawn by `tools/phase_noise_plot.sh` from the noise bench's folder in the CI run of commit 6b15582) shows the phase noise at 640 MHz by source. A kicked run that stops with a time step too small is retried once with every kick 0.1 ps later, which doubles the bench's time.
 
 ## Use
 

@@ -147,22 +147,22 @@ The pump bench sweeps `vctrl` from 0.4 to 1.4 V at 1.71 V, so `ff_hot_high` repe
 
 ## Loop bandwidth at the crossings
 
-`make model-crossings` runs the `model` bench at the five corners: the line's tables, the charge curves with 2.5 ps steps within 50 ps of zero, the bias step at the lock point and the loop model on them. The bandwidth is the closed-loop -3 dB frequency of the sampled loop with the measured bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, in the worse mode (`model/README.md`). On a fresh clone of de7e527 the run stopped at `ss_cold` (band 6 kept too few line points, `doc/failures.md`); on a fresh clone of b6e98ce, with that mended, it ran all five corners, and the crossing columns come from that run. The signoff corners are from the CI run of 6b15582.
+`make model-crossings` runs the `model` bench at the five corners: the line's tables, the charge curves with 2.5 ps steps within 50 ps of zero, the bias step at the lock point and the loop model on them. The bandwidth is the closed-loop -3 dB frequency of the sampled loop with the measured bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, in the worse mode (`model/README.md`). The crossing columns come from `make model-crossings` on a fresh clone of 27dad9b (1632 s of wall time, 3754 CPU-seconds, beside other jobs), and the signoff corners from the CI run of 830d044.
 
 | Figure | Limit | tt | ss | ff | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
 |---|---|---|---|---|---|---|---|---|---|
-| `bandwidth_mhz` | at most 16 MHz | 7.37 | 1.99 | 14.98 | 19.76, missed | 9.53 | 18.90, missed | 3.80 | 11.24 |
-| `bandwidth_bypass_mhz` | | 1.29 | 0.46 | 2.54 | 0.75 | 1.32 | 2.90 | 0.77 | 1.56 |
-| `peaking_db` | | 0 | 0 | 0.026 | 0.561 | 0 | 0.679 | 0 | 0.003 |
-| `beta_on` | | 0.185 | 0.067 | 0.318 | 0.406 | 0.214 | 0.404 | 0.110 | 0.243 |
-| steepest gain, reshaper on (fC/ps) at phase (ps) | | 0.086 at 32.4 | 0.055 at 50.5 | 0.110 at -19.9 | 0.227 at 39.9 | 0.098 at -30.0 | 0.161 at 27.4 | 0.058 at -40.9 | 0.100 at -32.5 |
-| detector zero, reshaper on (ps) | | 1.2 | 10.5 | -0.9 | 8.2 | 0.0 | 7.9 | -0.9 | -3.5 |
+| `bandwidth_mhz` | at most 16 MHz | 7.79 | 3.84 | 13.93 | 9.99 | 11.34 | 20.78, missed | 3.29 | 12.83 |
+| `bandwidth_bypass_mhz` | | 0.75 | 0.28 | 1.18 | 0.63 | 0.72 | 1.27 | 0.44 | 0.75 |
+| `peaking_db` | | 0 | 0 | 0 | 0 | 0.007 | 1.196 | 0 | 0.161 |
+| `beta_on` | | 0.192 | 0.114 | 0.300 | 0.240 | 0.244 | 0.448 | 0.099 | 0.271 |
+| steepest gain, reshaper on (fC/ps) at phase (ps) | | 0.420 at 34.9 | 0.442 at 37.6 | 0.483 at 20.2 | 0.633 at 20.0 | 0.517 at 32.6 | 0.824 at 20.0 | 0.244 at 43.8 | 0.517 at 32.6 |
+| detector zero, reshaper on (ps) | | 0.2 | -1.4 | 3.9 | -3.5 | 4.8 | 1.7 | 3.8 | 6.8 |
 | band, lock point (V) | | 2, 0.853 | 0, 1.031 | 7, 0.784 | 0, 1.039 | 7, 0.726 | 2, 0.818 | 0, 0.780 | 7, 0.734 |
-| K (ns/V), C (pF) | | 4.24, 1.97 | 2.68, 2.19 | 5.10, 1.77 | 3.93, 2.20 | 3.86, 1.76 | 4.46, 1.78 | 4.18, 2.19 | 4.30, 1.76 |
+| K (ns/V), C (pF) | | 4.24, 9.25 | 2.68, 10.36 | 5.10, 8.20 | 3.93, 10.36 | 3.86, 8.20 | 4.46, 8.21 | 4.18, 10.35 | 4.30, 8.20 |
 | bias pole (MHz), first share | | 23.9, 0.85 | 22.5, 0.89 | 29.8, 0.79 | 33.0, 0.77 | 21.7, 0.92 | 28.1, 0.76 | 19.4, 0.94 | 21.7, 0.91 |
-| `lock_us` | at most 10 us at ss | 5.83 | 6.13 | 4.40 | 6.13 | 4.78 | 5.75 | 6.13 | 4.55 |
+| `lock_us` | at most 10 us at ss | 7.55 | 7.73 | 5.73 | 7.73 | 6.10 | 7.13 | 7.73 | 6.25 |
 
-At ff, 105 C and 1.71 V (`ff_hot`, bias pole 21.7 MHz) the bandwidth is 9.53 MHz. Both ss crossings at -40 C miss the row. There the reshaper's boosted region ends in a cliff: at `ss_cold` the charge falls by 0.78 fC between 40 and 42.5 ps of phase error, and the 5 ps chord over it reads 0.227 fC/ps, four to five times the slope at the centre. With the passives low (`ss_cold_rclow`) the reference, and the pump with it, runs about 40 % higher than at `ss_cold` (`icp_ua` 12.44 against 8.81 uA, support bench below) and C is a fifth lower, and the shoulder at 27 ps reads 0.161 fC/ps. A lower pump would slow ss at 105 C, whose loop gain is already 0.067, so the mend is a boost whose edge is no steeper than its centre. It is not built; `signoff/pending` lists it (`bandwidth_crossing`).
+Only `ss_cold_rclow` misses the row. There the reshaper's boosted region ends in a cliff 20 ps from zero, whose 5 ps chord reads 0.824 fC/ps, ten times the bypassed slope, while the pump runs near the top of its window (37.9 uA) and the loop capacitor 11 % under its typical value. With the passives high (`ss_cold`) the same cliff gives 9.99 MHz. The mend is a boost whose edge is no steeper than its centre. It is not built, and `signoff/pending` lists it (`bandwidth_crossing`).
 
 ## Bias settling
 
@@ -179,60 +179,60 @@ The `bias_step` bench finds the line's lock point with the line bench's earlier 
 
 ## Start-up release in every band
 
-The results at tt, ss and ff come from `make startup-bands` on a fresh clone of b6e98ce, on the extracted line with the 12.5 uA pump and the Vgs/R reference. The runs at `ss_cold` and `ff_hot` used the blocks of commit 08887cf, with the schematic line, the earlier beta-multiplier reference and the 30 uA pump, and were not run again.
+The results at tt, ss and ff come from `make startup-bands` on a fresh clone of 27dad9b, on the extracted line with the 31 uA pump and the five-plate loop capacitor (2628 s of wall time, 1983 CPU-seconds, beside other jobs). The runs at `ss_cold` and `ff_hot` used the blocks of commit 08887cf, with the schematic line, the earlier beta-multiplier reference and the 30 uA pump, and were not run again.
 
-The `startup_bands` bench (`benches/startup_bands.sp`) closes the loop around the start-up block: the delay line, `startup`, `pfd`, `reshaper` (on), `cp`, `loop_cap` and `iref`, with the top level's tap loads and wire loads. No `.ic` is needed, because the preset PMOS holds `vctrl` at the supply in the operating point. For each band 0 to 7, set with `alter` on the band sources, `startb` rises at 25 ns, late in a low half of the reference as in the `startup` bench, and the run lasts 120 ns (about 14 detector comparisons). A band whose first edge takes longer than a period is run again for 320 ns, so that `vctrl` can settle, and so is a band whose first edge is shorter than a period but whose `vctrl` fell less than 20 mV in 120 ns, which the 12.5 uA pump leaves for a band just short of a period.
+The `startup_bands` bench (`benches/startup_bands.sp`) closes the loop around the start-up block: the delay line, `startup`, `pfd`, `reshaper` (on), `cp`, `loop_cap` and `iref`, with the top level's tap loads and wire loads. No `.ic` is needed, because the preset PMOS holds `vctrl` at the supply in the operating point. For each band 0 to 7, set with `alter` on the band sources, `startb` rises at 25 ns, late in a low half of the reference as in the `startup` bench, and the run lasts 120 ns (about 14 detector comparisons). A band whose first edge takes longer than a period is run again for 320 ns, so that `vctrl` can settle, and so is a band whose first edge is shorter than a period but whose `vctrl` fell less than 20 mV in 120 ns, which a slow pump would leave for a band just short of a period.
 
 Each band prints the `startup` bench's flags (`line_started`, `pairing_ok`, `truncated`) and `direction_ok`. A line shorter than a period passes when `vctrl` has fallen by more than 20 mV at the end. A longer line passes when `vctrl` has settled (under 0.5 mV a cycle over the last four cycles) above the high comparator threshold (20/28 of the supply), where the band search reads it as high. The least delay is the ph0 to ph8 time of the first edge, which is the edge that the detector compares first. The worst case over the bands is printed under the `startup` bench's flag names, with `start_lag_max_ns`, `ref_lag_max_ps`, `fb_lag_max_ps`, `pulse_ratio_min`, `railed_bands`, `railed_drop_max_mv`, `railed_rate_max_mv` and `period_margin_min_ps`.
 
 ### Results by corner
 
-Every band at every corner passes all four flags. No corner starts the loop the wrong way: the bands whose first edge is shorter than a period pull `vctrl` down, and at ss the three bands whose first edge exceeds a period (5, 6 and 7) hold `vctrl` about 15 mV below the supply, settled, and about 474 mV above the high comparator threshold. The nearest band to the boundary is band 4 at ss, 38 ps short of a period, which pulls `vctrl` down by 26.3 mV in its 320 ns run (16 mV in the first 120 ns).
+Every band at every corner passes all four flags. No corner starts the loop the wrong way: the bands whose first edge is shorter than a period pull `vctrl` down, and at ss the three bands whose first edge exceeds a period (5, 6 and 7) hold `vctrl` 30 to 32 mV below the supply, settled (at most 0.24 mV a cycle), and about 457 mV above the high comparator threshold. The nearest band to the boundary is band 4 at ss, 35 ps short of a period, which pulls `vctrl` down by 27.8 mV in its 320 ns run.
 
 #### tt
 
 | Band | Least delay (ns) | Line starts | Pairing | Truncated | Direction | vctrl drop at end (mV) | Fall, last 4 cycles (mV a cycle) | Run (ns) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 3.84 | 1 | 1 | 0 | 1 | 145.2 | 7.94 | 120 |
-| 1 | 4.03 | 1 | 1 | 0 | 1 | 134.4 | 7.39 | 120 |
-| 2 | 4.15 | 1 | 1 | 0 | 1 | 127.3 | 7.04 | 120 |
-| 3 | 4.30 | 1 | 1 | 0 | 1 | 119.0 | 6.64 | 120 |
-| 4 | 4.50 | 1 | 1 | 0 | 1 | 108.6 | 6.17 | 120 |
-| 5 | 4.67 | 1 | 1 | 0 | 1 | 100.8 | 5.89 | 120 |
-| 6 | 4.76 | 1 | 1 | 0 | 1 | 95.2 | 5.59 | 120 |
-| 7 | 4.89 | 1 | 1 | 0 | 1 | 87.9 | 5.17 | 120 |
+| 0 | 3.84 | 1 | 1 | 0 | 1 | 117.3 | 8.50 | 120 |
+| 1 | 4.03 | 1 | 1 | 0 | 1 | 108.2 | 7.88 | 120 |
+| 2 | 4.15 | 1 | 1 | 0 | 1 | 102.2 | 7.46 | 120 |
+| 3 | 4.30 | 1 | 1 | 0 | 1 | 94.9 | 6.96 | 120 |
+| 4 | 4.50 | 1 | 1 | 0 | 1 | 85.3 | 6.30 | 120 |
+| 5 | 4.67 | 1 | 1 | 0 | 1 | 77.1 | 5.75 | 120 |
+| 6 | 4.76 | 1 | 1 | 0 | 1 | 72.4 | 5.46 | 120 |
+| 7 | 4.89 | 1 | 1 | 0 | 1 | 66.4 | 5.01 | 120 |
 
-Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.28, ref_lag_max_ps 171.8, fb_lag_max_ps 172.0, pulse_ratio_min 0.999, railed_bands 0, railed_drop_max_mv 0.0, railed_rate_max_mv 0.000, period_margin_min_ps 1358.
+Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.28265, ref_lag_max_ps 171.74, fb_lag_max_ps 172.04, pulse_ratio_min 0.999163, railed_bands 0, railed_drop_max_mv 0, railed_rate_max_mv 0, period_margin_min_ps 1355.05
 
 #### ss
 
 | Band | Least delay (ns) | Line starts | Pairing | Truncated | Direction | vctrl drop at end (mV) | Fall, last 4 cycles (mV a cycle) | Run (ns) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 5.19 | 1 | 1 | 0 | 1 | 64.8 | 3.97 | 120 |
-| 1 | 5.47 | 1 | 1 | 0 | 1 | 53.0 | 3.34 | 120 |
-| 2 | 5.68 | 1 | 1 | 0 | 1 | 44.3 | 2.88 | 120 |
-| 3 | 5.91 | 1 | 1 | 0 | 1 | 33.7 | 2.33 | 120 |
-| 4 | 6.21 | 1 | 1 | 0 | 1 | 26.3 | 0.08 | 320 |
-| 5 | 6.47 | 1 | 1 | 0 | 1 | 14.6 | 0.06 | 320 |
-| 6 | 6.64 | 1 | 1 | 0 | 1 | 14.7 | 0.04 | 320 |
-| 7 | 6.84 | 1 | 1 | 0 | 1 | 14.6 | 0.02 | 320 |
+| 0 | 5.19 | 1 | 1 | 0 | 1 | 48.1 | 3.68 | 120 |
+| 1 | 5.47 | 1 | 1 | 0 | 1 | 38.3 | 2.94 | 120 |
+| 2 | 5.68 | 1 | 1 | 0 | 1 | 31.2 | 2.41 | 120 |
+| 3 | 5.92 | 1 | 1 | 0 | 1 | 23.0 | 1.79 | 120 |
+| 4 | 6.21 | 1 | 1 | 0 | 1 | 27.8 | 0.25 | 320 |
+| 5 | 6.47 | 1 | 1 | 0 | 1 | 30.3 | 0.24 | 320 |
+| 6 | 6.64 | 1 | 1 | 0 | 1 | 31.3 | 0.20 | 320 |
+| 7 | 6.85 | 1 | 1 | 0 | 1 | 31.7 | 0.16 | 320 |
 
-Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.66, ref_lag_max_ps 220.6, fb_lag_max_ps 221.0, pulse_ratio_min 1.007, railed_bands 3, railed_drop_max_mv 14.7, railed_rate_max_mv 0.059, period_margin_min_ps 38.
+Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.65785, ref_lag_max_ps 220.64, fb_lag_max_ps 220.97, pulse_ratio_min 1.00687, railed_bands 3, railed_drop_max_mv 31.7138, railed_rate_max_mv 0.244538, period_margin_min_ps 35.32
 
 #### ff
 
 | Band | Least delay (ns) | Line starts | Pairing | Truncated | Direction | vctrl drop at end (mV) | Fall, last 4 cycles (mV a cycle) | Run (ns) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2.85 | 1 | 1 | 0 | 1 | 260.9 | 13.91 | 120 |
-| 1 | 2.97 | 1 | 1 | 0 | 1 | 251.1 | 13.41 | 120 |
-| 2 | 3.04 | 1 | 1 | 0 | 1 | 245.1 | 13.05 | 120 |
-| 3 | 3.13 | 1 | 1 | 0 | 1 | 237.7 | 12.69 | 120 |
-| 4 | 3.26 | 1 | 1 | 0 | 1 | 227.0 | 12.09 | 120 |
-| 5 | 3.37 | 1 | 1 | 0 | 1 | 218.5 | 11.61 | 120 |
-| 6 | 3.42 | 1 | 1 | 0 | 1 | 214.5 | 11.41 | 120 |
-| 7 | 3.49 | 1 | 1 | 0 | 1 | 208.4 | 11.09 | 120 |
+| 0 | 2.85 | 1 | 1 | 0 | 1 | 209.7 | 14.79 | 120 |
+| 1 | 2.97 | 1 | 1 | 0 | 1 | 201.9 | 14.22 | 120 |
+| 2 | 3.04 | 1 | 1 | 0 | 1 | 197.4 | 13.91 | 120 |
+| 3 | 3.13 | 1 | 1 | 0 | 1 | 191.6 | 13.49 | 120 |
+| 4 | 3.27 | 1 | 1 | 0 | 1 | 183.1 | 12.89 | 120 |
+| 5 | 3.37 | 1 | 1 | 0 | 1 | 176.4 | 12.46 | 120 |
+| 6 | 3.42 | 1 | 1 | 0 | 1 | 173.2 | 12.21 | 120 |
+| 7 | 3.50 | 1 | 1 | 0 | 1 | 168.5 | 11.92 | 120 |
 
-Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.04, ref_lag_max_ps 144.2, fb_lag_max_ps 144.4, pulse_ratio_min 0.988, railed_bands 0, railed_drop_max_mv 0.0, railed_rate_max_mv 0.000, period_margin_min_ps 2757.
+Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag_max_ns 8.037, ref_lag_max_ps 144.24, fb_lag_max_ps 144.49, pulse_ratio_min 0.988133, railed_bands 0, railed_drop_max_mv 0, railed_rate_max_mv 0, period_margin_min_ps 2754.16
 
 
 ### At the crossings
@@ -278,4 +278,4 @@ Worst case: line_started 1, pairing_ok 1, truncated 0, direction_ok 1, start_lag
 
 ## CPU time
 
-The make targets on this page ran on fresh clones side by side, about ten jobs on eight cores, so their CPU times lean high. From `/usr/bin/time` of each make command, in CPU seconds (user and system): `make crossings` 2010 (2170 s of wall time), `make range` 2901 (1334 s) and `make bias-step` 539 (780 s) on de7e527, and `make model-crossings` 2643 (1173 s, five corners) and `make startup-bands` 1324 (1361 s, three corners) on b6e98ce. Single `signoff sim` runs at ff of the benches that CI runs are in the README (CI time).
+The make targets on this page ran on fresh clones side by side, about ten jobs on eight cores, so their CPU times lean high. From `/usr/bin/time` of each make command, in CPU seconds (user and system): `make crossings` 2828 (2690 s of wall time), `make model-crossings` 3754 (1632 s, five corners) and `make startup-bands` 1983 (2628 s, three corners) on 27dad9b, and `make range` 2901 (1334 s) and `make bias-step` 539 (780 s) on de7e527. Single `signoff sim` runs at ff of the benches that CI runs are in the README (CI time).
