@@ -17,6 +17,8 @@ grep -v -E '^(failures|cases) = ' "$work/logic.log" || true
 iverilog -g2012 -o "$work/reset.vvp" "$root"/rtl/*.sv "$root/tests/logic/reset_tb.sv" > "$work/reset.log" 2>&1 \
   && vvp -n "$work/reset.vvp" >> "$work/reset.log" 2>&1 \
   || { echo "error: the Icarus reset test failed to build or run, see $work/reset.log" >&2; cat "$work/reset.log" >&2; exit 1; }
+# a wrong reset value or a reset point not reached counts in reset_unknowns; say which
+grep '^reset miss' "$work/reset.log" || true
 
 figure() {
   awk -v name="$1" '$1 == name && $2 == "=" && $3 ~ /^[0-9]+$/ { value = $3; seen++ } END { if (seen != 1) exit 1; print value }' "$2" \

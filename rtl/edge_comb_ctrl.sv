@@ -31,6 +31,8 @@ module edge_comb_ctrl (
   logic [7:0] settle;
   logic       recal;
   logic       detect_enable;
+  logic       detect_stop;
+  logic       lock_set;
   logic       cal_done;
   logic       lost;
   logic       check_soon;
@@ -88,11 +90,13 @@ module edge_comb_ctrl (
     .vc_mid_sync(vc_mid_sync),
     .in_window(in_window),
     .lock(lock),
+    .lock_set(lock_set),
     .check_soon(check_soon),
     .startb(startb),
     .band(band),
     .comp_en(comp_en),
     .detect_enable(detect_enable),
+    .detect_stop(detect_stop),
     .cal_done(cal_done),
     .cal_fail(cal_fail)
   );
@@ -101,9 +105,11 @@ module edge_comb_ctrl (
     .clk(clk),
     .rst_n(rst_sync_n),
     .enable(detect_enable),
+    .stop(detect_stop),
     .code_sync(code_sync),
     .in_window(in_window),
     .lock(lock),
+    .lock_set(lock_set),
     .lost(lost),
     .check_soon(check_soon)
   );

@@ -4,9 +4,11 @@ module edge_comb_lock (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
+  input  logic       stop,
   input  logic [3:0] code_sync,
   input  logic       in_window,
   output logic       lock,
+  output logic       lock_set,
   output logic       lost,
   output logic       check_soon
 );
@@ -24,6 +26,9 @@ module edge_comb_lock (
   logic [7:0] check_count;
 
   assign code_clean = code_sync == LOCK_CODE;
+  // the 64th clean code inside the window: lock rises at this edge, and the sequencer
+  // acts on the same condition, so a lock on the last acquire cycle is no time-out (DR-21)
+  assign lock_set = enable && !lock && code_clean && in_window && clean_count == 6'd63;
   assign check_soon = lock && check_count >= 8'd255 - WAKE_CYCLES;
   assign lost = enable && lock
       && ((!code_clean && wrong_count == 2'd3) || (check_count == 8'd255 && !in_window));
@@ -34,7 +39,8 @@ module edge_comb_lock (
       clean_count <= '0;
       wrong_count <= '0;
       check_count <= '0;
-    end else if (!enable) begin
+    end else if (!enable || stop) begin
+      // detection ends on this edge (recal or time-out), so lock falls with startb (DR-21)
       lock <= 1'b0;
       clean_count <= '0;
       wrong_count <= '0;
@@ -43,7 +49,7 @@ module edge_comb_lock (
       // acquire: 64 consecutive clean codes inside the window
       if (code_clean && in_window) begin
         clean_count <= clean_count + 1'b1;
-        if (clean_count == 6'd63)
+        if (lock_set)
           lock <= 1'b1;
       end else begin
         clean_count <= '0;

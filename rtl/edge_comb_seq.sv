@@ -10,11 +10,13 @@ module edge_comb_seq (
   input  logic       vc_mid_sync,
   input  logic       in_window,
   input  logic       lock,
+  input  logic       lock_set,
   input  logic       check_soon,
   output logic       startb,
   output logic [2:0] band,
   output logic       comp_en,
   output logic       detect_enable,
+  output logic       detect_stop,
   output logic       cal_done,
   output logic       cal_fail
 );
@@ -38,11 +40,17 @@ module edge_comb_seq (
   logic [9:0] settle_cycles;
   logic [9:0] settle_end;
   logic       early_keep;
+  logic       acquire_timeout;
 
   assign settle_cycles = {settle, 2'b00};
   assign settle_end = (settle_cycles < BLANK_CYCLES) ? BLANK_CYCLES : settle_cycles;
   assign early_keep = count >= BLANK_CYCLES && !vc_mid_sync;
   assign detect_enable = state == ACQUIRE || state == DONE;
+  // the lock detector's own lock-set condition wins over the last acquire cycle (DR-21)
+  assign acquire_timeout = state == ACQUIRE && !lock_set && count == ACQUIRE_CYCLES - 1'b1;
+  // detection ends on this edge: the lock detector clears lock on it, with startb low
+  // after recal and cal_fail high after a time-out never beside lock (DR-21)
+  assign detect_stop = detect_enable && (start || acquire_timeout);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -104,10 +112,10 @@ module edge_comb_seq (
 
           ACQUIRE: begin
             count <= count + 1'b1;
-            if (lock) begin
+            if (lock_set) begin
               state <= DONE;
               cal_done <= 1'b1;
-            end else if (count == ACQUIRE_CYCLES - 1'b1) begin
+            end else if (acquire_timeout) begin
               state <= FAIL;
               cal_done <= 1'b1;
               cal_fail <= 1'b1;

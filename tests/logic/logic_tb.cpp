@@ -90,6 +90,20 @@ private:
     const CData* data_;
 };
 
+// DR-21: rules that hold at every controller edge of every case, gathered across the
+// loops of the case in progress and checked by the bench when the case ends
+struct Invariants {
+    long edges = 0;
+    long lock_with_fail = 0;
+    long lock_in_preset = 0;
+    std::string first_with_fail;
+    std::string first_in_preset;
+
+    void clear() { *this = Invariants(); }
+};
+
+Invariants invariants;
+
 // the comparators run in the four controller cycles before a window check (DR-18)
 constexpr int CHECK_WAKE_CYCLES = 4;
 
@@ -209,16 +223,35 @@ private:
             early_clears.push_back(format("band %d to %d %ld cycles after release", last_band_, loop.band(),
                                           edge - release_edge_));
 
-        // lock needs 64 clean codes in a row, seen through the two synchroniser flops
-        clean_run_ = loop.clock_code() == LOCK_CODE ? clean_run_ + 1 : 0;
-        recent_runs_.push_back(clean_run_);
-        if (recent_runs_.size() > 4)
-            recent_runs_.erase(recent_runs_.begin());
+        // DR-21: lock never beside cal_fail, and never with the loop in preset
+        ++invariants.edges;
+        if (loop.lock() && loop.cal_fail()) {
+            if (!invariants.lock_with_fail++)
+                invariants.first_with_fail = format(", first at edge %ld", edge);
+        }
+        if (loop.lock() && !loop.startb()) {
+            if (!invariants.lock_in_preset++)
+                invariants.first_in_preset = format(", first at edge %ld", edge);
+        }
+
+        // lock needs 64 clean codes in a row as the detector saw them: the code that the
+        // controller took at an edge reaches the detector through the two synchroniser flops
+        // at the second edge after it, the flops hold 0000 in reset, and the detector counts
+        // only at edges that find the sequencer in ACQUIRE or DONE (DR-22)
+        bool in_reset = !reset_->value() || !last_reset_;
+        recent_clean_.push_back(!in_reset && loop.clock_code() == LOCK_CODE);
+        if (recent_clean_.size() > 3)
+            recent_clean_.erase(recent_clean_.begin());
+        bool seen_clean = recent_clean_.size() == 3 && recent_clean_.front();
+        detector_run_ = !in_reset && last_detecting_ && seen_clean ? detector_run_ + 1 : 0;
+        int state = state_->value();
+        last_detecting_ = state == SEQ_ACQUIRE || state == SEQ_DONE;
+        last_reset_ = reset_->value();
         if (loop.lock() && !last_lock_) {
             ++lock_rises;
-            if (*std::max_element(recent_runs_.begin(), recent_runs_.end()) < 64)
-                short_locks.push_back(format("lock after %ld clean codes", *std::max_element(recent_runs_.begin(),
-                                                                                            recent_runs_.end())));
+            if (detector_run_ < 64)
+                short_locks.push_back(format("lock at edge %ld after %ld clean codes at the detector", edge,
+                                             detector_run_));
         }
         if (!loop.lock() && last_lock_)
             ++lock_falls;
@@ -279,8 +312,10 @@ private:
     bool was_locked_ = false;
     long awake_run_ = 0;
     int last_count_ = 0;
-    long clean_run_ = 0;
-    std::vector<long> recent_runs_;
+    long detector_run_ = 0;
+    bool last_reset_ = false;
+    bool last_detecting_ = false;
+    std::vector<bool> recent_clean_;
     long settle_cycles_ = 40;
     long release_edge_ = -1;
     int last_band_ = -1;
@@ -370,11 +405,13 @@ public:
         if (!wanted(name))
             return;
         Case test(name);
+        invariants.clear();
         try {
             body(test);
         } catch (const std::exception& error) {
             test.check(false, std::string("stopped: ") + error.what());
         }
+        check_invariants(test);
         record(test);
     }
 
@@ -395,6 +432,18 @@ public:
 
     int failures() const { return failures_; }
     int cases() const { return cases_; }
+
+    // DR-21, at every controller edge of the case
+    static void check_invariants(Case& test)
+    {
+        test.check(invariants.edges > 0, "no controller edge watched");
+        test.check(invariants.lock_with_fail == 0,
+                   format("%ld edges with lock and cal_fail high together", invariants.lock_with_fail) +
+                       invariants.first_with_fail);
+        test.check(invariants.lock_in_preset == 0,
+                   format("%ld edges with lock high and startb low", invariants.lock_in_preset) +
+                       invariants.first_in_preset);
+    }
 
 private:
     std::string only_;
@@ -770,6 +819,299 @@ void case_phase_jump(Bench& bench, const Shape& shape)
     });
 }
 
+// ---- DR-21 and DR-22: the lock rule, the acquire time-out and recal, edge by edge ----
+
+constexpr int WRONG_CODES[] = {0b1110, 0b1000, 0b0100, 0b1101};
+// the sequencer's acquire window, as in rtl/edge_comb_seq.sv: counts 0 to 255
+constexpr int ACQUIRE_LAST = 255;
+
+// one controller edge; with a code, the controller reads it at that edge
+void clock_edge(Run& run, std::optional<int> code = std::nullopt)
+{
+    if (code)
+        run.loop->force_code(*code, 1);
+    long edge = run.loop->clock_edges();
+    while (run.loop->clock_edges() == edge)
+        run.loop->step();
+}
+
+// lock and cal_fail after each edge of a driven code sequence
+struct Driven {
+    std::vector<bool> lock;
+    std::vector<bool> fail;
+
+    static int first(const std::vector<bool>& seen, bool value)
+    {
+        auto found = std::find(seen.begin(), seen.end(), value);
+        return found == seen.end() ? -1 : static_cast<int>(found - seen.begin());
+    }
+    int first_lock() const { return first(lock, true); }
+    int first_unlock() const { return first(lock, false); }
+    int first_fail() const { return first(fail, true); }
+};
+
+Driven drive_codes(Run& run, const std::vector<int>& codes)
+{
+    Driven seen;
+    for (int code : codes) {
+        clock_edge(run, code);
+        seen.lock.push_back(run.loop->lock());
+        seen.fail.push_back(run.loop->cal_fail());
+    }
+    return seen;
+}
+
+// the edge of a driven sequence at which lock must rise with the window held: the code read
+// at edge i reaches the detector through the two synchroniser flops at edge i + 2, and lock
+// rises at the edge of the 64th clean code in a row there; -1 if it never does. The
+// sequence starts with a wrong code, so the two codes before it do not count.
+int expected_lock_edge(const std::vector<int>& codes)
+{
+    int run_length = 0;
+    for (int i = 0; i < static_cast<int>(codes.size()) - 2; ++i) {
+        run_length = codes[i] == LOCK_CODE ? run_length + 1 : 0;
+        if (run_length == 64)
+            return i + 2;
+    }
+    return -1;
+}
+
+std::vector<int> code_run(int wrong, int clean, int wrong_code = WRONG_CODES[0])
+{
+    std::vector<int> codes(wrong, wrong_code);
+    codes.resize(wrong + clean, LOCK_CODE);
+    return codes;
+}
+
+// steps to the edge after which the sequencer is in ACQUIRE: a sequence driven from the
+// next edge on has its edge i at acquire count i
+bool reach_acquire(Run& run, long max_edges = 4000)
+{
+    Probe state(*run.loop, ".sequencer", "state");
+    for (long i = 0; i < max_edges; ++i) {
+        if (state.value() == SEQ_ACQUIRE)
+            return true;
+        clock_edge(run);
+    }
+    return false;
+}
+
+// DR-21: the 64th clean code reaches the detector at acquire count wrong + 65, which the
+// sweep carries across 255, the last acquire cycle: lock up to it, a time-out after it
+void case_acquire_end(Bench& bench, const Shape& shape)
+{
+    bench.run("lock_at_acquire_end", [&](Case& test) {
+        std::string outcomes;
+        for (int wrong = 186; wrong <= 194; ++wrong) {
+            std::string where = format(" (%d wrong codes)", wrong);
+            Run run(shape);
+            run.loop->force_comparators(1, -1, 0);
+            if (!test.check(reach_acquire(run), "no acquire" + where))
+                return;
+            std::vector<int> codes = code_run(wrong, 400);
+            int expected = expected_lock_edge(codes);
+            bool locks = expected <= ACQUIRE_LAST;
+            Driven seen = drive_codes(run, codes);
+            int status = run.status();
+            outcomes += format(" %d:%s", wrong, seen.first_lock() >= 0 ? "lock" : seen.first_fail() >= 0 ? "fail" : "none");
+            if (locks) {
+                test.check(seen.first_lock() == expected,
+                           format("lock at acquire count %d, expected %d", seen.first_lock(), expected) + where);
+                test.check(seen.first_fail() < 0, format("cal_fail at acquire count %d", seen.first_fail()) + where);
+                test.check((status & 0x07) == (STATUS_LOCK | STATUS_DONE), format("STATUS %#04x", status) + where);
+            } else {
+                test.check(seen.first_lock() < 0, format("lock at acquire count %d", seen.first_lock()) + where);
+                test.check(seen.first_fail() == ACQUIRE_LAST,
+                           format("cal_fail at acquire count %d, expected %d", seen.first_fail(), ACQUIRE_LAST) + where);
+                test.check((status & 0x07) == (STATUS_FAIL | STATUS_DONE), format("STATUS %#04x", status) + where);
+            }
+            check_watch(test, *run.watch, where.substr(1) + ": ");
+        }
+        std::printf("  lock_at_acquire_end: wrong codes and outcome%s\n", outcomes.c_str());
+    });
+}
+
+// DR-22: one, two and three wrong codes in a row keep lock, and so do wrong codes split by
+// a clean one; four in a row drop it at the edge on which the detector sees the fourth
+void case_wrong_codes(Bench& bench, const Shape& shape)
+{
+    bench.run("wrong_codes_in_lock", [&](Case& test) {
+        Run run(shape);
+        if (!test.check(run.wait_lock(), "no first lock"))
+            return;
+        run.loop->run(400);
+        const int W = WRONG_CODES[0];
+        const int C = LOCK_CODE;
+        std::vector<std::vector<int>> keeps = {{WRONG_CODES[1]},
+                                               {W, WRONG_CODES[2]},
+                                               {WRONG_CODES[3], W, WRONG_CODES[1]},
+                                               {W, C, W},
+                                               {W, W, C, W, W},
+                                               {W, W, W, C, W, W, W}};
+        for (const auto& pattern : keeps) {
+            std::vector<int> codes = pattern;
+            codes.resize(pattern.size() + 16, C);
+            Driven seen = drive_codes(run, codes);
+            std::string label;
+            for (int code : pattern)
+                label += code == C ? "C" : "W";
+            test.check(seen.first_unlock() < 0, format("lock dropped by %s at edge %d", label.c_str(), seen.first_unlock()));
+        }
+        test.check(run.watch->lock_falls == 0 && !(run.status() & STATUS_LOST),
+                   "loss of lock from fewer than four wrong codes in a row");
+
+        std::vector<int> codes = code_run(4, 16, WRONG_CODES[2]);
+        Driven seen = drive_codes(run, codes);
+        test.check(seen.first_unlock() == 3 + 2,
+                   format("four wrong codes dropped lock at edge %d, expected 5", seen.first_unlock()));
+        test.check(run.watch->lock_falls == 1, format("%ld losses of lock", run.watch->lock_falls));
+        check_sticky(test, run);
+        check_watch(test, *run.watch);
+    });
+}
+
+// fails a calibration in a manual band inside the window by holding the code wrong from the
+// recal on: cal_fail at the last acquire cycle, never lock
+void fail_by_held_code(Case& test, const Shape& shape, Run& run)
+{
+    int band = shape.expected_band(1);
+    auto point = shape.lock_point(band, 1);
+    test.check(point && *point > shape.low && *point < shape.high, format("band %d locks outside the window", band));
+    run.wait_for_registers();
+    run.loop->write(BAND, band);
+    run.loop->force_code(WRONG_CODES[0], 1L << 40);
+    run.recalibrate(RATIO_X4 | CTRL_MANUAL);
+    if (!test.check(reach_acquire(run), "no acquire in the manual band"))
+        return;
+    long acquire_edge = run.loop->clock_edges();
+    bool failed = run.loop->run_until([](const Loop& seen) { return seen.cal_fail(); }, 4 * 400);
+    long count = run.loop->clock_edges() - acquire_edge - 1;
+    if (failed)
+        std::printf("  %s: cal_fail at acquire count %ld in band %d\n", test.name.c_str(), count, band);
+    test.check(failed, format("no cal_fail by acquire count %ld", count));
+    test.check(!failed || count == ACQUIRE_LAST, format("cal_fail at acquire count %ld, expected %d", count, ACQUIRE_LAST));
+    test.check(run.watch->lock_rises == 0, "lock with the code held wrong");
+    int status = run.status();
+    test.check((status & 0x07) == (STATUS_FAIL | STATUS_DONE), format("STATUS %#04x after the time-out", status));
+    test.check(run.status_band() == band, format("STATUS band %d", run.status_band()));
+}
+
+void case_acquire_timeout(Bench& bench, const Shape& shape)
+{
+    bench.run("acquire_timeout_manual", [&](Case& test) {
+        Run run(shape);
+        fail_by_held_code(test, shape, run);
+        // the controller does not retry, with the code clean again or not
+        run.loop->force_code(LOCK_CODE, 0);
+        run.loop->run(4 * 600);
+        test.check(run.watch->lock_rises == 0 && run.loop->cal_fail(), "lock after the time-out");
+        test.check(!run.loop->comp_en(), "comparators running after the failure");
+        check_watch(test, *run.watch);
+    });
+}
+
+void case_recal_after_failure(Bench& bench, const Shape& shape)
+{
+    bench.run("recal_after_failure", [&](Case& test) {
+        Run run(shape);
+        fail_by_held_code(test, shape, run);
+        if (!run.loop->cal_fail())
+            return;
+        run.loop->force_code(LOCK_CODE, 0);
+        run.loop->run(400);
+        run.recalibrate(RATIO_X4);
+        int status = run.status();
+        test.check(!run.loop->cal_fail() && (status & 0x07) == 0, format("STATUS %#04x after recal", status));
+        bool locked = run.wait_lock();
+        int band = shape.expected_band(1);
+        test.check(locked, "no lock after recal");
+        test.check(run.loop->band() == band, format("band %d, expected %d", run.loop->band(), band));
+        run.loop->run(2000);
+        status = run.status();
+        test.check((status & 0x07) == (STATUS_LOCK | STATUS_DONE), format("STATUS %#04x in lock after recal", status));
+        check_watch(test, *run.watch);
+    });
+}
+
+// DR-22: lock exactly at the 64th clean code as the detector saw it, and a wrong code as the
+// 64th restarts the count
+void case_lock_count(Bench& bench, const Shape& shape)
+{
+    bench.run("lock_after_64_codes", [&](Case& test) {
+        for (int missing : {-1, 63}) {
+            std::string where = missing < 0 ? " (64 clean codes)" : " (wrong code after 63 clean)";
+            Run run(shape);
+            run.loop->force_comparators(1, -1, 0);
+            if (!test.check(reach_acquire(run), "no acquire" + where))
+                return;
+            std::vector<int> codes = code_run(8, 160);
+            if (missing >= 0)
+                codes[8 + missing] = WRONG_CODES[1];
+            int expected = expected_lock_edge(codes);
+            Driven seen = drive_codes(run, codes);
+            std::printf("  lock_after_64_codes: lock at edge %d, expected %d%s\n", seen.first_lock(), expected,
+                        where.c_str());
+            test.check(expected > 0 && seen.first_lock() == expected,
+                       format("lock at edge %d, expected %d", seen.first_lock(), expected) + where);
+            check_watch(test, *run.watch, where.substr(1) + ": ");
+        }
+    });
+}
+
+// DR-22: recal in the second trial of the search starts the search again from band 4
+void case_recal_mid_search(Bench& bench, const Shape& shape)
+{
+    bench.run("recal_mid_search", [&](Case& test) {
+        Run run(shape);
+        bool second_trial = run.loop->run_until(
+            [](const Loop& seen) { return seen.band() != 4 && seen.startb(); }, LOCK_BUDGET_CYCLES);
+        test.check(second_trial, "the search never reached its second trial");
+        run.loop->run(40);
+        long releases = static_cast<long>(run.watch->releases.size());
+        run.recalibrate(RATIO_X4);
+        test.check(run.loop->band() == 4 && !run.loop->startb(),
+                   format("band %d, startb %d after recal", run.loop->band(), run.loop->startb()));
+        bool locked = run.wait_lock();
+        int band = shape.expected_band(1);
+        test.check(locked, "no lock after recal");
+        test.check(run.loop->band() == band, format("band %d, expected %d", run.loop->band(), band));
+        long trials = static_cast<long>(run.watch->releases.size()) - releases;
+        test.check(trials == 4, format("%ld releases after recal, expected three trials and the final one", trials));
+        test.check(!run.loop->cal_fail(), "cal_fail set");
+        check_watch(test, *run.watch);
+    });
+}
+
+// DR-22: a new loss on the edge of a write 1 to loss_of_lock leaves it set
+void case_loss_on_clear(Bench& bench, const Shape& shape)
+{
+    bench.run("loss_on_clear_write", [&](Case& test) {
+        Run run(shape);
+        if (!test.check(run.wait_lock(), "no first lock"))
+            return;
+        run.loop->run(400);
+        // the first loss finds the flag clear, the second finds it set from the first
+        for (int loss = 0; loss < 2; ++loss) {
+            std::string where = loss == 0 ? " (flag clear before)" : " (flag set before)";
+            drive_codes(run, code_run(4, 1));
+            // the detector sees the fourth wrong code at the next edge, which takes the write
+            test.check(run.loop->lock(), "lock dropped before the fourth wrong code" + where);
+            run.loop->force_code(LOCK_CODE, 1);
+            run.loop->write(STATUS, STATUS_LOST);
+            test.check(!run.loop->lock(), "lock not dropped on the edge of the write" + where);
+            test.check(run.status() & STATUS_LOST, "loss_of_lock cleared by a write on the edge of a loss" + where);
+            if (!test.check(run.wait_lock(), "no relock" + where))
+                return;
+            run.loop->run(400);
+        }
+        test.check(run.watch->lock_falls == 2, format("%ld losses of lock, expected 2", run.watch->lock_falls));
+        run.loop->write(STATUS, STATUS_LOST);
+        run.loop->run(4);
+        test.check(!(run.status() & STATUS_LOST), "loss_of_lock not cleared by a write of 1 in lock");
+        check_watch(test, *run.watch);
+    });
+}
+
 // DR-14: vctrl crosses mid late in the trial, with the lock point 30 mV below it
 void case_late_crossing(Bench& bench, const Shape& shape)
 {
@@ -823,6 +1165,7 @@ void case_ratios(Bench& bench, const Shape& shape)
     if (!bench.wanted("ratio_"))
         return;
     std::map<std::pair<int, int>, Case> results;
+    invariants.clear();
     for (int from = 0; from < 4; ++from)
         for (int to = 0; to < 4; ++to)
             if (from != to)
@@ -873,6 +1216,7 @@ void case_ratios(Bench& bench, const Shape& shape)
     for (auto& [pair, test] : results) {
         if (!setup_miss.empty())
             test.check(false, setup_miss);
+        Bench::check_invariants(test);
         bench.record(test);
     }
 }
@@ -933,6 +1277,14 @@ int main(int argc, char** argv)
     case_check_wake(bench, tt);
     case_stale_window(bench, tt);
     case_phase_jump(bench, tt);
+
+    case_acquire_end(bench, tt);
+    case_wrong_codes(bench, tt);
+    case_acquire_timeout(bench, tt);
+    case_recal_after_failure(bench, tt);
+    case_lock_count(bench, tt);
+    case_recal_mid_search(bench, tt);
+    case_loss_on_clear(bench, tt);
 
     case_late_crossing(bench, tt);
     case_ratios(bench, tt);

@@ -66,24 +66,25 @@ After reset `startb` is low and `band` holds the first trial code (4). Every tri
 2. A synchronised `vc_mid` of 0 (`vctrl` below mid-supply) keeps the bit at once, because after a preset `vctrl` only falls. Readings in the first 3 cycles after release are ignored, since they were sampled during the preset.
 3. A `vc_mid` of 1 clears the bit only when the settle count has ended. With SETTLE = 14, `band` drops the bit at the 57th controller edge after the edge that raised `startb`.
 4. After bit 0 the loop is preset and released once more in the chosen band and the settle count is waited.
-5. If `vctrl` is then outside the window (`vc_low` = 0 or `vc_high` = 1), calibration fails. Otherwise lock detection starts, and calibration fails if lock is not declared within 256 cycles.
+5. If `vctrl` is then outside the window (`vc_low` = 0 or `vc_high` = 1), calibration fails. Otherwise lock detection starts, and the acquire count runs from 0 to 255, one count a cycle. The sequencer acts on the lock detector's lock-set condition (the 64th clean code, below), not on `lock`: at the edge on which it holds, `lock` and cal_done rise together, at acquire count 255 too. If it has not held by count 255, that edge sets cal_fail and cal_done and ends lock detection, so a lock on the last acquire cycle is never a failure and `lock` and cal_fail are never high together (DR-21).
 
-With `band_manual` set the search is skipped and the calibration starts at step 4 in the BAND register's band. A SETTLE of 0 still waits the 3 ignored cycles. `recal` restarts the calibration from the beginning and clears cal_done and cal_fail. `comp_en` rises at the first clock edge after reset and stays high through the search, the final settle and lock detection while `lock` is low, so a reading is never stale while it is used. Each time the comparators latch they kick `vrep`, where the pump's idle branch sits, so in lock `comp_en` is low except from four cycles before each window check (one for the comparator bias to start, one for the latch, two for the synchroniser) to the edge after it: it is high while the check count reads 252 to 255 and 0. A loss of lock raises it again at the next edge. After a failed calibration it is low (DR-18).
+With `band_manual` set the search is skipped and the calibration starts at step 4 in the BAND register's band. A SETTLE of 0 still waits the 3 ignored cycles. `recal` restarts the calibration from the beginning, from any state (in the search, in lock, after a failure), and clears cal_done and cal_fail. The edge on which the sequencer takes `recal` lowers `startb` and ends lock detection, and the lock detector clears `lock` on that same edge, so `lock` is never high with `startb` low (DR-21). `comp_en` rises at the first clock edge after reset and stays high through the search, the final settle and lock detection while `lock` is low, so a reading is never stale while it is used. Each time the comparators latch they kick `vrep`, where the pump's idle branch sits, so in lock `comp_en` is low except from four cycles before each window check (one for the comparator bias to start, one for the latch, two for the synchroniser) to the edge after it: it is high while the check count reads 252 to 255 and 0. A loss of lock raises it again at the next edge. After a failed calibration it is low (DR-18).
 
-On a failure cal_fail and cal_done are set, `lock` stays low, and the loop is left released in the chosen band. The controller does not retry. A failure is expected when the reference lies beyond the range of every band.
+On a failure cal_fail and cal_done are set, `lock` stays low, and the loop is left released in the chosen band. The controller does not retry, even when the code turns clean later; `recal` after a failure clears cal_fail and calibrates again. A failure is expected when the reference lies beyond the range of every band.
 
 ## Lock and loss of lock
 
-A code is clean when the synchronised `code` reads `1100`. The window holds when `vc_low` is 1 and `vc_high` is 0.
+A code is clean when the synchronised `code` reads `1100`. The window holds when `vc_low` is 1 and `vc_high` is 0. The detector sees a code at the second controller edge after the edge that took it at the `code` pins (the two synchroniser flops), and counts only at edges that find the sequencer in lock detection; the counts below are of codes as the detector sees them.
 
 | Rule | Value |
 |---|---|
-| Lock declared | 64 consecutive cycles with a clean code and the window held |
-| Lock lost by codes | 4 consecutive wrong codes |
+| Lock declared | 64 consecutive cycles with a clean code and the window held: `lock` rises at the edge on which the detector sees the 64th, and a wrong code as the 64th starts the count again |
+| Lock lost by codes | 4 consecutive wrong codes, at the edge on which the detector sees the fourth |
 | Lock lost by the window | window missed at a check, every 256 cycles while locked |
-| Calibration timeout | 256 cycles from the start of lock detection |
+| Calibration timeout | 256 cycles from the start of lock detection (acquire counts 0 to 255); a lock declared at count 255 wins |
+| Lock cleared without a loss | at the edge on which lock detection ends (`recal`) |
 
-One or two wrong codes, such as a reference phase jump gives, do not drop lock. A loss clears `lock` and sets loss_of_lock in the same cycle. The detector then counts clean codes again under the same rule as the first lock, with the window required in every counted cycle, so lock cannot return while the window is missed. There is no timeout after a loss, the band is kept, and cal_done stays set. Software that wants a new band writes `recal`.
+One, two or three wrong codes in a row, such as a reference phase jump gives, do not drop lock, and neither do wrong codes split by a clean one (wrong, clean, wrong). A loss clears `lock` and sets loss_of_lock in the same cycle. The detector then counts clean codes again under the same rule as the first lock, with the window required in every counted cycle, so lock cannot return while the window is missed. There is no timeout after a loss, the band is kept, and cal_done stays set. Software that wants a new band writes `recal`.
 
 ## Reset values
 
@@ -96,9 +97,9 @@ One or two wrong codes, such as a reference phase jump gives, do not drop lock. 
 | `comp_en` | 0 |
 | `lock` | 0 |
 | `cal_fail` | 0 |
-| `reg_rdata` | CTRL 0x03, BAND 0x00, SETTLE 0x0e, STATUS 0x40 |
+| `reg_rdata` | CTRL 0x03, BAND 0x00, SETTLE 0x0e, STATUS 0x40, addresses 4 to 7 0x00 |
 
-The reset test `tests/logic/reset_tb.sv` drives the controller from a behavioural loop stand-in. It asserts reset before the first clock edge, in a preset, in the search, in the final settle, while locked, during a register write and after a failed calibration in a manual band, and checks every output and `reg_rdata` at every address for x or z. It prints `reset_unknowns = N`.
+The reset test `tests/logic/reset_tb.sv` drives the controller from a behavioural loop stand-in. It asserts reset before the first clock edge, in the first preset, in the second trial of the search, in the final settle, while locked, during a register write in lock and in the preset of a manual-band calibration started after a failed one. Before each it asserts that the point was reached (sequencer state, trial and outputs), and at each it checks every output and `reg_rdata` at every address for x or z, and, while reset is held, for the reset value of the table above. It prints the three counts (`reset_x_outputs`, `reset_wrong_values`, `reset_points_missed`, with a `reset miss:` line for each miss) and their sum as `reset_unknowns = N`, the figure of the logic_reset row.
 
     iverilog -g2012 -o reset.vvp rtl/*.sv tests/logic/reset_tb.sv && vvp -n reset.vvp
 
