@@ -183,6 +183,9 @@ line_start_deck() {
       echo "meas tran e$k trig v(ph8) val=\$vhalf rise=$k targ v(ph0) val=\$vhalf rise=$((k + 1))"
       echo "echo start_error $k \$&e$k"
     done
+    # the reference to ph0 on the settled edge, which places the controller clock against ph0
+    echo "meas tran rph0 trig v(ref) val=\$vhalf rise=$start_edges targ v(ph0) val=\$vhalf rise=$start_edges"
+    echo "echo ref_to_ph0 \$&rph0"
     echo ".endc"
     echo ".end"
   } > "$work/line_start.sp"
@@ -326,6 +329,47 @@ charge_check() {
       }
       if (!(q[1] > 0 && q[n] < 0)) fail(sprintf("charge has the wrong sign (%g fC at %g ps, %g fC at %g ps)", q[1], p[1], q[n], p[n]))
     }'
+}
+
+# the select latches' window and the controller's select launch, on the combiner alone
+retime_deck() {
+  {
+    deck_head "select retime and launch"
+    awk 'NR > 1' "$root/benches/model_retime.sp"
+  } > "$work/retime.sp"
+}
+
+# The controller clock is placed against ph0 (the model's reference edge) through the
+# reference's delay to ph0 in the line start run. The margin is the time from the select
+# edge to the nearer end of the window, negative when it lands inside.
+write_retime_table() {
+  local period=6.25
+  awk -v p=$period -v out="$tables/retime.tbl" -v corner="$corner" '
+    function margin(arrive,   x, width) {
+      width = v["window_close_ns"] - v["window_open_ns"]
+      x = arrive - v["window_open_ns"]; x -= p * int(x / p); if (x < 0) x += p
+      if (x < width) return -(x < width - x ? x : width - x)
+      return p - x < x - width ? p - x : x - width
+    }
+    function wrap(t) { t -= p * int(t / p); return t < 0 ? t + p : t }
+    FILENAME ~ /line_start.log$/ && $1 == "ref_to_ph0" { ph0 = $2 * 1e9; found++ }
+    FILENAME ~ /retime.log$/ && $1 == "retime" && $3 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ { v[$2] = $3; found++ }
+    END {
+      if (found != 8 || !(ph0 > 0) || !(v["window_close_ns"] > v["window_open_ns"]) || !(v["launch_ns"] > 0) || !(v["launch_fall_ns"] > 0) || !(v["select_delay_ns"] >= v["window_open_ns"])) {
+        print "error: the retime and line start runs gave no usable window, launch or reference delay" > "/dev/stderr"; exit 1
+      }
+      clock = wrap(v["clock_div_ns"] - ph0)
+      clock_fall = wrap(v["clock_div_fall_ns"] - ph0)
+      printf "# retime.tbl from retime.sp (benches/model_retime.sp) and line_start.sp at %s\n", corner > out
+      printf "# window from the ph8 rising edge, the retime pulse above vdd/2; select_delay_ns to selb for a select set up before it\n" > out
+      printf "# clock_ns: clk_div4 rising %.4f ns after the reference less the reference to ph0, %.4f ns, modulo the period\n", v["clock_div_ns"], ph0 > out
+      printf "# launch_ns: clk_div4 to sel through a kit flop and the output buffer, without a clock tree\n" > out
+      printf "select_delay_ns %.4f\nwindow_open_ns %.4f\nwindow_close_ns %.4f\nclock_ns %.4f\nlaunch_ns %.4f\n", v["select_delay_ns"], v["window_open_ns"], v["window_close_ns"], clock, v["launch_ns"] > out
+      printf "retime_window_open_ns = %.4f\nretime_window_close_ns = %.4f\nretime_select_delay_ns = %.4f\n", v["window_open_ns"], v["window_close_ns"], v["select_delay_ns"]
+      printf "ref_to_ph0_ns = %.4f\nclock_div_ns = %.4f\nclock_div_fall_ns = %.4f\nselect_launch_ns = %.4f\nselect_launch_fall_ns = %.4f\n", ph0, v["clock_div_ns"], v["clock_div_fall_ns"], v["launch_ns"], v["launch_fall_ns"]
+      printf "select_window_margin_ps = %.1f\n", margin(clock + v["launch_ns"]) * 1e3
+      printf "select_window_margin_fall_ps = %.1f\n", margin(clock_fall + v["launch_fall_ns"]) * 1e3
+    }' "$work/line_start.log" "$work/retime.log"
 }
 
 start_deck() {
@@ -625,8 +669,10 @@ lock_charge_decks charge_bypass_lock 1 "$vlock" $charge_span_lock
 start_deck "$vlock"
 line_start_deck "$band" "$vlock"
 bias_deck "$band" "$vlock"
-run_decks line_fine bias charge_on_lock charge_bypass_lock charge_on_lock_dense charge_bypass_lock_dense start line_start
+retime_deck
+run_decks line_fine bias charge_on_lock charge_bypass_lock charge_on_lock_dense charge_bypass_lock_dense start line_start retime
 write_line_start "$band" "$vlock"
+write_retime_table || exit 1
 write_bias_table "$band" "$vlock"
 awk '$1 == "#" && $2 == "measured_share" { print "bias_measured_share =", $3 } $1 == "first_share" { print "bias_first_share =", $2 } $1 == "tau_ns" { print "bias_tau_ns =", $2; printf "bias_pole_mhz = %.2f\n", 1e3 / (2 * 3.14159265 * $2) }' "$tables/bias.tbl"
 

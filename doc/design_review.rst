@@ -122,6 +122,21 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - medium
      - The model runs from the same preset and is compared pair by pair with the transistor lock run, as below (DR-26).
      - ``loop`` bench (``model_error_pct``, ``model_error_pair``, both first errors), model test cases on the tt and ss transistor sequences.
+   * - DR-20
+     - The model applied every select 0.4 ns after ph8, a constant with no latch window, so ``ratio_glitches`` read 0 whatever the combiner or the controller's clock phase, and ``loopmeas`` started each segment one cycle after its select edge, so the cycle that holds a ratio change was never counted.
+     - medium
+     - The model bench times the select latches' transparent window, their delay and the controller's select launch against ph0 on a short run of the combiner and the clock divider at the corner (``retime.tbl``), and the model counts a select that arrives inside the window as a glitch. ``loopmeas`` counts the straddling cycle against the old or the new ratio. The launch stays on the rising edge of ``clk_div4``, because both of its edges follow a rising reference edge and so land at the same place against ph8; the select reaches the combiner 0.69 to 0.71 ns before the window at tt, ss and ff (``doc/failures.md``).
+     - ``model`` bench (``ratio_glitches`` at the measured clock phase, ``select_window_margin_ps``, project row ``select_window``), model table cases ``retime_slow`` (0.9 ns delay, must glitch), ``retime_aperture`` and ``retime_clear``; ``loopmeas`` cases ``ratio_straddle`` (an edge dropped in a straddling cycle, must read 1) and ``ratio_straddle_new``; the loop bench's ``ratios`` row.
+   * - DR-21
+     - When the 64th clean code reached the lock detector on the cycle where the acquire count reached 255, ``lock`` and ``cal_fail`` were high together and calibration ended failed, and after ``recal`` from lock ``lock`` stayed high for one edge with ``startb`` low.
+     - medium
+     - The sequencer acts on the detector's lock-set condition, and the detector clears ``lock`` on the edge on which the sequencer ends detection (``rtl/edge_comb_seq.sv``, ``rtl/edge_comb_lock.sv``).
+     - ``logic`` bench: ``lock_at_acquire_end`` sweeps the wrong-code length across the end of the acquire window, and at every controller edge of every case ``lock`` is never high beside ``cal_fail`` or beside a low ``startb``.
+   * - DR-22
+     - A detector that dropped lock on two wrong codes, a sequencer with no acquire time-out, a ``recal`` that kept ``cal_fail`` and a detector that locked after 62 codes each passed every logic-bench case.
+     - medium
+     - Cases for every lock rule, as below, and a reset test that checks every output's reset value and that each reset point was reached.
+     - ``logic`` bench cases ``wrong_codes_in_lock``, ``acquire_timeout_manual``, ``recal_after_failure``, ``lock_after_64_codes``, ``recal_mid_search`` and ``loss_on_clear_write``, the reset test (``logic_reset``), and the faults ``lock_lost_two_codes``, ``no_acquire_timeout``, ``recal_keeps_cal_fail`` and ``lock_after_62_codes``, each caught by ``logic_bench``.
    * - DR-24
      - The bypassed detector-pump charge crosses zero at -42.9 ps at ss and near -74 ps at both ss crossings at -40 C, and the pump runs at 9.5 to 16.1 uA, under its 25 to 40 uA. UP and DN differ by at most 6.5 %, so the offset comes from elsewhere: the sink node's MIM holds the node back after each pulse and costs DN about 80 ps of effective width, and the reshaper's complement drives lag the true ones by one loaded inverter.
      - medium

@@ -285,19 +285,39 @@ Figure ratioErrors(const Edges& reference, const Edges& output, const std::vecto
                    double countFrom)
 {
     long total = 0;
-    for (const Segment& segment : segments) {
+    auto edgesIn = [&](double start, double stop) {
+        return countBetween(output.rising, start, stop) + countBetween(output.falling, start, stop);
+    };
+    for (size_t index = 0; index < segments.size(); ++index) {
+        const Segment& segment = segments[index];
         std::vector<double> starts = edgesWithin(reference.rising, segment.start, segment.stop);
         if (starts.size() < 3)
             throw MeasError("ratio count: the " + describe(segment) +
                             " has no whole reference cycle after its first");
 
         long expected = std::lround(2 * segment.ratio);
-        for (size_t cycle = 1; cycle + 1 < starts.size(); ++cycle) {
+        size_t first = 1;
+
+        // the cycle that holds the select edge may show the old or the new count
+        const Segment* previous = index > 0 ? &segments[index - 1] : nullptr;
+        if (previous && previous->stop == segment.start) {
+            auto before = std::lower_bound(reference.rising.begin(), reference.rising.end(), segment.start);
+            if (before == reference.rising.begin() || *(before - 1) < previous->start)
+                throw MeasError("ratio count: no reference edge of the " + describe(*previous) +
+                                " before the select edge at " + nanoseconds(segment.start));
+            double straddleStart = *(before - 1);
+            if (straddleStart >= countFrom) {
+                long count = edgesIn(straddleStart, starts[0]);
+                long old = std::lround(2 * previous->ratio);
+                total += std::min(std::labs(count - old), std::labs(count - expected));
+            }
+            first = 0;
+        }
+
+        for (size_t cycle = first; cycle + 1 < starts.size(); ++cycle) {
             if (starts[cycle] < countFrom)
                 continue;
-            long count = countBetween(output.rising, starts[cycle], starts[cycle + 1]) +
-                         countBetween(output.falling, starts[cycle], starts[cycle + 1]);
-            total += std::labs(count - expected);
+            total += std::labs(edgesIn(starts[cycle], starts[cycle + 1]) - expected);
         }
     }
     return {"ratio_errors", static_cast<double>(total)};

@@ -201,7 +201,7 @@ ColdStart cold_start(Loop& loop, double max_us)
     return result;
 }
 
-RatioChanges ratio_changes(const Tables& tables, int phases, double max_us, const LoopOptions& options)
+RatioChanges ratio_run(const Tables& tables, double max_us, const LoopOptions& options)
 {
     // every ordered pair of the four ratios once, from x4 back to x4
     static const int sequence[] = {3, 0, 1, 2, 3, 1, 3, 2, 0, 2, 1, 0, 3};
@@ -209,41 +209,57 @@ RatioChanges ratio_changes(const Tables& tables, int phases, double max_us, cons
     const int steady_cycles = 12;
 
     RatioChanges result;
+    Loop loop(tables, options);
+    ColdStart start = cold_start(loop, max_us);
+    if (!start.locked)
+        ++result.unlocked_phases;
+    if ((loop.read(address_ctrl) & 0x03) != sequence[0])
+        throw FigureError("the controller does not start at x4");
+
+    // a cycle between the change's write and its end may show either count
+    int old_edges = edges_per_cycle(sequence[0]);
+    int new_edges = old_edges;
+    loop.on_step([&](const Cycle& cycle) {
+        int miss = 0;
+        for (int edges : cycle.output_edges)
+            miss += std::min(std::abs(edges - old_edges), std::abs(edges - new_edges));
+        if (cycle.select_late)
+            ++result.late_selects;
+        if (cycle.select_aperture)
+            ++result.aperture_selects;
+        if (cycle.select_late || cycle.select_aperture)
+            miss = std::max(miss, 1);
+        result.glitches += miss;
+    });
+
+    loop.run(steady_cycles);
+    for (size_t index = 1; index < std::size(sequence); ++index) {
+        int control = loop.read(address_ctrl) & ~0x13;
+        new_edges = edges_per_cycle(sequence[index]);
+        loop.write(address_ctrl, control | sequence[index]);
+        loop.run(change_cycles);
+        old_edges = new_edges;
+        loop.run(steady_cycles);
+        ++result.changes;
+    }
+    loop.on_step(nullptr);
+    return result;
+}
+
+RatioChanges ratio_changes(const Tables& tables, int phases, double max_us, const LoopOptions& options)
+{
+    RatioChanges result;
     for (int phase = 0; phase < phases; ++phase) {
         LoopOptions shifted = options;
         shifted.clock_offset_ns = options.period_ns * phase / phases;
-        Loop loop(tables, shifted);
-        ColdStart start = cold_start(loop, max_us);
-        if (!start.locked)
-            ++result.unlocked_phases;
-        if ((loop.read(address_ctrl) & 0x03) != sequence[0])
-            throw FigureError("the controller does not start at x4");
-
-        // a cycle between the change's write and its end may show either count
-        int old_edges = edges_per_cycle(sequence[0]);
-        int new_edges = old_edges;
-        loop.on_step([&](const Cycle& cycle) {
-            int miss = 0;
-            for (int edges : cycle.output_edges)
-                miss += std::min(std::abs(edges - old_edges), std::abs(edges - new_edges));
-            if (cycle.select_late) {
-                ++result.late_selects;
-                miss = std::max(miss, 1);
-            }
-            result.glitches += miss;
-        });
-
-        loop.run(steady_cycles);
-        for (size_t index = 1; index < std::size(sequence); ++index) {
-            int control = loop.read(address_ctrl) & ~0x13;
-            new_edges = edges_per_cycle(sequence[index]);
-            loop.write(address_ctrl, control | sequence[index]);
-            loop.run(change_cycles);
-            old_edges = new_edges;
-            loop.run(steady_cycles);
-            ++result.changes;
-        }
-        loop.on_step(nullptr);
+        RatioChanges run = ratio_run(tables, max_us, shifted);
+        result.changes += run.changes;
+        result.glitches += run.glitches;
+        result.late_selects += run.late_selects;
+        result.aperture_selects += run.aperture_selects;
+        result.unlocked_phases += run.unlocked_phases;
+        if (run.glitches > 0)
+            ++result.glitching_phases;
     }
     return result;
 }

@@ -60,10 +60,15 @@ struct RatioChanges {
     int changes = 0;
     int glitches = 0;
     int late_selects = 0;
+    int aperture_selects = 0;
     int unlocked_phases = 0;
+    int glitching_phases = 0;
 };
 
-// every ordered pair of ratios at each of phases controller clock offsets spread over a period
+// every ordered pair of ratios from one cold start at the options' controller clock offset
+RatioChanges ratio_run(const Tables& tables, double max_us, const LoopOptions& options = {});
+
+// the same at each of phases controller clock offsets spread over a period
 RatioChanges ratio_changes(const Tables& tables, int phases, double max_us, const LoopOptions& options = {});
 
 // compared pairs of a run, in order

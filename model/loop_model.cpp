@@ -91,6 +91,10 @@ void Loop::read_outputs()
     startb_ = startb;
     band_ = controller_->band;
     select_ = (controller_->sel & 0x7f) << 1;
+    if (select_ != launched_select_) {
+        launched_select_ = select_;
+        arrival_ns_ = now_ns_ + tables_.retime.launch_ns;
+    }
     bypass_ = controller_->bypass;
     comp_en_ = controller_->comp_en;
 }
@@ -124,7 +128,8 @@ void Loop::preset_start(int band, double vctrl, double release_ns)
     if (!startb_ || band_ != band)
         throw std::runtime_error("the controller preset did not release the loop in band " + std::to_string(band));
     vctrl_ = limit(vctrl);
-    captured_select_ = active_select_ = select_;
+    captured_select_ = active_select_ = visible_select_ = launched_select_ = select_;
+    arrival_ns_ = never;
 
     // the sampler and the comparator latches start from the readings of a loop in lock
     code_ = 0b1100;
@@ -293,6 +298,7 @@ void Loop::clock_fall()
 {
     controller_->clk = 0;
     eval();
+    read_outputs();
     if (!comp_en_)
         return;
     if (!tables_.comparators) {
@@ -324,7 +330,7 @@ const Cycle& Loop::step()
 
     bool fall_due = true;
     for (;;) {
-        enum { none, fall, clock_up, clock_down, select, tap } kind = none;
+        enum { none, fall, clock_up, clock_down, arrival, open, close, select, tap } kind = none;
         double time = stop;
         Edge* next_tap = nullptr;
         auto consider = [&](double candidate, decltype(kind) what) {
@@ -341,6 +347,9 @@ const Cycle& Loop::step()
             consider(reference_edge(4 * (clock_edges_ - 1) + 2) + options_.clock_offset_ns, clock_down);
         else
             consider(clock_edge(clock_edges_), clock_up);
+        consider(arrival_ns_, arrival);
+        consider(open_ns_, open);
+        consider(close_ns_, close);
         consider(select_due_ns_, select);
         for (Edge& edge : edges_)
             if (edge.fired < taps && edge.tap_time(edge.fired + 1) < time) {
@@ -364,6 +373,16 @@ const Cycle& Loop::step()
         case clock_down:
             clock_high_ = false;
             clock_fall();
+            break;
+        case arrival:
+            select_arrives();
+            break;
+        case open:
+            window_open();
+            break;
+        case close:
+            transparent_ = false;
+            close_ns_ = never;
             break;
         case select:
             active_select_ = pending_select_;
@@ -408,13 +427,36 @@ void Loop::fire_tap(Edge& edge)
         ++edge.enabled;
 
     if (tap == taps) {
-        if (select_ != captured_select_) {
-            captured_select_ = select_;
-            pending_select_ = select_;
-            select_due_ns_ = time + options_.select_delay_ns;
-        }
+        ph8_ns_ = time;
+        open_ns_ = time + tables_.retime.window_open_ns;
+        close_ns_ = time + tables_.retime.window_close_ns;
         current_.output_edges.push_back(edge.enabled);
         current_.counted_edge = edge.index;
+    }
+}
+
+// a select that arrived before the window is taken on this ph8 edge
+void Loop::window_open()
+{
+    transparent_ = true;
+    open_ns_ = never;
+    if (visible_select_ != captured_select_) {
+        captured_select_ = pending_select_ = visible_select_;
+        select_due_ns_ = ph8_ns_ + tables_.retime.select_delay_ns;
+    }
+}
+
+// A select that arrives while the latches are transparent passes straight through them,
+// late and possibly while a tap pulse is already running, so it is flagged.
+void Loop::select_arrives()
+{
+    visible_select_ = launched_select_;
+    arrival_ns_ = never;
+    if (transparent_ && visible_select_ != captured_select_) {
+        const Retime& retime = tables_.retime;
+        captured_select_ = pending_select_ = visible_select_;
+        select_due_ns_ = now_ns_ + retime.select_delay_ns - retime.window_open_ns;
+        current_.select_aperture = true;
     }
 }
 

@@ -108,6 +108,21 @@ struct BiasLag {
     static BiasLag read(const std::string& path);
 };
 
+// retime.tbl: the select latches and the controller's select launch. The latches are
+// transparent from window_open_ns to window_close_ns after the ph8 rising edge, and a
+// select set up before the window reaches the taps select_delay_ns after ph8. The
+// controller clock edge that launches sel lies clock_ns after a ph0 edge, and sel reaches
+// the combiner launch_ns after that clock edge.
+struct Retime {
+    double select_delay_ns = 0.4;
+    double window_open_ns = 0;
+    double window_close_ns = 0;
+    double clock_ns = 0.5;
+    double launch_ns = 0;
+
+    static Retime read(const std::string& path);
+};
+
 struct Tables {
     LineTable line;
     ChargeTable charge_on;
@@ -116,6 +131,8 @@ struct Tables {
     LoopConstants loop;
     LineStart line_start;
     BiasLag bias;
+    // not read for a preset run, which makes no ratio change
+    Retime retime;
 };
 
 // output edges a reference cycle at a ratio code (0: x0.5 ... 3: x4)
@@ -130,8 +147,6 @@ struct LoopOptions {
     // controller clock edge after every fourth reference edge; in lock ph8 sits within
     // the static phase error of the reference edge, so this is also the phase against ph8
     double clock_offset_ns = 0.5;
-    // retimed select, clock-to-output from the ph8 rising edge
-    double select_delay_ns = 0.4;
 };
 
 // one reference cycle, as step() leaves it
@@ -156,6 +171,8 @@ struct Cycle {
     long counted_edge = -1;
     // a select change that reached the taps after the next ph1 edge
     bool select_late = false;
+    // a select change that reached the latches while they were transparent
+    bool select_aperture = false;
 
     double vctrl = 0;
     int code = 0;
@@ -243,6 +260,8 @@ private:
     void reference_fall(long index);
     void clock_rise();
     void clock_fall();
+    void window_open();
+    void select_arrives();
     void fire_tap(Edge& edge);
     void compare(const Edge& feedback, double reference_ns);
     bool tap_high(int tap, double time_ns) const;
@@ -291,10 +310,18 @@ private:
     int code_force_ = 0;
     long code_force_edges_ = 0;
 
+    // sel on its way from the controller, at the combiner's input, in the latches and at the taps
+    int launched_select_ = 0;
+    double arrival_ns_ = std::numeric_limits<double>::infinity();
+    int visible_select_ = 0;
     int captured_select_ = 0;
     int active_select_ = 0;
     int pending_select_ = 0;
     double select_due_ns_ = std::numeric_limits<double>::infinity();
+    double ph8_ns_ = 0;
+    double open_ns_ = std::numeric_limits<double>::infinity();
+    double close_ns_ = std::numeric_limits<double>::infinity();
+    bool transparent_ = false;
 
     double line_scale_ = 1;
     double charge_scale_ = 1;

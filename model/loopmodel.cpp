@@ -18,7 +18,7 @@ const char* help_text = R"(usage: loopmodel --tables DIR [--corner NAME] [--pres
 
 Runs the loop model with the Verilated controller on the block tables in DIR
 (line.tbl, line_start.tbl, charge_on.tbl, charge_bypass.tbl, comparator.tbl,
-loop.tbl, bias.tbl) and prints "name = number" lines.
+loop.tbl, bias.tbl, retime.tbl) and prints "name = number" lines.
 
   --tables DIR        folder of the tables
   --corner NAME       corner name, for messages only
@@ -30,7 +30,8 @@ loop.tbl, bias.tbl) and prints "name = number" lines.
   --compare FILE      the transistor lock run's "# pair INDEX REF_NS ERROR_PS" lines
                       (loopmeas --series), compared pair by pair with the preset run:
                       model_error_pct, model_error_pair and the model's series
-  --phases N          controller clock phases for the ratio changes (default 16)
+  --phases N          controller clock phases over a period for the ratio sweep
+                      (default 16): ratio_glitch_phases
   --check-line FILE   line delays measured between the table's points ("band vctrl_v
                       delay_ns" lines): line_interp_error_ps, the worst interpolation error
   --help
@@ -227,6 +228,8 @@ int main(int argc, char** argv)
             for (int each = 0; each < 8; ++each)
                 check_band(tables, each);
             check_charge(*tables.charge_bypass, "charge_bypass.tbl");
+            // the controller clock as the retime table measured it against ph0
+            loop_options.clock_offset_ns = tables.retime.clock_ns;
             band = table_band(tables, loop_options.period_ns);
             if (band < 0)
                 throw TableError("no band of line.tbl holds the period");
@@ -285,12 +288,21 @@ int main(int argc, char** argv)
         });
 
         attempt("ratio", [&] {
-            RatioChanges changes = ratio_changes(tables, options.phases, 60, loop_options);
+            RatioChanges changes = ratio_run(tables, 60, loop_options);
             if (changes.unlocked_phases > 0)
-                std::printf("# ratio changes: %d of %d clock phases ran without lock\n", changes.unlocked_phases,
-                            options.phases);
+                std::printf("# ratio changes: no lock at the controller clock phase\n");
             print("ratio_glitches", changes.glitches, 0);
             print("ratio_changes", changes.changes, 0);
+            print("ratio_late_selects", changes.late_selects, 0);
+            print("ratio_aperture_selects", changes.aperture_selects, 0);
+
+            // the same changes with the controller clock at every phase against ph8
+            RatioChanges sweep = ratio_changes(tables, options.phases, 60, loop_options);
+            if (sweep.unlocked_phases > 0)
+                std::printf("# ratio sweep: %d of %d clock phases ran without lock\n", sweep.unlocked_phases,
+                            options.phases);
+            print("ratio_glitch_phases", sweep.glitching_phases, 0);
+            print("ratio_phases", options.phases, 0);
         });
     }
 

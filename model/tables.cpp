@@ -378,17 +378,51 @@ BiasLag BiasLag::read(const std::string& path)
     return bias;
 }
 
+Retime Retime::read(const std::string& path)
+{
+    TableFile file(path);
+    Retime retime;
+    std::map<std::string, double*> slots = {{"select_delay_ns", &retime.select_delay_ns},
+                                           {"window_open_ns", &retime.window_open_ns},
+                                           {"window_close_ns", &retime.window_close_ns},
+                                           {"clock_ns", &retime.clock_ns},
+                                           {"launch_ns", &retime.launch_ns}};
+    std::map<std::string, bool> seen;
+    for (const Line& line : file.lines()) {
+        file.expect_columns(line, 2);
+        const std::string& key = line.words[0];
+        auto slot = slots.find(key);
+        if (slot == slots.end())
+            file.fail(line, "unknown key '" + key + "'");
+        if (seen[key])
+            file.fail(line, "key '" + key + "' given twice");
+        seen[key] = true;
+        *slot->second = file.number(line, 1, key.c_str());
+        if (*slot->second < 0)
+            file.fail(line, key + " must not be negative");
+    }
+    for (const auto& slot : slots)
+        if (!seen[slot.first])
+            throw TableError(path + ": no line for '" + slot.first + "'");
+    if (retime.window_close_ns < retime.window_open_ns)
+        throw TableError(path + ": window_close_ns lies before window_open_ns");
+    if (retime.select_delay_ns < retime.window_open_ns)
+        throw TableError(path + ": select_delay_ns lies before window_open_ns");
+    return retime;
+}
+
 Tables read_tables(const std::string& folder, bool preset_only)
 {
     auto in = [&](const char* name) { return folder + "/" + name; };
     Tables tables{LineTable::read(in("line.tbl")), ChargeTable::read(in("charge_on.tbl")), std::nullopt,
-                  std::nullopt, LoopConstants::read(in("loop.tbl")), {}, BiasLag::read(in("bias.tbl"))};
+                  std::nullopt, LoopConstants::read(in("loop.tbl")), {}, BiasLag::read(in("bias.tbl")), {}};
     // a table set without a start table stands for a settled line
     if (std::ifstream(in("line_start.tbl")).good())
         tables.line_start = LineStart::read(in("line_start.tbl"));
     if (!preset_only) {
         tables.charge_bypass = ChargeTable::read(in("charge_bypass.tbl"));
         tables.comparators = ComparatorTable::read(in("comparator.tbl"));
+        tables.retime = Retime::read(in("retime.tbl"));
     }
     return tables;
 }

@@ -161,11 +161,23 @@ def write_bias(name, folder):
         out.write(f"tau_ns {tau_ns:.3f}\n")
 
 
+def write_retime(name, folder):
+    with open(os.path.join(folder, "retime.tbl"), "w") as out:
+        out.write(f"# tests/cases/make_model_tables.py at {name}: no latch aperture and the select taken 0.4 ns after ph8,\n")
+        out.write("# so the logic bench tests the controller's selects alone\n")
+        out.write("select_delay_ns 0.4\n")
+        out.write("window_open_ns 0\n")
+        out.write("window_close_ns 0\n")
+        out.write("clock_ns 0.5\n")
+        out.write("launch_ns 0\n")
+
+
 def main():
     here = os.path.dirname(os.path.abspath(__file__))
     for name, shape in SHAPES.items():
         write_shape(name, shape, os.path.join(here, f"model_{name}"))
         write_bias(name, os.path.join(here, f"model_{name}"))
+        write_retime(name, os.path.join(here, f"model_{name}"))
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | Lock from reset, band search included (`lock_time`) | at most 10 us | | 7.73 us | | model, extracted line tables |
 | Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model, extracted line tables |
 | Phase error, model against transistors, worst of the first ten pairs (`model_agreement`) | at most 20 % | 6.1 % | 5.9 % | 6.3 % | loop (lock run) and the model on its tables |
-| Logic testbench failed checks (`logic_bench`), 38 cases | 0 | 0 | | | logic, RTL and model |
+| Logic testbench failed checks (`logic_bench`), 45 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
 | Controller routed with no violation (`route`) | 0 | 0 | | | flow, routed netlist |
 | Setup and hold slack at the kit's slow corner, 5 % derate (`setup_slow`, `hold_slow`) | at least 0 ns | 1.371 and 0.314 ns | | | flow, routed netlist |
@@ -130,7 +130,7 @@ In `signoff/edge_comb.toml` the line takes the same layout key, so the `line`, `
 | SETTLE | 2 | settle count per trial in units of 4 cycles | 14 (1.4 us) |
 | STATUS | 3 | lock[0], cal_done[1], cal_fail[2], loss_of_lock[3] (write 1 to clear), band in use[6:4] | 0x40 |
 
-The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8 for x2, and every tap for x4. They are flops loaded by the CTRL write, and the combiner retimes them on ph8, so a ratio change never relocks the loop. Writes in the first two controller cycles after reset are lost in the reset synchroniser.
+The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8 for x2, and every tap for x4. They are flops loaded by the CTRL write and launched on the rising edge of `clk_div4`, and the combiner retimes them in pulsed latches after ph8, so a ratio change never relocks the loop. A select edge must reach the combiner outside the latches' transparent window. With a kit flop in place of the controller's own, it arrives 710.5, 691.8 and 685.4 ps before the window at tt, ss and ff (project row `select_window`, model bench), and the routed clock tree must stay inside that margin. Both edges of `clk_div4` follow a rising reference edge, so a launch on the falling edge would give about the same margin (`rtl/README.md`). Writes in the first two controller cycles after reset are lost in the reset synchroniser.
 
 ## Controller flow
 
@@ -138,7 +138,7 @@ The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8
 
 ## Loop model
 
-`model/` holds an event-driven C++ model of the loop around the Verilated controller (`build/model/loopmodel`, `model/README.md`). It steps one reference cycle at a time: the ph8 edge is the ph0 edge plus the line delay D(band, `vctrl`), and `vctrl` steps by Q(e, `vctrl`)/C each cycle, where e is the phase error at the detector. It models the start-up pairing by count, the lock sampler's code, the clocked comparators and the select retiming on ph8, so it counts output edges through a ratio change. Every analog quantity comes from tables that the `model` bench measures on the transistor blocks at the corner, in its own run folder:
+`model/` holds an event-driven C++ model of the loop around the Verilated controller (`build/model/loopmodel`, `model/README.md`). It steps one reference cycle at a time: the ph8 edge is the ph0 edge plus the line delay D(band, `vctrl`), and `vctrl` steps by Q(e, `vctrl`)/C each cycle, where e is the phase error at the detector. It models the start-up pairing by count, the lock sampler's code, the clocked comparators, and the controller's select launch and the select latches' transparent window after ph8, so it counts output edges through a ratio change. Every analog quantity comes from tables that the `model` bench measures on the transistor blocks at the corner, in its own run folder:
 
 | Table | Measured by |
 |---|---|
@@ -147,15 +147,16 @@ The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8
 | comparator thresholds and sense | `vctrl_comp` clocked at 40 MHz on slow `vrep` ramps both ways |
 | loop capacitance, preset level and time constant, pull-up at release | the loop capacitor node with every block that hangs on it |
 | the first edges after an idle line starts, against the settled delay | one run of eight edges at the lock point |
+| select latch window and delay, controller clock and select launch against ph0 (`retime.tbl`) | a short run of the combiner, the clock divider and a kit flop for the controller's (`benches/model_retime.sp`), with the reference's delay to ph0 from the line start run |
 | the lag of the line's bias lines behind `vctrl` (`bias.tbl`) | a 10 mV `vctrl` step at the lock point: the share of the step left on the first edge after it, referred to a step at that edge's ph0, and the time constant of the rest |
 
-The bench prints `bandwidth_mhz`, the closed-loop -3 dB frequency of the sampled loop with the bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, the higher of the two modes (DR-17, DR-25), with `peaking_db` and the loop gains `beta_on` and `beta_bypass` beside it; `lock_us` (cold start from reset, band search included); `ratio_glitches` (every change between the four ratios at 16 phases of the controller clock against ph8); and the band that the search chose beside the one that the table puts the lock point in. The `loop` bench runs the same script in a reduced form (the preset band's fine points, the charge at the lock point, the start-up node, the line's first edges and the bias step) beside its lock run, runs the model from the same preset and compares the two pair by pair (`model_error_pct`, see Loop bench). `model/README.md` gives the model's equations, its bandwidth and its tests. `make model-crossings` runs the bench at the five crossing corners (`doc/crossings.md`).
+The bench prints `bandwidth_mhz`, the closed-loop -3 dB frequency of the sampled loop with the bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, the higher of the two modes (DR-17, DR-25), with `peaking_db` and the loop gains `beta_on` and `beta_bypass` beside it; `lock_us` (cold start from reset, band search included); `ratio_glitches` (every change between the four ratios at the controller clock phase measured at the corner, with a select inside the latches' window or past ph1 counted as a glitch; `ratio_glitch_phases` gives how many of 16 clock phases over a reference period would glitch); and the band that the search chose beside the one that the table puts the lock point in. The `loop` bench runs the same script in a reduced form (the preset band's fine points, the charge at the lock point, the start-up node, the line's first edges and the bias step) beside its lock run, runs the model from the same preset and compares the two pair by pair (`model_error_pct`, see Loop bench). `model/README.md` gives the model's equations, its bandwidth and its tests. `make model-crossings` runs the bench at the five crossing corners (`doc/crossings.md`).
 
 The line table is not taken on one `vctrl` staircase a band, as first planned. After a step the line needs several reference cycles before its delay settles (in a hand run of a 50 mV staircase in band 3 at tt, the second edge after a step was 14 ps short at mid-range and up to 84 ps short near 0.4 V), so a staircase that holds 5 ps needs about four cycles a level, and one with 25 mV levels took 36 CPU-minutes at tt (a `signoff sim` of that first form of the bench). Single-level runs start from a settled operating point and cost about 2 s a point at tt.
 
 ## Logic bench
 
-The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from `rtl/` and `model/` inside its own run folder, so a patched copy of the RTL is what it tests, and closes the controller's loops around the model on the table sets in `tests/cases/model_tt`, `model_ss` and `model_ff`. Those tables are generated by `tests/cases/make_model_tables.py` from the line and detector figures that the schematic benches gave, and say so. Its cases cover lock at each shape, a reference beyond the slowest and the fastest band (calibration fails, `cal_fail` set, lock never declared), lock points at mid-supply and at every band edge, reset in a search, recalibration, manual band, loss of lock from line shifts that leave the window, from a stuck pump and from exactly four wrong codes (after which lock must wait for 64 clean codes again), a reference phase jump through which lock holds, the late crossing of DR-14 (the exact band, and no trial bit cleared before its count ends), all 12 ratio changes at 8 clock phases, a line shift out of the window with clean codes that the first window check after it must see (`window_check_wake`), and a loss on wrong codes after such a shift, after which lock must not return on the stale window (`loss_codes_stale_window`). In every case the bench checks at each controller edge that the comparators run whenever their reading is used, are stopped in lock away from a check, and have run four cycles before each check. It prints `failures` (failed checks) and `cases`, then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which asserts reset at seven points of a calibration and prints `reset_unknowns`.
+The `logic` bench builds a Verilator testbench (`tests/logic/logic_tb.cpp`) from `rtl/` and `model/` inside its own run folder, so a patched copy of the RTL is what it tests, and closes the controller's loops around the model on the table sets in `tests/cases/model_tt`, `model_ss` and `model_ff`. Those tables are generated by `tests/cases/make_model_tables.py` from the line and detector figures that the schematic benches gave, and say so. Its cases cover lock at each shape, a reference beyond the slowest and the fastest band (calibration fails, `cal_fail` set, lock never declared), lock points at mid-supply and at every band edge, reset in a search, recalibration, manual band, loss of lock from line shifts that leave the window, from a stuck pump and from exactly four wrong codes (after which lock must wait for 64 clean codes again), a reference phase jump through which lock holds, the late crossing of DR-14 (the exact band, and no trial bit cleared before its count ends), all 12 ratio changes at 8 clock phases, a line shift out of the window with clean codes that the first window check after it must see (`window_check_wake`), a loss on wrong codes after such a shift, after which lock must not return on the stale window (`loss_codes_stale_window`), a lock on the last acquire cycle across a sweep of the wrong-code length (`lock_at_acquire_end`), one to three wrong codes and split wrong codes that keep lock against four that drop it, an acquire time-out in a manual band with the code held wrong, `recal` after a failure and in mid-search, lock exactly at the 64th clean code as the detector saw it, and a loss on the edge of a write-1-to-clear. In every case the bench checks at each controller edge that the comparators run whenever their reading is used, are stopped in lock away from a check, and have run four cycles before each check, that `lock` and `cal_fail` are never high together, and that `lock` is never high with `startb` low. It prints `failures` (failed checks) and `cases`, then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which asserts reset at seven points of a calibration, checks each output's reset value and that each reset point was reached, and prints `reset_unknowns`. The faults `lock_lost_two_codes`, `no_acquire_timeout`, `recal_keeps_cal_fail` and `lock_after_62_codes` plant the four mutations of DR-22 in a copy of the RTL, and `logic_bench` must fail on each.
 
 ## Loop bench
 
@@ -180,7 +181,7 @@ The fitted line keeps the schematic's bias section, so `vctrl` and `ifloor` carr
 
 In both reshaper-on runs the controller RTL drives `startb`, `band`, `sel`, `bypass` and `comp_en` through ngspice's `d_cosim` (Icarus), each through a kit buffer, and reads `clk_div4`, the comparator outputs and the sampler code back through bridges. A bench wrapper (`benches/ctrl_preset.sv`) starts it from preset codes with `rst_n` high from time zero: manual band (the one that the lock point search chose), x4, the sequencer released and the lock counter four counts short of its threshold (DR-11, DR-12). It also holds the lock count until 100 ns, because the sampler's first codes come from a line that holds no pulse yet. `startb` is then high from about 60 ps, and the start-up preset pulls `vctrl` up by about 35 mV while it rises. In the lock run the ratio changes are CTRL writes four reference cycles before each nominal segment end, so the selects move at a controller clock edge, and the segments are taken from the select edges in the run. The settling run makes no writes. The bench prints when the controller's lock flag rises in the settling run (`lock_flag_ns`), how often it falls afterwards (`lock_flag_falls`, which must be 0, or the bench fails) and how many wrong codes the lock detector counted after the hold (`lock_wrong_codes`). ngspice lowers the transient tolerance `trtol` from 7 to 1 when a circuit holds XSPICE devices, so every deck sets `xtrtol=7`. The lock run and the model tables run side by side, one thread a run, and the two settling runs follow the tables, since the fit needs them.
 
-`loopmeas` reads the raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 8 x4 cycles of the lock run, and ratio errors count the output edges in every reference cycle from those 8 cycles on, the first cycle after each ratio change left out. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed transistor run at tt.
+`loopmeas` reads the raw files. The phase error is the time from the ph8 edge of reference edge n to the ph0 edge of edge n+1. Duty, period jitter and the four x4 periods by position are taken on both output edges over the last 8 x4 cycles of the lock run, and ratio errors count the output edges in every reference cycle from those 8 cycles on, the cycle that holds each select edge against the nearer of the old and the new ratio. Time steps are at most 16 ps, which agreed with 8 ps steps within 0.5 ps on the bypassed transistor run at tt.
 
 ## Detector bench
 

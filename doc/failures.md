@@ -287,3 +287,13 @@ The pump follows `iref`, whose Vgs/R core spread 1.67 times over tt, ss, ff and 
 `icp` now comes from a bandgap-derived core of its own inside `iref`: two 20 uA branches over a 1:8 pair of the kit's vertical PNPs, each carrying Vbe/R2 + VT ln 8/R0, with R2/R0 chosen so that the current rises with temperature as fast as the resistors do. Only the sheet spread is left, and `icp` reads 8.67 to 11.68 uA, 1.35 times, flat within 0.3 % from -40 to 105 C and within 0.01 uA from 1.71 to 1.89 V. `icomp` and `ifloor` still come from the old core and did not move. Sensing the core's own node for start-up was not enough: in mismatch samples up to 30 % settled at 0.3 to 0.55 of the current with both PNPs nearly off. The start-up therefore compares a copy of the new core's current with 0.7 of the old core's. Strips of 0.69 um gave 1.374 times, because the kit's poly width corner adds 1.6 % between ss and ff, so the strips are 1.41 and 2.85 um wide (operating points and supply ramps of an `iref_start`-style deck at the eight points, 30 mismatch samples at each).
 
 The second attempt keeps the first attempt's timed reshaper drives, no sink MIM, switches 2.5 times as wide and the five-plate loop capacitor, with the pump mirror set to 31 uA at tt. Over `vctrl` from 0.4 to 1.4 V at 1.71 V the pump reads 26.4 to 37.9 uA and UP and DN differ by at most 8.2 % at tt, ss, ff and the crossings, with at least 32 mV of saturation margin (`cp_match` by `signoff sim` at each point). The bypassed zero reads 2.5, 5.4 and 2.7 ps at tt, ss and ff (`pdcp` by `signoff sim`). The model bench reads 7.79, 3.84 and 14.54 MHz of bandwidth and locks from start-up in 7.55, 7.73 and 5.63 us at tt, ss and ff with SETTLE 14 (`signoff sim` of the model bench, ff on the old reference's pump).
+
+## Ratio changes that could not glitch (DR-20)
+
+The loop model took every select 0.4 ns after ph8, a constant with no latch window, so `ratio_glitches` read 0 whatever the combiner or the controller's clock phase, and `loopmeas` started each segment one cycle after its select edge, so the transistor bench never counted the cycle that holds a ratio change. The model now takes the latches' window, their delay and the controller's select launch from a short run of the combiner and the divider at the corner, and counts a select that arrives inside the window as a glitch. `loopmeas` counts the straddling cycle against the old or the new ratio. A launch on the falling edge of `clk_div4` was considered and not built. Both edges of `clk_div4` follow a rising reference edge by the divider's delay, so the falling edge lands at about the same place against ph8, and its margin read 769.0 ps against 710.5 ps for the rising edge (model bench, tt). The design review had placed the window 1.0 to 1.3 ns and `sel` 0.85 to 1.4 ns after the reference edge. The run at tt puts the window 1.37 to 1.80 ns after it and `sel` 0.66 ns after it, so the rising launch already clears the window by 0.69 to 0.71 ns at tt, ss and ff. That margin comes from a kit flop standing in for the controller's own, without the routed clock tree.
+
+## Lock on the last acquire cycle, and a bench that missed the lock rules (DR-21, DR-22)
+
+The sequencer read `lock`, a flop, so when the 64th clean code reached the lock detector on the edge where the acquire count reached 255, the detector set `lock` while the sequencer took its time-out. `lock` and `cal_fail` were then high together for a cycle, and STATUS ended with `cal_fail` though the lock rule was met. After `recal` from lock, `lock` stayed high one edge with `startb` low, because the detector cleared only when it found detection already off. The sequencer now acts on the detector's lock-set condition, and the detector clears `lock` on the edge on which the sequencer ends detection (`recal` or the time-out).
+
+A detector that dropped lock on two wrong codes, a sequencer with no acquire time-out, a `recal` that kept `cal_fail` and a detector that locked after 62 codes each passed all 38 logic-bench cases. The old short-lock check took the longest clean run over four edges, which hid the two missing codes. The bench now counts codes as the detector sees them and has seven new cases, and it checks at every edge of every case that `lock` is never high beside `cal_fail` or beside a low `startb`. Each of the four mutations is a planted fault on `logic_bench`, caught with 11, 17, 3 and 82 failed checks (`signoff sim` of the logic bench on patched copies). On the old RTL the new bench fails `lock_at_acquire_end` at 190 wrong codes and `recalibration`. The reset test now also compares the reset values with the tables of `rtl/README.md` and counts reset points not reached into `reset_unknowns`.

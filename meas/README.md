@@ -34,6 +34,7 @@ loopmeas FILE.raw --vth 0.9 --ref v(ph0) --fb v(ph8) --out v(clk_out) \
 | `--ripple T0:T1` | with `--fb`, the controller's four-cycle pattern over the pairs whose reference edge lies from T0 to T1 seconds |
 | `--tref S` | nominal reference period |
 | `--segment R:T0:T1` | a run at ratio R (0.5, 1, 2 or 4) from T0 to T1 in seconds, given once for each segment. The first segment is the lock segment. |
+| `--ratio-from T` | `ratio_errors` counts only the reference cycles that start at or after T seconds |
 | `--settle-cycles N` | the x4 output figures use the last N whole reference cycles of the x4 segment instead of every whole cycle after the first two |
 | `--averaged-pairs N` | the settled mean of e (`spe_signed_ps`, and the reference of `lock_ns` and `settle_ns`) is taken over the last N pairs of the lock segment instead of 20 |
 | `--series` | prints the phase error series as `# pair INDEX REF_NS ERROR_PS` |
@@ -60,7 +61,7 @@ A whole reference cycle runs from one rising edge of the reference to the next, 
 | `pp_jitter_ps` | ps | the larger of (longest less shortest period) for rising and for falling output edges |
 | `period_rK_ps`, `period_fK_ps` | ps | mean period starting at the output edge in position K of a reference cycle (position 1 is the first edge after the reference edge), rising and falling |
 | `duty_pct` | % | high time over the period from rising to rising edge, for the cycle farthest from 50 % (a tie goes to the lower value) |
-| `ratio_errors` | count | over every segment, sum over the whole reference cycles after the first of the difference between the output edges (rising and falling) in the cycle and 2R |
+| `ratio_errors` | count | over every segment, sum over its whole reference cycles after the first of the difference between the output edges (rising and falling) in the cycle and 2R. A segment that starts where the one before it stops also counts its first cycle, and the cycle that holds its start against the nearer of the two segments' counts |
 | `power_mw` | mW | mean of minus the supply current, times vdd, over the whole reference cycles of the x4 segment |
 
 The phase error is e = t(ph0) - t(ph8), where each ph8 rising edge in the lock segment is paired with the nearest ph0 rising edge. In lock, ph8 edge n lands next to ph0 edge n+1, so e is the error that the PFD sees, and a feedback edge that arrives late gives a negative error. The tap edge for each tap is the one nearest its nominal place (reference edge plus K tref/N), so a buffer offset can never move a tap into the next cycle. The output figures need exactly R rising and R falling edges in every whole cycle that they use.
@@ -107,6 +108,8 @@ A figure that cannot be made is never printed as zero.
 | `output_duty` | 30 % duty, and 70 % with the edges swapped |
 | `output_order` | worst duty and worst jitter with unequal values in both orders |
 | `ratio_clean`, `ratio_missing` | four ratios with no error, and one missing edge counted once |
+| `ratio_straddle`, `ratio_straddle_new` | an edge dropped in the cycle that holds a select edge counts 1, and that cycle holding the new ratio's count counts 0 |
+| `ratio_from` | a missing edge before `--ratio-from` is left out, and counted without it |
 | `power` | 1 mA at 1.8 V gives 1.8 mW, the wrong sign fails, and a ramp is averaged over the whole cycles only |
 | `missing_file`, `garbled_points`, `no_binary`, `truncated`, `complex`, `bad_arguments`, `no_edges` | inputs that must fail, each with its message |
 | `ngspice_rc` | a raw file written by ngspice with three plots, its pulse edges and supply power |

@@ -4,7 +4,7 @@ The loop model steps the delay-locked loop one reference cycle at a time around 
 
 ## Tables
 
-The model reads seven plain-text tables from one folder. Lines that start with `#` are comments, and every other line holds whitespace-separated numbers in the units of the column names.
+The model reads eight plain-text tables from one folder. Lines that start with `#` are comments, and every other line holds whitespace-separated numbers in the units of the column names.
 
 | File | Columns | Content |
 |---|---|---|
@@ -15,8 +15,11 @@ The model reads seven plain-text tables from one folder. Lines that start with `
 | `comparator.tbl` | `name threshold_v sense` | rows `low`, `mid` and `high`. Sense +1 means the output reads 1 above the threshold |
 | `loop.tbl` | `key value` | `cap_pf`, `vdd_v`, `preset_v`, `preset_tau_ns` and `pullup_mv` |
 | `bias.tbl` | `key value` | `first_share` (0 to 1.5) and `tau_ns` (positive), the lag of the line's bias lines |
+| `retime.tbl` | `key value` | `select_delay_ns`, `window_open_ns`, `window_close_ns`, `clock_ns` and `launch_ns`, the select latches and the controller's select launch, below (none negative) |
 
-The phase error is e = t(ph0 edge n+1) - t(ph8 edge n), so a positive error means a short line, and positive charge raises `vctrl`. A table is refused, with the file and line in the message, when it cannot be opened, when a number does not parse as a whole, when a line has the wrong number of columns, when rows are out of order or split, when a key or comparator is missing, unknown or repeated, when a value lies outside its range, and when a band or a `vctrl` row has a single point. `loopmodel` also refuses a line table in which a band is missing or does not reach from `vdd`/2 up to `vdd` - 0.2 V (a slow band may end where the line drops pulses), a preset band that does not cover the preset run, and a charge row that does not span -200 to 200 ps.
+The phase error is e = t(ph0 edge n+1) - t(ph8 edge n), so a positive error means a short line, and positive charge raises `vctrl`. The `model` bench measures `retime.tbl` on the combiner alone (`benches/model_retime.sp`): the retime pulse that holds the select latches transparent, timed from the ph8 rising edge at vdd/2, the delay from ph8 to the latch output for a select set up before the pulse, the delay from the reference to each `clk_div4` edge, and the delay from `clk_div4` to `sel` at the combiner through a kit flop and the controller's output buffer. The flop stands in for the controller's own, and the routed clock tree is not included. `clock_ns` is the `clk_div4` delay less the delay from the reference to ph0 on the settled edge of the line start run, taken modulo the period, because the model's reference edge is the ph0 edge. The logic bench's tables hold no window (`window_open_ns` and `window_close_ns` both 0), so that bench sees the selects of the controller alone. The bench prints the time from the select edge to the nearer end of the window (`select_window_margin_ps`, negative inside it), and the same for a launch on the falling edge of `clk_div4` through an inverter and the same flop (`select_window_margin_fall_ps`).
+
+A table is refused, with the file and line in the message, when it cannot be opened, when a number does not parse as a whole, when a line has the wrong number of columns, when rows are out of order or split, when a key or comparator is missing, unknown or repeated, when a value lies outside its range, when the window of `retime.tbl` closes before it opens or its select delay ends before the window opens, and when a band or a `vctrl` row has a single point. `loopmodel` also refuses a line table in which a band is missing or does not reach from `vdd`/2 up to `vdd` - 0.2 V (a slow band may end where the line drops pulses), a preset band that does not cover the preset run, and a charge row that does not span -200 to 200 ps.
 
 ## Loop
 
@@ -30,9 +33,9 @@ While `startb` is low, the detector is reset, no edge enters the line and `vctrl
 
 The lock sampler takes code[3:0] = ph7, ph5, ph3, ph1 at every ph0 rising edge. The comparators read `vctrl` against the table's threshold with the table's sense on every falling edge of the controller clock, and hold their last result while `comp_en` is low. A comparator swapped on transistors therefore shows up as sense -1 and misleads the band search.
 
-The controller clock rises on every fourth reference edge plus `clock_offset_ns` (0.5 ns by default) and falls two reference edges later. At each rising edge the controller sees the latched comparator outputs and the code as they stand, and its own synchronisers add their two cycles.
+The controller clock rises on every fourth reference edge plus `clock_offset_ns` and falls two reference edges later. `loopmodel` takes the offset from `clock_ns` of `retime.tbl`, and the library's default is 0.5 ns. The controller's outputs are read after both clock edges, so a select launched on either edge is timed from that edge. At each rising edge the controller sees the latched comparator outputs and the code as they stand, and its own synchronisers add their two cycles.
 
-The combiner captures `sel` on every ph8 rising edge and applies it `select_delay_ns` (0.4 ns) later. Tap 8 is always enabled, and every enabled tap toggles the output. Output edges are counted per launched edge over its taps 1 to 8. A select change that is still on its way when a ph1 edge rises is flagged as late.
+A change of the controller's `sel` reaches the combiner `launch_ns` after the clock edge that made it. The select latches are transparent from `window_open_ns` to `window_close_ns` after every ph8 rising edge. A select that has reached the combiner when the window opens is taken on that edge and reaches the taps `select_delay_ns` after ph8. One that arrives after the window has closed is taken on the next ph8 edge. One that arrives while the latches are transparent passes through them and reaches the taps `select_delay_ns` - `window_open_ns` after its arrival, and the cycle is flagged, because on transistors such a select can be caught half-way or reach a tap while its pulse is running. Tap 8 is always enabled, and every enabled tap toggles the output. Output edges are counted per launched edge over its taps 1 to 8. A select change that is still on its way when a ph1 edge rises is flagged as late.
 
 ## Library
 
@@ -53,7 +56,7 @@ The combiner captures `sel` on every ph8 rising edge and applies it `select_dela
 | `preset_run`, `settling`, `read_pair_series`, `agreement` | the preset run, its settling, and its comparison with a transistor series |
 | `controller()` | the Verilated model itself |
 
-`Cycle` holds the cycle's reference edge, the pair compared in it (ph8 time and error), the edge launched in it (the lagged `vctrl` that its delay was read at, and the delay), the output edges of each launched edge whose tap 8 fired in it (usually one), the late-select flag, and `vctrl` and the code at its end. `stick_pump(q, n)` replaces the detector's charge by q fC in each of the next n reference cycles. `jump_reference(ps)` delays the reference edge that ends the next cycle, and that edge alone, which also moves a controller clock edge that falls on it. `force_comparators(low, mid, high)` takes 0 or 1 for each comparator, and -1 returns it to the table.
+`Cycle` holds the cycle's reference edge, the pair compared in it (ph8 time and error), the edge launched in it (the lagged `vctrl` that its delay was read at, and the delay), the output edges of each launched edge whose tap 8 fired in it (usually one), the late-select flag, the flag of a select that arrived inside the latches' window, and `vctrl` and the code at its end. `stick_pump(q, n)` replaces the detector's charge by q fC in each of the next n reference cycles. `jump_reference(ps)` delays the reference edge that ends the next cycle, and that edge alone, which also moves a controller clock edge that falls on it. `force_comparators(low, mid, high)` takes 0 or 1 for each comparator, and -1 returns it to the table.
 
 ### Preset start
 
@@ -74,7 +77,7 @@ loopmodel --tables DIR [--corner NAME] [--preset-band B --preset-vctrl V [--pres
 | `--preset-only` | the preset run alone, which needs band B in `line.tbl`, `charge_on.tbl` and `loop.tbl` |
 | `--preset-us T` | length of the preset run, 2 us by default |
 | `--compare FILE` | with the preset run, the transistor lock run's `# pair INDEX REF_NS ERROR_PS` lines from `loopmeas --series`; prints the agreement figures and the model's series as `# model_pair INDEX PH8_NS ERROR_PS` lines |
-| `--phases N` | controller clock phases for the ratio changes, at least 8, 16 by default |
+| `--phases N` | controller clock phases over a reference period for the sweep of the ratio changes (`ratio_glitch_phases`), at least 8, 16 by default |
 | `--check-line FILE` | line delays measured between the table's points, as `band vctrl_v delay_ns` lines; prints `line_interp_error_ps`, the worst difference from the interpolated table |
 
 Figures are printed as `name = number`, with `#` lines that give the bandwidth's K, C, zero and steepest gain. The exit status is 1 when a table is missing, garbled or too short, or when a figure cannot be made (its lines are then left out), and 2 for a bad command line.
@@ -91,8 +94,10 @@ Figures are printed as `name = number`, with `#` lines that give the bandwidth's
 | `lock_us` | us | from the release of reset to the controller clock edge that raises `lock`; when lock never rises, the run length (60 us) with a `#` line saying so, so the figure is a lower bound that fails the row |
 | `band_model` | | band in use when the cold start ends |
 | `cal_fail` | flag | the controller's `cal_fail` when the cold start ends |
-| `ratio_glitches` | edges | output edges missing or extra over every ratio change |
+| `ratio_glitches` | edges | output edges missing or extra over every ratio change, at the controller clock of `retime.tbl` |
 | `ratio_changes` | | ratio changes run |
+| `ratio_late_selects`, `ratio_aperture_selects` | cycles | cycles of those changes flagged late, and flagged for a select that arrived inside the window |
+| `ratio_glitch_phases` | | of `ratio_phases` controller clock phases spread over a reference period, those whose changes give any glitch |
 | `model_settle_ns` | ns | preset run, settling time as defined below |
 | `model_first_error_ps` | ps | preset run, error of the first compared pair |
 | `transistor_first_error_ps` | ps | with `--compare`, pair 0 of the transistor series |
@@ -104,7 +109,7 @@ Bandwidth. The loop is taken as a sampled small-signal loop at the lock point of
 
 Cold start. Reset is held for 8 reference cycles, then released, and the loop runs until `lock` or `cal_fail` rises, or 60 us pass.
 
-Ratio changes. For each of N controller clock offsets spread evenly over one reference period, the loop makes its own cold start and then writes CTRL through the 12 ordered pairs of the four ratios in one sequence (x4, x0.5, x1, x2, x4, x1, x4, x2, x0.5, x2, x1, x0.5, x4). Each write keeps the other CTRL bits and clears `recal`. For 12 cycles after a write, a launched edge may give the old or the new count, and for the 12 cycles that follow only the new count. Each edge away from the nearer allowed count is a glitch, and a cycle with a late select counts at least one. A phase that does not lock still runs its changes and is reported in a `#` line.
+Ratio changes. The loop makes its own cold start with the controller clock of `retime.tbl` and then writes CTRL through the 12 ordered pairs of the four ratios in one sequence (x4, x0.5, x1, x2, x4, x1, x4, x2, x0.5, x2, x1, x0.5, x4). Each write keeps the other CTRL bits and clears `recal`. For 12 cycles after a write, a launched edge may give the old or the new count, and for the 12 cycles that follow only the new count. Each edge away from the nearer allowed count is a glitch, and a cycle with a late select or a select inside the window counts at least one. The same changes then run at each of N controller clock offsets spread evenly over one reference period, which shows how much of the period the window and a late select take (`ratio_glitch_phases`, 1 of 16 in the model bench at tt). A phase that does not lock still runs its changes and is reported in a `#` line.
 
 Settling. The preset run starts in band B from V plus `pullup_mv` and lasts `--preset-us`. The settled error e_s is the mean over its last 20 pairs, and e(0) is the first compared pair. The settling time is the ph8 edge time of the first pair from which |e(n) - e_s| stays within 10 % of |e(0) - e_s|. A run that is still outside that band within its last 20 pairs is an error. Without `comparator.tbl` (`--preset-only`) the comparators read `vctrl` against 0 V, `vdd`/2 and `vdd`, which touches only the lock flag.
 
@@ -112,11 +117,11 @@ Agreement. Pair 0 on both sides is the first pair that the detector compares aft
 
 ## Limits
 
-Taps are spaced evenly, with no stage mismatch, and `vrep` equals `vctrl`. The retime latches have no aperture, so the sweep of the controller clock phase cannot find a metastable select capture. Charge reaches the loop capacitor at the reference edge of its pair, and the capacitor does not leak. The bias lag is a single pole measured with a small step, and the bias lines' own nonlinearity over a large step is not modelled.
+Taps are spaced evenly, with no stage mismatch, and `vrep` equals `vctrl`. A select that arrives inside the latches' window is counted as a glitch whether or not the transistors would resolve it, and no metastable settling time is modelled. Charge reaches the loop capacitor at the reference edge of its pair, and the capacitor does not leak. The bias lag is a single pole measured with a small step, and the bias lines' own nonlinearity over a large step is not modelled.
 
 ## Tests
 
-`ctest` runs the model on `tests/cases/model_tt` and on copies of it with a missing file, a garbled number, a short row, an unsorted line table, a narrow charge row, a missing band, a missing key, a preset `vctrl` outside its band, and a `bias.tbl` that is missing, garbled, repeated, out of range or short of a key. Every broken copy must exit 1 with the file named. A preset-only copy must print exactly the two preset figures.
+`ctest` runs the model on `tests/cases/model_tt` and on copies of it with a missing file, a garbled number, a short row, an unsorted line table, a narrow charge row, a missing band, a missing key, a preset `vctrl` outside its band, a `bias.tbl` that is missing, garbled, repeated, out of range or short of a key, and a `retime.tbl` that is missing or whose window closes before it opens. Every broken copy must exit 1 with the file named. The complete set must print `ratio_glitches` 0. Three copies change `retime.tbl` alone. With a select delay of 0.9 ns, past ph1 of the next edge, `ratio_glitches` and `ratio_late_selects` must be above 0 (`retime_slow`). With `sel` arriving 0.15 ns after ph8, inside a window from 0.1 to 0.35 ns, `ratio_glitches` and `ratio_aperture_selects` must be above 0 (`retime_aperture`), and with `sel` arriving at 0.5 ns, after that window, both must be 0 (`retime_clear`). A preset-only copy must print exactly the two preset figures.
 
 `model_test` checks the closed loop against the closed form of a loop without lag (beta 0.5 gives 18.40 MHz) and, with a lag, against the difference equations driven by a sine at the -3 dB and peak frequencies. It reads the bandwidth off hand-made charge tables with a flat centre and unequal shoulders (`tests/cases/model_shoulders*.tbl`), in both orders, and checks the shares that a `vctrl` step leaves on the first three edges.
 

@@ -58,6 +58,21 @@ Unused bits and addresses 4 to 7 read 0, and writes to them are ignored. The rat
 
 `band_manual` and BAND are read when a calibration starts (reset release or `recal`), so a change takes effect through `recal`. A new loss of lock in the same cycle as a write that clears loss_of_lock leaves the flag set.
 
+## Select launch
+
+`sel` is launched on the rising edge of `clk`. The combiner retimes it in pulsed latches, which are transparent for a short window after every ph8 rising edge, and in lock ph8 lies at the ph0 edge of the next reference edge. A `sel` edge that reaches the combiner inside that window passes through the latches late and can cut or add an output pulse, so it must arrive before the window opens or after it closes. Both edges of `clk_div4` follow a rising reference edge by the divider's delay, so a launch on the falling edge lands at the same place against ph8 and gives no margin of its own.
+
+| Figure (model bench) | tt | ss | ff |
+|---|---|---|---|
+| latches transparent after ph8 | 0.276 to 0.705 ns | 0.353 to 0.888 ns | 0.239 to 0.570 ns |
+| reference to ph0 | 1.094 ns | 1.230 ns | 1.019 ns |
+| reference to `clk_div4`, rising and falling edge | 0.329 and 0.281 ns | 0.433 and 0.376 ns | 0.260 and 0.220 ns |
+| `clk_div4` to `sel` at the combiner, kit flop and output buffer, rising launch | 0.330 ns | 0.457 ns | 0.312 ns |
+| `sel` edge to the window (`select_window_margin_ps`), rising launch | 710.5 ps | 691.8 ps | 685.4 ps |
+| the same, falling launch (`select_window_margin_fall_ps`) | 769.0 ps | 740.4 ps | 793.8 ps |
+
+At every corner `sel` arrives before the window opens. The kit flop stands in for the controller's own, and the routed clock tree is not included, so the clock insertion delay and the output path of the routed block must stay inside the margin. The project row `select_window` holds the margin of the rising launch at 0 ps or more at every corner.
+
 ## Calibration
 
 After reset `startb` is low and `band` holds the first trial code (4). Every trial and the final release follow the same steps: `startb` low for 4 cycles (the preset), `startb` high, then the settle count of SETTLE x 4 cycles.
