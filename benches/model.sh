@@ -18,12 +18,16 @@ jobs=3
 # A 150 mV grid through vdd/2: every band at vdd/2 and at the top of the grid, and the bands
 # that the band search can reach from the top down past their lock points. The selected band
 # on 25 mV around its lock point; the points between the 50 mV ones check the interpolation.
+# Every other band that the search can reach takes the same 25 mV points over 50 mV either
+# side of the place where the search reads it, because the coarse points' noise alone would
+# fail the check there.
 # The preset tables span only the preset run, which the model needs from 0.1 V below the
 # lock point up to the release pull-up (about 35 mV).
 coarse_step=0.15
 coarse_low=0.4
 fine_step=0.025
 fine_half_range=0.15
+search_half_range=0.05
 preset_half_range=0.1
 start_edges=8
 timed_edge=$start_edges
@@ -664,26 +668,72 @@ echo "vctrl_coarse_v = $vlock"
 # the selected band near its lock point, detector curves there and the loop capacitor node;
 # the detector curves are taken at the coarse grid's lock point, within about 20 mV of the fine one
 line_deck line_fine 20p $(fine_points "$band" "$vlock" $fine_half_range)
+
+# the other reachable bands where the search reads them: at the coarse lock point, where
+# vctrl comes to rest, or at the mid threshold for a band that holds none, kept inside the
+# band's points so that no point passes the delay limit
+awk -v selected="$band" -v swept="$swept" -v mid="${mid_threshold% *}" -v h=$search_half_range '
+  BEGIN { n = split(swept, list, " "); for (k = 1; k <= n; k++) if (list[k] != selected) want[list[k]] = 1 }
+  ($1 in want) { b = $1; m[b]++; v[b, m[b]] = $2; d[b, m[b]] = $3 }
+  END {
+    for (b in want) {
+      centre = mid
+      if (centre < v[b, 1] + h) centre = v[b, 1] + h
+      if (centre > v[b, m[b]] - h) centre = v[b, m[b]] - h
+      for (i = 1; i < m[b]; i++)
+        if (d[b, i] >= 6.25 && d[b, i + 1] <= 6.25) { centre = v[b, i] + (v[b, i + 1] - v[b, i]) * (d[b, i] - 6.25) / (d[b, i] - d[b, i + 1]); break }
+      printf "%d %.4f\n", b, centre
+    }
+  }' "$work/line_coarse.rows" | sort -n > "$work/search_centres.txt"
+search_decks=()
+while read -r search_band centre; do
+  line_deck line_search_$search_band 20p $(fine_points "$search_band" "$centre" $search_half_range)
+  search_decks+=(line_search_$search_band)
+done < "$work/search_centres.txt"
+echo "# search bands: $(awk '{ printf "%s at %s V  ", $1, $2 }' "$work/search_centres.txt")"
+
 lock_charge_decks charge_on_lock 0 "$vlock" $charge_span_lock
 lock_charge_decks charge_bypass_lock 1 "$vlock" $charge_span_lock
 start_deck "$vlock"
 line_start_deck "$band" "$vlock"
 bias_deck "$band" "$vlock"
 retime_deck
-run_decks line_fine bias charge_on_lock charge_bypass_lock charge_on_lock_dense charge_bypass_lock_dense start line_start retime
+run_decks line_fine "${search_decks[@]}" bias charge_on_lock charge_bypass_lock charge_on_lock_dense charge_bypass_lock_dense start line_start retime
 write_line_start "$band" "$vlock"
 write_retime_table || exit 1
 write_bias_table "$band" "$vlock"
 awk '$1 == "#" && $2 == "measured_share" { print "bias_measured_share =", $3 } $1 == "first_share" { print "bias_first_share =", $2 } $1 == "tau_ns" { print "bias_tau_ns =", $2; printf "bias_pole_mhz = %.2f\n", 1e3 / (2 * 3.14159265 * $2) }' "$tables/bias.tbl"
 
 fine_tables "$band" 7
-awk -v b="$band" -v v="$vlock" -v h=$fine_half_range '!($1 == b && $2 > v - h - 0.01 && $2 < v + h + 0.01)' "$work/line_coarse.rows" > "$work/line.rows"
-cat "$work/line_fine_table.rows" >> "$work/line.rows"
+cp "$work/line_coarse.rows" "$work/line.rows"
+# fine rows in place of the coarse ones around a centre
+replace_rows() {
+  local rows_band=$1 centre=$2 half=$3 rows=$4
+  awk -v b="$rows_band" -v v="$centre" -v h="$half" '!($1 == b && $2 > v - h - 0.01 && $2 < v + h + 0.01)' "$work/line.rows" > "$work/line.rows.new"
+  cat "$rows" >> "$work/line.rows.new"
+  mv "$work/line.rows.new" "$work/line.rows"
+}
+replace_rows "$band" "$vlock" $fine_half_range "$work/line_fine_table.rows"
+echo "# and from line_search_*.sp: points halfway between the rows that the search bands add around their centres" >> "$tables/line_check.txt"
+# A band that lost a point keeps its coarse rows and gives no check point, so the model
+# fails line_interp_search_ps if its search releases that band.
+while read -r search_band centre; do
+  line_rows line_search_$search_band > "$work/line_search_$search_band.rows"
+  asked=$(fine_points "$search_band" "$centre" $search_half_range | wc -w)
+  kept=$(wc -l < "$work/line_search_$search_band.rows")
+  if [ "$kept" -ne "$asked" ]; then
+    echo "# band $search_band kept $kept of $asked points around $centre V, and stays on the coarse grid"
+    continue
+  fi
+  fine_split "$work/line_search_$search_band.rows" "$search_band" > "$work/line_search_table_$search_band.rows" 2>> "$tables/line_check.txt"
+  replace_rows "$search_band" "$centre" $search_half_range "$work/line_search_table_$search_band.rows"
+done < "$work/search_centres.txt"
 {
   echo "# line.tbl from line_*.sp (benches/line.sp circuit, one transient a point) at $corner"
   echo "# delay_ns: ph0 to ph8 at vdd/2, rising edge $timed_edge after the line starts from its operating point; bands $swept on a"
   echo "# $coarse_step V grid from the top down past their lock points, the others at $vgrid and $vmid V only,"
-  echo "# the selected band on $(awk -v s=$fine_step 'BEGIN { print 2 * s }') V within $fine_half_range V of its lock point"
+  echo "# the selected band on $(awk -v s=$fine_step 'BEGIN { print 2 * s }') V within $fine_half_range V of its lock point, and the"
+  echo "# other swept bands on the same grid within $search_half_range V of their lock points (or the mid threshold): $(awk '{ printf "%s at %s V ", $1, $2 }' "$work/search_centres.txt")"
   echo "# band vctrl_v delay_ns"
   sort -k1,1n -k2,2g "$work/line.rows"
 } > "$tables/line.tbl"
@@ -702,8 +752,10 @@ echo "tables_cpu_s = $(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
 "$model" --tables "$tables" --corner "$corner" --check-line "$tables/line_check.txt" > "$work/model.txt" 2> "$work/model.err" \
   || { echo "error: loopmodel failed: $(cat "$work/model.err")" >&2; exit 1; }
 cat "$work/model.txt"
-awk -v l=$interp_limit_ps '$1 == "line_interp_error_ps" { seen = 1; if ($3 > l) exit 1 } END { exit !seen }' "$work/model.txt" \
-  || { echo "error: the line table's interpolation error is over $interp_limit_ps ps or was not measured" >&2; status=1; }
+for figure in line_interp_error_ps line_interp_search_ps; do
+  awk -v name=$figure -v l=$interp_limit_ps '$1 == name { seen = 1; if (!($3 <= l)) exit 1 } END { exit !seen }' "$work/model.txt" \
+    || { echo "error: the line table's $figure is over $interp_limit_ps ps or was not measured" >&2; status=1; }
+done
 
 # the model extends a band's curve past its points silently, so a search that ends
 # outside the swept bands has read a band held at two points

@@ -103,9 +103,18 @@ Figure lockTime(const std::vector<PhasePair>& series, int averagedPairs)
 Figure settleTime(const std::vector<PhasePair>& series, int averagedPairs)
 {
     double mean = settledMean(series, averagedPairs);
-    double band = 0.1 * std::fabs(series.front().error - mean);
-    if (!(band > 0))
-        throw MeasError("settling time needs a first phase error that differs from the settled mean");
+    double step = std::fabs(series.front().error - mean);
+
+    // a first error inside the settled pairs' own scatter leaves no step, and its 10 % band
+    // would only time the noise
+    double scatter = 0;
+    for (size_t index = series.size() - averagedPairs; index < series.size(); ++index)
+        scatter = std::max(scatter, std::fabs(series[index].error - mean));
+    if (step <= scatter)
+        throw MeasError("no step to settle from: the first phase error (" + std::to_string(series.front().error * 1e12) +
+                        " ps) lies within " + std::to_string(scatter * 1e12) + " ps of the mean of the last " +
+                        std::to_string(averagedPairs) + " pairs, the spread of those pairs about it");
+    double band = 0.1 * step;
 
     long lastOutside = -1;
     for (size_t index = 0; index < series.size(); ++index)

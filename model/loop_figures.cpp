@@ -190,10 +190,18 @@ ColdStart cold_start(Loop& loop, double max_us)
     double release_ns = loop.time_ns();
     loop.set_reset(false);
 
-    long max_cycles = static_cast<long>(max_us * 1e3 / loop.options().period_ns) + 1;
-    loop.run_until([](const Loop& state) { return state.lock() || state.cal_fail(); }, max_cycles);
-
     ColdStart result;
+    long max_cycles = static_cast<long>(max_us * 1e3 / loop.options().period_ns) + 1;
+    bool released = loop.startb();
+    loop.run_until(
+        [&](const Loop& state) {
+            if (state.startb() && !released)
+                result.releases.push_back(state.band());
+            released = state.startb();
+            return state.lock() || state.cal_fail();
+        },
+        max_cycles);
+
     result.locked = loop.lock();
     result.lock_us = result.locked ? (loop.clock_ns() - release_ns) * 1e-3 : 0;
     result.cal_fail = loop.cal_fail();
@@ -286,9 +294,16 @@ Settling settling(const PairSeries& series)
     result.pairs = static_cast<int>(series.error_ps.size());
     result.settled_error_ps = settled_mean(series.error_ps);
     result.first_error_ps = series.error_ps.front();
-    double band_ps = 0.1 * std::fabs(result.first_error_ps - result.settled_error_ps);
-    if (!(band_ps > 0))
-        throw FigureError("the first phase error equals the settled one, so there is nothing to settle");
+    double step_ps = std::fabs(result.first_error_ps - result.settled_error_ps);
+
+    // as loopmeas: a first error inside the settled pairs' scatter is no step
+    double scatter_ps = 0;
+    for (size_t index = series.error_ps.size() - averaged_pairs; index < series.error_ps.size(); ++index)
+        scatter_ps = std::max(scatter_ps, std::fabs(series.error_ps[index] - result.settled_error_ps));
+    if (step_ps <= scatter_ps)
+        throw FigureError("no step to settle from: the first phase error lies within " + number(scatter_ps) +
+                          " ps of the mean of the last " + std::to_string(averaged_pairs) + " pairs");
+    double band_ps = 0.1 * step_ps;
 
     long last_outside = -1;
     for (size_t index = 0; index < series.error_ps.size(); ++index)

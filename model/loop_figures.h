@@ -51,6 +51,8 @@ struct ColdStart {
     double lock_us = 0;
     bool cal_fail = false;
     int band = -1;
+    // band of every release, the search's trials first and the final band last
+    std::vector<int> releases;
 };
 
 // reset, release, band search, lock; at most max_us of model time after the release

@@ -34,9 +34,11 @@ public:
     double lowest_vctrl(int band) const;
     double highest_vctrl(int band) const;
 
-    // linear in vctrl, extended with the end slope outside the grid
+    // cubic Hermite in vctrl through the band's points, with the chords of the neighbours
+    // as node slopes, extended with the end slope outside the grid
     double delay_ns(int band, double vctrl) const;
     double slope_ns_per_v(int band, double vctrl) const;
+    const std::vector<Point>& points(int band) const { return curve(band); }
 
     // vctrl at which the delay equals period_ns, if the grid holds it
     std::optional<double> lock_vctrl(int band, double period_ns) const;
@@ -91,8 +93,8 @@ struct LoopConstants {
     static LoopConstants read(const std::string& path);
 };
 
-// line_start.tbl: how much longer than the settled delay each of the first edges after
-// release takes, since a line that has been idle runs its first edges fast
+// line_start.tbl: the time added to the settled delay of each of the first edges after
+// release, mostly negative, since a line that has been idle runs its first edges fast
 struct LineStart {
     std::vector<double> offset_ns;
 

@@ -9,6 +9,7 @@
 #include <iostream>
 #include <optional>
 #include <string>
+#include <vector>
 
 using namespace loop_model;
 
@@ -24,8 +25,8 @@ loop.tbl, bias.tbl, retime.tbl) and prints "name = number" lines.
   --corner NAME       corner name, for messages only
   --preset-band B     preset run in band B from vctrl V plus the table's pull-up:
   --preset-vctrl V    model_settle_ns, model_first_error_ps
-  --preset-only       only the preset run; needs band B in line.tbl, charge_on.tbl,
-                      loop.tbl and bias.tbl
+  --preset-only       only the preset run; needs band B in line.tbl, and charge_on.tbl,
+                      loop.tbl, bias.tbl and line_start.tbl
   --preset-us T       length of the preset run (default 2)
   --compare FILE      the transistor lock run's "# pair INDEX REF_NS ERROR_PS" lines
                       (loopmeas --series), compared pair by pair with the preset run:
@@ -33,7 +34,9 @@ loop.tbl, bias.tbl, retime.tbl) and prints "name = number" lines.
   --phases N          controller clock phases over a period for the ratio sweep
                       (default 16): ratio_glitch_phases
   --check-line FILE   line delays measured between the table's points ("band vctrl_v
-                      delay_ns" lines): line_interp_error_ps, the worst interpolation error
+                      delay_ns" lines): line_interp_error_ps, the worst interpolation error,
+                      and with the cold start line_interp_search_ps, the worst where the
+                      band search reads each band that it released
   --help
 
 Exit status: 0 when every figure was made, 1 when a table is missing, garbled or
@@ -135,12 +138,18 @@ void check_band(const Tables& tables, int band)
     }
 }
 
-double line_interp_error_ps(const LineTable& line, const std::string& path)
+struct CheckPoint {
+    int band;
+    double vctrl;
+    double delay_ns;
+};
+
+std::vector<CheckPoint> read_check_points(const LineTable& line, const std::string& path)
 {
     FILE* file = std::fopen(path.c_str(), "r");
     if (!file)
         throw TableError(path + ": cannot open");
-    double worst = -1;
+    std::vector<CheckPoint> points;
     char text[256];
     int number = 0;
     while (std::fgets(text, sizeof text, file)) {
@@ -148,19 +157,75 @@ double line_interp_error_ps(const LineTable& line, const std::string& path)
         std::string content(text);
         if (content.find_first_not_of(" \t\r\n") == std::string::npos || content[content.find_first_not_of(" \t")] == '#')
             continue;
-        int band = -1;
-        double vctrl = 0, delay = 0;
+        CheckPoint point{-1, 0, 0};
         char extra = 0;
-        if (std::sscanf(text, "%d %lf %lf %c", &band, &vctrl, &delay, &extra) != 3 || !line.has_band(band) ||
-            vctrl < line.lowest_vctrl(band) || vctrl > line.highest_vctrl(band)) {
+        if (std::sscanf(text, "%d %lf %lf %c", &point.band, &point.vctrl, &point.delay_ns, &extra) != 3 ||
+            !line.has_band(point.band) || point.vctrl < line.lowest_vctrl(point.band) ||
+            point.vctrl > line.highest_vctrl(point.band)) {
             std::fclose(file);
             throw TableError(path + ":" + std::to_string(number) + ": not a check point inside line.tbl");
         }
-        worst = std::max(worst, std::fabs(line.delay_ns(band, vctrl) - delay) * 1e3);
+        points.push_back(point);
     }
     std::fclose(file);
-    if (worst < 0)
+    if (points.empty())
         throw TableError(path + ": no check point");
+    return points;
+}
+
+double interp_error_ps(const LineTable& line, const CheckPoint& point)
+{
+    return std::fabs(line.delay_ns(point.band, point.vctrl) - point.delay_ns) * 1e3;
+}
+
+double line_interp_error_ps(const LineTable& line, const std::vector<CheckPoint>& points)
+{
+    double worst = 0;
+    for (const CheckPoint& point : points)
+        worst = std::max(worst, interp_error_ps(line, point));
+    return worst;
+}
+
+// A trial band is read where vctrl comes to rest, at its lock point, or when vctrl passes
+// the mid threshold on its way down, so every band that the cold start released needs a
+// check point between the table's points around its lock point, or around the threshold
+// when the band holds none.
+double line_interp_search_ps(const Tables& tables, const std::vector<CheckPoint>& points,
+                             const std::vector<int>& releases, double period_ns)
+{
+    if (releases.empty())
+        throw FigureError("the cold start released no band");
+    double worst = 0;
+    std::vector<int> bands = releases;
+    std::sort(bands.begin(), bands.end());
+    bands.erase(std::unique(bands.begin(), bands.end()), bands.end());
+    for (int band : bands) {
+        const std::vector<Point>& grid = tables.line.points(band);
+        std::optional<double> lock = tables.line.lock_vctrl(band, period_ns);
+        double read = std::clamp(lock ? *lock : tables.comparators->mid.threshold_v, grid.front().x, grid.back().x);
+        size_t upper = 1;
+        while (upper + 1 < grid.size() && grid[upper].x < read)
+            ++upper;
+        double low = grid[upper - 1].x, high = grid[upper].x;
+        // on a table point either neighbouring interval will do
+        if (read == high && upper + 1 < grid.size())
+            high = grid[upper + 1].x;
+        if (read == low && upper >= 2)
+            low = grid[upper - 2].x;
+
+        bool covered = false;
+        for (const CheckPoint& point : points)
+            if (point.band == band && point.vctrl > low && point.vctrl < high) {
+                covered = true;
+                worst = std::max(worst, interp_error_ps(tables.line, point));
+            }
+        if (!covered) {
+            char message[200];
+            std::snprintf(message, sizeof message, "no check point in band %d between %.4f and %.4f V, around %s at %.4f V",
+                          band, low, high, lock ? "its lock point" : "the mid threshold", read);
+            throw FigureError(message);
+        }
+    }
     return worst;
 }
 
@@ -249,8 +314,12 @@ int main(int argc, char** argv)
         }
     };
 
+    std::vector<CheckPoint> check_points;
     if (!options.check_line.empty())
-        attempt("line check", [&] { print("line_interp_error_ps", line_interp_error_ps(tables.line, options.check_line), 2); });
+        attempt("line check", [&] {
+            check_points = read_check_points(tables.line, options.check_line);
+            print("line_interp_error_ps", line_interp_error_ps(tables.line, check_points), 2);
+        });
 
     if (!options.preset_only) {
         attempt("bandwidth", [&] {
@@ -285,6 +354,17 @@ int main(int argc, char** argv)
             }
             print("band_model", start.band, 0);
             print("cal_fail", start.cal_fail, 0);
+            std::printf("# band search: released in band");
+            for (int each : start.releases)
+                std::printf(" %d", each);
+            std::printf("\n");
+            if (!options.check_line.empty())
+                attempt("line check", [&] {
+                    if (check_points.empty())
+                        throw FigureError("no check point was read");
+                    print("line_interp_search_ps",
+                          line_interp_search_ps(tables, check_points, start.releases, loop_options.period_ns), 2);
+                });
         });
 
         attempt("ratio", [&] {

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the logic bench's model tables, tests/cases/model_*, from schematic bench figures and the line's measured bias lag."""
+"""Write the logic bench's model tables, tests/cases/model_*, from schematic bench figures and the line's measured bias lag,
+and line check points from the same line shape for the model's table tests."""
 
 import math
 import os
@@ -41,6 +42,7 @@ BOOST_HALF_WIDTH_PS = 100.0
 # the start-up bench leaves vctrl 0.0 mV below the supply after 150 ns of preset from ground
 PRESET_TAU_NS = 10.0
 VCTRL_STEP = 0.025
+CHECK_REACH = 0.05
 PHASE_STEP_PS = 5
 PHASE_SPAN_PS = 400
 
@@ -114,6 +116,18 @@ def write_shape(name, shape, folder):
         for b in range(8):
             for v in grid:
                 out.write(f"{b} {v:.3f} {delay(b, v):.5f}\n")
+
+    # check points halfway between the rows, near every band's lock point and vdd/2
+    with open(os.path.join(folder, "line_check.txt"), "w") as out:
+        out.write(origin + "\n")
+        out.write(f"# line_check.txt: halfway between the rows of line.tbl within {CHECK_REACH} V of each band's lock point or vdd/2\n")
+        out.write("# band vctrl_v delay_ns\n")
+        for b in range(8):
+            centres = [vdd / 2] + ([lock_point(b)] if lock_point(b) is not None else [])
+            for low, high in zip(grid, grid[1:]):
+                v = (low + high) / 2
+                if any(abs(v - centre) <= CHECK_REACH for centre in centres):
+                    out.write(f"{b} {v:.4f} {delay(b, v):.5f}\n")
 
     phases = range(-PHASE_SPAN_PS, PHASE_SPAN_PS + 1, PHASE_STEP_PS)
     for mode, boosted in (("on", True), ("bypass", False)):

@@ -51,7 +51,7 @@ A whole reference cycle runs from one rising edge of the reference to the next, 
 | `spe_signed_ps` | ps | mean of e over the last 20 pairs of the lock segment (`--averaged-pairs`) |
 | `spe_ps` | ps | magnitude of `spe_signed_ps`, taken after averaging |
 | `lock_ns` | ns | time of the reference edge of the first pair from which every e stays within 10 ps of `spe_signed_ps`, 0 when every pair does; a loop that settles only inside the last 20 pairs is an error, since their mean is then no static phase error |
-| `settle_ns` | ns | time of the feedback edge of the first pair from which every e stays within 10 % of the first pair's distance from `spe_signed_ps`; the same definition as the loop model's `model_settle_ns` |
+| `settle_ns` | ns | time of the feedback edge of the first pair from which every e stays within 10 % of the first pair's distance from `spe_signed_ps`; the same definition as the loop model's `model_settle_ns`. A first pair no farther from that mean than the farthest of the averaged pairs has no step to settle from, and a series still outside the band within the averaged pairs has not settled. Both are errors |
 | `ripple_ps` | ps | peak-to-peak over the four positions of the mean of e at each position, on the pairs of the `--ripple` window cut to whole patterns of four from the first, after the least-squares line over the pair index is taken out; at least three whole patterns, and a missing pair between them is an error |
 | `ripple_pairs` | count | pairs that `ripple_ps` used |
 | `flag_rise_ns` | ns | first rising edge of the flag |
@@ -102,6 +102,8 @@ A figure that cannot be made is never printed as zero.
 | `phase_alternating` | errors of +20 and -40 ps give -10 ps signed and 10 ps magnitude, and no lock |
 | `phase_unsettled` | a late jump in the last pair never settles, and 15 pairs are too few |
 | `phase_late_settle` | an error that settles inside the 20 averaged pairs gives no lock time |
+| `phase_settle`, `phase_averaged_pairs` | the settling time of a decaying error, and the same in 15 pairs, too few for 20 and timed against the mean of the last four |
+| `phase_settle_flat` | a constant error, and one with 0.5 ps of scatter from the first pair on, have no step to settle from |
 | `ripple`, `ripple_trend`, `ripple_missing` | a pattern of +1, -1, -1, +1 ps on a falling error gives 2 ps and two patterns are too few, a falling error alone gives 0, and a dropped feedback edge is refused |
 | `taps`, `taps_swapped`, `taps_wrap`, `taps_order` | tap times and spacing error, two swapped taps, an error only in tap 8 to the next tap 1, and unequal errors in both orders |
 | `output_clean`, `output_positions` | periods and duty of a clean output, and a late second edge in every cycle, which shows only in positions 1 and 2 |
