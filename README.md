@@ -82,7 +82,7 @@ The `.ci/run` of commit 830d044 on a clean clone, with an empty HOME, exited 0 a
 | `pdcp` | 305 with its 10 mismatch samples | `signoff sim`, commit de7e527 | 45 |
 | `cp_match` | 5.3 | `signoff sim` of the tree that went back to the 12.5 uA pump after 1b18001 | 10 |
 | `spacing`, one sample | about 92 | `signoff sim` of the deck of 337ed43, two samples | 50 |
-| `model`, extracted | 852 | `signoff sim`, commit de7e527, beside other benches | 80 |
+| `model`, extracted | 1175 (tables) | `signoff sim` of the tree of 8cd8bc3, beside other benches | 90 |
 | `loop`, extracted | 1036 | `signoff sim`, commit de7e527, beside other benches | 110 |
 | `range` | 190 (no corners) | `signoff sim`, commit de7e527 | 30 |
 | `noise`, schematic line, at ss | 290 | `signoff sim`, commit de7e527 | 65 |
@@ -142,7 +142,7 @@ The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8
 
 | Table | Measured by |
 |---|---|
-| line delay for every band against `vctrl` | one short transient a point on the line bench's circuit, timed on the eighth edge after the idle start, where the delay has settled, so that the start offsets are counted once (DR-26): every band at vdd/2 and at the top of a 150 mV grid through vdd/2, the bands that the band search can reach (a lock point within 30 mV of vdd/2 or of the mid threshold counts both ways) on that grid from the top to one or two points past their lock points, and the selected band every 50 mV within 0.15 V of its lock point, checked at the points halfway between (`line_interp_error_ps`, at most 5 ps) |
+| line delay for every band against `vctrl` | one short transient a point on the line bench's circuit, timed on the eighth edge after the idle start, where the delay has settled, so that the start offsets are counted once (DR-26): every band at vdd/2 and at the top of a 150 mV grid through vdd/2, the bands that the band search can reach (a lock point within 30 mV of vdd/2 or of the mid threshold counts both ways) on that grid from the top to one or two points past their lock points, and the selected band every 50 mV within 0.15 V of its lock point, and every other band that the search can reach every 25 mV within 50 mV of its coarse lock point (or the mid threshold), each checked at points halfway between (`line_interp_error_ps` over every check point, and `line_interp_search_ps` where the search reads each band that the model's cold start released, both at most 5 ps) |
 | charge per cycle against phase error, both reshaper modes | the `pdcp` circuit at 0.4 V, at the lock point and at 1.4 V, 10 ps a cycle, and at the lock point 2.5 ps a cycle within 50 ps of zero |
 | comparator thresholds and sense | `vctrl_comp` clocked at 40 MHz on slow `vrep` ramps both ways |
 | loop capacitance, preset level and time constant, pull-up at release | the loop capacitor node with every block that hangs on it |
