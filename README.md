@@ -16,7 +16,7 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 830d044 on 23 December 2026, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). `doc/datasheet.md`, which `make datasheet` generates from its outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit b3672d4 on 23 December 2026, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). `doc/datasheet.md`, which `make datasheet` generates from its outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -38,6 +38,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | Closed-loop bandwidth with the bias pole, worse mode (`bandwidth`) | at most 16 MHz | 7.79 MHz | 3.84 MHz | 13.93 MHz | model, extracted line tables |
 | Lock from reset, band search included (`lock_time`) | at most 10 us | | 7.73 us | | model, extracted line tables |
 | Output edges off count across every ratio change (`ratio_change`, reported) | 0 | 0 | 0 | 0 | model, extracted line tables |
+| Select edge to the select latches' window (`select_window`) | project row, at least 0 ps | 710.5 ps | 691.8 ps | 685.4 ps | model, combiner and divider with a kit flop for the controller's |
 | Phase error, model against transistors, worst of the first ten pairs (`model_agreement`) | at most 20 % | 6.1 % | 5.9 % | 6.3 % | loop (lock run) and the model on its tables |
 | Logic testbench failed checks (`logic_bench`), 45 cases | 0 | 0 | | | logic, RTL and model |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, RTL in Icarus |
@@ -54,7 +55,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 
 The drawn line measures 247.4 by 39.3 um (9730 um2) and carries 1371 fF of extracted wiring capacitance (`delay_line.area_um2` and `delay_line.wiring_fF`, same run). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its 308 devices and 26 ports match the schematic in netgen.
 
-The faults were each caught in the same run: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `range` (at ss, -40 C band 0 then stays slower than a period up to the supply, so the margin to the high threshold is at most -341.2 mV; the range bench on a patched copy), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length), `early_band_sample` by the logic bench (52 failed checks) and `pump_sink_narrow` by `pump_match` (25.1 % at ss).
+The faults were each caught in the same run: `tap_cut` by LVS in the delay line's configuration (tap1 cut from its tap buffer), `band_cap_unswitched` by `range` (at ss, -40 C band 0 then stays slower than a period up to the supply, so the margin to the high threshold is at most -341.2 mV; the range bench on a patched copy), `comparator_swap` by `lock_time` at ss (calibration fails and `lock_us` prints the 60 us run length), `early_band_sample` by the logic bench (67 failed checks), `lock_lost_two_codes`, `no_acquire_timeout`, `recal_keeps_cal_fail` and `lock_after_62_codes` by the logic bench (11, 17, 3 and 82 failed checks) and `pump_sink_narrow` by `pump_match` (25.1 % at ss).
 
 The two `line` figures differ by up to 102 mV because the drawn line's own bench takes its floor current from a 10 uA bench source, while the loop's takes it from `iref`, which gives 8.5 uA at ss and 11.6 uA at ff. A row of the analog configuration can only be judged when every block in its bench is drawn, and `iref` is not.
 
@@ -70,7 +71,7 @@ The plots are drawn by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vct
 
 ### CI time
 
-The `.ci/run` of commit 830d044 on a clean clone, with an empty HOME, exited 0 after 2219 s and used 216 CPU-minutes (12852 s user and 119 s system time, `/usr/bin/time`), with other simulations running on the machine (a `make startup-bands` and two benches of scratch trees), so both lean high: its lock runs took 1224, 1185 and 1204 s at tt, ss and ff, against 571 and 567 s at tt and ff in `signoff sim` runs of the loop bench on the same blocks with less beside them, and its model tables 656, 640 and 1030 CPU-seconds. The last run with nothing else on the machine, that of e010eae with the 12.5 uA pump and one plate, exited 0 after 1483 s and used 166 CPU-minutes (9830 s user and 112 s system time), and its lock runs took 708 s at tt. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). On a machine with only two cores the work of e010eae would take about 85 minutes, inside the 120-minute stop but with little margin, and a machine four times slower than this one would need eight cores to stay inside it. This was not measured. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
+The `.ci/run` of commit b3672d4 on a clean clone, with an empty HOME and nothing else on the machine, exited 0 after 1963 s and used 225 CPU-minutes (13342 s user and 142 s system time, `/usr/bin/time`). Its lock runs took 834, 809 and 770 s at tt, ss and ff, its settling runs 303, 294 and 244 s and their bypassed twins 310, 283 and 216 s, and the model bench's tables 863, 934 and 1321 CPU-seconds. The eight faults took 300 s of wall time. The run of 830d044, before the select timing and the search check points, exited 0 after 2219 s and used 216 CPU-minutes with other simulations on the machine. The last run with nothing else on the machine, that of e010eae with the 12.5 uA pump and one plate, exited 0 after 1483 s and used 166 CPU-minutes (9830 s user and 112 s system time), and its lock runs took 708 s at tt. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). On a machine with only two cores the work of b3672d4 would take about 113 minutes, too close to the 120-minute stop, against about 85 for e010eae. The 31 uA pump's blocks, the four new logic faults and the model's search check points account for the growth, and dropping the reshaper-on settling run, whose lock flag and wrong-code count the lock run could give, would save about 14 CPU-minutes. A two-core run was not made. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
@@ -151,6 +152,8 @@ The ratio selects enable tap 8 for x0.5, taps 4 and 8 for x1, taps 2, 4, 6 and 8
 | the lag of the line's bias lines behind `vctrl` (`bias.tbl`) | a 10 mV `vctrl` step at the lock point: the share of the step left on the first edge after it, referred to a step at that edge's ph0, and the time constant of the rest |
 
 The bench prints `bandwidth_mhz`, the closed-loop -3 dB frequency of the sampled loop with the bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, the higher of the two modes (DR-17, DR-25), with `peaking_db` and the loop gains `beta_on` and `beta_bypass` beside it; `lock_us` (cold start from reset, band search included); `ratio_glitches` (every change between the four ratios at the controller clock phase measured at the corner, with a select inside the latches' window or past ph1 counted as a glitch; `ratio_glitch_phases` gives how many of 16 clock phases over a reference period would glitch); and the band that the search chose beside the one that the table puts the lock point in. The `loop` bench runs the same script in a reduced form (the preset band's fine points, the charge at the lock point, the start-up node, the line's first edges and the bias step) beside its lock run, runs the model from the same preset and compares the two pair by pair (`model_error_pct`, see Loop bench). `model/README.md` gives the model's equations, its bandwidth and its tests. `make model-crossings` runs the bench at the five crossing corners (`doc/crossings.md`).
+
+In the CI run of b3672d4 `line_interp_error_ps` reads 2.56, 4.82 and 1.79 ps at tt, ss and ff and `line_interp_search_ps` 1.67, 2.16 and 0.23 ps. The ss figure, 0.18 ps under the bench's 5 ps limit, rose from 1.58 ps when check points were added in the bands that the search only tries, and it is the least margin of the bench's own checks.
 
 The line table is not taken on one `vctrl` staircase a band, as first planned. After a step the line needs several reference cycles before its delay settles (in a hand run of a 50 mV staircase in band 3 at tt, the second edge after a step was 14 ps short at mid-range and up to 84 ps short near 0.4 V), so a staircase that holds 5 ps needs about four cycles a level, and one with 25 mV levels took 36 CPU-minutes at tt (a `signoff sim` of that first form of the bench). Single-level runs start from a settled operating point and cost about 2 s a point at tt.
 
