@@ -242,11 +242,11 @@ Every command below does its own set-up on a fresh machine:
 | `make layout` | draws the delay line with Magic (`layout/delay_line.tcl`) into `build/layout/delay_line.gds` |
 | `make datasheet` | writes `doc/datasheet.md` with `tools/datasheet.py` from the reports, tables and values that `make test` leaves in `build/signoff/`; the file must not be edited by hand |
 | `make test` | builds everything, draws the line, runs the unit tests, runs `signoff run` on `signoff/delay_line.toml` and `signoff/edge_comb.toml` whole, side by side, makes the datasheet again from that run into `build/datasheet.md`, says whether the committed one holds the same figures, and prints `signoff/pending` |
-| `make startup-bands` | the start-up release in every band at tt, ss and ff (outside CI, about 22 CPU-minutes) |
-| `make crossings` | the block benches at the crossings, with passives against transistors, and at the range's fast end, and the reference at both temperature ends of tt, ss and ff (outside CI, about 40 CPU-minutes) |
+| `make startup-bands` | the start-up release in every band at tt, ss and ff (outside CI, about 33 CPU-minutes) |
+| `make crossings` | the block benches at the crossings, with passives against transistors, and at the range's fast end, and the reference at both temperature ends of tt, ss and ff (outside CI, about 47 CPU-minutes) |
 | `make range` | the range bench's three points with 10 mismatch samples each, and the drift after calibration at either temperature end at tt, ss and ff and both supply ends (outside CI, about 50 CPU-minutes) |
 | `make bias-step` | the line's delay after a 10 mV `vctrl` step at its lock point, at tt, ss, ff and ff at 105 C and 1.71 V (outside CI, about 12 CPU-minutes) |
-| `make model-crossings` | the model bench at the five crossing corners of `dev/crossings.toml`, for the bandwidth with the bias pole (outside CI, about 45 CPU-minutes) |
+| `make model-crossings` | the model bench at the five crossing corners of `dev/crossings.toml`, for the bandwidth with the bias pole (outside CI, about 70 CPU-minutes; it stops at `ff_hot_high` today, `signoff/pending`) |
 | `make plots` | runs the line bench at tt and draws `doc/tuning_tt.png` from it and `doc/lock_tt.png` from the last `make loop` (installs gnuplot where it is missing) |
 
 `make loop` and `make model` print every figure and row of their bench and fail as `signoff sim` does (make exits with 2) while any of the bench's rows is not met; today that is the feedback-6 rows, which give no figure because they are not built yet (`signoff/pending`). `make datasheet` needs the outputs of `make test` and stops with an error without them. `make plots` takes the line bench's points whatever the status of its rows.

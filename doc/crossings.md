@@ -147,7 +147,7 @@ The pump bench sweeps `vctrl` from 0.4 to 1.4 V at 1.71 V, so `ff_hot_high` repe
 
 ## Loop bandwidth at the crossings
 
-`make model-crossings` runs the `model` bench at the five corners: the line's tables, the charge curves with 2.5 ps steps within 50 ps of zero, the bias step at the lock point and the loop model on them. The bandwidth is the closed-loop -3 dB frequency of the sampled loop with the measured bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, in the worse mode (`model/README.md`). The crossing columns come from `make model-crossings` on a fresh clone of 27dad9b (1632 s of wall time, 3754 CPU-seconds, beside other jobs), and the signoff corners from the CI run of 830d044.
+`make model-crossings` runs the `model` bench at the five corners: the line's tables, the charge curves with 2.5 ps steps within 50 ps of zero, the bias step at the lock point and the loop model on them. The bandwidth is the closed-loop -3 dB frequency of the sampled loop with the measured bias lag, at the steepest small-signal gain within 40 ps of the detector's zero, in the worse mode (`model/README.md`). The crossing columns come from `make model-crossings` on a fresh clone of 27dad9b (1632 s of wall time, 3754 CPU-seconds, beside other jobs), and the signoff corners from the CI run of 830d044. On a fresh clone of b878c5d, which adds the crossings' flop (1516 s, 4217 CPU-seconds) the same figures came again at four crossings, with `lock_us` 7.73, 6.13, 7.16 and 7.73 us and `select_window_margin_ps` 638.3, 699.2, 642.3 and 696.1 ps at `ss_cold`, `ff_hot`, `ss_cold_rclow` and `ff_hot_rchigh`, and the run stopped at `ff_hot_high`, where the select latch passes the select 3 ps before the retime pulse reaches vdd/2 and the bench's check of its retime figures refused that (`doc/failures.md`). The model's table reader refuses the same order. Neither is mended yet (`retime_crossing` in `signoff/pending`).
 
 | Figure | Limit | tt | ss | ff | `ss_cold` | `ff_hot` | `ss_cold_rclow` | `ff_hot_rchigh` | `ff_hot_high` |
 |---|---|---|---|---|---|---|---|---|---|

@@ -297,3 +297,9 @@ The loop model took every select 0.4 ns after ph8, a constant with no latch wind
 The sequencer read `lock`, a flop, so when the 64th clean code reached the lock detector on the edge where the acquire count reached 255, the detector set `lock` while the sequencer took its time-out. `lock` and `cal_fail` were then high together for a cycle, and STATUS ended with `cal_fail` though the lock rule was met. After `recal` from lock, `lock` stayed high one edge with `startb` low, because the detector cleared only when it found detection already off. The sequencer now acts on the detector's lock-set condition, and the detector clears `lock` on the edge on which the sequencer ends detection (`recal` or the time-out).
 
 A detector that dropped lock on two wrong codes, a sequencer with no acquire time-out, a `recal` that kept `cal_fail` and a detector that locked after 62 codes each passed all 38 logic-bench cases. The old short-lock check took the longest clean run over four edges, which hid the two missing codes. The bench now counts codes as the detector sees them and has seven new cases, and it checks at every edge of every case that `lock` is never high beside `cal_fail` or beside a low `startb`. Each of the four mutations is a planted fault on `logic_bench`, caught with 11, 17, 3 and 82 failed checks (`signoff sim` of the logic bench on patched copies). On the old RTL the new bench fails `lock_at_acquire_end` at 190 wrong codes and `recalibration`. The reset test now also compares the reset values with the tables of `rtl/README.md` and counts reset points not reached into `reset_unknowns`.
+
+## Crossings' model bench without the select timing run's flop
+
+The first `make model-crossings` after the select timing run was added stopped at `ss_cold` and `ff_hot` with "the retime run failed", because `dev/crossings.toml` lists its own cells for the model bench and lacked the kit flop (`sky130_fd_sc_hd__dfxtp_1`) that `benches/model_retime.sp` uses in place of the controller's. CI does not read that file, so the clean-clone CI run of b3672d4 passed. The flop was added there, with the bench's 90 minutes. No check compares the cell lists of the two configurations.
+
+The run after that, on a fresh clone with the flop, stopped at `ff_hot_high` (ff, 105 C, 1.89 V). There the latch passes a select set up before ph8 0.234 ns after it, 3 ps before the retime pulse reaches vdd/2 (0.237 ns), and `benches/model.sh` refuses any select delay shorter than the window's opening, as does the model's reader of `retime.tbl`. A select delay above zero and inside the window's close would be the right check. At tt, ss and ff the delay lies 3 to 32 ps after the opening (CI run of b3672d4), so CI does not meet the case. Holding the delay inside the close in `benches/model.sh` alone was tried on a scratch copy, and the model's reader then refused the table. It is not mended yet (`retime_crossing` in `signoff/pending`).
