@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <sstream>
 
@@ -304,15 +305,10 @@ ComparatorTable ComparatorTable::read(const std::string& path)
     return table;
 }
 
-LoopConstants LoopConstants::read(const std::string& path)
+// key-value tables: every key once, none unknown, none missing
+static void read_keys(TableFile& file, const std::string& path, const std::map<std::string, double*>& slots,
+               const std::function<void(const Line&, const std::string&, double)>& check)
 {
-    TableFile file(path);
-    LoopConstants constants;
-    std::map<std::string, double*> slots = {{"cap_pf", &constants.cap_pf},
-                                           {"vdd_v", &constants.vdd_v},
-                                           {"preset_v", &constants.preset_v},
-                                           {"preset_tau_ns", &constants.preset_tau_ns},
-                                           {"pullup_mv", &constants.pullup_mv}};
     std::map<std::string, bool> seen;
     for (const Line& line : file.lines()) {
         file.expect_columns(line, 2);
@@ -324,12 +320,26 @@ LoopConstants LoopConstants::read(const std::string& path)
             file.fail(line, "key '" + key + "' given twice");
         seen[key] = true;
         *slot->second = file.number(line, 1, key.c_str());
-        if (key != "pullup_mv" && *slot->second <= 0)
-            file.fail(line, key + " must be positive");
+        check(line, key, *slot->second);
     }
     for (const auto& slot : slots)
-        if (!seen[slot.first])
+        if (!seen.count(slot.first))
             throw TableError(path + ": no line for '" + slot.first + "'");
+}
+
+LoopConstants LoopConstants::read(const std::string& path)
+{
+    TableFile file(path);
+    LoopConstants constants;
+    std::map<std::string, double*> slots = {{"cap_pf", &constants.cap_pf},
+                                           {"vdd_v", &constants.vdd_v},
+                                           {"preset_v", &constants.preset_v},
+                                           {"preset_tau_ns", &constants.preset_tau_ns},
+                                           {"pullup_mv", &constants.pullup_mv}};
+    read_keys(file, path, slots, [&](const Line& line, const std::string& key, double value) {
+        if (key != "pullup_mv" && value <= 0)
+            file.fail(line, key + " must be positive");
+    });
     if (constants.preset_v > constants.vdd_v)
         throw TableError(path + ": preset_v lies above vdd_v");
     return constants;
@@ -356,25 +366,12 @@ BiasLag BiasLag::read(const std::string& path)
     TableFile file(path);
     BiasLag bias;
     std::map<std::string, double*> slots = {{"first_share", &bias.first_share}, {"tau_ns", &bias.tau_ns}};
-    std::map<std::string, bool> seen;
-    for (const Line& line : file.lines()) {
-        file.expect_columns(line, 2);
-        const std::string& key = line.words[0];
-        auto slot = slots.find(key);
-        if (slot == slots.end())
-            file.fail(line, "unknown key '" + key + "'");
-        if (seen[key])
-            file.fail(line, "key '" + key + "' given twice");
-        seen[key] = true;
-        *slot->second = file.number(line, 1, key.c_str());
-        if (key == "first_share" && (bias.first_share < 0 || bias.first_share > 1.5))
+    read_keys(file, path, slots, [&](const Line& line, const std::string& key, double value) {
+        if (key == "first_share" && (value < 0 || value > 1.5))
             file.fail(line, "first_share must lie from 0 to 1.5");
-        if (key == "tau_ns" && bias.tau_ns <= 0)
+        if (key == "tau_ns" && value <= 0)
             file.fail(line, "tau_ns must be positive");
-    }
-    for (const auto& slot : slots)
-        if (!seen[slot.first])
-            throw TableError(path + ": no line for '" + slot.first + "'");
+    });
     return bias;
 }
 
@@ -387,23 +384,10 @@ Retime Retime::read(const std::string& path)
                                            {"window_close_ns", &retime.window_close_ns},
                                            {"clock_ns", &retime.clock_ns},
                                            {"launch_ns", &retime.launch_ns}};
-    std::map<std::string, bool> seen;
-    for (const Line& line : file.lines()) {
-        file.expect_columns(line, 2);
-        const std::string& key = line.words[0];
-        auto slot = slots.find(key);
-        if (slot == slots.end())
-            file.fail(line, "unknown key '" + key + "'");
-        if (seen[key])
-            file.fail(line, "key '" + key + "' given twice");
-        seen[key] = true;
-        *slot->second = file.number(line, 1, key.c_str());
-        if (*slot->second < 0)
+    read_keys(file, path, slots, [&](const Line& line, const std::string& key, double value) {
+        if (value < 0)
             file.fail(line, key + " must not be negative");
-    }
-    for (const auto& slot : slots)
-        if (!seen[slot.first])
-            throw TableError(path + ": no line for '" + slot.first + "'");
+    });
     if (retime.window_close_ns < retime.window_open_ns)
         throw TableError(path + ": window_close_ns lies before window_open_ns");
     if (retime.select_delay_ns < retime.window_open_ns)
