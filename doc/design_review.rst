@@ -172,3 +172,8 @@ The plan was reviewed before any circuit was designed. Each finding below has a 
      - low
      - ``rj_ps`` is documented as the absolute jitter of the worse output edge (the falling one, from tap 8) against a noiseless reference edge, one sample a reference cycle, from 10 kHz to 80 MHz. The bias lines' cross-spectrum is read from the noise of their difference, the cells' and input stage's noise pass the loop's transfer with the measured lag, and tap 7's tail is kicked. The RC filter on the floor mirror that would lower the bias share is inside the drawn line and is not built (``signoff/pending``).
      - ``noise`` bench at ss, the noise meter's known-answer and broken-input cases.
+   * - PU-1
+     - An early reset release let the search read comparators before ``vrep`` had started, keep trial bits on 0 readings and fail calibration at ss.
+     - medium
+     - ``rst_n`` stays low 3 us after ``vdd`` reaches 1.71 V.
+     - ``powerup`` bench.

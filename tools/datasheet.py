@@ -18,6 +18,7 @@ MODELS_SOURCES = {
     "spacing": "extracted line, other blocks schematic",
     "startup": "extracted line, other blocks schematic",
     "startup_bands": "extracted line, other blocks schematic",
+    "powerup": "extracted line, other blocks schematic",
     "pdcp": "schematic",
     "cp_match": "schematic",
     "comb": "schematic",

@@ -51,6 +51,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | Source and sink margin over vdsat there (`pump_saturation`) | project row, at least 0 mV | 89.6 mV | 79.5 mV | 97.1 mV | cp_match, schematic |
 | Bypassed detector-pump zero at `vctrl` 0.9 V (`bypass_zero`) | project row, at most 10 ps | 2.5 ps | 5.4 ps | 2.7 ps | pdcp, schematic |
 | Least margin of the selected band's lock point to the comparator thresholds at the range's ends (`range`) | project row, at least 100 mV | 176.2 mV (at ss, -40 C, 1.71 V to the high threshold) | | | range, extracted line |
+| Time from `vdd` at 1.71 V until `vrep` stays within 50 mV of `vctrl`, power-up from 0 V (`powerup_vrep`) | project row, at most 1500 ns | 744.3 ns | 1012.1 ns | 519.8 ns | powerup, extracted line |
 | The ten feedback-6 rows (`lock_fb6` to `clock_stop`) | | not built | not built | not built | `signoff/pending` |
 
 The drawn line measures 247.4 by 39.3 um (9730 um2) and carries 1371 fF of extracted wiring capacitance (`delay_line.area_um2` and `delay_line.wiring_fF`, same run). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its 308 devices and 26 ports match the schematic in netgen.
@@ -90,6 +91,7 @@ The `.ci/run` of commit b3672d4 on a clean clone, with an empty HOME and nothing
 | `bias_step`, extracted (outside CI) | 123 | `signoff sim`, commit de7e527 | 20 |
 | `flow` | 322 with the flow on two threads | `signoff sim` of the flow bench | 65 |
 | `logic` | 61 | `signoff sim` | 15 |
+| `powerup`, extracted | 187 at tt, the slowest | `signoff sim` of the tree of this bench's commit | 20 |
 
 ## Design
 
@@ -195,6 +197,12 @@ The PFD's reset overlap is 147, 196 and 103 ps at tt, ss and ff, and the reshape
 ## Pump bench
 
 The `cp_match` bench holds UP or DN on through kit buffers and sweeps `vctrl` from 0.4 to 1.4 V in 50 mV steps (DC) at 1.71 V, the lowest supply, with the pump biased from `iref`. It prints the worst difference of UP and DN over their mean (`up_dn_mismatch_pct`), the least and largest current (`icp_min_ua`, `icp_max_ua`), each current's change over the sweep, and the least margin of the source and sink devices' drain-source voltage over their vdsat at the operating point (`sat_margin_mv`). The project rows `pump_match` (at most 10 %), `pump_current_low` and `pump_current_high` (25 to 40 uA) and `pump_saturation` (at least 0 mV) hold them at every corner, and `bypass_zero` holds the pdcp bench's bypassed zero crossing within 10 ps (DR-24). The fault `pump_sink_narrow` draws the sink mirror 40 um wide instead of 50 um, so DN carries about a fifth less than UP, and is caught by `pump_match` at every corner. Every row is met at tt, ss and ff, and `make crossings` runs the bench at the five crossings (`doc/crossings.md`).
+
+## Power-up bench
+
+The `powerup` bench (`benches/powerup.sp`) ramps the supply of the whole macro from 0 V to the corner's supply in 20 ns, with the 160 MHz reference running from time zero through a kit `clkbuf_4` and `clk_out` into 100 fF. A kit tie cell holds the controller's outputs at their reset values (`startb` low, so the loop is preset, band 4, x4, reshaper on), except `comp_en`, which is high as after the controller's first edge, so `clk_div4` clocks the comparators throughout. `vrep_start_ns` is the time from `vdd` reaching 1.71 V after which `vrep` stays within 50 mV of `vctrl`, and `vc_mid_ns` the time after which the mid comparator reads 1 for good. The project row `powerup_vrep` holds `vrep_start_ns` at 1500 ns or less at every corner, half the time that `rst_n` must stay low after power-up (`rtl/README.md`, Calibration). The run lasts 1.6 us, so a `vrep` that never comes within 50 mV fails the row.
+
+With `vctrl` preset at the supply, the output stage of the `vrep` buffer tops out 43.7, 47.3 and 42.1 mV below it at tt, ss and ff (`vrep_error_end_mv`), outside the 0.3 to 1.5 V over which it follows within 0.4 mV. Most of the ss figure is therefore the last few millivolts of that approach, and the mid comparator reads 1 for good from 533, 651 and 409 ns. In an earlier form of the bench deck (band 1 in place of 4, steps of at most 50 ps) run by hand to 3 us at tt and ss, which gave the same figures within 0.2 ns, the pump's bias started between 300 and 500 ns, and the error held at 43.7 and 47.3 mV from 1.2 us to the end.
 
 ## Range bench
 

@@ -16,7 +16,7 @@ The controller runs on `clk_div4` (40 MHz, the reference divided by four). After
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | `clk` | in | 1 | `clk_div4` |
-| `rst_n` | in | 1 | asynchronous reset, active low |
+| `rst_n` | in | 1 | asynchronous reset, active low, held low for at least 3 us after `vdd` reaches 1.71 V with the reference running, because the comparators read 0 until `vrep` has started |
 | `reg_wr` | in | 1 | register write, taken at the rising edge of `clk` |
 | `reg_addr` | in | 3 | register address |
 | `reg_wdata` | in | 8 | write data |
@@ -82,6 +82,8 @@ After reset `startb` is low and `band` holds the first trial code (4). Every tri
 3. A `vc_mid` of 1 clears the bit only when the settle count has ended. With SETTLE = 14, `band` drops the bit at the 57th controller edge after the edge that raised `startb`.
 4. After bit 0 the loop is preset and released once more in the chosen band and the settle count is waited.
 5. If `vctrl` is then outside the window (`vc_low` = 0 or `vc_high` = 1), calibration fails. Otherwise lock detection starts, and the acquire count runs from 0 to 255, one count a cycle. The sequencer acts on the lock detector's lock-set condition (the 64th clean code, below), not on `lock`: at the edge on which it holds, `lock` and cal_done rise together, at acquire count 255 too. If it has not held by count 255, that edge sets cal_fail and cal_done and ends lock detection, so a lock on the last acquire cycle is never a failure and `lock` and cal_fail are never high together (DR-21).
+
+`rst_n` must stay low for at least 3 us after `vdd` reaches 1.71 V with the reference running. Until the pump's bias and its `vrep` buffer have started, `vrep` lies far below `vctrl`, so every comparator reads 0 although the preset holds `vctrl` at the supply, and a 0 keeps the trial bit (step 2). A search released earlier can end in a band that cannot lock, and calibration then fails. The project row `powerup_vrep` of the power-up bench holds the time until `vrep` stays within 50 mV of `vctrl` to half of it at every corner.
 
 With `band_manual` set the search is skipped and the calibration starts at step 4 in the BAND register's band. A SETTLE of 0 still waits the 3 ignored cycles. `recal` restarts the calibration from the beginning, from any state (in the search, in lock, after a failure), and clears cal_done and cal_fail. The edge on which the sequencer takes `recal` lowers `startb` and ends lock detection, and the lock detector clears `lock` on that same edge, so `lock` is never high with `startb` low (DR-21). `comp_en` rises at the first clock edge after reset and stays high through the search, the final settle and lock detection while `lock` is low, so a reading is never stale while it is used. Each time the comparators latch they kick `vrep`, where the pump's idle branch sits, so in lock `comp_en` is low except from four cycles before each window check (one for the comparator bias to start, one for the latch, two for the synchroniser) to the edge after it: it is high while the check count reads 252 to 255 and 0. A loss of lock raises it again at the next edge. After a failed calibration it is low (DR-18).
 
