@@ -19,14 +19,14 @@ cload clk_out 0 100f
 cdiv_load clk_div4 0 5f
 
 .control
-* 200 ps steps gave the 50 ps steps' figures within 0.3 ns at tt, ss and ff
+* 200 ps steps gave the 50 ps steps' figures within 0.2 ns at tt, ss and ff
 tran 50p 1.6u 0 200p
 
 * start-up time of vrep from vdd reaching 1.71 v: the last sample at which vrep lies more
 * than 50 mv from vctrl. With vctrl preset at the supply the buffer's output tops out
 * 40 to 50 mv under it, so the final error is printed beside it. A vrep that never comes
 * within 50 mv reads the run's end, over the row.
-let supply_s = vecmin(time + (v(vdd) lt 1.71 - 1u))
+let supply_s = vecmin(time + (v(vdd) lt (1.71 - 1u)))
 let error = abs(v(xip.vrep) - v(xip.vctrl))
 let vrep_last_s = vecmax((error gt 0.05)*time)
 let vrep_start_ns = (vrep_last_s - supply_s)*1e9
@@ -36,8 +36,6 @@ print vrep_start_ns vrep_error_end_mv
 * when the mid comparator reads vctrl above mid-supply for good
 let mid_low = v(vc_mid) lt v(vdd)/2
 let vc_mid_ns = (vecmax(mid_low*time) - supply_s)*1e9
-let vctrl_end_v = v(xip.vctrl)[length(time) - 1]
-let vrep_end_v = v(xip.vrep)[length(time) - 1]
-print vc_mid_ns vctrl_end_v vrep_end_v
+print vc_mid_ns
 .endc
 .end

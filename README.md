@@ -204,7 +204,7 @@ The `cp_match` bench holds UP or DN on through kit buffers and sweeps `vctrl` fr
 
 The `powerup` bench (`benches/powerup.sp`) ramps the supply of the whole macro from 0 V to the corner's supply in 20 ns, with the 160 MHz reference running from time zero through a kit `clkbuf_4` and `clk_out` into 100 fF. A kit tie cell holds the controller's outputs at their reset values (`startb` low, so the loop is preset, band 4, x4, reshaper on), except `comp_en`, which is high as after the controller's first edge, so `clk_div4` clocks the comparators throughout. `vrep_start_ns` is the time from `vdd` reaching 1.71 V after which `vrep` stays within 50 mV of `vctrl`, and `vc_mid_ns` the time after which the mid comparator reads 1 for good. The project row `powerup_vrep` holds `vrep_start_ns` at 1500 ns or less at every corner, half the time that `rst_n` must stay low after power-up (`rtl/README.md`, Calibration). The run lasts 1.6 us, so a `vrep` that never comes within 50 mV fails the row.
 
-With `vctrl` preset at the supply, the output stage of the `vrep` buffer tops out 43.7, 47.3 and 42.1 mV below it at tt, ss and ff (`vrep_error_end_mv`), outside the 0.3 to 1.5 V over which it follows within 0.4 mV. Most of the ss figure is therefore the last few millivolts of that approach, and the mid comparator reads 1 for good from 533, 651 and 409 ns. In an earlier form of the bench deck (band 1 in place of 4, steps of at most 50 ps) run by hand to 3 us at tt and ss, which gave the same figures within 0.2 ns, the pump's bias started between 300 and 500 ns, and the error held at 43.7 and 47.3 mV from 1.2 us to the end.
+With `vctrl` preset at the supply, the output stage of the `vrep` buffer tops out 43.7, 47.3 and 42.1 mV below it at tt, ss and ff (`vrep_error_end_mv`), outside the 0.3 to 1.5 V over which it follows within 0.4 mV. The error ripples by 2.4 to 3.1 mV while the comparators are clocked, so near that ceiling the figure is set by the last ripple peak that crosses 50 mV, and the mid comparator reads 1 for good well before it, from 533, 651 and 409 ns. In an earlier form of the bench deck (band 1 in place of 4, steps of at most 50 ps) run by hand to 3 us at tt and ss, which gave the same figures within 0.2 ns, the pump's bias started between 300 and 500 ns, and from 1.2 us to the end the error stayed between 43.4 and 46.5 mV at tt and between 45.8 and 48.2 mV at ss, so at ss the kicks come within 1.8 mV of the 50 mV.
 
 ## Range bench
 
