@@ -72,7 +72,7 @@ The plots are drawn by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vct
 
 ### CI time
 
-The `.ci/run` of commit 2f7d29f on a clean clone, pinned to two cores of this 8-core machine (`taskset -c 0,1`) with an empty HOME and nothing else on the machine, exited 0 after 7546 s (2 h 6 min) and used 249 CPU-minutes (14844 s user and 93 s system time, `/usr/bin/time`). Its spec check took 6845 s and its faults 677 s of wall time. That is past CI's 120-minute stop, and two and a half times the 50 minutes that a two-core run may take, so CI on a two-core machine of this kind would be stopped. The `powerup` bench added about 9 of those CPU-minutes. Cutting the run to 50 minutes on two cores needs about 100 CPU-minutes, so most of the loop bench's and the model bench's transistor runs (about 120 CPU-minutes together in the run of b3672d4) would have to leave CI or shrink. This is not done yet.
+The `.ci/run` of commit 2f7d29f on a clean clone, pinned to two cores of this 8-core machine (`taskset -c 0,1`) with an empty HOME and nothing else on the machine, exited 0 after 7546 s (2 h 6 min) and used 249 CPU-minutes (14844 s user and 93 s system time, `/usr/bin/time`). Its spec check took 6845 s and its faults 677 s of wall time. That is past CI's 120-minute stop, and two and a half times the 50 minutes that a two-core run may take, so CI on a two-core machine of this kind would be stopped. The `powerup` bench added about 9 of those CPU-minutes. Cutting the run to 50 minutes on two cores needs about 100 CPU-minutes, so most of the loop bench's and the model bench's transistor runs (about 120 CPU-minutes together in the run of b3672d4) would have to leave CI or shrink. This is not done yet, and the row `ci_two_core_time` of `signoff/pending` holds it.
 
 The `.ci/run` of commit b3672d4 on a clean clone, on all eight cores with an empty HOME and nothing else on the machine, exited 0 after 1963 s and used 225 CPU-minutes (13342 s user and 142 s system time, `/usr/bin/time`). Its lock runs took 834, 809 and 770 s at tt, ss and ff, its settling runs 303, 294 and 244 s and their bypassed twins 310, 283 and 216 s, and the model bench's tables 863, 934 and 1321 CPU-seconds. The eight faults took 300 s of wall time. The run of 830d044, before the select timing and the search check points, exited 0 after 2219 s and used 216 CPU-minutes with other simulations on the machine. The last run with nothing else on the machine, that of e010eae with the 12.5 uA pump and one plate, exited 0 after 1483 s and used 166 CPU-minutes (9830 s user and 112 s system time), and its lock runs took 708 s at tt. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). The 31 uA pump's blocks, the four new logic faults and the model's search check points account for the growth since e010eae, and dropping the reshaper-on settling run, whose lock flag and wrong-code count the lock run could give, would save about 14 CPU-minutes. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
 
