@@ -74,26 +74,26 @@ The plots are drawn by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vct
 
 The `.ci/run` of commit 2f7d29f on a clean clone, pinned to two cores of this 8-core machine (`taskset -c 0,1`) with an empty HOME and nothing else on the machine, exited 0 after 7546 s (2 h 6 min) and used 249 CPU-minutes (14844 s user and 93 s system time, `/usr/bin/time`). Its spec check took 6845 s and its faults 677 s of wall time. That is past CI's 120-minute stop, and two and a half times the 50 minutes that a two-core run may take, so CI on a two-core machine of this kind would be stopped. The `powerup` bench added about 9 of those CPU-minutes. Cutting the run to 50 minutes on two cores needs about 100 CPU-minutes, so most of the loop bench's and the model bench's transistor runs (about 120 CPU-minutes together in the run of b3672d4) would have to leave CI or shrink. This is not done yet, and the row `ci_two_core_time` of `signoff/pending` holds it.
 
-The `.ci/run` of commit b3672d4 on a clean clone, on all eight cores with an empty HOME and nothing else on the machine, exited 0 after 1963 s and used 225 CPU-minutes (13342 s user and 142 s system time, `/usr/bin/time`). Its lock runs took 834, 809 and 770 s at tt, ss and ff, its settling runs 303, 294 and 244 s and their bypassed twins 310, 283 and 216 s, and the model bench's tables 863, 934 and 1321 CPU-seconds. The eight faults took 300 s of wall time. The run of 830d044, before the select timing and the search check points, exited 0 after 2219 s and used 216 CPU-minutes with other simulations on the machine. The last run with nothing else on the machine, that of e010eae with the 12.5 uA pump and one plate, exited 0 after 1483 s and used 166 CPU-minutes (9830 s user and 112 s system time), and its lock runs took 708 s at tt. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). The 31 uA pump's blocks, the four new logic faults and the model's search check points account for the growth since e010eae, and dropping the reshaper-on settling run, whose lock flag and wrong-code count the lock run could give, would save about 14 CPU-minutes. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff.
+The `.ci/run` of commit b3672d4 on a clean clone, on all eight cores with an empty HOME and nothing else on the machine, exited 0 after 1963 s and used 225 CPU-minutes (13342 s user and 142 s system time, `/usr/bin/time`). Its lock runs took 834, 809 and 770 s at tt, ss and ff, its settling runs 303, 294 and 244 s and their bypassed twins 310, 283 and 216 s, and the model bench's tables 863, 934 and 1321 CPU-seconds. The eight faults took 300 s of wall time. The run of 830d044, before the select timing and the search check points, exited 0 after 2219 s and used 216 CPU-minutes with other simulations on the machine. The last run with nothing else on the machine, that of e010eae with the 12.5 uA pump and one plate, exited 0 after 1483 s and used 166 CPU-minutes (9830 s user and 112 s system time), and its lock runs took 708 s at tt. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). The 31 uA pump's blocks, the four new logic faults and the model's search check points account for the growth since e010eae, and dropping the reshaper-on settling run, whose lock flag and wrong-code count the lock run could give, would save about 14 CPU-minutes. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff. On the machine of the CI run of f545473 the `line` bench at ff took 786 CPU-seconds against 367 on the machine of de7e527, the drawn line's 198 against 56 to 67 and `powerup` at tt 372 against 187, while `startup` took the same; the `loop` and `model` rows were not measured again, and their `minutes` hold four times their figures above scaled by the `line` bench's 2.14.
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
-| `line`, extracted | 367 | `signoff sim`, commit de7e527, beside other benches | 45 |
-| `line` of the drawn line's configuration | 56 to 67 | `signoff sim` of its deck on the work tree of 63391cb | 10 |
-| `startup`, extracted | 107 | `signoff sim`, commit 30e425b | 10 |
+| `line`, extracted | 786 | `signoff sim` on a fresh clone of f545473, alone | 90 |
+| `line` of the drawn line's configuration | 198 | `signoff sim` on a fresh clone of f545473, beside two other benches | 30 |
+| `startup`, extracted | 108 | `signoff sim` on a fresh clone of f545473, beside two other benches | 10 |
 | `comb` | 108 | `signoff sim`, commit 8c3bbbc | 10 |
 | `support` | 130 | `signoff sim`, commit 8c3bbbc | 10 |
 | `pdcp` | 305 with its 10 mismatch samples | `signoff sim`, commit de7e527 | 45 |
 | `cp_match` | 5.3 | `signoff sim` of the tree that went back to the 12.5 uA pump after 1b18001 | 10 |
 | `spacing`, one sample | about 92 | `signoff sim` of the deck of 337ed43, two samples | 50 |
-| `model`, extracted | 1175 (tables) | `signoff sim` of the tree of 8cd8bc3, beside other benches | 90 |
-| `loop`, extracted | 1036 | `signoff sim`, commit de7e527, beside other benches | 110 |
+| `model`, extracted | 1175 (tables) | `signoff sim` of the tree of 8cd8bc3, beside other benches | 170 |
+| `loop`, extracted | 1036 | `signoff sim`, commit de7e527, beside other benches | 150 |
 | `range` | 190 (no corners) | `signoff sim`, commit de7e527 | 30 |
 | `noise`, schematic line, at ss | 290 | `signoff sim`, commit de7e527 | 65 |
 | `bias_step`, extracted (outside CI) | 123 | `signoff sim`, commit de7e527 | 20 |
 | `flow` | 322 with the flow on two threads | `signoff sim` of the flow bench | 65 |
 | `logic` | 61 | `signoff sim` | 15 |
-| `powerup`, extracted | 187 at tt, the slowest | `signoff sim`, commit 2f7d29f | 20 |
+| `powerup`, extracted | 372 at tt, the slowest | `signoff sim` on a fresh clone of f545473, beside two other benches | 40 |
 
 ## Design
 

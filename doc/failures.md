@@ -303,3 +303,7 @@ A detector that dropped lock on two wrong codes, a sequencer with no acquire tim
 The first `make model-crossings` after the select timing run was added stopped at `ss_cold` and `ff_hot` with "the retime run failed", because `dev/crossings.toml` lists its own cells for the model bench and lacked the kit flop (`sky130_fd_sc_hd__dfxtp_1`) that `benches/model_retime.sp` uses in place of the controller's. CI does not read that file, so the clean-clone CI run of b3672d4 passed. The flop was added there, with the bench's 90 minutes. No check compares the cell lists of the two configurations.
 
 The run after that, on a fresh clone with the flop, stopped at `ff_hot_high` (ff, 105 C, 1.89 V). There the latch passes a select set up before ph8 0.234 ns after it, 3 ps before the retime pulse reaches vdd/2 (0.237 ns), and `benches/model.sh` refuses any select delay shorter than the window's opening, as does the model's reader of `retime.tbl`. A select delay above zero and inside the window's close would be the right check. At tt, ss and ff the delay lies 3 to 32 ps after the opening (CI run of b3672d4), so CI does not meet the case. Holding the delay inside the close in `benches/model.sh` alone was tried on a scratch copy, and the model's reader then refused the table. It is not mended yet (`retime_crossing` in `signoff/pending`).
+
+## Bench time-outs on a slower machine
+
+The clean-clone `.ci/run` of f545473 on all eight cores of a slower machine of this kind failed after 5432 s and 634 CPU-minutes: the `line` bench at ff had not finished after its 45 minutes, nor the drawn line's `line` bench at ff after its 10. Both decks gave the same log as a lone run up to that point, and the lone runs finished in 786 and 198 CPU-seconds, against 367 and about 60 on the machine of de7e527; with two configurations side by side CI ran about 14 simulations at once on eight cores, and the `line` bench took 30 minutes of wall time at tt. Nothing hung. The `minutes` of `line` are now 90, of the drawn line's `line` 30 and of `powerup` 40, four times or more their CPU time on this machine, and those of `loop` and `model` 150 and 170, four times their earlier figures scaled by the `line` bench's 2.14.
