@@ -16,7 +16,7 @@ ref_in ─┬─► delay_line: gated input stage ─ ph0 ─ cell1 ─ ph1 … 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 2f7d29f on 23 December 2026, pinned to two cores, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). Every figure but `powerup_vrep`, which that commit added, equals the one that the run of b3672d4 gave. `doc/datasheet.md`, which `make datasheet` generates from its outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 575e975 on 24 December 2026, on all eight cores, in which `signoff/delay_line.toml` ended in SIGNOFF PASS and `signoff/edge_comb.toml` in SIGNOFF OPEN, with every open item one of the ten feedback-6 rows that later issues build (`signoff/pending`). Every figure equals the one that the two-core run of 2f7d29f gave, and every figure but `powerup_vrep`, which 2f7d29f added, the one that the run of b3672d4 gave. `doc/datasheet.md`, which `make datasheet` generates from its outputs, lists every row with its limit, its figure at each corner and its source. Every bench that holds the delay line simulates its extracted layout (capacitance only), and the other blocks are schematics with estimated wire loads. The model figures come from the loop model on tables that the same transistor benches measured at the corner. The loop bench runs the specification's two runs (see Loop bench): the static phase error, the lock times, the output figures and the model comparison come from its all-transistor lock run, and `spe_bypass` and the lock flag from its settling runs on a line fitted to the extracted line's tables. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Missed rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -72,7 +72,9 @@ The plots are drawn by `tools/plots.sh`: `doc/tuning_tt.png` (delay against `vct
 
 ### CI time
 
-The `.ci/run` of commit 2f7d29f on a clean clone, pinned to two cores of this 8-core machine (`taskset -c 0,1`) with an empty HOME and nothing else on the machine, exited 0 after 7546 s (2 h 6 min) and used 249 CPU-minutes (14844 s user and 93 s system time, `/usr/bin/time`). Its spec check took 6845 s and its faults 677 s of wall time. That is past CI's 120-minute stop, and two and a half times the 50 minutes that a two-core run may take, so CI on a two-core machine of this kind would be stopped. The `powerup` bench added about 9 of those CPU-minutes. Cutting the run to 50 minutes on two cores needs about 100 CPU-minutes, so most of the loop bench's and the model bench's transistor runs (about 120 CPU-minutes together in the run of b3672d4) would have to leave CI or shrink. This is not done yet, and the row `ci_two_core_time` of `signoff/pending` holds it.
+The `.ci/run` of commit 2f7d29f on a clean clone, pinned to two cores of an 8-core machine of this kind (`taskset -c 0,1`) with an empty HOME and nothing else on the machine, exited 0 after 7546 s (2 h 6 min) and used 249 CPU-minutes (14844 s user and 93 s system time, `/usr/bin/time`). Its spec check took 6845 s and its faults 677 s of wall time. That is past CI's 120-minute stop, and two and a half times the 50 minutes that a two-core run may take, so CI on a two-core machine of this kind would be stopped. The `powerup` bench added about 9 of those CPU-minutes. Cutting the run to 50 minutes on two cores needs about 100 CPU-minutes, so most of the loop bench's and the model bench's transistor runs (about 120 CPU-minutes together in the run of b3672d4) would have to leave CI or shrink. This is not done yet, and the row `ci_two_core_time` of `signoff/pending` holds it.
+
+The `.ci/run` of commit 575e975 on a clean clone, on all eight cores of a slower machine of this kind with an empty HOME and nothing else on the machine, exited 0 after 4639 s (1 h 17 min) and used 539 CPU-minutes (32162 s user and 192 s system time, `/usr/bin/time`). Its spec check took 4037 s and its faults 566 s of wall time, and the drawn line's spec check 488 s. On that machine a two-core run would take at least 270 minutes. The run of f545473 on the same machine failed on two bench time-outs (`doc/failures.md`).
 
 The `.ci/run` of commit b3672d4 on a clean clone, on all eight cores with an empty HOME and nothing else on the machine, exited 0 after 1963 s and used 225 CPU-minutes (13342 s user and 142 s system time, `/usr/bin/time`). Its lock runs took 834, 809 and 770 s at tt, ss and ff, its settling runs 303, 294 and 244 s and their bypassed twins 310, 283 and 216 s, and the model bench's tables 863, 934 and 1321 CPU-seconds. The eight faults took 300 s of wall time. The run of 830d044, before the select timing and the search check points, exited 0 after 2219 s and used 216 CPU-minutes with other simulations on the machine. The last run with nothing else on the machine, that of e010eae with the 12.5 uA pump and one plate, exited 0 after 1483 s and used 166 CPU-minutes (9830 s user and 112 s system time), and its lock runs took 708 s at tt. That of 1b18001, with the first attempt at DR-24, used 218 CPU-minutes and was taken back (`doc/failures.md`). The 31 uA pump's blocks, the four new logic faults and the model's search check points account for the growth since e010eae, and dropping the reshaper-on settling run, whose lock flag and wrong-code count the lock run could give, would save about 14 CPU-minutes. CPU time on this machine grows with the load, and CI itself runs about 14 jobs at once. Machines of this kind differ in speed by up to four times, and the benches' `minutes` keep at least four times their CPU time at ff. On the machine of the CI run of f545473 the `line` bench at ff took 786 CPU-seconds against 367 on the machine of de7e527, the drawn line's 198 against 56 to 67 and `powerup` at tt 372 against 187, while `startup` took the same; the `loop` and `model` rows were not measured again, and their `minutes` hold four times their figures above scaled by the `line` bench's 2.14.
 
