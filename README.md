@@ -80,7 +80,7 @@ The `.ci/run` of commit b3672d4 on a clean clone, on all eight cores with an emp
 
 | Bench | CPU seconds at ff (ss for `noise`) | Run | `minutes` |
 |---|---|---|---|
-| `line`, extracted | 786 | `signoff sim` on a fresh clone of f545473, alone | 90 |
+| `line`, extracted | 786 | `signoff sim` on a fresh clone of f545473, beside other simulations in its last minutes only | 90 |
 | `line` of the drawn line's configuration | 198 | `signoff sim` on a fresh clone of f545473, beside two other benches | 30 |
 | `startup`, extracted | 108 | `signoff sim` on a fresh clone of f545473, beside two other benches | 10 |
 | `comb` | 108 | `signoff sim`, commit 8c3bbbc | 10 |
@@ -95,7 +95,7 @@ The `.ci/run` of commit b3672d4 on a clean clone, on all eight cores with an emp
 | `bias_step`, extracted (outside CI) | 123 | `signoff sim`, commit de7e527 | 20 |
 | `flow` | 322 with the flow on two threads | `signoff sim` of the flow bench | 65 |
 | `logic` | 61 | `signoff sim` | 15 |
-| `powerup`, extracted | 372 at tt, the slowest | `signoff sim` on a fresh clone of f545473, beside two other benches | 40 |
+| `powerup`, extracted | 372 at tt (ss and ff not timed on this machine; within 15 % of tt in the run of 7c5891c) | `signoff sim` on a fresh clone of f545473, beside two other benches | 40 |
 
 ## Design
 
